@@ -1,0 +1,45 @@
+# resize-tspc: each target is one stage of the flow; files pass between them under build/.
+# Set-up makes the tool environments outside git (venvs/, pinned), then the stages run.
+PYTHON      ?= python3
+PY312       ?= $(shell ls -d /root/.pyenv/versions/3.12.*/bin/python 2>/dev/null | tail -n 1)
+LCLAYOUT_PY := venvs/lclayout/bin/python
+KPEX        := venvs/kpex/bin/kpex
+RTSPC       := $(PYTHON) -m resize_tspc
+export PDK ?= ihp-sg13g2
+
+.PHONY: all setup refs cells drc lvs xor report check test clean
+
+# The main job: build every cell from source and verify it in the kit's DRC and LVS.
+all: setup cells drc lvs xor report
+
+setup: venvs/.python-ok $(LCLAYOUT_PY)
+
+venvs/.python-ok: pyproject.toml
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p venvs && touch $@
+
+# lclayout wants klayout<0.30 (its notch filling breaks on the 0.30 Region API)
+$(LCLAYOUT_PY):
+	$(PYTHON) -m venv venvs/lclayout
+	venvs/lclayout/bin/pip install -q 'lclayout==0.0.18' 'klayout==0.29.12'
+
+# klayout-pex needs Python 3.12 (used from the post-layout stages on)
+$(KPEX):
+	$(PY312) -m venv venvs/kpex
+	venvs/kpex/bin/pip install -q 'klayout-pex==0.6.12'
+
+# The papers, copied unchanged (never retyped); docs/references/README.md is the index.
+refs:
+	mkdir -p docs/references
+	cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/
+
+cells drc lvs xor report: setup
+	$(RTSPC) $@
+
+check: cells drc lvs xor
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

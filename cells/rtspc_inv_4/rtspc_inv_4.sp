@@ -1,0 +1,12 @@
+* rtspc_inv_4: schematic, written by hand (W, L in um; sg13_lv devices, 1.2 V)
+.subckt rtspc_inv_4 A Y VDD VSS
+* four fingers of inv_1
+MP0 Y A VDD VDD sg13_lv_pmos W=1.12 L=0.13
+MN0 Y A VSS VSS sg13_lv_nmos W=0.74 L=0.13
+MP1 Y A VDD VDD sg13_lv_pmos W=1.12 L=0.13
+MN1 Y A VSS VSS sg13_lv_nmos W=0.74 L=0.13
+MP2 Y A VDD VDD sg13_lv_pmos W=1.12 L=0.13
+MN2 Y A VSS VSS sg13_lv_nmos W=0.74 L=0.13
+MP3 Y A VDD VDD sg13_lv_pmos W=1.12 L=0.13
+MN3 Y A VSS VSS sg13_lv_nmos W=0.74 L=0.13
+.ends

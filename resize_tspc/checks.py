@@ -1,0 +1,96 @@
+"""The kit's sign-off checks, run as the kit ships them, with their results parsed.
+
+The kit's scripts exit 0 whatever they find, so the verdict is read from the
+DRC report database (items per rule) and the LVS log's Status line.
+"""
+from __future__ import annotations
+
+import collections
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import tech
+
+
+class CheckError(RuntimeError):
+    """A check that could not run (not a check that found faults)."""
+
+
+def kit_python() -> str:
+    """The Python that the kit's run_drc.py / run_lvs.py expect ($PYTHON_EXE)."""
+    return os.environ.get("PYTHON_EXE") or sys.executable
+
+
+@dataclass
+class DrcResult:
+    topcell: str
+    errors: int
+    by_rule: dict[str, int]
+    report: Path
+
+    @property
+    def clean(self) -> bool:
+        return self.errors == 0
+
+
+def count_lyrdb(path: Path) -> dict[str, int]:
+    """Items per rule category in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    counts: collections.Counter[str] = collections.Counter()
+    for item in root.iter("item"):
+        category = (item.findtext("category") or "?").strip("'\"")
+        counts[category] += 1
+    return dict(sorted(counts.items()))
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path, jobs: int = 1) -> DrcResult:
+    """Kit DRC (run_drc.py --no_density) on one top cell; density is a chip-level check."""
+    script = tech.kit_path(*tech.KLAYOUT_TECH, "drc", "run_drc.py")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [kit_python(), str(script), f"--path={gds.resolve()}", f"--topcell={topcell}",
+           f"--run_dir={run_dir.resolve()}", "--no_density"]
+    if jobs > 1:
+        cmd.append(f"--mp={jobs}")
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if not reports:
+        raise CheckError(f"{topcell}: kit DRC wrote no report (exit {proc.returncode}); see {run_dir}/run_drc.out")
+    by_rule = count_lyrdb(reports[0])
+    return DrcResult(topcell, sum(by_rule.values()), by_rule, reports[0])
+
+
+@dataclass
+class LvsResult:
+    topcell: str
+    status: str
+    log: Path
+
+    @property
+    def clean(self) -> bool:
+        return self.status == "PASS"
+
+
+_STATUS = re.compile(r"\|\s*Status\s*\|\s*(\w+)")
+
+
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
+    """Kit LVS (run_lvs.py) of a layout against a CDL schematic, W and L included."""
+    script = tech.kit_path(*tech.KLAYOUT_TECH, "lvs", "run_lvs.py")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [kit_python(), str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
+           f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}"]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    log = run_dir / "run_lvs.out"
+    log.write_text(proc.stdout + proc.stderr)
+    found = _STATUS.findall(proc.stdout + proc.stderr)
+    if not found:
+        raise CheckError(f"{topcell}: kit LVS printed no Status line (exit {proc.returncode}); see {log}")
+    return LvsResult(topcell, found[-1], log)

@@ -1,0 +1,48 @@
+"""Command line: resize-tspc STAGE [STAGE ...] [--cell NAME ...]"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from . import checks, flow, netlist, tech
+
+STAGES = ("cells", "drc", "lvs", "xor", "report")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="resize-tspc", description=__doc__)
+    parser.add_argument("stages", nargs="+", choices=STAGES + ("all",), help="flow stages, run in the order given")
+    parser.add_argument("--cell", action="append", help="limit cells/lvs to these cells (repeatable)")
+    args = parser.parse_args(argv)
+    stages = STAGES if "all" in args.stages else args.stages
+    try:
+        from .draw import DrawError
+    except ImportError:           # draw stage unavailable: its errors cannot occur either
+        DrawError = flow.StageError
+    try:
+        tech.pdk_root()
+        for stage in stages:
+            start = time.monotonic()
+            print(f"== {stage}", flush=True)
+            if stage == "cells":
+                flow.stage_cells(args.cell)
+            elif stage == "drc":
+                flow.stage_drc()
+            elif stage == "lvs":
+                flow.stage_lvs(args.cell)
+            elif stage == "xor":
+                flow.stage_xor()
+            elif stage == "report":
+                from . import report
+                print(report.write_cells_report())
+                print(report.write_abutment_png())
+            print(f"== {stage} done in {time.monotonic() - start:.1f} s", flush=True)
+    except (tech.KitError, netlist.NetlistError, checks.CheckError, flow.StageError, DrawError) as err:
+        print(f"resize-tspc: error: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
