@@ -32,8 +32,13 @@ def dbu(um: float) -> int:
 
 
 def contact_pad() -> float:
-    """Metal1 square drawn over a Cont by lclayout: Cnt.a plus M1.c1 end caps."""
-    return rule("Cnt_a") + 2 * rule("M1_c1")
+    """Metal1 square lclayout draws over a Cont: Cnt.a with M1.c side enclosure.
+
+    The M1.c1 end caps come from the wires: lclayout extends every Metal1
+    wire by half its width (M1.a/2 > M1.c1) past its end nodes, and a wire
+    is as wide as a Cont, so each contact sees end caps along its wire.
+    """
+    return rule("Cnt_a") + 2 * rule("M1_c")
 
 
 def via1_pad() -> float:
@@ -96,9 +101,9 @@ def values(use_metal2: bool = False) -> dict:
         ("pplus", "pdiff_contact"): rule("Cnt_c"),
         ("poly", "poly_contact"): rule("Cnt_d"),
         ("nwell", "pdiffusion"): rule("NW_c"),
-        ("metal1", "ndiff_contact"): rule("M1_c1"),
-        ("metal1", "pdiff_contact"): rule("M1_c1"),
-        ("metal1", "poly_contact"): rule("M1_c1"),
+        ("metal1", "ndiff_contact"): rule("M1_c"),
+        ("metal1", "pdiff_contact"): rule("M1_c"),
+        ("metal1", "poly_contact"): rule("M1_c"),
         ("metal1", "via1"): rule("V1_c1"),
         # The JSON has no M2.c1 entry; the Metal2 end cap equals V1.c1.
         ("metal2", "via1"): rule("V1_c1"),

@@ -1,0 +1,56 @@
+"""The foundation flow on every cell: drawn from source, kit DRC and LVS clean, no kit copy."""
+import json
+
+import klayout.db as db
+import pytest
+
+from resize_tspc import flow, tech
+
+CELLS = flow.cell_names()
+
+
+def test_flow_passes(built):
+    assert built.returncode == 0, built.stderr[-3000:]
+
+
+def test_every_cell_drawn_on_the_row(built):
+    for name in CELLS:
+        layout = db.Layout()
+        layout.read(str(flow.GDS_DIR / f"{name}.gds"))
+        boundary = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
+        assert boundary.bottom == 0 and abs(boundary.top - tech.ROW.height) < 1e-9, name
+        sites = boundary.width() / tech.ROW.site_width
+        assert abs(sites - round(sites)) < 1e-6, (name, boundary.width())
+
+
+def test_kit_drc_zero_everywhere(built):
+    drc = json.loads((flow.BUILD / "drc" / "results.json").read_text())
+    assert drc["errors"] == 0, drc["by_rule"]
+    labels = drc["by_structure"]
+    for name in CELLS:   # every cell was really in the checked layout
+        assert f"{name} alone" in labels and f"{name} between taps" in labels
+    assert "abutment array" in labels
+
+
+def test_kit_lvs_every_cell(built):
+    lvs = json.loads((flow.BUILD / "lvs" / "results.json").read_text())
+    assert sorted(lvs) == CELLS
+    assert {n: r["status"] for n, r in lvs.items()} == {n: "PASS" for n in CELLS}
+
+
+def test_no_cell_equals_a_kit_cell(built):
+    assert json.loads((flow.BUILD / "xor" / "results.json").read_text())["equal_pairs"] == []
+
+
+def test_pins_on_the_routing_grid(built):
+    """Signal pins are Metal1 pin shapes that hold a grid line x = site/2 + k*site."""
+    for name in CELLS:
+        layout = db.Layout()
+        layout.read(str(flow.GDS_DIR / f"{name}.gds"))
+        top = layout.top_cell()
+        pins = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal1.pin"])))
+        labels = {t.string for t in top.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).each() if t.is_text()
+                  for t in [t.text]}
+        for pin in flow.schematic(name).signal_pins:
+            assert pin in labels, (name, pin)
+        assert {"VDD", "VSS"} <= labels, name

@@ -1,0 +1,57 @@
+"""Bad input gives one clear error line naming the cell and the cause, and a non-zero exit."""
+import os
+import shutil
+
+import pytest
+
+from conftest import CASES, run_cli
+from resize_tspc import netlist, tech
+
+
+@pytest.mark.parametrize("case, cause", [("bad_syntax", "MOS line needs"),
+                                         ("bad_device", "unknown device 'sg13_hv_pmosx'")])
+def test_parser_names_cell_and_cause(case, cause):
+    with pytest.raises(netlist.NetlistError) as err:
+        netlist.parse(CASES / case / f"{case}.sp")
+    assert str(err.value).startswith(f"{case}: ")
+    assert cause in str(err.value)
+
+
+def _plant(project, case):
+    cell_dir = project / "cells" / case
+    cell_dir.mkdir()
+    shutil.copy(CASES / case / f"{case}.sp", cell_dir)
+
+
+@pytest.mark.parametrize("case", ["bad_syntax", "bad_device"])
+def test_cli_rejects_bad_schematic_and_keeps_outputs(scratch_project, case):
+    gds = scratch_project / "build" / "gds"
+    gds.mkdir(parents=True)
+    earlier = gds / "rtspc_inv_1.gds"
+    earlier.write_bytes(b"earlier good output")
+    _plant(scratch_project, case)
+    proc = run_cli("cells", cwd=scratch_project)
+    assert proc.returncode != 0
+    errors = [l for l in proc.stderr.splitlines() if "error" in l]
+    assert len(errors) == 1 and case in errors[0], proc.stderr
+    assert earlier.read_bytes() == b"earlier good output"
+    assert sorted(p.name for p in gds.iterdir()) == ["rtspc_inv_1.gds"]
+
+
+def test_missing_pdk_root(scratch_project):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    proc = run_cli("cells", env=env, cwd=scratch_project)
+    assert proc.returncode != 0
+    assert "PDK_ROOT is not set" in proc.stderr
+
+
+def test_unknown_cell_name(scratch_project):
+    proc = run_cli("lvs", "--cell", "rtspc_nosuch_1", cwd=scratch_project)
+    assert proc.returncode != 0 and "rtspc_nosuch_1" in proc.stderr
+
+
+def test_row_fits_the_kit_rules():
+    assert tech.check_row() == []
+    assert tech.rule("M1.b") == tech.rule("M1_b") > 0
+    with pytest.raises(tech.KitError):
+        tech.rule("NoSuchRule_z")
