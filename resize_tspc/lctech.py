@@ -108,7 +108,9 @@ def values(use_metal2: bool = False) -> dict:
         # The JSON has no M2.c1 entry; the Metal2 end cap equals V1.c1.
         ("metal2", "via1"): rule("V1_c1"),
     }
-    layers = {"poly": "hv", "metal1": "hv"}
+    # Diffusion must be a routing layer for its contacts to become terminals;
+    # with no direction it carries no wires.
+    layers = {"ndiffusion": "", "pdiffusion": "", "poly": "hv", "metal1": "hv"}
     wire = {"poly": GATE_LENGTH, "metal1": rule("M1_a")}
     weight = {"poly": WEIGHT_POLY, "metal1": WEIGHT_METAL1}
     if use_metal2:

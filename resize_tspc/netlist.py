@@ -135,3 +135,13 @@ def to_cdl(cell: Cell) -> str:
                      f"W={m.w:g}u L={m.l:g}u")
     lines += [".ENDS", ""]
     return "\n".join(lines)
+
+
+def to_ngspice(cell: Cell) -> str:
+    """The schematic for ngspice: the kit's sg13_lv devices are subcircuits (X lines)."""
+    lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
+    for m in cell.devices:
+        lines.append(f"X{m.name} {m.drain} {m.gate} {m.source} {m.bulk} {m.model} "
+                     f"w={m.w:g}u l={m.l:g}u")
+    lines += [".ends", ""]
+    return "\n".join(lines)

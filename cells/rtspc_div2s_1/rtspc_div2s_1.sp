@@ -8,7 +8,8 @@ MN1 A2 Q VSS VSS sg13_lv_nmos W=0.30 L=0.13
 MP3 B1 A1 VDD VDD sg13_lv_pmos W=0.30 L=0.13
 MN2 B1 CLK B2 VSS sg13_lv_nmos W=0.30 L=0.13
 MN3 B2 A2 VSS VSS sg13_lv_nmos W=0.30 L=0.13
-* feedback inverter from the full-swing node B1: D = not B1 toggles the state each rising edge
+* split-input output stage: PMOS driven by B1, NMOS by B2. While CLK is low B1 can only rise and B2
+* only fall, which can only switch this stage off: its output holds the state (Fig. 5 principle)
 MP4 Q B1 VDD VDD sg13_lv_pmos W=0.30 L=0.13
-MN4 Q B1 VSS VSS sg13_lv_nmos W=0.30 L=0.13
+MN4 Q B2 VSS VSS sg13_lv_nmos W=0.30 L=0.13
 .ends
