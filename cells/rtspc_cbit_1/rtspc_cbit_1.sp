@@ -12,7 +12,10 @@ MN3 B2 A2 VSS VSS sg13_lv_nmos W=0.30 L=0.13
 * only fall, which can only switch this stage off: its output holds the state (Fig. 5 principle)
 MP4 FB B1 VDD VDD sg13_lv_pmos W=0.30 L=0.13
 MN4 FB B2 VSS VSS sg13_lv_nmos W=0.30 L=0.13
-* output inverter: keeps the next bit's clock load off the feedback loop
-MP5 Q FB VDD VDD sg13_lv_pmos W=1.12 L=0.13
-MN5 Q FB VSS VSS sg13_lv_nmos W=0.74 L=0.13
+* output buffer: a small inverter keeps load off the feedback node, a larger one gives the next
+* bit's clock sharp edges (both split-output stages conduct while a slow clock edge is mid-rail)
+MP5 QB FB VDD VDD sg13_lv_pmos W=0.30 L=0.13
+MN5 QB FB VSS VSS sg13_lv_nmos W=0.30 L=0.13
+MP6 Q QB VDD VDD sg13_lv_pmos W=1.12 L=0.13
+MN6 Q QB VSS VSS sg13_lv_nmos W=0.74 L=0.13
 .ends

@@ -1,0 +1,175 @@
+"""Post-layout function: the extracted cells against their Verilog models.
+
+One stimulus, two simulators: ngspice runs the extracted netlist, Icarus runs
+the behavioural model; both are sampled at the same instants (just before each
+next clock edge) and compared bit by bit. The dynamic TSPC cells power up in
+an unknown state, so the Verilog state is set to what ngspice shows before the
+first clock edge.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "cells"
+SLEW = 20e-12
+T_FIRST = 1e-9       # first rising clock edge (lets the supply and nodes settle)
+
+
+@dataclass
+class Bench:
+    """A function bench: cell instances on named nets, outputs to compare."""
+    name: str
+    cells: list[str]
+    instances: list[tuple[str, str, dict[str, str]]]   # (instance, cell, pin -> net)
+    outputs: list[str]
+    data_bits: list[int] = field(default_factory=list)  # D stimulus, one bit per cycle
+    cycles: int = 16
+
+
+def lfsr_bits(n: int, seed: int = 0b1011) -> list[int]:
+    """A fixed pseudo-random bit sequence (x^4 + x^3 + 1), so D toggles and repeats."""
+    bits, s = [], seed
+    for _ in range(n):
+        bits.append(s & 1)
+        s = (s >> 1) | ((((s >> 0) ^ (s >> 1)) & 1) << 3)
+    return bits
+
+
+def benches() -> dict[str, Bench]:
+    data = lfsr_bits(16)
+    return {
+        "dff9n_data": Bench("dff9n_data", ["rtspc_dff9n_1"],
+                            [("X1", "rtspc_dff9n_1", {"D": "D", "CLK": "CLK", "QN": "QN"})], ["QN"], data),
+        "dff9_data": Bench("dff9_data", ["rtspc_dff9_1"],
+                           [("X1", "rtspc_dff9_1", {"D": "D", "CLK": "CLK", "Q": "Q"})], ["Q"], data),
+        "dff9n_toggle": Bench("dff9n_toggle", ["rtspc_dff9n_1"],
+                              [("X1", "rtspc_dff9n_1", {"D": "QN", "CLK": "CLK", "QN": "QN"})], ["QN"]),
+        "div2s_toggle": Bench("div2s_toggle", ["rtspc_div2s_1"],
+                              [("X1", "rtspc_div2s_1", {"CLK": "CLK", "Q": "Q"})], ["Q"]),
+        "cbit_ripple4": Bench("cbit_ripple4", ["rtspc_cbit_1"],
+                              [(f"X{k}", "rtspc_cbit_1", {"CLK": "CLK" if k == 0 else f"Q{k - 1}", "Q": f"Q{k}"})
+                               for k in range(4)], ["Q0", "Q1", "Q2", "Q3"], cycles=20),
+    }
+
+
+def spec(cell: str) -> dict:
+    return tomllib.loads((CELLS_DIR / cell / "spec.toml").read_text())
+
+
+def subckt_pins(netlist: Path, cell: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise spice.SimError(f"{netlist} holds no .subckt {cell}")
+
+
+def _instance_line(inst: str, cell: str, nets: dict[str, str], netlist: Path) -> str:
+    order = subckt_pins(netlist, cell)
+    connected = dict(nets, VDD="VDD", VSS="VSS")
+    missing = [p for p in order if p not in connected]
+    if missing:
+        raise spice.SimError(f"{cell}: bench does not connect pin(s) {missing}")
+    return f"{inst} {' '.join(connected[p] for p in order)} {cell}"
+
+
+def _times(bench: Bench, period: float):
+    edges = [T_FIRST + k * period for k in range(bench.cycles)]
+    before_first = T_FIRST - 0.1 * period
+    samples = [e + 0.9 * period for e in edges]
+    return edges, before_first, samples
+
+
+def _data_pwl(bits: list[int], edges: list[float], period: float, vdd: float) -> str:
+    """D settles half a period before each rising edge."""
+    points = [(0.0, bits[0] * vdd)]
+    for k in range(1, len(bits)):
+        t = edges[k] - period / 2
+        points += [(t, bits[k - 1] * vdd), (t + SLEW, bits[k] * vdd)]
+    return "VD D 0 PWL(" + " ".join(f"{t:.4g} {v:g}" for t, v in points) + ")"
+
+
+def run_spice(bench: Bench, corner_name: str, netlists: dict[str, Path], run_dir: Path,
+              freq_mhz: float) -> tuple[list[int], list[list[int]], float]:
+    """ngspice samples: (state before the first edge, per-cycle output bits, min/max swing)."""
+    corner = spice.corner(corner_name)
+    period = 1e-6 / freq_mhz
+    edges, before_first, samples = _times(bench, period)
+    loads = [f"CL{n} {n} 0 2f" for n in bench.outputs]
+    sources = [_data_pwl(bench.data_bits, edges, period, corner.vdd)] if bench.data_bits else []
+    deck = spice.fill("function.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+                      includes="\n".join(f".include {netlists[c].resolve()}" for c in bench.cells),
+                      period=f"{period:.6g}", slew=f"{SLEW:.3g}", high=f"{period / 2 - SLEW:.6g}",
+                      t_first=f"{T_FIRST:.3g}", t_first_start=f"{T_FIRST - SLEW / 2:.6g}",
+                      sources="\n".join(sources + loads),
+                      instances="\n".join(_instance_line(i, c, n, netlists[c]) for i, c, n in bench.instances),
+                      tstep="10p", tstop=f"{samples[-1] + 0.05 * period:.6g}",
+                      datafile="samples.txt", probes=" ".join(f"v({n})" for n in bench.outputs))
+    spice.run(deck, run_dir, bench.name)
+    wave = spice.read_wrdata(run_dir / "samples.txt", bench.outputs)
+    half = corner.vdd / 2
+
+    def bits_at(t: float) -> list[int]:
+        return [int(np.interp(t, wave["time"], wave[n]) > half) for n in bench.outputs]
+
+    settled = wave["time"] > T_FIRST
+    swing = min(float(np.ptp(wave[n][settled])) for n in bench.outputs) / corner.vdd
+    return bits_at(before_first), [bits_at(t) for t in samples], swing
+
+
+def run_verilog(bench: Bench, initial: list[int], freq_mhz: float, run_dir: Path) -> list[list[int]]:
+    """Icarus on the behavioural models, same clock, stimulus and sampling instants."""
+    period_ps = round(1e6 / freq_mhz)
+    edges, before_first, samples = _times(bench, period_ps * 1e-12)
+    lines = ["`timescale 1ps/1ps", "module tb;", "  reg CLK = 0;", "  reg D = 0;"]
+    nets = sorted({n for _, _, m in bench.instances for n in m.values()} - {"CLK", "D"})
+    lines += [f"  wire {n};" for n in nets]
+    for inst, cell, pins in bench.instances:
+        lines.append(f"  {cell} {inst}(" + ", ".join(f".{p}({n})" for p, n in pins.items()) + ");")
+    lines.append("  initial begin")
+    # the power-up state, taken from ngspice before the first edge
+    for (inst, cell, pins), value in zip(_stateful(bench), initial):
+        model = spec(cell)["model"]
+        state = value if model["state_is_output"] else 1 - value
+        lines.append(f"    {inst}.{model['state']} = 1'b{state};")
+    lines.append("  end")
+    t_first_ps = round(T_FIRST * 1e12)
+    lines.append(f"  initial begin #{t_first_ps}; forever begin CLK = 1; #{period_ps // 2}; CLK = 0; #{period_ps - period_ps // 2}; end end")
+    if bench.data_bits:
+        lines.append("  initial begin")
+        lines.append(f"    D = {bench.data_bits[0]};")
+        for k in range(1, len(bench.data_bits)):
+            lines.append(f"    #({round((edges[k] - edges[k - 1]) * 1e12) if k > 1 else t_first_ps + period_ps // 2}) D = {bench.data_bits[k]};")
+        lines.append("  end")
+    lines.append("  initial begin")
+    previous = 0
+    for t in samples:
+        t_ps = round(t * 1e12)
+        lines.append(f"    #{t_ps - previous} $display(\"%b\", {{{', '.join(bench.outputs)}}});")
+        previous = t_ps
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tb = run_dir / f"{bench.name}_tb.v"
+    tb.write_text("\n".join(lines))
+    models = [str(CELLS_DIR / c / f"{c}.v") for c in sorted(set(bench.cells))]
+    exe = run_dir / f"{bench.name}.vvp"
+    subprocess.run(["iverilog", "-o", str(exe), str(tb), *models], check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True).stdout
+    rows = [l.strip() for l in out.splitlines() if re.fullmatch(r"[01xz]+", l.strip())]
+    return [[int(c) if c in "01" else -1 for c in row] for row in rows]
+
+
+def _stateful(bench: Bench):
+    """Instances whose power-up state must be copied (one output each, in output order)."""
+    if bench.data_bits:
+        return []
+    return bench.instances

@@ -1,0 +1,17 @@
+* Function bench: a clocked stimulus drives the extracted cell(s); outputs are
+* sampled by the flow at the same instants as the Verilog model's.
+* Filled in by resize_tspc.function (dollar placeholders).
+.lib cornerMOSlv.lib $corner_lib
+.temp $temp
+$includes
+VDD VDD 0 $vdd
+VSS VSS 0 0
+* clock: period $period, $slew edges, first rising edge at $t_first
+VCLK CLK 0 PULSE(0 $vdd $t_first_start $slew $slew $high $period)
+$sources
+$instances
+.control
+tran $tstep $tstop
+wrdata $datafile $probes
+.endc
+.end
