@@ -5,14 +5,15 @@ import argparse
 import sys
 import time
 
-from . import checks, flow, netlist, tech
+from . import checks, flow, netlist, pex, spice, tech
 
 STAGES = ("cells", "drc", "lvs", "xor", "report")
+LATER_STAGES = ("pex", "sim")   # post-layout (issue 3): not yet part of "all"
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="resize-tspc", description=__doc__)
-    parser.add_argument("stages", nargs="+", choices=STAGES + ("all",), help="flow stages, run in the order given")
+    parser.add_argument("stages", nargs="+", choices=STAGES + LATER_STAGES + ("all",), help="flow stages, run in the order given")
     parser.add_argument("--cell", action="append", help="limit cells/lvs to these cells (repeatable)")
     args = parser.parse_args(argv)
     stages = STAGES if "all" in args.stages else args.stages
@@ -33,12 +34,16 @@ def main(argv: list[str] | None = None) -> int:
                 flow.stage_lvs(args.cell)
             elif stage == "xor":
                 flow.stage_xor()
+            elif stage == "pex":
+                flow.stage_pex(args.cell)
+            elif stage == "sim":
+                flow.stage_sim()
             elif stage == "report":
                 from . import report
                 print(report.write_cells_report())
                 print(report.write_abutment_png())
             print(f"== {stage} done in {time.monotonic() - start:.1f} s", flush=True)
-    except (tech.KitError, netlist.NetlistError, checks.CheckError, flow.StageError, DrawError) as err:
+    except (tech.KitError, netlist.NetlistError, checks.CheckError, flow.StageError, pex.PexError, spice.SimError, DrawError) as err:
         print(f"resize-tspc: error: {err}", file=sys.stderr)
         return 2
     return 0

@@ -121,3 +121,96 @@ def stage_xor() -> dict:
     if pairs:
         raise StageError(f"cells equal to kit cells: {pairs}")
     return {"equal_pairs": pairs}
+
+
+PEX_DIR = BUILD / "pex"
+REFERENCE = "sg13g2_dfrbp_1"     # the kit's flip-flop every cell is measured beside
+
+
+def _reference_sources() -> tuple[Path, Path]:
+    """The kit's dfrbp_1 layout and CDL, written to the build folder (never into git)."""
+    import klayout.db as db
+    ref_dir = PEX_DIR / "ref"
+    ref_dir.mkdir(parents=True, exist_ok=True)
+    gds, cdl = ref_dir / f"{REFERENCE}.gds", ref_dir / f"{REFERENCE}.cdl"
+    kit = db.Layout()
+    kit.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
+    one = db.Layout()
+    one.dbu = kit.dbu
+    one.create_cell(REFERENCE).copy_tree(kit.cell(REFERENCE))
+    one.write(str(gds))
+    text = tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
+    start = text.index(f".SUBCKT {REFERENCE} ")
+    cdl.write_text(text[start:text.index(".ENDS", start) + len(".ENDS")] + "\n")
+    return gds, cdl
+
+
+def _pex_one(name: str) -> dict:
+    from . import pex
+    start = time.monotonic()
+    if name == REFERENCE:
+        gds, cdl = _reference_sources()
+        pins = None
+    else:
+        cell = schematic(name)
+        gds = _need(GDS_DIR / f"{name}.gds", "cells")
+        cdl = PEX_DIR / f"{name}.cdl"
+        cdl.parent.mkdir(parents=True, exist_ok=True)
+        cdl.write_text(netlist.to_cdl(cell))
+        pins = cell.pins
+    result = pex.extract(name, gds, cdl, PEX_DIR / f"{name}.pex.spice", tie_butted=name == REFERENCE)
+    if pins:
+        pex.check_netlist(name, result.path, pins)
+    return {"devices": result.devices, "resistors": result.resistors, "capacitors": result.capacitors,
+            "seconds": round(time.monotonic() - start, 1)}
+
+
+def stage_pex(selected: list[str] | None = None) -> dict:
+    """klayout-pex RC extraction of every cell with devices, and of the kit reference."""
+    names = [n for n in cell_names(selected) if schematic(n).devices] + [REFERENCE]
+    results = {}
+    with ProcessPoolExecutor(jobs()) as pool:
+        for name, res in zip(names, pool.map(_pex_one, names)):
+            print(f"[pex] {name}: {res['devices']} devices, {res['resistors']} R, "
+                  f"{res['capacitors']} C ({res['seconds']} s)", flush=True)
+            results[name] = res
+    _write_json(PEX_DIR / "results.json", results)
+    return results
+
+
+def _function_one(job: tuple[str, str]) -> dict:
+    from . import function
+    bench_name, corner = job
+    bench = function.benches()[bench_name]
+    cell = bench.cells[0]
+    freq = function.spec(cell)["rated"][corner]
+    netlists = {c: _need(PEX_DIR / f"{c}.pex.spice", "pex") for c in bench.cells}
+    run_dir = BUILD / "sim" / "function" / f"{bench_name}_{corner}"
+    start = time.monotonic()
+    initial, spice_bits, swing = function.run_spice(bench, corner, netlists, run_dir, freq)
+    model_bits = function.run_verilog(bench, initial, freq, run_dir)
+    mismatches = [k for k, (a, b) in enumerate(zip(spice_bits, model_bits)) if a != b]
+    if len(spice_bits) != len(model_bits):
+        mismatches.append(min(len(spice_bits), len(model_bits)))
+    return {"bench": bench_name, "corner": corner, "mhz": freq, "cycles": len(spice_bits),
+            "mismatched_cycles": mismatches, "swing": round(swing, 3),
+            "spice": ["".join(map(str, r)) for r in spice_bits],
+            "model": ["".join("x" if v < 0 else str(v) for v in r) for r in model_bits],
+            "seconds": round(time.monotonic() - start, 1)}
+
+
+def stage_sim(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
+    """Post-layout function: every TSPC bench against its Verilog model at each corner."""
+    from . import function
+    jobs_list = [(b, c) for b in function.benches() for c in corners]
+    results = {}
+    with ProcessPoolExecutor(jobs()) as pool:
+        for res in pool.map(_function_one, jobs_list):
+            verdict = "match" if not res["mismatched_cycles"] else f"MISMATCH at cycles {res['mismatched_cycles']}"
+            print(f"[sim] {res['bench']} {res['corner']} {res['mhz']} MHz: {verdict} ({res['seconds']} s)", flush=True)
+            results[f"{res['bench']}_{res['corner']}"] = res
+    _write_json(BUILD / "sim" / "function.json", results)
+    bad = [k for k, r in results.items() if r["mismatched_cycles"]]
+    if bad:
+        raise StageError(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
+    return results
