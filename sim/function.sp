@@ -4,14 +4,16 @@
 .lib cornerMOSlv.lib $corner_lib
 .temp $temp
 $includes
-VDD VDD 0 $vdd
+* the supply ramps up from 0 (a power-up, as in silicon): no DC operating point is
+* needed for the dynamic, floating nodes
+VDD VDD 0 PWL(0 0 100p $vdd)
 VSS VSS 0 0
 * clock: period $period, $slew edges, first rising edge at $t_first
 VCLK CLK 0 PULSE(0 $vdd $t_first_start $slew $slew $high $period)
 $sources
 $instances
 .control
-tran $tstep $tstop
+tran $tstep $tstop uic
 wrdata $datafile $probes
 .endc
 .end
