@@ -81,8 +81,17 @@ class LvsResult:
 _STATUS = re.compile(r"\|\s*Status\s*\|\s*(\w+)")
 
 
-def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
-    """Kit LVS (run_lvs.py) of a layout against a CDL schematic, W and L included."""
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, pins: list[str] | None = None) -> LvsResult:
+    """Kit LVS (run_lvs.py) of a layout against a CDL schematic, W and L included.
+
+    A cell without devices (fill, tap) has nothing to compare: the kit deck
+    extracts an empty netlist and says FAIL. For those (`pins` given) the
+    conductors are traced with klayout.db instead: each pin's label must sit on
+    its own net (the rails are not shorted, every pin is drawn).
+    """
+    if pins is not None:
+        run_dir.mkdir(parents=True, exist_ok=True)
+        return LvsResult(topcell, "PASS" if _pins_on_separate_nets(gds, topcell, pins) else "FAIL", run_dir)
     script = tech.kit_path(*tech.KLAYOUT_TECH, "lvs", "run_lvs.py")
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [kit_python(), str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
@@ -94,3 +103,25 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     if not found:
         raise CheckError(f"{topcell}: kit LVS printed no Status line (exit {proc.returncode}); see {log}")
     return LvsResult(topcell, found[-1], log)
+
+
+
+def _pins_on_separate_nets(gds: Path, topcell: str, pins: list[str]) -> bool:
+    """Trace Activ-Cont-Metal1-Via1-Metal2 and find the net under each pin label."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(topcell), []))
+    def layer(name):
+        return l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+    labels = l2n.make_text_layer(layout.layer(*tech.LAYERS["Metal1.text"]), "labels")
+    chain = [layer(n) for n in ("Activ", "Cont", "Metal1", "Via1", "Metal2")]
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a)
+        l2n.connect(a, b)
+    l2n.connect(chain[-1])
+    l2n.connect(chain[2], labels)
+    l2n.extract_netlist()
+    top = l2n.netlist().circuit_by_name(topcell)
+    nets = [top.net_by_name(p) if top else None for p in pins]
+    return all(n is not None for n in nets) and len({n.cluster_id for n in nets}) == len(pins)

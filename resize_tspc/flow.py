@@ -63,7 +63,18 @@ def stage_cells(selected: list[str] | None = None) -> dict:
     names = cell_names(selected)
     for name in names:          # every schematic must read before any layout is touched
         schematic(name)
-    return draw.draw_library(names, CELLS_DIR, GDS_DIR)
+    start = time.monotonic()
+    drawn = draw.draw_library(names, CELLS_DIR, GDS_DIR, jobs=os.cpu_count() or 1, library=cell_names())
+    summary = {"seconds": round(time.monotonic() - start, 1), "cells": {
+        n: {"width": round(d.width, 3), "height": tech.ROW.height, "sites": round(d.width / tech.ROW.site_width),
+            "devices": len(schematic(n).devices), "generator": d.method, "seconds": round(d.seconds, 1)}
+        for n, d in drawn.items()}}
+    old = GDS_DIR / "draw.json"
+    if selected and old.exists():     # keep the other cells' figures from their last drawing
+        kept = json.loads(old.read_text())["cells"]
+        summary["cells"] = {**kept, **summary["cells"]}
+    _write_json(old, summary)
+    return summary
 
 
 def stage_drc() -> dict:
@@ -95,8 +106,10 @@ def _lvs_one(name: str) -> dict:
     cdl.write_text(netlist.to_cdl(cell))
     gds = _need(GDS_DIR / f"{name}.gds", "cells")
     start = time.monotonic()
-    result = checks.run_lvs(gds, cdl, name, run_dir / "kit")
-    return {"status": result.status, "seconds": round(time.monotonic() - start, 1)}
+    deviceless = None if cell.devices else cell.pins
+    result = checks.run_lvs(gds, cdl, name, run_dir / "kit", pins=deviceless)
+    return {"status": result.status, "seconds": round(time.monotonic() - start, 1),
+            "compared": "netlists" if cell.devices else "rails only (no devices)"}
 
 
 def stage_lvs(selected: list[str] | None = None) -> dict:
@@ -106,8 +119,11 @@ def stage_lvs(selected: list[str] | None = None) -> dict:
         for name, res in zip(names, pool.map(_lvs_one, names)):
             print(f"[lvs] {name}: {res['status']} ({res['seconds']} s)", flush=True)
             results[name] = res
-    _write_json(BUILD / "lvs" / "results.json", results)
-    failed = [n for n, r in results.items() if r["status"] != "PASS"]
+    path = BUILD / "lvs" / "results.json"
+    if selected and path.exists():   # keep the other cells' verdicts from their last run
+        results = {**json.loads(path.read_text()), **results}
+    _write_json(path, results)
+    failed = [n for n in names if results[n]["status"] != "PASS"]
     if failed:
         raise StageError(f"kit LVS failed for {', '.join(failed)}")
     return results

@@ -12,6 +12,7 @@ kit's GDS numbers.
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from .tech import DBU, GATE_LENGTH, ROW, rule
@@ -32,18 +33,30 @@ def dbu(um: float) -> int:
 
 
 def contact_pad() -> float:
-    """Metal1 square lclayout draws over a Cont: Cnt.a with M1.c side enclosure.
+    """Metal1 over a Cont with the M1.c1 end cap on every side.
 
-    The M1.c1 end caps come from the wires: lclayout extends every Metal1
-    wire by half its width (M1.a/2 > M1.c1) past its end nodes, and a wire
-    is as wide as a Cont, so each contact sees end caps along its wire.
+    lclayout ends a wire only half its width past a node, so a Metal1 wire
+    as narrow as the Cont (M1.a) would leave wire ends and corners without
+    the M1.c1 end cap. We therefore route Metal1 at this width: every
+    contact is enclosed on all sides, and since every contact sits on a
+    Metal1 node of this width, the router's node spacing (M1.b plus the
+    two half widths) also keeps contact pads of different nets M1.b apart
+    (a narrower wire than the pad is what gave the M1.b errors).
     """
-    return rule("Cnt_a") + 2 * rule("M1_c")
+    return rule("Cnt_a") + 2 * rule("M1_c1")
+
+
+def via1_enclosure() -> float:
+    """Metal1 around a Via1 on every side: the V1.c1 end cap, or more so that
+    a Via1 pad alone (a contact-to-Metal2 hop) still has the M1.d area."""
+    g = rule("grid")
+    need = (rule("M1_d") ** 0.5 - rule("V1_a")) / 2
+    return max(rule("V1_c1"), math.ceil(need / g - 1e-9) * g)
 
 
 def via1_pad() -> float:
-    """Metal1 square drawn over a Via1: V1.a plus V1.c1 end caps."""
-    return rule("V1_a") + 2 * rule("V1_c1")
+    """Metal1 square drawn over a Via1."""
+    return rule("V1_a") + 2 * via1_enclosure()
 
 
 def transistor_offset() -> float:
@@ -65,11 +78,6 @@ def transistor_offset() -> float:
 def values(use_metal2: bool = False) -> dict:
     """All technology values lclayout reads, in database units."""
     cont, m1 = rule("Cnt_a"), rule("M1_b")
-    # Metal1 pads of two different via layers must keep M1.b between pads,
-    # lclayout only knows this for vias of one layer, so state it per pair.
-    pad = {"poly_contact": contact_pad(), "ndiff_contact": contact_pad(),
-           "pdiff_contact": contact_pad(), "via1": via1_pad()}
-    vias = list(pad) if use_metal2 else list(pad)[:3]
     sp = {
         ("ndiffusion", "ndiffusion"): rule("Act_b"),
         ("pdiffusion", "pdiffusion"): rule("Act_b"),
@@ -85,13 +93,10 @@ def values(use_metal2: bool = False) -> dict:
         ("poly", "pdiff_contact"): rule("Cnt_f"),
         ("metal1", "metal1"): m1,
     }
-    for i, a in enumerate(vias):
-        for b in vias[i:]:
-            if a == b:
-                sp[(a, a)] = rule("V1_b") if a == "via1" else rule("Cnt_b")
-            else:
-                sp[(a, b)] = m1 + (pad[a] + pad[b]) / 2
+    for a in ("poly_contact", "ndiff_contact", "pdiff_contact"):
+        sp[(a, a)] = rule("Cnt_b")
     if use_metal2:
+        sp[("via1", "via1")] = rule("V1_b")
         sp[("metal2", "metal2")] = rule("Mn_b")
 
     enc = {
@@ -101,21 +106,23 @@ def values(use_metal2: bool = False) -> dict:
         ("pplus", "pdiff_contact"): rule("Cnt_c"),
         ("poly", "poly_contact"): rule("Cnt_d"),
         ("nwell", "pdiffusion"): rule("NW_c"),
-        ("metal1", "ndiff_contact"): rule("M1_c"),
-        ("metal1", "pdiff_contact"): rule("M1_c"),
-        ("metal1", "poly_contact"): rule("M1_c"),
-        ("metal1", "via1"): rule("V1_c1"),
-        # The JSON has no M2.c1 entry; the Metal2 end cap equals V1.c1.
-        ("metal2", "via1"): rule("V1_c1"),
+        ("metal1", "ndiff_contact"): rule("M1_c1"),
+        ("metal1", "pdiff_contact"): rule("M1_c1"),
+        ("metal1", "poly_contact"): rule("M1_c1"),
+        ("metal1", "via1"): via1_enclosure(),
+        # Same pad on Metal2: covers M2.c / M2.c1 (not in the JSON) and M2.d.
+        ("metal2", "via1"): via1_enclosure(),
     }
     # Diffusion must be a routing layer for its contacts to become terminals;
     # with no direction it carries no wires.
     layers = {"ndiffusion": "", "pdiffusion": "", "poly": "hv", "metal1": "hv"}
-    wire = {"poly": GATE_LENGTH, "metal1": rule("M1_a")}
+    # With Metal2, Metal1 is as wide as a Via1 pad: a pad wider than its wire
+    # leaves notches (M1.b) at bends; the same holds for Metal2.
+    wire = {"poly": GATE_LENGTH, "metal1": via1_pad() if use_metal2 else contact_pad()}
     weight = {"poly": WEIGHT_POLY, "metal1": WEIGHT_METAL1}
     if use_metal2:
         layers["metal2"] = "hv"
-        wire["metal2"] = rule("Mn_a")
+        wire["metal2"] = via1_pad()
         weight["metal2"] = WEIGHT_METAL2
     tracks = round(ROW.height / ROW.track_pitch)
     return {
@@ -142,7 +149,9 @@ def values(use_metal2: bool = False) -> dict:
                      "pdiff_contact": dbu(cont), "via1": dbu(rule("V1_a"))},
         "minimum_width": {"metal1": dbu(rule("M1_a")), "poly": dbu(GATE_LENGTH)},
         "minimum_notch": {"metal1": dbu(m1), "poly": dbu(rule("Gat_b"))},
-        "min_area": {"metal1": int(round(rule("M1_d") / DBU ** 2))},
+        # M1.d is met on grid by resize_tspc.draw; lclayout's SMT fixer
+        # often finds no solution and leaves off-grid shapes.
+        "min_area": {},
         "routing_layers": layers,
         "wire_width": {k: dbu(v) for k, v in wire.items()},
         "wire_width_horizontal": {k: dbu(v) for k, v in wire.items()},

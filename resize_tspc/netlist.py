@@ -145,3 +145,14 @@ def to_ngspice(cell: Cell) -> str:
                      f"w={m.w:g}u l={m.l:g}u")
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def to_lclayout(cell: Cell) -> str:
+    """The schematic as lclayout reads it: it picks the device type from the
+    model's first letter, so the kit's names become nmos/pmos."""
+    lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
+    for m in cell.devices:
+        model = "nmos" if m.is_nmos else "pmos"
+        lines.append(f"{m.name} {m.drain} {m.gate} {m.source} {m.bulk} {model} W={m.w:g}u L={m.l:g}u")
+    lines += [".ends", ""]
+    return "\n".join(lines)

@@ -43,14 +43,24 @@ def test_no_cell_equals_a_kit_cell(built):
 
 
 def test_pins_on_the_routing_grid(built):
-    """Signal pins are Metal1 pin shapes that hold a grid line x = site/2 + k*site."""
+    """Every signal pin's label sits on a vertical track x = site/2 + k*site and a
+    horizontal track, inside its Metal1 pin shape with room for a Via1 pad."""
+    a = tech.rule("V1_a") / 2 + tech.rule("V1_c")
+    b = tech.rule("V1_a") / 2 + tech.rule("V1_c1")
     for name in CELLS:
         layout = db.Layout()
         layout.read(str(flow.GDS_DIR / f"{name}.gds"))
         top = layout.top_cell()
         pins = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal1.pin"])))
-        labels = {t.string for t in top.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).each() if t.is_text()
-                  for t in [t.text]}
+        texts = {s.text.string: s.text for s in top.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).each()
+                 if s.is_text()}
+        assert {"VDD", "VSS"} <= set(texts), name
         for pin in flow.schematic(name).signal_pins:
-            assert pin in labels, (name, pin)
-        assert {"VDD", "VSS"} <= labels, name
+            assert pin in texts, (name, pin)
+            x, y = texts[pin].x * layout.dbu, texts[pin].y * layout.dbu
+            track = (x - tech.ROW.site_width / 2) / tech.ROW.site_width
+            assert abs(track - round(track)) < 1e-6, (name, pin, x)
+            row_track = y / tech.ROW.track_pitch
+            assert abs(row_track - round(row_track)) < 1e-6, (name, pin, y)
+            pads = [db.DBox(x - a, y - b, x + a, y + b), db.DBox(x - b, y - a, x + b, y + a)]
+            assert any((db.Region(p.to_itype(layout.dbu)) - pins).is_empty() for p in pads), (name, pin)
