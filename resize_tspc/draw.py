@@ -189,13 +189,11 @@ def wants_metal2(cell: str, cells_dir: Path) -> bool:
 # ------------------------------------------------------------ lclayout -----
 
 def lclayout_exe() -> Path:
-    """lclayout's entry point in the project venv, else the shared one."""
-    here = Path(__file__).resolve().parents[1]
-    for venv in (here / "venvs" / "lclayout", Path("/work/venvs/lclayout")):
-        exe = venv / "bin" / "lclayout"
-        if exe.is_file():
-            return exe
-    raise DrawError("lclayout: no venv with lclayout found (venvs/lclayout)")
+    """lclayout's entry point in the project's venv (made by `make setup`)."""
+    exe = Path(__file__).resolve().parents[1] / "venvs" / "lclayout" / "bin" / "lclayout"
+    if not exe.is_file():
+        raise DrawError(f"lclayout: {exe} not found: run 'make setup'")
+    return exe
 
 
 def no_aslr() -> list[str]:

@@ -1,4 +1,6 @@
 """Each check proves it can fail on a deliberately broken input."""
+import re
+
 import klayout.db as db
 
 from resize_tspc import checks, netlist, tech, xor
@@ -46,11 +48,31 @@ def test_lvs_catches_wrong_width(built, tmp_path):
     assert result.status == "FAIL"
 
 
-def test_lvs_catches_swapped_inputs(built, tmp_path):
-    """NAND2 stack order is not symmetric in the layout: A is the device at the output."""
-    cell = netlist.parse(GDS_DIR.parent.parent / "cells" / "rtspc_nand2_1" / "rtspc_nand2_1.sp")
-    text = netlist.to_cdl(cell).replace(".SUBCKT rtspc_nand2_1 A B", ".SUBCKT rtspc_nand2_1 B A")
-    cdl = tmp_path / "nand.cdl"
+def test_lvs_catches_swapped_d_and_clk(built, tmp_path):
+    """D and CLK of the 9T latch are not interchangeable (NAND2 inputs would be:
+    the kit deck merges a series stack, so their order cannot show)."""
+    cell = netlist.parse(GDS_DIR.parent.parent / "cells" / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp")
+    header, body = netlist.to_cdl(cell).split("\n", 1)
+    # the devices that D drives now hang on CLK and the other way round
+    body = re.sub(r"\b(D|CLK)\b", lambda m: {"D": "CLK", "CLK": "D"}[m.group(1)], body)
+    text = header + "\n" + body
+    assert text != netlist.to_cdl(cell)
+    cdl = tmp_path / "dff9n.cdl"
     cdl.write_text(text)
-    result = checks.run_lvs(GDS_DIR / "rtspc_nand2_1.gds", cdl, "rtspc_nand2_1", tmp_path / "lvs")
+    result = checks.run_lvs(GDS_DIR / "rtspc_dff9n_1.gds", cdl, "rtspc_dff9n_1", tmp_path / "lvs")
     assert result.status == "FAIL"
+
+
+def test_rail_check_catches_short(built, tmp_path):
+    """A deviceless cell with its rails shorted by a Metal1 bar."""
+    layout = db.Layout()
+    layout.read(str(GDS_DIR / "rtspc_fill_2.gds"))
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(db.DBox(0.4, 0, 0.6, tech.ROW.height))
+    broken = tmp_path / "short.gds"
+    layout.write(str(broken))
+    result = checks.run_lvs(broken, tmp_path / "unused.cdl", cell.name, tmp_path / "lvs", pins=["VDD", "VSS"])
+    assert result.status == "FAIL"
+    good = checks.run_lvs(GDS_DIR / "rtspc_fill_2.gds", tmp_path / "unused.cdl", cell.name, tmp_path / "lvs2",
+                          pins=["VDD", "VSS"])
+    assert good.status == "PASS"
