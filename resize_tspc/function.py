@@ -22,6 +22,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "cells"
 SLEW = 20e-12
 T_FIRST = 1e-9       # first rising clock edge (lets the supply and nodes settle)
+# The cells have no reset: after power-up their dynamic nodes may hold states
+# that no clock sequence produces. WARMUP clock cycles flush them before the
+# comparison starts (ngspice only; the model starts at the state found then).
+WARMUP = 2
 
 
 @dataclass
@@ -82,16 +86,16 @@ def _instance_line(inst: str, cell: str, nets: dict[str, str], netlist: Path) ->
     return f"{inst} {' '.join(connected[p] for p in order)} {cell}"
 
 
-def _times(bench: Bench, period: float):
-    edges = [T_FIRST + k * period for k in range(bench.cycles)]
-    before_first = T_FIRST - 0.1 * period
+def _times(bench: Bench, period: float, warmup: int = 0):
+    edges = [T_FIRST + (warmup + k) * period for k in range(bench.cycles)]
+    before_first = edges[0] - 0.1 * period
     samples = [e + 0.9 * period for e in edges]
     return edges, before_first, samples
 
 
 def _data_pwl(bits: list[int], edges: list[float], period: float, vdd: float) -> str:
     """D settles half a period before each rising edge."""
-    points = [(0.0, bits[0] * vdd)]
+    points = [(0.0, bits[0] * vdd)]       # D holds its first bit through the warm-up
     for k in range(1, len(bits)):
         t = edges[k] - period / 2
         points += [(t, bits[k - 1] * vdd), (t + SLEW, bits[k] * vdd)]
@@ -103,7 +107,7 @@ def run_spice(bench: Bench, corner_name: str, netlists: dict[str, Path], run_dir
     """ngspice samples: (state before the first edge, per-cycle output bits, min/max swing)."""
     corner = spice.corner(corner_name)
     period = 1e-6 / freq_mhz
-    edges, before_first, samples = _times(bench, period)
+    edges, before_first, samples = _times(bench, period, WARMUP)
     loads = [f"CL{n} {n} 0 2f" for n in bench.outputs]
     sources = [_data_pwl(bench.data_bits, edges, period, corner.vdd)] if bench.data_bits else []
     deck = spice.fill("function.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
