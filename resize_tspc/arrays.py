@@ -102,8 +102,16 @@ def charge_errors(report: Path, structures: list[Structure]) -> dict[str, dict[s
     numbers = re.compile(r"-?\d+(?:\.\d+)?")
     result: dict[str, dict[str, int]] = {s.label: {} for s in structures}
     result["outside"] = {}
-    for item in ET.parse(report).getroot().iter("item"):
+    root = ET.parse(report).getroot()
+    top = (root.findtext("top-cell") or "").strip()
+    for item in root.iter("item"):
         rule = (item.findtext("category") or "?").strip("'\"")
+        cell = (item.findtext("cell") or top).strip()
+        if cell != top:        # found inside a library cell: a fault of the cell itself
+            label = f"{cell} alone"
+            result.setdefault(label, {})
+            result[label][rule] = result[label].get(rule, 0) + 1
+            continue
         text = " ".join(v.text or "" for v in item.iter("value"))
         xy = [float(v) for v in numbers.findall(text)[:2]]
         label = "outside"

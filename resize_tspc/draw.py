@@ -52,7 +52,8 @@ class DrawError(RuntimeError):
 
 
 class PinOffGrid(DrawError):
-    """A routed cell whose pin cannot be reached on the block's routing grid."""
+    """A routed attempt that cannot be used (a pin off the routing grid, a
+    spacing below a rule): the next attempt is tried."""
 
 
 def um(x: float) -> int:
@@ -483,11 +484,26 @@ def draw_shapes(cell: str, cells_dir: Path) -> Drawn:
             fix_min_area(sh, cell)
             try:
                 pins = draw_pins(sh, s, width, labels)
-            except PinOffGrid as e:     # routable, but a pin misses the block's tracks: next attempt
+                screen_spacing(sh)
+            except PinOffGrid as e:     # routed, but unusable: next attempt
                 causes.append(f"{placer}: {e}")
                 continue
             return Drawn(cell, sh, width, f"lclayout/{placer}", time.monotonic() - t0, pins)
     raise DrawError(f"{cell}: lclayout failed ({'; '.join(causes)})")
+
+
+# Spacing rules lclayout's router has been seen to break (notches between
+# routed shapes); a quick klayout.db screen rejects such an attempt before the
+# kit DRC has to. The kit DRC stays the judge.
+SCREENED = (("GatPoly", "Gat_b"), ("Metal1", "M1_b"), ("Cont", "Cnt_b"), ("Metal2", "Mn_b"))
+
+
+def screen_spacing(sh: Shapes) -> None:
+    for layer, name in SCREENED:
+        region = sh.get(layer).merged()
+        found = region.space_check(um(rule(name))) + region.notch_check(um(rule(name)))
+        if not found.is_empty():
+            raise PinOffGrid(f"{layer} below {name.replace('_', '.')} ({found.count()} places)")
 
 
 def check_devices_fit(cell: str, sh: Shapes) -> None:

@@ -139,12 +139,18 @@ def run_verilog(bench: Bench, initial: list[int], freq_mhz: float, run_dir: Path
     lines += [f"  wire {n};" for n in nets]
     for inst, cell, pins in bench.instances:
         lines.append(f"  {cell} {inst}(" + ", ".join(f".{p}({n})" for p, n in pins.items()) + ");")
-    lines.append("  initial begin")
-    # the power-up state, taken from ngspice before the first edge
+    # The power-up state, taken from ngspice before the first compared edge. It is
+    # forced for 1 ps: setting it makes x->1 'edges' on the ripple chain's clocks,
+    # which must not toggle the next bit.
+    forced = []
     for (inst, cell, pins), value in zip(_stateful(bench), initial):
         model = spec(cell)["model"]
         state = value if model["state_is_output"] else 1 - value
-        lines.append(f"    {inst}.{model['state']} = 1'b{state};")
+        forced.append((f"{inst}.{model['state']}", state))
+    lines.append("  initial begin")
+    lines += [f"    force {path} = 1'b{state};" for path, state in forced]
+    lines.append("    #1;")
+    lines += [f"    release {path};" for path, _ in forced]
     lines.append("  end")
     t_first_ps = round(T_FIRST * 1e12)
     lines.append(f"  initial begin #{t_first_ps}; forever begin CLK = 1; #{period_ps // 2}; CLK = 0; #{period_ps - period_ps // 2}; end end")

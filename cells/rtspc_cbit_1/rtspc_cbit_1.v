@@ -3,7 +3,7 @@
 module rtspc_cbit_1(CLK, Q);
   input CLK;
   output Q;
-  reg state;  // the fed-back node; Q is its buffered copy
+  reg state;  // the fed-back node QN; Q is its inverse
   always @(posedge CLK) state <= ~state;
-  assign Q = state;
+  assign Q = ~state;
 endmodule
