@@ -8,7 +8,7 @@ import time
 from . import checks, flow, netlist, pex, spice, tech
 
 STAGES = ("cells", "drc", "lvs", "xor", "report")
-LATER_STAGES = ("pex", "sim")   # post-layout (issue 3): not yet part of "all"
+LATER_STAGES = ("pex", "sim", "measure", "postlayout")   # post-layout (issue 3): not yet part of "all"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -38,6 +38,11 @@ def main(argv: list[str] | None = None) -> int:
                 flow.stage_pex(args.cell)
             elif stage == "sim":
                 flow.stage_sim()
+            elif stage == "measure":
+                flow.stage_measure()
+            elif stage == "postlayout":
+                from . import postlayout
+                print(postlayout.write_report())
             elif stage == "report":
                 from . import report
                 print(report.write_cells_report())

@@ -230,3 +230,44 @@ def stage_sim(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
     if bad:
         raise StageError(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
     return results
+
+
+def _measure_one(job: tuple[str, str]) -> dict:
+    from . import measure
+    cell, corner = job
+    netlist_path = _need(PEX_DIR / f"{cell}.pex.spice", "pex")
+    run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}"
+    hook = measure.HOOKUPS[cell]
+    mode = "data" if hook.data else "toggle"
+    start = time.monotonic()
+    result: dict = {"cell": cell, "corner": corner, "delay_bench": mode, "delays": {}}
+    for slew in measure.SLEWS:
+        for cload in measure.LOADS:
+            w = measure.simulate(cell, netlist_path, corner, mode, measure.DELAY_MHZ[corner], run_dir,
+                                 slew=slew, cload=cload)
+            key = f"slew{slew * 1e12:.0f}ps_load{'inv1' if cload == 0 else f'inv1+{cload * 1e15:.0f}fF'}"
+            result["delays"][key] = measure.delays(w)
+    power_mode = "toggle" if hook.toggle else "data"
+    w = measure.simulate(cell, netlist_path, corner, power_mode, measure.ENERGY_MHZ[corner], run_dir)
+    result.update(energy_fj=measure.energy_per_cycle(w), energy_mhz=measure.ENERGY_MHZ[corner],
+                  energy_bench=power_mode, clk_cap_ff=measure.clock_pin_cap(w),
+                  leakage_nw=measure.leakage_nw(cell, netlist_path, corner, run_dir))
+    result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir) if hook.toggle else None
+    result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir) \
+        if hook.toggle and corner == "ss" else None
+    result["seconds"] = round(time.monotonic() - start, 1)
+    return result
+
+
+def stage_measure(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
+    """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches."""
+    from . import measure
+    jobs_list = [(c, k) for c in measure.HOOKUPS for k in corners]
+    results = {}
+    with ProcessPoolExecutor(jobs()) as pool:
+        for res in pool.map(_measure_one, jobs_list):
+            print(f"[measure] {res['cell']} {res['corner']}: fmax {res['fmax_mhz']} MHz, "
+                  f"{res['energy_fj']:.1f} fJ/cycle, CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s)", flush=True)
+            results[f"{res['cell']}_{res['corner']}"] = res
+    _write_json(BUILD / "sim" / "measure.json", results)
+    return results
