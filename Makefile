@@ -12,7 +12,7 @@ export PDK ?= ihp-sg13g2
 # The main job: build every cell from source and verify it in the kit's DRC and LVS.
 all: setup cells drc lvs xor report
 
-setup: venvs/.python-ok $(LCLAYOUT_PY)
+setup: venvs/.python-ok $(LCLAYOUT_PY) $(KPEX)
 
 venvs/.python-ok: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -43,3 +43,13 @@ test: setup
 
 clean:
 	rm -rf build
+
+# Post-layout (issue 3): extraction, function against the Verilog models, metrics, report.
+.PHONY: kpex pex sim measure postlayout
+kpex: $(KPEX)
+pex: setup $(KPEX)
+	$(RTSPC) pex
+sim measure: setup
+	$(RTSPC) $@
+postlayout: setup
+	$(RTSPC) postlayout

@@ -20,6 +20,7 @@ WARMUP = 2          # clock cycles after power-up that are not measured
 SLEWS = (20e-12, 100e-12)          # clock 0-100% edge times
 LOADS = (0.0, 10e-15)              # extra load beside the kit inv_1 input
 DELAY_MHZ = {"tt": 500.0, "ss": 250.0, "ff": 500.0}   # well below every cell's fmax
+HOLD_FLOOR_MHZ = 1e-3    # 1 kHz: the slowest clock the holding bisection tries
 ENERGY_MHZ = {"tt": 1000.0, "ss": 500.0, "ff": 1000.0}
 
 
@@ -63,8 +64,8 @@ def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, 
 
 def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, run_dir: Path,
              slew: float = SLEWS[0], cload: float = 0.0, cycles: int = 10, clock: str | None = None,
-             tstop: float | None = None, tstep: float | None = None) -> Wave:
-    """One bench run; mode 'data' (D alternates every cycle) or 'toggle'."""
+             tstop: float | None = None, tstep: float | None = None, data_level: float | None = None) -> Wave:
+    """One bench run; mode 'data' (D alternates every cycle, or rests at data_level) or 'toggle'."""
     from .function import subckt_pins
     corner = spice.corner(corner_name)
     hook = HOOKUPS[cell]
@@ -76,7 +77,9 @@ def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, 
     connected = dict(nets, VDD="VDD", VSS="VSS")
     instance = f"XDUT {' '.join(connected[p] for p in order)} {cell}"
     sources = ""
-    if mode == "data":   # D changes half a period before each rising edge, alternating
+    if mode == "data" and data_level is not None:
+        sources = f"VD D 0 DC {data_level:g}"
+    elif mode == "data":   # D changes half a period before each rising edge, alternating
         sources = (f"VD D 0 PULSE(0 {corner.vdd} {T_FIRST + period / 2:.6g} {slew:.3g} {slew:.3g} "
                    f"{period - slew:.6g} {2 * period:.6g})")
     clock = clock or (f"PULSE(0 {corner.vdd} {T_FIRST - slew / 2:.6g} {slew:.3g} {slew:.3g} "
@@ -187,7 +190,8 @@ def leakage_nw(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
             points += [(t, 0.0), (t + 20e-12, vdd), (t + 0.5e-9, vdd), (t + 0.52e-9, 0.0)]
         points += [(T_FIRST + 3e-9, 0.0), (T_FIRST + 3.02e-9, level)]
         clock = "PWL(" + " ".join(f"{t:.5g} {v:g}" for t, v in points) + ")"
-        w = simulate(cell, netlist, corner, mode, 1000.0, run_dir, clock=clock, tstop=T_FIRST + 25e-9)
+        w = simulate(cell, netlist, corner, mode, 1000.0, run_dir, clock=clock, tstop=T_FIRST + 25e-9,
+                     data_level=0.0)
         m = w.t > w.t[-1] - 3e-9
         powers.append(-np.mean(w.i_vdd[m]) * vdd * 1e9)
     return float(np.mean(powers))
@@ -199,7 +203,7 @@ def min_hold_mhz(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
         # slow clocks: the output step may be coarse; the clock edges are breakpoints
         w = simulate(cell, netlist, corner, "toggle", mhz, run_dir, cycles=4, tstep=1e-6 / mhz / 400)
         return divides_correctly(w, per_edge=False)
-    lo, hi = 1e-3, 100.0
+    lo, hi = HOLD_FLOOR_MHZ, 100.0
     if ok(lo):
         return lo
     if not ok(hi):

@@ -1,0 +1,149 @@
+"""reports/postlayout.md and its pictures, from this run's build/ results only."""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .flow import BUILD, GDS_DIR, PEX_DIR, REFERENCE, ROOT, StageError
+
+REPORTS = ROOT / "reports"
+REF_AREA_KEY = "reference_area"
+
+
+def _load(path: Path) -> dict:
+    if not path.exists():
+        raise StageError(f"{path} is missing: run the stage that writes it first")
+    return json.loads(path.read_text())
+
+
+def _reference_area() -> float:
+    import klayout.db as db
+    from . import tech
+    layout = db.Layout()
+    layout.read(str(PEX_DIR / "ref" / f"{REFERENCE}.gds"))
+    box = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
+    return box.width() * box.height()
+
+
+def _fmt(value, digits=1) -> str:
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "-"
+    return f"{value:.{digits}f}"
+
+
+def _ratio(value, ref) -> str:
+    if value is None or ref in (None, 0) or any(isinstance(v, float) and math.isnan(v) for v in (value, ref)):
+        return ""
+    return f" ({value / ref:.2f}x)"
+
+
+def _hold(mhz) -> str:
+    from .measure import HOLD_FLOOR_MHZ
+    if mhz is None:
+        return "-"
+    return f"static (holds at {HOLD_FLOOR_MHZ * 1e3:g} kHz)" if mhz <= HOLD_FLOOR_MHZ else f"{mhz * 1e3:.1f} kHz"
+
+
+def write_report() -> Path:
+    function = _load(BUILD / "sim" / "function.json")
+    measured = _load(BUILD / "sim" / "measure.json")
+    pex = _load(PEX_DIR / "results.json")
+    draw = _load(GDS_DIR / "draw.json")["cells"]
+    areas = {n: d["width"] * d["height"] for n, d in draw.items()}
+    areas[REFERENCE] = _reference_area()
+    lines = ["# Post-layout results (extracted with klayout-pex 2.5D RC, ngspice, kit models)", "",
+             "Regenerate: `make pex sim measure postlayout`. Every figure below comes from the run that "
+             "wrote this file; nothing is typed in.", "", "## Function against the Verilog models", "",
+             "| bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) | time (s) |",
+             "|---|---|---|---|---|---|---|"]
+    for key, r in sorted(function.items()):
+        verdict = "match" if not r["mismatched_cycles"] else f"**MISMATCH** at cycles {r['mismatched_cycles']}"
+        lines.append(f"| {r['bench']} | {r['corner']} | {r['mhz']} | {r['cycles']} | {verdict} | {r['swing']:.2f} | {r['seconds']} |")
+    for corner in sorted({r["corner"] for r in measured.values()}, key=["tt", "ss", "ff"].index):
+        ref = measured.get(f"{REFERENCE}_{corner}")
+        lines += ["", f"## Metrics at {corner} (ratios to {REFERENCE})", "",
+                  "| cell | area (um2) | clk-to-out rise / fall (ps), 20 ps clock, inv_1 load | "
+                  "same, 100 ps clock | same, inv_1 + 10 fF | fmax (MHz) | energy (fJ/cycle) | CLK pin (fF) | "
+                  "leakage (nW) | lowest clock holding state |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for cell in [c for c in sorted({r["cell"] for r in measured.values()}) if c != REFERENCE] + [REFERENCE]:
+            r = measured.get(f"{cell}_{corner}")
+            if r is None:
+                continue
+            d = r["delays"]
+
+            def pair(key):
+                return f"{_fmt(d[key]['rise'])} / {_fmt(d[key]['fall'])}"
+            ref_d = ref["delays"]["slew20ps_loadinv1"] if ref else None
+            mean = np.nanmean([d["slew20ps_loadinv1"]["rise"], d["slew20ps_loadinv1"]["fall"]])
+            ref_mean = np.nanmean([ref_d["rise"], ref_d["fall"]]) if ref_d else None
+            lines.append(
+                f"| {cell} | {areas[cell]:.2f}{_ratio(areas[cell], areas[REFERENCE])} "
+                f"| {pair('slew20ps_loadinv1')}{_ratio(mean, ref_mean)} | {pair('slew100ps_loadinv1')} "
+                f"| {pair('slew20ps_loadinv1+10fF')} "
+                f"| {_fmt(r['fmax_mhz'], 0)}{_ratio(r['fmax_mhz'], ref['fmax_mhz'] if ref else None)} "
+                f"| {_fmt(r['energy_fj'])}{_ratio(r['energy_fj'], ref['energy_fj'] if ref else None)} "
+                f"| {_fmt(r['clk_cap_ff'], 2)}{_ratio(r['clk_cap_ff'], ref['clk_cap_ff'] if ref else None)} "
+                f"| {_fmt(r['leakage_nw'], 2)} | {_hold(r['min_hold_mhz'])} |")
+    lines += ["", "Benches: delay with D alternating every cycle (latches) or toggling (dividers) at "
+              "500 MHz (tt) / 250 MHz (ss); 50%-to-50% from the CLK rising edge, mean over 10 cycles "
+              "after 2 warm-up cycles. fmax: bisection on the toggle connection (latch QN to D, dfrbp_1 "
+              "Q_N to D, dividers as they are), pass = one output edge per clock edge and full swing "
+              "(10% of the rails) for 8 cycles, load inv_1 + 2 fF. Energy: from the cell's supply only "
+              "(the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss); dff9_1 with D "
+              "alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, "
+              "mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).",
+              "", "## Run time", "", "| step | cell | seconds |", "|---|---|---|"]
+    for cell, r in sorted(pex.items()):
+        lines.append(f"| extraction (kpex) | {cell} | {r['seconds']} |")
+    for key, r in sorted(measured.items()):
+        lines.append(f"| all metrics | {r['cell']} {r['corner']} | {r['seconds']} |")
+    lines += ["", "![4-bit ripple counter](counter_tt.png)", "", "![delay vs load](delay_vs_load.png)", ""]
+    REPORTS.mkdir(exist_ok=True)
+    _plot_counter()
+    _plot_delay(measured)
+    out = REPORTS / "postlayout.md"
+    out.write_text("\n".join(lines))
+    return out
+
+
+def _plot_counter() -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = BUILD / "sim" / "function" / "cbit_ripple4_tt" / "samples.txt"
+    if not data.exists():
+        raise StageError(f"{data} is missing: run 'sim' first")
+    d = np.loadtxt(data, ndmin=2)
+    fig, axes = plt.subplots(4, 1, sharex=True, figsize=(9, 5))
+    for k, ax in enumerate(axes):
+        ax.plot(d[:, 0] * 1e9, d[:, 2 * k + 1], lw=1)
+        ax.set_ylabel(f"Q{k} (V)")
+    axes[-1].set_xlabel("time (ns)")
+    fig.suptitle("4-bit ripple counter of extracted rtspc_cbit_1, tt, 1.2 V, 25 C")
+    fig.tight_layout()
+    fig.savefig(REPORTS / "counter_tt.png", dpi=90)
+    plt.close(fig)
+
+
+def _plot_delay(measured: dict) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for key, r in sorted(measured.items()):
+        if r["corner"] != "tt":
+            continue
+        loads = [0, 10]
+        means = [np.nanmean(list(r["delays"][k].values())) for k in ("slew20ps_loadinv1", "slew20ps_loadinv1+10fF")]
+        ax.plot(loads, means, marker="o", label=r["cell"])
+    ax.set_xlabel("extra load beside the kit inv_1 input (fF)")
+    ax.set_ylabel("mean clk-to-out (ps)")
+    ax.set_title("Delay vs load, tt, 20 ps clock edges")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(REPORTS / "delay_vs_load.png", dpi=90)
+    plt.close(fig)
