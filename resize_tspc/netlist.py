@@ -127,32 +127,27 @@ def _mos(words: list[str], where: str) -> Mos:
     return Mos(name, d, g, s, b, model, _length_um(params["w"], where), _length_um(params["l"], where))
 
 
-def to_cdl(cell: Cell) -> str:
-    """The schematic as CDL for the kit's LVS deck (lengths in metres-style suffixes)."""
-    lines = [f".SUBCKT {cell.name} {' '.join(cell.pins)}"]
+def _write(cell: Cell, prefix: str = "", model=lambda m: m.model) -> str:
+    """The subcircuit with lengths in um ('u'), one device per line."""
+    lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
     for m in cell.devices:
-        lines.append(f"{m.name} {m.drain} {m.gate} {m.source} {m.bulk} {m.model} "
+        lines.append(f"{prefix}{m.name} {m.drain} {m.gate} {m.source} {m.bulk} {model(m)} "
                      f"W={m.w:g}u L={m.l:g}u")
-    lines += [".ENDS", ""]
+    lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def to_cdl(cell: Cell) -> str:
+    """The schematic as CDL for the kit's LVS deck (M devices, kit model names)."""
+    return _write(cell)
 
 
 def to_ngspice(cell: Cell) -> str:
     """The schematic for ngspice: the kit's sg13_lv devices are subcircuits (X lines)."""
-    lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
-    for m in cell.devices:
-        lines.append(f"X{m.name} {m.drain} {m.gate} {m.source} {m.bulk} {m.model} "
-                     f"w={m.w:g}u l={m.l:g}u")
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    return _write(cell, prefix="X")
 
 
 def to_lclayout(cell: Cell) -> str:
     """The schematic as lclayout reads it: it picks the device type from the
     model's first letter, so the kit's names become nmos/pmos."""
-    lines = [f".subckt {cell.name} {' '.join(cell.pins)}"]
-    for m in cell.devices:
-        model = "nmos" if m.is_nmos else "pmos"
-        lines.append(f"{m.name} {m.drain} {m.gate} {m.source} {m.bulk} {model} W={m.w:g}u L={m.l:g}u")
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    return _write(cell, model=lambda m: "nmos" if m.is_nmos else "pmos")
