@@ -27,8 +27,19 @@ class StageError(RuntimeError):
     """A stage that ran and found the design wrong."""
 
 
+def cores() -> int:
+    """Cores this process may run on (taskset and CI limits included)."""
+    return len(os.sched_getaffinity(0))
+
+
 def jobs() -> int:
-    return int(os.environ.get("RTSPC_JOBS", max(1, (os.cpu_count() or 2) // 2)))
+    """Parallel kit-tool runs: KLayout's DRC/LVS and kpex keep about two threads busy each."""
+    return int(os.environ.get("RTSPC_JOBS", max(1, cores() // 2)))
+
+
+def sim_jobs() -> int:
+    """Parallel ngspice runs: one thread each (spice.run), so one per core."""
+    return int(os.environ.get("RTSPC_JOBS", cores()))
 
 
 def cell_names(selected: list[str] | None = None) -> list[str]:
@@ -64,7 +75,7 @@ def stage_cells(selected: list[str] | None = None) -> dict:
     for name in names:          # every schematic must read before any layout is touched
         schematic(name)
     start = time.monotonic()
-    drawn = draw.draw_library(names, CELLS_DIR, GDS_DIR, jobs=os.cpu_count() or 1, library=cell_names())
+    drawn = draw.draw_library(names, CELLS_DIR, GDS_DIR, jobs=cores(), library=cell_names())
     summary = {"seconds": round(time.monotonic() - start, 1), "cells": {
         n: {"width": round(d.width, 3), "height": tech.ROW.height, "sites": round(d.width / tech.ROW.site_width),
             "devices": len(schematic(n).devices), "generator": d.method, "seconds": round(d.seconds, 1)}
@@ -220,7 +231,7 @@ def stage_sim(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
     from . import function
     jobs_list = [(b, c) for b in function.benches() for c in corners]
     results = {}
-    with ProcessPoolExecutor(jobs()) as pool:
+    with ProcessPoolExecutor(sim_jobs()) as pool:
         for res in pool.map(_function_one, jobs_list):
             verdict = "match" if not res["mismatched_cycles"] else f"MISMATCH at cycles {res['mismatched_cycles']}"
             print(f"[sim] {res['bench']} {res['corner']} {res['mhz']} MHz: {verdict} ({res['seconds']} s)", flush=True)
@@ -255,6 +266,12 @@ def _measure_one(job: tuple[str, str]) -> dict:
     result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir) if hook.toggle else None
     result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir) \
         if hook.toggle and corner == "ss" else None
+    if corner == "tt":    # second opinion: the same delay bench on Magic's RC extraction
+        from . import pex
+        gds = PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds"
+        magic = pex.extract_magic(cell, gds, PEX_DIR / "magic" / f"{cell}.magic.spice")
+        w = measure.simulate(cell, magic, corner, mode, measure.DELAY_MHZ[corner], run_dir / "magic")
+        result["magic_delays"] = measure.delays(w)
     result["seconds"] = round(time.monotonic() - start, 1)
     return result
 
@@ -264,7 +281,7 @@ def stage_measure(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
     from . import measure
     jobs_list = [(c, k) for c in measure.HOOKUPS for k in corners]
     results = {}
-    with ProcessPoolExecutor(jobs()) as pool:
+    with ProcessPoolExecutor(sim_jobs()) as pool:
         for res in pool.map(_measure_one, jobs_list):
             print(f"[measure] {res['cell']} {res['corner']}: fmax {res['fmax_mhz']} MHz, "
                   f"{res['energy_fj']:.1f} fJ/cycle, CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s)", flush=True)

@@ -160,3 +160,23 @@ def check_netlist(cell: str, path: Path, pins: list[str] | None = None) -> Extra
     if lonely:
         raise PexError(f"{cell}: device terminal(s) connected to nothing: {', '.join(lonely[:8])}")
     return Extracted(cell, path, parsed.header, parsed.counts["devices"], parsed.counts["R"], parsed.counts["C"])
+
+
+def extract_magic(cell: str, gds: Path, out: Path) -> Path:
+    """Magic's RC extraction (kit magicrc, extresist) into `out`: the second opinion."""
+    import string
+    script = string.Template((ROOT / "sim" / "magic_rc.tcl").read_text())
+    rc = tech.kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    with tempfile.TemporaryDirectory(prefix=f"magic_{cell}_") as tmp:
+        target = Path(tmp) / out.name
+        (Path(tmp) / "rc.tcl").write_text(script.substitute(gds=gds.resolve(), cell=cell, out=target))
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tech.pdk_root().parent))
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "rc.tcl"], cwd=tmp,
+                              capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        (out.parent / f"{cell}.magic.log").write_text(proc.stdout + proc.stderr)
+        if not target.exists():
+            raise PexError(f"{cell}: Magic wrote no netlist (exit {proc.returncode}); see {out.parent}/{cell}.magic.log")
+        shutil.copyfile(target, out.with_suffix(".tmp"))
+    out.with_suffix(".tmp").replace(out)
+    return out

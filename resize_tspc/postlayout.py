@@ -96,7 +96,17 @@ def write_report() -> Path:
               "(the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss); dff9_1 with D "
               "alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, "
               "mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).",
-              "", "## Run time", "", "| step | cell | seconds |", "|---|---|---|"]
+              "", "## Second opinion: Magic RC extraction (tt, 20 ps clock, inv_1 load)", "",
+              "| cell | kpex rise / fall (ps) | Magic rise / fall (ps) | largest difference |", "|---|---|---|---|"]
+    for key, r in sorted(measured.items()):
+        if "magic_delays" not in r:
+            continue
+        k, m = r["delays"]["slew20ps_loadinv1"], r["magic_delays"]
+        diff = max(abs(m[e] - k[e]) / k[e] for e in ("rise", "fall"))
+        flag = " **over 10%**" if diff > 0.10 else ""
+        lines.append(f"| {r['cell']} | {_fmt(k['rise'])} / {_fmt(k['fall'])} | {_fmt(m['rise'])} / {_fmt(m['fall'])} "
+                     f"| {diff * 100:.1f}%{flag} |")
+    lines += ["", "## Run time", "", "| step | cell | seconds |", "|---|---|---|"]
     for cell, r in sorted(pex.items()):
         lines.append(f"| extraction (kpex) | {cell} | {r['seconds']} |")
     for key, r in sorted(measured.items()):

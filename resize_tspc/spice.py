@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import os
-import shutil
 import string
 import subprocess
 from dataclasses import dataclass
@@ -49,7 +48,12 @@ def fill(template: str, **values) -> str:
 def run(deck: str, run_dir: Path, name: str = "bench") -> Path:
     """Run one deck in `run_dir` (with the kit's .spiceinit beside it); return the log."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(tech.kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    # The kit's .spiceinit (PSP OSDI models), plus one line: one thread per ngspice.
+    # The flow runs one ngspice per core; ngspice's own threads on shared cores
+    # spin and made runs up to 75x slower (measured), while alone two threads
+    # gain nothing on these small decks.
+    init = tech.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init + "\n* resize-tspc: one thread per process\nset num_threads=1\n")
     (run_dir / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tech.pdk_root().parent))
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True, env=env)

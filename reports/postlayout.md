@@ -6,14 +6,14 @@ Regenerate: `make pex sim measure postlayout`. Every figure below comes from the
 
 | bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) | time (s) |
 |---|---|---|---|---|---|---|
-| cbit_ripple4 | ss | 500 | 20 | match | 1.05 | 5.3 |
+| cbit_ripple4 | ss | 500 | 20 | match | 1.05 | 5.2 |
 | cbit_ripple4 | tt | 1000 | 20 | match | 1.05 | 3.3 |
 | dff9_data | ss | 500 | 16 | match | 1.07 | 1.1 |
-| dff9_data | tt | 1000 | 16 | match | 1.07 | 0.8 |
-| dff9n_data | ss | 500 | 16 | match | 1.25 | 0.9 |
+| dff9_data | tt | 1000 | 16 | match | 1.07 | 0.7 |
+| dff9n_data | ss | 500 | 16 | match | 1.25 | 0.8 |
 | dff9n_data | tt | 1000 | 16 | match | 1.24 | 0.6 |
-| dff9n_toggle | ss | 500 | 16 | match | 1.21 | 0.9 |
-| dff9n_toggle | tt | 1000 | 16 | match | 1.20 | 0.6 |
+| dff9n_toggle | ss | 500 | 16 | match | 1.21 | 0.8 |
+| dff9n_toggle | tt | 1000 | 16 | match | 1.20 | 0.5 |
 | div2s_toggle | ss | 500 | 16 | **MISMATCH** at cycles [2, 3, 4, 8, 9, 10, 14, 15] | 0.95 | 1.0 |
 | div2s_toggle | tt | 1000 | 16 | **MISMATCH** at cycles [1, 2, 3, 7, 8, 9, 13, 14, 15] | 1.07 | 0.7 |
 
@@ -39,6 +39,16 @@ Regenerate: `make pex sim measure postlayout`. Every figure below comes from the
 
 Benches: delay with D alternating every cycle (latches) or toggling (dividers) at 500 MHz (tt) / 250 MHz (ss); 50%-to-50% from the CLK rising edge, mean over 10 cycles after 2 warm-up cycles. fmax: bisection on the toggle connection (latch QN to D, dfrbp_1 Q_N to D, dividers as they are), pass = one output edge per clock edge and full swing (10% of the rails) for 8 cycles, load inv_1 + 2 fF. Energy: from the cell's supply only (the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss); dff9_1 with D alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).
 
+## Second opinion: Magic RC extraction (tt, 20 ps clock, inv_1 load)
+
+| cell | kpex rise / fall (ps) | Magic rise / fall (ps) | largest difference |
+|---|---|---|---|
+| rtspc_cbit_1 | 119.1 / 184.8 | 110.2 / 177.6 | 7.5% |
+| rtspc_dff9_1 | 97.2 / 166.8 | 95.1 / 165.4 | 2.2% |
+| rtspc_dff9n_1 | 117.5 / 51.6 | 121.3 / 52.5 | 3.3% |
+| rtspc_div2s_1 | 83.3 / 551.2 | 106.1 / 510.6 | 27.4% **over 10%** |
+| sg13g2_dfrbp_1 | 206.7 / 192.4 | 206.3 / 190.8 | 0.9% |
+
 ## Run time
 
 | step | cell | seconds |
@@ -56,16 +66,16 @@ Benches: delay with D alternating every cycle (latches) or toggling (dividers) a
 | extraction (kpex) | rtspc_tiehi | 6.6 |
 | extraction (kpex) | rtspc_tielo | 6.4 |
 | extraction (kpex) | sg13g2_dfrbp_1 | 12.1 |
-| all metrics | rtspc_cbit_1 ss | 31.4 |
-| all metrics | rtspc_cbit_1 tt | 19.4 |
-| all metrics | rtspc_dff9_1 ss | 13.2 |
-| all metrics | rtspc_dff9_1 tt | 8.9 |
-| all metrics | rtspc_dff9n_1 ss | 25.2 |
-| all metrics | rtspc_dff9n_1 tt | 15.9 |
-| all metrics | rtspc_div2s_1 ss | 33.3 |
-| all metrics | rtspc_div2s_1 tt | 19.1 |
-| all metrics | sg13g2_dfrbp_1 ss | 92.7 |
-| all metrics | sg13g2_dfrbp_1 tt | 67.7 |
+| all metrics | rtspc_cbit_1 ss | 34.1 |
+| all metrics | rtspc_cbit_1 tt | 22.9 |
+| all metrics | rtspc_dff9_1 ss | 16.3 |
+| all metrics | rtspc_dff9_1 tt | 12.4 |
+| all metrics | rtspc_dff9n_1 ss | 29.4 |
+| all metrics | rtspc_dff9n_1 tt | 19.6 |
+| all metrics | rtspc_div2s_1 ss | 36.2 |
+| all metrics | rtspc_div2s_1 tt | 22.4 |
+| all metrics | sg13g2_dfrbp_1 ss | 89.6 |
+| all metrics | sg13g2_dfrbp_1 tt | 78.7 |
 
 ![4-bit ripple counter](counter_tt.png)
 
