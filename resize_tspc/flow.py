@@ -276,7 +276,7 @@ def _measure_one(job: tuple[str, str]) -> dict:
     return result
 
 
-def stage_measure(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
+def stage_measure(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
     """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches."""
     from . import measure
     jobs_list = [(c, k) for c in measure.HOOKUPS for k in corners]

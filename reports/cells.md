@@ -8,11 +8,11 @@ Row 5.04 um high, site rtspc_site 0.54 um (docs/row.md). Regenerate: `make cells
 | rtspc_buf_4 | 7 | 3.78 x 5.04 | 19.05 | 10 | lclayout/hierarchical/seed0 | 4.2 | 0 | 0 | PASS | 4.1 |
 | rtspc_cbit_1 | 10 | 5.40 x 5.04 | 27.22 | 11 | lclayout/hierarchical/seed1 | 28.8 | 0 | 0 | PASS | 4.7 |
 | rtspc_dff9_1 | 10 | 5.40 x 5.04 | 27.22 | 11 | lclayout/hierarchical/seed0 | 16.1 | 0 | 0 | PASS | 4.3 |
-| rtspc_dff9n_1 | 8 | 4.32 x 5.04 | 21.77 | 9 | lclayout/hierarchical/seed0 | 9.0 | 0 | 0 | PASS | 5.0 |
+| rtspc_dff9n_1 | 8 | 4.32 x 5.04 | 21.77 | 9 | lclayout/hierarchical/seed0 | 9.0 | 0 | 0 | PASS | 6.2 |
 | rtspc_div2s_1 | 7 | 3.78 x 5.04 | 19.05 | 8 | lclayout/hierarchical/seed0/metal2 | 7.1 | 0 | 0 | PASS | 4.6 |
 | rtspc_fill_1 | 1 | 0.54 x 5.04 | 2.72 | 0 | generator | 0.0 | 0 | 0 | PASS | 0.0 |
 | rtspc_fill_2 | 2 | 1.08 x 5.04 | 5.44 | 0 | generator | 0.0 | 0 | 0 | PASS | 0.0 |
-| rtspc_inv_1 | 2 | 1.08 x 5.04 | 5.44 | 2 | lclayout/hierarchical/seed0 | 1.8 | 0 | 0 | PASS | 4.9 |
+| rtspc_inv_1 | 2 | 1.08 x 5.04 | 5.44 | 2 | lclayout/hierarchical/seed0 | 1.8 | 0 | 0 | PASS | 5.9 |
 | rtspc_inv_4 | 5 | 2.70 x 5.04 | 13.61 | 8 | lclayout/hierarchical/seed0 | 3.0 | 0 | 0 | PASS | 4.9 |
 | rtspc_nand2_1 | 3 | 1.62 x 5.04 | 8.16 | 4 | lclayout/hierarchical/seed0 | 2.4 | 0 | 0 | PASS | 5.7 |
 | rtspc_nor2_1 | 3 | 1.62 x 5.04 | 8.16 | 4 | lclayout/hierarchical/seed0 | 2.2 | 0 | 0 | PASS | 5.0 |
