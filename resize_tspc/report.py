@@ -49,10 +49,9 @@ def write_abutment_png(rows: int = 4, width_um: float = 60.0) -> Path:
     gds = BUILD / "drc" / "RTSPC_CHECK.gds"
     if not gds.exists():
         raise StageError(f"{gds} is missing: run 'drc' first")
-    layout = db.Layout()
-    layout.read(str(gds))
     view = lay.LayoutView()
     view.load_layout(str(gds), False)
+    layout = view.cellview(0).layout()
     view.load_layer_props(str(tech.kit_path(*tech.KLAYOUT_TECH, "sg13g2.lyp")))
     view.max_hier()
     top = layout.top_cell().dbbox()
