@@ -263,6 +263,7 @@ def _measure_one(job: tuple[str, str]) -> dict:
     result.update(energy_fj=measure.energy_per_cycle(w), energy_mhz=measure.ENERGY_MHZ[corner],
                   energy_bench=power_mode, clk_cap_ff=measure.clock_pin_cap(w),
                   leakage_nw=measure.leakage_nw(cell, netlist_path, corner, run_dir))
+    result["setup_hold_ps"] = measure.setup_hold_ps(cell, netlist_path, corner, run_dir) if hook.data else None
     result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir) if hook.toggle else None
     result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir) \
         if hook.toggle and corner == "ss" else None

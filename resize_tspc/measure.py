@@ -64,7 +64,8 @@ def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, 
 
 def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, run_dir: Path,
              slew: float = SLEWS[0], cload: float = 0.0, cycles: int = 10, clock: str | None = None,
-             tstop: float | None = None, tstep: float | None = None, data_level: float | None = None) -> Wave:
+             tstop: float | None = None, tstep: float | None = None, data_level: float | None = None,
+             data_pwl: str | None = None) -> Wave:
     """One bench run; mode 'data' (D alternates every cycle, or rests at data_level) or 'toggle'."""
     from .function import subckt_pins
     corner = spice.corner(corner_name)
@@ -77,7 +78,9 @@ def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, 
     connected = dict(nets, VDD="VDD", VSS="VSS")
     instance = f"XDUT {' '.join(connected[p] for p in order)} {cell}"
     sources = ""
-    if mode == "data" and data_level is not None:
+    if mode == "data" and data_pwl is not None:
+        sources = f"VD D 0 {data_pwl}"
+    elif mode == "data" and data_level is not None:
         sources = f"VD D 0 DC {data_level:g}"
     elif mode == "data":   # D changes half a period before each rising edge, alternating
         sources = (f"VD D 0 PULSE(0 {corner.vdd} {T_FIRST + period / 2:.6g} {slew:.3g} {slew:.3g} "
@@ -212,3 +215,44 @@ def min_hold_mhz(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
         mid = (lo * hi) ** 0.5
         lo, hi = (lo, mid) if ok(mid) else (mid, hi)
     return hi
+
+
+def _captures(cell: str, netlist: Path, corner: str, run_dir: Path, d_from: int, t_change: float,
+              mhz: float) -> bool:
+    """D goes from d_from to the other value at t_change (relative to the measured
+    edge, the third); True when that edge captures the new value."""
+    vdd = spice.corner(corner).vdd
+    period = 1e-6 / mhz
+    edge = T_FIRST + WARMUP * period
+    t = edge + t_change
+    a, b = d_from * vdd, (1 - d_from) * vdd
+    pwl = f"PWL(0 {a:g} {t - 10e-12:.6g} {a:g} {t + 10e-12:.6g} {b:g})"
+    w = simulate(cell, netlist, corner, "data", mhz, run_dir, cycles=1, data_pwl=pwl)
+    out = np.interp(edge + 0.9 * period, w.t, w.out) > vdd / 2
+    inverting = HOOKUPS[cell].out in ("QN",)
+    new = (1 - d_from) == 1
+    return bool(out != new) if inverting else bool(out == new)
+
+
+def setup_hold_ps(cell: str, netlist: Path, corner: str, run_dir: Path) -> dict[str, float]:
+    """Setup and hold of D by a pass/fail criterion, bisected to 1 ps.
+
+    D makes one step at time t from the measured edge. Early steps are captured,
+    late ones are not; the boundary t* is both the setup time of the new value
+    (-t*: it must arrive that long before the edge) and the hold time of the old
+    one (t*: it must stay that long after). Worst of D rising and falling.
+    (A Liberty characterisation would add a clk-to-Q push-out criterion.)"""
+    mhz = DELAY_MHZ[corner]
+    half = 0.5 / mhz * 1e-6
+    found = {}
+    for d_from, name in ((0, "rise"), (1, "fall")):
+        lo, hi = -half, half          # the step at lo is captured, at hi it is not
+        if not _captures(cell, netlist, corner, run_dir, d_from, lo, mhz) or \
+                _captures(cell, netlist, corner, run_dir, d_from, hi, mhz):
+            raise spice.SimError(f"{cell} {corner}: no capture boundary within half a period")
+        while hi - lo > 1e-12:
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if _captures(cell, netlist, corner, run_dir, d_from, mid, mhz) else (lo, mid)
+        found[name] = (lo + hi) / 2
+    return {"setup": -min(found.values()) * 1e12, "hold": max(found.values()) * 1e12,
+            "boundary_rise": found["rise"] * 1e12, "boundary_fall": found["fall"] * 1e12}

@@ -40,6 +40,10 @@ def _ratio(value, ref) -> str:
     return f" ({value / ref:.2f}x)"
 
 
+def _setup_hold(sh) -> str:
+    return "-" if not sh else f"{sh['setup']:.0f} / {sh['hold']:.0f}"
+
+
 def _hold(mhz) -> str:
     from .measure import HOLD_FLOOR_MHZ
     if mhz is None:
@@ -66,9 +70,9 @@ def write_report() -> Path:
         ref = measured.get(f"{REFERENCE}_{corner}")
         lines += ["", f"## Metrics at {corner} (ratios to {REFERENCE})", "",
                   "| cell | area (um2) | clk-to-out rise / fall (ps), 20 ps clock, inv_1 load | "
-                  "same, 100 ps clock | same, inv_1 + 10 fF | fmax (MHz) | energy (fJ/cycle) | CLK pin (fF) | "
-                  "leakage (nW) | lowest clock holding state |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
+                  "same, 100 ps clock | same, inv_1 + 10 fF | setup / hold of D (ps) | fmax (MHz) | energy (fJ/cycle) | "
+                  "CLK pin (fF) | leakage (nW) | lowest clock holding state |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for cell in [c for c in sorted({r["cell"] for r in measured.values()}) if c != REFERENCE] + [REFERENCE]:
             r = measured.get(f"{cell}_{corner}")
             if r is None:
@@ -83,7 +87,7 @@ def write_report() -> Path:
             lines.append(
                 f"| {cell} | {areas[cell]:.2f}{_ratio(areas[cell], areas[REFERENCE])} "
                 f"| {pair('slew20ps_loadinv1')}{_ratio(mean, ref_mean)} | {pair('slew100ps_loadinv1')} "
-                f"| {pair('slew20ps_loadinv1+10fF')} "
+                f"| {pair('slew20ps_loadinv1+10fF')} | {_setup_hold(r.get('setup_hold_ps'))} "
                 f"| {_fmt(r['fmax_mhz'], 0)}{_ratio(r['fmax_mhz'], ref['fmax_mhz'] if ref else None)} "
                 f"| {_fmt(r['energy_fj'])}{_ratio(r['energy_fj'], ref['energy_fj'] if ref else None)} "
                 f"| {_fmt(r['clk_cap_ff'], 2)}{_ratio(r['clk_cap_ff'], ref['clk_cap_ff'] if ref else None)} "
@@ -92,7 +96,9 @@ def write_report() -> Path:
               "500 MHz (tt) / 250 MHz (ss); 50%-to-50% from the CLK rising edge, mean over 10 cycles "
               "after 2 warm-up cycles. fmax: bisection on the toggle connection (latch QN to D, dfrbp_1 "
               "Q_N to D, dividers as they are), pass = one output edge per clock edge and full swing "
-              "(10% of the rails) for 8 cycles, load inv_1 + 2 fF. Energy: from the cell's supply only "
+              "(10% of the rails) for 8 cycles, load inv_1 + 2 fF. Setup / hold: one D step bisected "
+              "to 1 ps around the measured edge; the boundary where the new value stops being captured "
+              "(pass/fail criterion, worst of D rising and falling; no clk-to-Q push-out criterion). Energy: from the cell's supply only "
               "(the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss); dff9_1 with D "
               "alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, "
               "mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).",
