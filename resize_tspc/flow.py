@@ -185,9 +185,7 @@ def _pex_one(name: str) -> dict:
         cdl.parent.mkdir(parents=True, exist_ok=True)
         cdl.write_text(netlist.to_cdl(cell))
         pins = cell.pins
-    result = pex.extract(name, gds, cdl, PEX_DIR / f"{name}.pex.spice", tie_butted=name == REFERENCE)
-    if pins:
-        pex.check_netlist(name, result.path, pins)
+    result = pex.extract(name, gds, cdl, PEX_DIR / f"{name}.pex.spice", tie_butted=name == REFERENCE, pins=pins)
     return {"devices": result.devices, "resistors": result.resistors, "capacitors": result.capacitors,
             "seconds": round(time.monotonic() - start, 1)}
 
@@ -201,7 +199,10 @@ def stage_pex(selected: list[str] | None = None) -> dict:
             print(f"[pex] {name}: {res['devices']} devices, {res['resistors']} R, "
                   f"{res['capacitors']} C ({res['seconds']} s)", flush=True)
             results[name] = res
-    _write_json(PEX_DIR / "results.json", results)
+    path = PEX_DIR / "results.json"
+    if selected and path.exists():   # keep the other cells' figures from their last extraction
+        results = {**json.loads(path.read_text()), **results}
+    _write_json(path, results)
     return results
 
 

@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import collections
 import os
-import re
 import shutil
 import subprocess
 import tempfile
@@ -35,7 +34,8 @@ class Extracted:
     capacitors: int
 
 
-def extract(cell: str, gds: Path, cdl: Path, out: Path, tie_butted: bool = False) -> Extracted:
+def extract(cell: str, gds: Path, cdl: Path, out: Path, tie_butted: bool = False,
+            pins: list[str] | None = None) -> Extracted:
     """Extract `cell` from `gds` into `out` (written whole or not at all).
 
     tie_butted: only for the kit's reference cell, whose sources butt against the
@@ -59,7 +59,7 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, tie_butted: bool = False
             raise PexError(f"{cell}: kpex failed (exit {proc.returncode}); see {out.parent}/{cell}.kpex.log")
         if tie_butted:
             _tie_split_nets(cell, written)
-        result = check_netlist(cell, written)
+        result = check_netlist(cell, written, pins)
         shutil.copyfile(written, out.with_suffix(".tmp"))
     out.with_suffix(".tmp").replace(out)
     result.path = out

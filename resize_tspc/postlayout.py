@@ -10,7 +10,6 @@ import numpy as np
 from .flow import BUILD, GDS_DIR, PEX_DIR, REFERENCE, ROOT, StageError
 
 REPORTS = ROOT / "reports"
-REF_AREA_KEY = "reference_area"
 
 
 def _load(path: Path) -> dict:

@@ -2,7 +2,6 @@
 import json
 
 import klayout.db as db
-import pytest
 
 from resize_tspc import flow, tech
 
