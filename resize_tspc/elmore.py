@@ -10,11 +10,21 @@ change after ln2 times the Elmore delay of its lowest-resistance path; changes
 propagate (the loops of the latch included) until nothing moves. Nets with no
 path keep their charge (the dynamic nodes).
 
+Three refinements over plain switch-level Elmore (each measured against the
+extracted candidates of the loop, see reports/sizing.md "Model"):
+- input slope: a stage whose switch is turned on by a moving gate starts late
+  by SLOPE_SHARE of that gate's 10-90% edge (the clock's is the bench's edge);
+- settling: a phase must hold each gate net past its 50% point, by SETTLE_EXTRA
+  of its 0-50% delay for static nodes and to 90% (RC) for precharged nodes, whose
+  level the evaluation starts from (a weak precharge device was the largest error);
+- carry: a net the next phase keeps driving the same way (the data node of a
+  C2MOS stage, pulled by its input in both phases) may settle over both phases.
+
 The cell is run through the critical state transitions of the second
 reference's Fig. 2: in the toggle connection the four clock edges of one
 output period (each clock phase, each data value); a latch with a data pin is
 run through every (old state, new data) pair at both edges. A half period must
-hold the slowest transition of its phase, so fmax = 1 / (2 * slowest).
+hold what the slowest transition of its phase needs, so fmax = 1 / (2 * slowest).
 """
 from __future__ import annotations
 
@@ -26,6 +36,11 @@ from pathlib import Path
 from . import devicefit, netlist, spice, tech
 
 LN2 = math.log(2)
+SETTLE_PRECHARGED = (math.log(10) - LN2) / LN2   # precharged nodes: 90% of an RC step (2.32 x its 50% delay)
+SETTLE_EXTRA = 0.6             # static nodes: 50% plus a margin past the next gate's threshold, in 0-50% delays
+EDGE_10_90 = math.log(9)       # 10-90% edge of an RC step, in time constants
+SLOPE_SHARE = 0.5              # share of the input's 10-90% edge added to a stage's delay
+CLOCK_EDGE_S = 20e-12          # the benches' clock edge (0-100%), resize_tspc.measure.SLEWS[0]
 RAILS = ("VDD", "VSS")
 BENCH_EXTRA_LOAD = 2e-15           # F beside the kit inv_1 input: the fmax bench of resize_tspc.measure
 WIRE_PER_TERMINAL = 0.12e-15       # F of wiring per device terminal when no extraction is at hand
@@ -39,9 +54,16 @@ class ModelError(ValueError):
 @dataclass
 class Transition:
     name: str
-    settle_s: float            # last change of a net that feeds a gate (must fit in the phase)
+    settle_s: float            # what of the period this phase needs: its slowest gate net at 90%
     out_s: float | None        # change of the output pin
     changes: list = field(default_factory=list)   # (net, time s, new value)
+    full: dict = field(default_factory=dict)      # gate net -> time it is within 10% of its new rail
+
+    def carry(self, still_driven: set[str]) -> None:
+        """Nets the next phase keeps driving the same way may settle over both
+        phases (e.g. the data node of a C2MOS stage pulled by its input in both):
+        they need half as much of each half period."""
+        self.settle_s = max((t / 2 if n in still_driven else t for n, t in self.full.items()), default=0.0)
 
 
 @dataclass
@@ -138,6 +160,11 @@ class Model:
             self.channel[d].append(k)
             self.channel[s].append(k)
         self.wire_f = wire_f
+        # precharged nodes: a clocked device ties them to a rail (the dynamic node Y of the
+        # N-precharge stage); evaluation starts from their level, so they need a full swing
+        self.precharged = {n for _, d, g, s, _ in self.devices if g == "CLK"
+                           for n, other in ((d, s), (s, d)) if other in RAILS and n in self.state_nets}
+        self.input_edge_s = 0.8 * CLOCK_EDGE_S        # 10-90% of the bench's linear clock edge
         self.load_f = kit_inv1_input_f(self.dev) + BENCH_EXTRA_LOAD
 
     # ------------------------------------------------------------ electrical --
@@ -211,32 +238,39 @@ class Model:
             return 0, dn[1]
         return None
 
-    def step(self, state: dict, inputs: dict, res, caps, name: str) -> Transition:
-        """Apply input changes at t = 0 and let the network settle; `state` is updated."""
+    def step(self, state: dict, inputs: dict, res, caps, name: str, before: Transition | None = None) -> Transition:
+        """Apply input changes at t = 0 and let the network settle; `state` is updated.
+        `before`, the phase just ended, learns which of its nets this phase keeps driving."""
         state.update(inputs)
-        pending: dict[str, tuple[float, int]] = {}
+        if before is not None:
+            before.carry({n for n in before.full
+                          if (got := self._drive(n, state, res, caps)) is not None and got[0] == state[n]})
+        pending: dict[str, tuple[float, int, float]] = {}
         changes = []
+        full: dict[str, float] = {}        # gate net -> time within 10% of its new rail
 
-        def reevaluate(now):
+        def reevaluate(now, slope):
             for n in self.free:
                 got = self._drive(n, state, res, caps)
                 if got is None or got[0] == state[n]:
                     pending.pop(n, None)
                 elif n not in pending or pending[n][1] != got[0]:
-                    pending[n] = (now + LN2 * got[1], got[0])
+                    # a slow input edge turns the driving switch on late (SLOPE_SHARE of its edge)
+                    pending[n] = (now + LN2 * got[1] + SLOPE_SHARE * slope, got[0], got[1])
 
-        reevaluate(0.0)
+        reevaluate(0.0, self.input_edge_s)
         while pending:
             n = min(pending, key=lambda k: pending[k][0])
-            t, v = pending.pop(n)
+            t, v, tau = pending.pop(n)
             state[n] = v
             changes.append((n, t, v))
+            if n in self.state_nets:
+                full[n] = t + (SETTLE_PRECHARGED if n in self.precharged else SETTLE_EXTRA) * LN2 * tau
             if len(changes) > MAX_EVENTS:
                 raise ModelError(f"{self.cell.name}: the switch network oscillates in '{name}'")
-            reevaluate(t)
-        settle = max((t for n, t, _ in changes if n in self.state_nets), default=0.0)
+            reevaluate(t, EDGE_10_90 * tau)
         out_t = [t for n, t, _ in changes if n == self.out]
-        return Transition(name, settle, out_t[-1] if out_t else None, changes)
+        return Transition(name, max(full.values(), default=0.0), out_t[-1] if out_t else None, changes, full)
 
     def _initial(self, res, caps) -> dict:
         state = {n: 0 for n in self.channel}
@@ -252,13 +286,14 @@ class Model:
         transitions: list[Transition] = []
         works = True
         energy = 0.0
+        last = None
         if self.data_pin is None:          # toggle connection: warm up, then one output period
-            for cycle in range(4):
+            for cycle in range(5):
                 for clk in (1, 0):
                     before = state.get(self.out)
-                    tr = self.step(state, {"CLK": clk}, res, caps,
-                                   f"CLK {'rise' if clk else 'fall'}, {self.out}={before}")
-                    if cycle >= 2:
+                    tr = last = self.step(state, {"CLK": clk}, res, caps,
+                                          f"CLK {'rise' if clk else 'fall'}, {self.out}={before}", last)
+                    if 2 <= cycle < 4:
                         transitions.append(tr)
                         energy += sum(caps[n] for n, _, v in tr.changes if v == 1) * self.vdd ** 2
                         if clk == 1 and (tr.out_s is None or state[self.out] == before):
@@ -267,12 +302,13 @@ class Model:
         else:                              # data pin: every (old state, new data) pair, both edges
             q0 = None
             for d in (1, 1, 0, 0, 1, 0):
-                tr = self.step(state, {"CLK": 0, self.data_pin: d}, res, caps,
-                               f"CLK fall, {self.data_pin}={d}, {self.out}={state.get(self.out)}")
-                transitions.append(tr)
+                last = self.step(state, {"CLK": 0, self.data_pin: d}, res, caps,
+                                 f"CLK fall, {self.data_pin}={d}, {self.out}={state.get(self.out)}", last)
+                transitions.append(last)
                 before = state[self.out]
-                tr = self.step(state, {"CLK": 1}, res, caps, f"CLK rise, {self.data_pin}={d}, {self.out}={before}")
-                transitions.append(tr)
+                last = self.step(state, {"CLK": 1}, res, caps,
+                                 f"CLK rise, {self.data_pin}={d}, {self.out}={before}", last)
+                transitions.append(last)
                 q0 = state[self.out]
                 inverting = self.out.endswith("N")
                 if q0 != (1 - d if inverting else d):

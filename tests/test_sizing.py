@@ -35,6 +35,17 @@ def test_model_covers_every_state_transition_of_the_toggle_loop():
     assert all(t.settle_s > 0 for t in pred.transitions)
 
 
+def test_model_ranks_a_wider_precharge_device_faster():
+    # Measured after extraction (run fastest_tt_k6, candidates c01 and c05): the same latch with the
+    # precharge device MP3 at 1.10 instead of 0.50 um toggles at 6046 instead of 5006 MHz at tt.
+    # Plain Elmore ranked them the other way (a wider MP3 loads Y); the 90% precharge level
+    # of resize_tspc.elmore must see it.
+    _, model = _model("rtspc_dff9n_1")
+    narrow = model.evaluate([0.95, 0.95, 1.10, 0.50, 1.85, 1.85, 1.80, 0.90, 0.90])
+    wide = model.evaluate([0.95, 0.95, 1.10, 1.10, 1.85, 1.85, 1.80, 0.90, 0.90])
+    assert wide.fmax_hz > 1.05 * narrow.fmax_hz
+
+
 def test_model_sees_a_cell_that_cannot_toggle():
     cell, _ = _model("rtspc_dff9n_1")
     broken = netlist.Cell(cell.name, cell.pins, [m for m in cell.devices if m.name != "MN3"])  # no evaluate foot
