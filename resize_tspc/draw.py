@@ -42,6 +42,10 @@ GENERATED = {"rtspc_fill_1": 1, "rtspc_fill_2": 2, "rtspc_tap": 3}
 ATTEMPTS = tuple((m2, p, seed) for m2, counts in ((False, {"hierarchical": 3, "flat": 3}),
                                                  (True, {"hierarchical": 8, "flat": 2}))
                  for p, seeds in counts.items() for seed in range(seeds))
+PLACERS = ("hierarchical", "flat", "smt", "meta")    # lclayout's --placer choices
+# The spec's placer: (Metal2 allowed, seeds), tried before ATTEMPTS. Measured on rtspc_dff9n_1
+# with smt: Metal1-only seed 1 of 0-7 routes; with Metal2, seeds 1 and 4 keep the rails clear.
+FIRST_SEEDS = ((False, 3), (True, 5))
 ROUTE_MAX_ITER = 100
 LCLAYOUT_TIMEOUT = 300          # s per attempt
 
@@ -211,12 +215,29 @@ def no_aslr() -> list[str]:
     return []
 
 
-def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_only: bool = False):
-    """Place and route with lclayout, attempt after attempt (ATTEMPTS); yield the
-    GDS and the attempt's name of each that succeeds, note the causes of the others."""
+def first_placer(cell: str, cells_dir: Path) -> str | None:
+    """The spec may name a placer to try before ATTEMPTS ([layout] placer = "smt"):
+    lclayout's SMT placer searches the narrowest placement, one site less than the
+    hierarchical one for the 9T latch, but it fails on some cells after minutes."""
+    spec = Path(cells_dir) / cell / "spec.toml"
+    if not spec.is_file():
+        return None
+    placer = tomllib.loads(spec.read_text()).get("layout", {}).get("placer")
+    if placer is not None and placer not in PLACERS:
+        raise DrawError(f"{cell}: spec.toml names placer '{placer}' (have: {', '.join(PLACERS)})")
+    return placer
+
+
+def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_only: bool = False,
+                      placer_first: str | None = None):
+    """Place and route with lclayout, attempt after attempt (the spec's placer, then
+    ATTEMPTS); yield the GDS and the attempt's name of each that succeeds, note the
+    causes of the others."""
     source = work / f"{s.name}.sp"
     source.write_text(netlist.to_lclayout(s))
-    for metal2, placer, seed in ATTEMPTS:
+    first = tuple((m2, placer_first, seed) for m2, seeds in FIRST_SEEDS for seed in range(seeds)) \
+        if placer_first else ()
+    for metal2, placer, seed in first + ATTEMPTS:
         if metal2_only and not metal2:
             continue
         name = f"{placer}/seed{seed}" + ("/metal2" if metal2 else "")
@@ -506,18 +527,20 @@ def draw_shapes(cell: str, cells_dir: Path) -> Drawn:
         return Drawn(cell, sh, width, "generator", time.monotonic() - t0, pins)
     causes: list[str] = []
     with tempfile.TemporaryDirectory(prefix=f"lcl_{cell}_") as tmp:
-        for gds, placer in lclayout_attempts(s, Path(tmp), causes, wants_metal2(cell, cells_dir)):
+        for gds, placer in lclayout_attempts(s, Path(tmp), causes, wants_metal2(cell, cells_dir),
+                                             first_placer(cell, cells_dir)):
             sh = Shapes()
             width, labels = import_lclayout(sh, gds)
             if abs(width / ROW.site_width - round(width / ROW.site_width)) > 1e-6:
                 raise DrawError(f"{cell}: width {width} is not whole sites")
             check_devices_fit(cell, sh)
+            step_activ_off_gates(sh)
             draw_row(sh, width)
             drop_close_contacts(sh, cell)
             fix_min_area(sh, cell)
             try:
                 pins = draw_pins(sh, s, width, labels)
-                screen_spacing(sh)
+                screen_spacing(sh, width)
             except PinOffGrid as e:     # routed, but unusable: next attempt
                 causes.append(f"{placer}: {e}")
                 continue
@@ -529,14 +552,40 @@ def draw_shapes(cell: str, cells_dir: Path) -> Drawn:
 # routed shapes); a quick klayout.db screen rejects such an attempt before the
 # kit DRC has to. The kit DRC stays the judge.
 SCREENED = (("GatPoly", "Gat_b"), ("Metal1", "M1_b"), ("Cont", "Cnt_b"), ("Metal2", "Mn_b"))
+# (and Activ within Gat.d of GatPoly, after step_activ_off_gates: see screen_spacing)
 
 
-def screen_spacing(sh: Shapes) -> None:
+def screen_spacing(sh: Shapes, width: float) -> None:
+    # Metal2 keeps half of Mn.b inside the boundary, so that abutted cells (rows flipped
+    # about their shared rails) keep Mn.b between their Metal2; lclayout's grid has
+    # tracks on the rails and has routed Metal2 along them (kit DRC of the abutment array)
+    inset = um(rule("Mn_b") / 2)
+    inner = db.Region(db.Box(inset, inset, um(width) - inset, um(ROW.height) - inset))
+    outside = sh.get("Metal2") - inner
+    if not outside.is_empty():
+        raise PinOffGrid(f"Metal2 within Mn.b/2 of the cell boundary ({outside.count()} places)")
     for layer, name in SCREENED:
         region = sh.get(layer).merged()
         found = region.space_check(um(rule(name))) + region.notch_check(um(rule(name)))
         if not found.is_empty():
             raise PinOffGrid(f"{layer} below {name.replace('_', '.')} ({found.count()} places)")
+
+
+def step_activ_off_gates(sh: Shapes) -> None:
+    """Where two devices of different widths share a diffusion, lclayout puts the
+    width step closer than Gat.d to the narrower gate. Move it to Gat.d: take away
+    the Activ within Gat.d of a GatPoly that is not the continuation of a channel
+    (S/D beside its gate, within the gate's own width). The kit DRC stays the judge."""
+    d = um(rule("Gat_d"))
+    poly = sh.get("GatPoly").merged()
+    activ = sh.get("Activ").merged()
+    beside = db.Region()
+    for ch in (poly & activ).each():
+        b = ch.bbox()
+        beside.insert(db.Box(b.left - d, b.bottom, b.right + d, b.top))
+    keepout = poly.sized(d) - beside.merged() - poly
+    if not (activ & keepout).is_empty():
+        sh.regions["Activ"] = activ - keepout
 
 
 def check_devices_fit(cell: str, sh: Shapes) -> None:

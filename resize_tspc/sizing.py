@@ -292,6 +292,7 @@ def confirm(job: tuple) -> dict:
     # fewer lclayout attempts than the library: Metal1-only first, then Metal2 (this process only)
     draw.ATTEMPTS = tuple([a for a in draw.ATTEMPTS if not a[0]][:DRAW_M1]
                           + [a for a in draw.ATTEMPTS if a[0]][:DRAW_M2])
+    draw.FIRST_SEEDS = tuple((m2, min(n, DRAW_M1 if not m2 else DRAW_M2 + 1)) for m2, n in draw.FIRST_SEEDS)
     label, cell_name, widths, work = job
     work = Path(work)
     if work.exists():
@@ -428,6 +429,10 @@ def _better(goal: Goal, r: dict, than: dict | None) -> bool:
     if than is None:
         return True
     f, g = r["fmax_mhz"][goal.corner], than["fmax_mhz"][goal.corner]
+    if goal.max_clk_ff:          # a stated clock-load limit holds on the measured CLK pin
+        within_r, within_t = r["clk_cap_ff"] <= goal.max_clk_ff, than["clk_cap_ff"] <= goal.max_clk_ff
+        if within_r != within_t:
+            return within_r
     if goal.mode == "fastest":
         return f > g
     meets_r, meets_t = f >= goal.target_mhz, g >= goal.target_mhz

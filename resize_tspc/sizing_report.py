@@ -186,6 +186,17 @@ def write_report(path: Path = REPORT) -> Path:
     return files.write_text(path, "\n".join(lines) + "\n")
 
 
+LATCH_TARGETS = {"area": 0.40, "delay": 0.5, "energy": 0.25, "clk": 1.0}    # x sg13g2_dfrbp_1
+
+
+def _latch_ratios(r: dict, c: dict, ref_area: float | None) -> dict[str, float]:
+    ref = r["reference"]
+    return {"area": c["area_um2"] / ref_area if ref_area else math.inf,
+            "delay": max(c["delay_ps"].values()) / max(ref["delay_ps"].values()),
+            "energy": c["energy_fj"] / ref["energy_fj"],
+            "clk": c["clk_cap_ff"] / ref["clk_cap_ff"]}
+
+
 def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     out = ["## Targets of the issue (measured after extraction, beside sg13g2_dfrbp_1 in the same run)", "",
            "| target | measured | result | run |", "|---|---|---|---|"]
@@ -214,7 +225,9 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     latch = [(r, c) for r, c in (best_of("rtspc_dff9n_1", "fastest") or best_of("rtspc_dff9n_1"))
              if _unfolded(r)]
     if latch:
-        r, c = max(latch, key=lambda rc: rc[1]["fmax_mhz"]["tt"])
+        # one sizing must meet them together: the fastest that meets the most of them
+        r, c = max(latch, key=lambda rc: (sum(_latch_ratios(*rc, ref_area)[k] <= LATCH_TARGETS[k]
+                                              for k in LATCH_TARGETS), rc[1]["fmax_mhz"]["tt"]))
         ref = r["reference"]
         a_ratio = c["area_um2"] / ref_area if ref_area else None
         d_ratio = max(c["delay_ps"].values()) / max(ref["delay_ps"].values())

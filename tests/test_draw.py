@@ -1,5 +1,9 @@
-"""The draw stage is deterministic: the same sources give the same bytes."""
-from resize_tspc import draw, flow
+"""The draw stage is deterministic (the same sources give the same bytes), and its
+fixes of lclayout's output do what they say."""
+import klayout.db as db
+import pytest
+
+from resize_tspc import draw, flow, tech
 
 SAMPLE = ["rtspc_dff9n_1", "rtspc_nand2_1", "rtspc_tap"]   # lclayout, lclayout, generator
 
@@ -10,3 +14,51 @@ def test_same_bytes_twice(tmp_path):
     for name in SAMPLE + ["rtspc"]:
         first = (tmp_path / "a" / f"{name}.gds").read_bytes()
         assert first == (tmp_path / "b" / f"{name}.gds").read_bytes(), name
+
+
+# --- the fixes that make lclayout's narrowest placement (smt) kit-clean ------------------
+
+def _um(v):
+    return draw.um(v)
+
+
+def test_width_step_moves_off_the_narrow_gate():
+    """Two devices share a diffusion; the wider one's Activ steps 0.055 um beside the narrower
+    gate (as lclayout's smt placement of rtspc_dff9n_1 drew it, kit DRC Gat.d). After the fix
+    no Activ is within Gat.d of GatPoly except the channels' own source/drain."""
+    sh = draw.Shapes()
+    sh.box("GatPoly", 0.475, 3.0, 0.605, 4.3)              # narrow gate: channel y 3.79-4.3
+    sh.box("Activ", 0.12, 3.79, 1.5, 4.3)
+    sh.box("Activ", 0.66, 3.39, 1.5, 3.79)                 # wider neighbour, step at x 0.66
+    d = _um(tech.rule("Gat_d"))
+    poly = sh.get("GatPoly").merged()
+
+    def too_close():     # Activ near the gate, beside the channel's own y-span excepted
+        return (sh.get("Activ").merged() - poly) & (poly.sized(d) - poly) - \
+            db.Region(db.Box(_um(0.475) - d, _um(3.79), _um(0.605) + d, _um(4.3)))
+    assert not too_close().is_empty()
+    draw.step_activ_off_gates(sh)
+    assert too_close().is_empty()
+    # the channel and the wide device's own diffusion are kept
+    assert (sh.get("Activ") & db.Region(db.Box(_um(0.475), _um(3.79), _um(0.605), _um(4.3)))).area() == \
+        _um(0.13) * _um(0.51)
+    assert not (sh.get("Activ") & db.Region(db.Box(_um(0.7), _um(3.39), _um(1.5), _um(3.79)))).is_empty()
+
+
+def test_metal2_on_a_rail_track_is_rejected():
+    """Rows abut flipped about their rails: Metal2 on a rail track meets the next row's (M2.b)."""
+    sh = draw.Shapes()
+    sh.box("Metal2", 1.2, -0.15, 3.66, 0.15)
+    with pytest.raises(draw.PinOffGrid, match="Metal2 within Mn.b/2 of the cell boundary"):
+        draw.screen_spacing(sh, 3.78)
+    sh = draw.Shapes()
+    sh.box("Metal2", 1.2, 0.9, 3.66, 1.2)
+    draw.screen_spacing(sh, 3.78)
+
+
+def test_spec_naming_an_unknown_placer_is_an_error(tmp_path):
+    (tmp_path / "rtspc_x").mkdir()
+    (tmp_path / "rtspc_x" / "spec.toml").write_text('[layout]\nplacer = "annealing"\n')
+    with pytest.raises(draw.DrawError, match="rtspc_x: spec.toml names placer 'annealing'"):
+        draw.first_placer("rtspc_x", tmp_path)
+    assert draw.first_placer("rtspc_dff9n_1", flow.CELLS_DIR) == "smt"
