@@ -21,6 +21,7 @@ import os
 import random
 import re
 import shutil
+import statistics
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -40,6 +41,8 @@ STARTS = 8                     # descent starts: current widths, all minimum, al
 SWEEPS = 6
 DRAW_M1, DRAW_M2 = 3, 2         # lclayout attempts per candidate (Metal1-only, then with Metal2; the
                                  # library tries 10): a candidate they cannot route is reported, not waited for
+DRAW_FIRST = ((False, 2), (True, 1))   # the spec's placer first (smt): it drew 5 of the first 6 small
+                                       # dff9n_1 candidates with these seeds, none of the wide ones
 
 
 def contacted_min_width() -> float:
@@ -68,7 +71,8 @@ class Goal:
         t = f"_{self.target_mhz:g}MHz" if self.target_mhz else ""
         w = f"_w{self.max_w:g}" if abs(self.max_w - tech.ROW.finger_w_max) > 1e-9 else ""
         r = f"_r{self.rounds}" if self.rounds > 1 else ""
-        return f"{self.mode}_{self.corner}{t}_k{self.k}{w}{r}"
+        c = f"_clk{self.max_clk_ff:g}" if self.max_clk_ff else ""     # runs with other limits keep apart
+        return f"{self.mode}_{self.corner}{t}_k{self.k}{w}{r}{c}"
 
 
 def hookup(cell: str):
@@ -210,7 +214,8 @@ class Screen:
                     out[tuple(trial)] = self.score(trial)
         return sorted((s for s in out.values() if math.isfinite(s.cost)), key=lambda s: s.cost)[:self.goal.k]
 
-    def run(self) -> list[Scored]:
+    def run(self, exclude: set[tuple] = frozenset()) -> list[Scored]:
+        """The K best distinct sizings of the model, without those in exclude (already confirmed)."""
         values = grid(self.goal)
         rng = random.Random(1)
         snap = lambda w: min(values, key=lambda v: abs(v - w))
@@ -222,7 +227,8 @@ class Screen:
                     s[i] = s[group[0]]
         for s in starts:
             self.descend(s, values)
-        ranked = sorted((s for s in self.seen.values() if math.isfinite(s.cost)), key=lambda s: s.cost)
+        ranked = sorted((s for s in self.seen.values() if math.isfinite(s.cost) and s.widths not in exclude),
+                        key=lambda s: s.cost)
         picked: list[Scored] = []
         for s in ranked:
             if all(sum(abs(a - b) for a, b in zip(s.widths, p.widths)) >= MIN_DISTANCE for p in picked):
@@ -292,7 +298,7 @@ def confirm(job: tuple) -> dict:
     # fewer lclayout attempts than the library: Metal1-only first, then Metal2 (this process only)
     draw.ATTEMPTS = tuple([a for a in draw.ATTEMPTS if not a[0]][:DRAW_M1]
                           + [a for a in draw.ATTEMPTS if a[0]][:DRAW_M2])
-    draw.FIRST_SEEDS = tuple((m2, min(n, DRAW_M1 if not m2 else DRAW_M2 + 1)) for m2, n in draw.FIRST_SEEDS)
+    draw.FIRST_SEEDS = DRAW_FIRST
     label, cell_name, widths, work = job
     work = Path(work)
     if work.exists():
@@ -472,6 +478,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
             scale = base["fmax_mhz"][goal.corner] / pred_now.fmax_mhz
         screen = Screen(goal, model, current, scale)
         proposals = screen.run()
+        scales = [round(scale, 4)]
         times["screen"] = round(time.monotonic() - t, 1)
         print(f"[size] {goal.cell} {goal.tag}: screen evaluated {len(screen.seen)} sizings in "
                   f"{times['screen']} s, proposes {len(proposals)}", flush=True)
@@ -482,7 +489,19 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
         results = []
         ref_future = None
         for rnd in range(1, goal.rounds + 1):
-            if rnd > 1:               # around the best sizing known (confirmed, or the cell as it is),
+            confirmed = {tuple(r["widths"]) for r in results}
+            recalibrated = rnd > 1 and goal.mode != "fastest" and recalibrate(results, goal.corner)
+            if recalibrated:
+                # target modes: the model's error moves with the widths (on the first dff9n_1 run,
+                # measured/predicted 0.56-0.73 at minimum widths against 0.85 on the unsized cell),
+                # so screen again with the scale of this run's confirmed candidates
+                scale = recalibrated
+                screen = Screen(goal, model, current, scale)
+                proposals = screen.run(exclude=confirmed)
+                scales.append(round(scale, 4))
+                print(f"[size] {goal.cell} round {rnd}: model recalibrated on {sum(r['ok'] for r in results)} "
+                      f"confirmed candidates (scale {scale:.3f}), screen proposes {len(proposals)}", flush=True)
+            elif rnd > 1:             # around the best sizing known (confirmed, or the cell as it is),
                 # the model choosing the moves
                 now = dict(base_future.result(), widths=current, ok=True, label="unsized",
                            area_um2=_draw_json_area(goal.cell), sum_w=round(sum(current), 3))
@@ -490,7 +509,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
                 if best_so_far is None:
                     print(f"[size] {goal.cell}: round {rnd}: nothing confirmed to move from; stopping", flush=True)
                     break
-                proposals = screen.neighbours(best_so_far["widths"], {tuple(r["widths"]) for r in results})
+                proposals = screen.neighbours(best_so_far["widths"], confirmed)
                 print(f"[size] {goal.cell} round {rnd}: {len(proposals)} moves from {best_so_far['label']}", flush=True)
             futures = {}
             for i, s in enumerate(proposals):
@@ -505,6 +524,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
                 i, s = futures[fut]
                 r = fut.result()
                 r.update(rank=i + 1, round=rnd, predicted_mhz=round(screen.fmax_mhz(s.pred), 1),
+                         predicted_raw_mhz=round(s.pred.fmax_mhz, 1),
                          cost=round(s.cost, 4), predicted_energy_fj=round(s.pred.energy_j * 1e15, 2),
                          predicted_clk_ff=round(s.pred.clk_load_f * 1e15, 3),
                          predicted_in_ff=round(s.pred.in_load_f * 1e15, 3), sum_w=round(s.pred.sum_w, 3),
@@ -540,7 +560,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
                # the screen's ranking: its top choice against the best of the same (first) round
                "top_within_pct": (round(100 * (1 - top["fmax_mhz"][goal.corner] / best1["fmax_mhz"][goal.corner]), 1)
                                   if top and best1 else None),
-               "rank_correlation": rho, "scale": scale, "times_s": times, "cores": jobs,
+               "rank_correlation": rho, "scale": scales[0], "round_scales": scales, "times_s": times, "cores": jobs,
                "written": False, "load_average": round(os.getloadavg()[0], 1)}
     if write:
         if best is None:
@@ -555,6 +575,13 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
                   f"(review it; then run cells drc lvs pex sim)", flush=True)
     files.write_json(out_dir / "result.json", summary)
     return summary
+
+
+def recalibrate(results: list[dict], corner: str) -> float | None:
+    """Measured / raw predicted max clock rate, the median over the confirmed candidates."""
+    ratios = [r["fmax_mhz"][corner] / r["predicted_raw_mhz"] for r in results
+              if r["ok"] and r.get("predicted_raw_mhz")]
+    return statistics.median(ratios) if ratios else None
 
 
 def _best_of(goal: Goal, results: list[dict]) -> dict | None:

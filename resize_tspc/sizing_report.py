@@ -221,9 +221,8 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     else:
         out.append("| divide-by-two fmax tt >= 7800 / ss >= 4900 MHz | - | not run | - |")
     # the latch targets: runs whose devices fit one finger (a folded latch is the fast divider,
-    # not the small latch)
-    latch = [(r, c) for r, c in (best_of("rtspc_dff9n_1", "fastest") or best_of("rtspc_dff9n_1"))
-             if _unfolded(r)]
+    # not the small latch), in any mode: the targets ask for one sizing, not for a mode
+    latch = [(r, c) for r, c in best_of("rtspc_dff9n_1") if _unfolded(r)]
     if latch:
         # one sizing must meet them together: the fastest that meets the most of them
         r, c = max(latch, key=lambda rc: (sum(_latch_ratios(*rc, ref_area)[k] <= LATCH_TARGETS[k]

@@ -100,6 +100,25 @@ def test_write_back_keeps_comments_and_reads_back(tmp_path):
     assert not list(tmp_path.glob("*.tmp"))
 
 
+def test_screen_leaves_out_confirmed_sizings():
+    goal = sizing.check_goal(sizing.Goal("rtspc_dff9n_1", mode="smallest", corner="ss", target_mhz=2000, k=3))
+    cell, model = _model("rtspc_dff9n_1", "ss")
+    current = [m.w for m in cell.devices]
+    first = sizing.Screen(goal, model, current).run()
+    again = sizing.Screen(goal, model, current).run(exclude={first[0].widths})
+    assert first[0].widths not in {s.widths for s in again}
+    assert again[0].cost >= first[0].cost and len(again) == 3
+
+
+def test_recalibration_is_the_median_of_confirmed_candidates():
+    results = [{"ok": True, "fmax_mhz": {"ss": 1500.0}, "predicted_raw_mhz": 2500.0},
+               {"ok": True, "fmax_mhz": {"ss": 1800.0}, "predicted_raw_mhz": 2400.0},
+               {"ok": True, "fmax_mhz": {"ss": 1400.0}, "predicted_raw_mhz": 2000.0},
+               {"ok": False, "failed": "draw: ...", "predicted_raw_mhz": 9000.0}]
+    assert sizing.recalibrate(results, "ss") == pytest.approx(0.70)      # 0.60, 0.70, 0.75
+    assert sizing.recalibrate(results[3:], "ss") is None                 # nothing confirmed
+
+
 def test_rank_correlation():
     assert sizing.spearman([1, 2, 3, 4], [10, 20, 30, 40]) == pytest.approx(1.0)
     assert sizing.spearman([1, 2, 3, 4], [4, 3, 2, 1]) == pytest.approx(-1.0)
