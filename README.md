@@ -178,7 +178,28 @@ best sizing known so far (confirmed, or the cell as it is), the model ranking th
 folding and five rounds the 9T divider went from 6556 MHz (best of the screen's six) to 8063 MHz
 at tt (`size --cell rtspc_dff9n_1 --max-width 2.4 --k 6 --rounds 5`, 1270 s on 6 cores).
 Those widths made a cell of their own, `rtspc_div2_1` (the divider with QN fed back inside
-the cell); the small latch `rtspc_dff9n_1` keeps its widths.
+the cell).
+
+**Target modes recalibrate.** In `smallest` and `energy` mode the screen needs absolute
+frequencies, so its model is scaled by measured / predicted fmax of the unsized cell. That
+scale does not carry to other widths: `size --cell rtspc_dff9n_1 --mode smallest --corner ss
+--target-mhz 2000 --max-clk-ff 4.2 --k 6` proposed six minimum-width sizings predicted at
+2215-2258 MHz and measured at 1457-1777 MHz at ss (scale 0.85 from the unsized cell, 0.56-0.73
+on the candidates): none met the target. From round 2 on, a target-mode run scales the model
+by the median measured / predicted of its confirmed candidates and screens again, leaving out
+what it has confirmed. With `--k 4 --rounds 2` round 2 (scale 0.625) confirmed four sizings at
+2370-2546 MHz at ss; the smallest of them (r2c01, 19.05 um2, CLK pin 3.72 fF) is now the
+library's `rtspc_dff9n_1`, and meets every latch target of the issue (reports/sizing.md).
+
+**Placer.** A cell's `spec.toml` may name lclayout's placer to try first (`[layout] placer =
+"smt"`). The SMT placer finds the narrowest placement: `rtspc_dff9n_1` in 7 sites instead of 8,
+`rtspc_buf_1` in 3 instead of 4, `rtspc_buf_4` in 6 instead of 7. Its placements needed two
+fixes in the draw stage, both screened before the kit DRC judges: a width step where two
+devices of different widths share a diffusion is moved Gat.d away from the narrower gate
+(`draw.step_activ_off_gates`), and an attempt with Metal2 within Mn.b/2 of the cell boundary is
+rejected (rows abut flipped about their rails, so Metal2 on a rail track meets the next row's).
+The sizing loop's candidates try it with three seeds (`sizing.DRAW_FIRST`); it drew none of the
+wide sizings of the fastest runs, where the hierarchical placer takes over.
 
 ## A block (issue 7)
 
