@@ -12,7 +12,7 @@ MACRO rtspc_buf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rtspc_buf_1 0 0 ;
-  SIZE 2.16 BY 5.04 ;
+  SIZE 1.62 BY 5.04 ;
   SYMMETRY X Y ;
   SITE rtspc_site ;
   PIN A
@@ -22,7 +22,7 @@ MACRO rtspc_buf_1
       ANTENNAGATEAREA 0.1209 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 1.13 0.4 3.55 ;
+        RECT 1.2 1.95 1.5 2.25 ;
     END
   END A
   PIN X
@@ -30,7 +30,7 @@ MACRO rtspc_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.76 1.11 2.02 3.55 ;
+        RECT 0.14 1.11 0.4 3.55 ;
     END
   END X
   PIN VDD
@@ -39,10 +39,8 @@ MACRO rtspc_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 4.11 0.4 4.49 ;
-        RECT 1.22 4.11 1.48 4.72 ;
-        RECT 0.14 4.49 1.22 4.72 ;
-        RECT 0 4.72 2.16 5.36 ;
+        RECT 0.68 4.11 0.94 4.72 ;
+        RECT 0 4.72 1.62 5.36 ;
     END
   END VDD
   PIN VSS
@@ -51,15 +49,17 @@ MACRO rtspc_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.32 2.16 0.32 ;
-        RECT 0.14 0.32 1.22 0.55 ;
-        RECT 1.22 0.32 1.48 0.93 ;
-        RECT 0.14 0.55 0.4 0.93 ;
+        RECT 0 -0.32 1.62 0.32 ;
+        RECT 0.68 0.32 0.94 0.93 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.68 0.74 0.94 4.11 ;
+      RECT 1.22 0.74 1.48 1.39 ;
+      RECT 0.68 1.13 1.22 1.39 ;
+      RECT 0.68 1.39 0.94 3.29 ;
+      RECT 0.68 3.29 1.22 3.55 ;
+      RECT 1.22 3.29 1.48 4.11 ;
   END
 END rtspc_buf_1
 
@@ -67,7 +67,7 @@ MACRO rtspc_buf_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rtspc_buf_4 0 0 ;
-  SIZE 3.78 BY 5.04 ;
+  SIZE 3.24 BY 5.04 ;
   SYMMETRY X Y ;
   SITE rtspc_site ;
   PIN A
@@ -77,7 +77,7 @@ MACRO rtspc_buf_4
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 1.55 0.4 3.07 ;
+        RECT 2.82 1.95 3.12 2.25 ;
     END
   END A
   PIN X
@@ -85,11 +85,11 @@ MACRO rtspc_buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.76 1.11 2.02 1.13 ;
-        RECT 2.84 1.11 3.1 1.39 ;
-        RECT 1.76 1.13 2.84 1.39 ;
-        RECT 1.76 1.39 2.02 3.29 ;
-        RECT 1.76 3.29 3.1 3.55 ;
+        RECT 0.68 1.11 0.94 1.13 ;
+        RECT 1.76 1.11 2.02 1.39 ;
+        RECT 0.68 1.13 1.76 1.39 ;
+        RECT 0.68 1.39 0.94 3.29 ;
+        RECT 0.68 3.29 2.02 3.55 ;
     END
   END X
   PIN VDD
@@ -98,9 +98,9 @@ MACRO rtspc_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 4.11 0.4 4.72 ;
-        RECT 0.4 4.11 3.64 4.37 ;
-        RECT 0 4.72 3.78 5.36 ;
+        RECT 0.14 4.11 2.56 4.37 ;
+        RECT 1.22 4.37 1.48 4.72 ;
+        RECT 0 4.72 3.24 5.36 ;
     END
   END VDD
   PIN VSS
@@ -109,21 +109,21 @@ MACRO rtspc_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.32 3.78 0.32 ;
-        RECT 0.14 0.32 3.38 0.55 ;
-        RECT 3.38 0.32 3.64 0.93 ;
+        RECT 0 -0.32 3.24 0.32 ;
+        RECT 0.14 0.32 2.3 0.55 ;
+        RECT 2.3 0.32 2.56 0.93 ;
         RECT 0.14 0.55 0.4 0.93 ;
         RECT 1.22 0.55 1.48 0.93 ;
-        RECT 2.3 0.55 2.56 0.93 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.68 1.11 0.94 3.55 ;
-      RECT 0.94 1.55 1.21 1.81 ;
-      RECT 3.38 1.55 3.64 2.81 ;
-      RECT 0.94 2.81 1.21 3.07 ;
-      RECT 2.3 2.81 3.64 3.07 ;
+      RECT 2.84 1.11 3.1 1.39 ;
+      RECT 2.3 1.13 2.84 1.39 ;
+      RECT 2.3 1.39 2.56 3.29 ;
+      RECT 2.03 1.97 2.3 2.23 ;
+      RECT 1.49 2.81 2.3 3.07 ;
+      RECT 2.3 3.29 3.1 3.55 ;
   END
 END rtspc_buf_4
 
@@ -226,8 +226,8 @@ MACRO rtspc_dff9_1
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.55 2.37 2.85 2.67 ;
-        RECT 2.85 2.415 3.115 2.625 ;
+        RECT 1.49 1.97 2.29 2.23 ;
+        RECT 2.03 2.23 2.29 3.07 ;
     END
   END CLK
   PIN Q
@@ -235,11 +235,7 @@ MACRO rtspc_dff9_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.68 1.11 0.94 1.13 ;
-        RECT 0.41 1.13 0.94 1.39 ;
-        RECT 0.94 1.155 0.955 1.365 ;
-        RECT 0.41 1.39 0.67 3.29 ;
-        RECT 0.41 3.29 0.94 3.55 ;
+        RECT 0.14 1.11 0.4 3.55 ;
     END
   END Q
   PIN VDD
@@ -248,7 +244,7 @@ MACRO rtspc_dff9_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 4.11 0.4 4.72 ;
+        RECT 0.68 4.11 0.94 4.72 ;
         RECT 1.76 4.11 2.3 4.37 ;
         RECT 2.3 4.11 2.56 4.72 ;
         RECT 4.46 4.11 4.72 4.72 ;
@@ -262,7 +258,7 @@ MACRO rtspc_dff9_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.32 5.4 0.32 ;
-        RECT 0.14 0.32 0.4 0.93 ;
+        RECT 0.68 0.32 0.94 0.93 ;
         RECT 2.3 0.32 2.56 0.93 ;
         RECT 3.92 0.32 4.18 0.93 ;
         RECT 5 0.32 5.26 0.93 ;
@@ -270,18 +266,21 @@ MACRO rtspc_dff9_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.22 0.67 1.48 4.37 ;
+      RECT 1.22 0.67 1.48 1.13 ;
       RECT 2.84 0.67 3.1 1.39 ;
       RECT 4.46 0.67 4.72 1.39 ;
+      RECT 0.95 1.13 1.48 1.39 ;
       RECT 2.03 1.13 2.84 1.39 ;
       RECT 3.38 1.13 4.46 1.39 ;
-      RECT 2.03 1.39 2.29 3.23 ;
+      RECT 0.95 1.39 1.21 2.81 ;
+      RECT 2.57 1.39 2.83 2.81 ;
       RECT 3.38 1.39 3.64 4.37 ;
-      RECT 0.95 1.97 1.22 2.23 ;
       RECT 3.11 1.97 3.38 2.23 ;
-      RECT 2.03 3.23 2.84 3.49 ;
-      RECT 2.84 3.23 3.1 4.37 ;
-      RECT 2.03 3.49 2.29 3.91 ;
+      RECT 0.95 2.81 1.48 3.07 ;
+      RECT 2.57 2.81 3.1 3.07 ;
+      RECT 1.22 3.07 1.48 4.37 ;
+      RECT 2.84 3.07 3.1 4.37 ;
+      RECT 1.76 3.65 2.84 3.91 ;
   END
 END rtspc_dff9_1
 
@@ -289,28 +288,29 @@ MACRO rtspc_dff9n_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rtspc_dff9n_1 0 0 ;
-  SIZE 4.32 BY 5.04 ;
+  SIZE 3.78 BY 5.04 ;
   SYMMETRY X Y ;
   SITE rtspc_site ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0975 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 3.65 0.67 3.91 ;
-        RECT 0.125 3.675 0.14 3.885 ;
+        RECT 0.39 3.21 0.69 3.51 ;
+        RECT 0.125 3.255 0.39 3.465 ;
     END
   END D
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2925 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.2 2.37 1.5 2.67 ;
+        RECT 0.93 1.53 1.23 1.83 ;
+        RECT 0.665 1.575 0.93 1.785 ;
     END
   END CLK
   PIN QN
@@ -318,10 +318,8 @@ MACRO rtspc_dff9n_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.84 0.71 3.37 0.97 ;
-        RECT 2.825 0.735 2.84 0.945 ;
-        RECT 3.11 0.97 3.37 3.41 ;
-        RECT 2.84 3.41 3.37 3.67 ;
+        RECT 3.38 0.87 3.64 3.76 ;
+        RECT 2.84 3.76 3.64 4.02 ;
     END
   END QN
   PIN VDD
@@ -331,10 +329,8 @@ MACRO rtspc_dff9n_1
     PORT
       LAYER Metal1 ;
         RECT 0.14 4.11 0.4 4.72 ;
-        RECT 1.76 4.11 2.02 4.49 ;
-        RECT 3.38 4.11 3.64 4.72 ;
-        RECT 1.76 4.49 3.38 4.72 ;
-        RECT 0 4.72 4.32 5.36 ;
+        RECT 2.3 4.11 2.56 4.72 ;
+        RECT 0 4.72 3.78 5.36 ;
     END
   END VDD
   PIN VSS
@@ -343,25 +339,23 @@ MACRO rtspc_dff9n_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.32 4.32 0.32 ;
-        RECT 0.14 0.32 1.22 0.55 ;
-        RECT 1.22 0.32 1.48 0.93 ;
-        RECT 3.92 0.32 4.18 0.93 ;
-        RECT 0.14 0.55 0.4 0.93 ;
+        RECT 0 -0.32 3.78 0.32 ;
+        RECT 0.68 0.32 2.3 0.55 ;
+        RECT 2.3 0.32 2.56 0.93 ;
+        RECT 0.68 0.55 0.94 0.93 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.68 0.77 0.94 1.39 ;
-      RECT 0.94 1.13 2.02 1.39 ;
-      RECT 2.3 1.17 2.83 1.43 ;
-      RECT 1.76 1.39 2.02 3.23 ;
-      RECT 2.57 1.43 2.83 2.81 ;
-      RECT 2.02 1.97 2.29 2.23 ;
-      RECT 2.3 2.81 2.83 3.07 ;
-      RECT 2.3 3.07 2.56 4.07 ;
-      RECT 1.22 3.23 1.48 4.32 ;
-      RECT 1.48 3.23 2.02 3.49 ;
+      RECT 0.14 0.67 0.4 2.39 ;
+      RECT 1.76 0.87 2.02 1.39 ;
+      RECT 2.02 1.13 2.29 1.39 ;
+      RECT 2.03 1.39 2.29 3.23 ;
+      RECT 2.29 1.55 2.83 1.81 ;
+      RECT 0.14 2.39 1.75 2.65 ;
+      RECT 1.22 2.65 1.48 4.37 ;
+      RECT 1.76 3.23 2.02 4.27 ;
+      RECT 2.02 3.23 2.83 3.49 ;
   END
 END rtspc_dff9n_1
 

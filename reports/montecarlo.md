@@ -2,6 +2,9 @@
 
 1000 samples per cell and corner, run seed 1, kit section `mos_<corner>_mismatch` of cornerMOSlv.lib (each device instance draws its own threshold, mobility, W and L; `stat`: global process spread). Extracted netlists (klayout-pex RC) from `build/pex`. Regenerate with `python3 -m resize_tspc mc --samples 1000 --seed 1`.
 
+The `rtspc_dff9n_1` rows below are of its earlier widths (0.35-1.00 um); its run at today's widths is [montecarlo_rtspc_dff9n_1.md](montecarlo_rtspc_dff9n_1.md) (2000 of 2000 pass).
+
+
 The cell added later the same day, `rtspc_div2_1`, has its own daily run (1000 samples at tt and ss, 2000 of 2000 pass): [montecarlo_rtspc_div2_1.md](montecarlo_rtspc_div2_1.md). This is the daily run (`make mc`, 1000 samples) of 2026-12-16, taken on 6 of 8 cores (`taskset -c 2-7`) while a CI check ran on the other two. CI runs 100 samples per cell and corner into a scratch folder (tests/test_montecarlo.py).
 
 
