@@ -321,6 +321,16 @@ clocked cell states `min_period`, `max_clock_period` and `min_pulse_width`.
 
 ## Noticed and left alone
 
+- Sizing `rtspc_div2_1` (`size --cell rtspc_div2_1 --mode fastest --max-width 2.4 --k 6 --rounds 2`):
+  5 of its 6 first-round candidates were not drawn within the loop's lclayout attempts ("pin
+  CLK holds no Via1 pad on a routing track", or Metal2 within Mn.b/2 of the boundary, the screen
+  added with the smt placer). The screen's "top choice" of such a run is its best-ranked
+  candidate that was drawn (c05 there), so its 0.0% in reports/sizing.md says little; the
+  dff9n_1 runs, whose first-ranked candidates were drawn, give 6.1% (fastest) and 0.0%.
+- The loop's 2-core time (190 s for `size --cell rtspc_dff9n_1 --k 4` under `taskset -c 2,3`)
+  found the unsized cell and dfrbp_1 already measured in this build; the first run of a build
+  measures them once (61 s of the 375 s of the first, loaded run).
+
 - `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
   leakage for `CLK&Q` is 4.5 µW; the other states are 46 to 90 pW). A hand bench (one rising
   edge, then CLK held high, 5 fF on Q) shows why: after the edge X floats and the clock edge

@@ -91,7 +91,7 @@ Slowest predicted state transition (what limits the clock in the model): unsized
 
 | cell | run | cores | screen (s) | candidates, in parallel (s) | then unsized + dfrbp_1 (s) | whole loop (s) | per candidate: draw / DRC / LVS / pex / sim (s) |
 |---|---|---|---|---|---|---|---|
-| rtspc_dff9n_1 | fastest_tt_k4 | 2 | 4.4 | 339.9 | 0.0 | 344.3 | c01 21 / 28 / 9 / 16 / 41; c02 51 / 33 / 10 / 14 / 38; c03 68 / 34 / 10 / 17 / 39; c04 126 / 26 / 6 / 10 / 26 |
+| rtspc_dff9n_1 | fastest_tt_k4 | 2 | 3.4 | 186.3 | 0.0 | 189.7 | c01 15 / 16 / 4 / 7 / 21; c02 31 / 15 / 4 / 7 / 21; c03 35 / 16 / 4 / 7 / 21; c04 59 / 14 / 4 / 6 / 24 |
 | rtspc_dff9n_1 | smallest_ss_2000MHz_k4_r2_clk4.2 | 4 | 23.4 | 285.2 | 0.0 | 308.6 | c01 29 / 20 / 5 / 7 / 20; c02 34 / 19 / 5 / 7 / 20; c03 49 / 18 / 5 / 7 / 21; c04 36 / 18 / 5 / 7 / 19; r2c01 25 / 17 / 5 / 7 / 20; r2c02 44 / 17 / 5 / 7 / 19; r2c03 26 / 17 / 5 / 7 / 20; r2c04 69 / 15 / 5 / 7 / 20 |
 | rtspc_dff9n_1 | smallest_ss_2000MHz_k6_clk4.2 | 3 | 32.3 | 342.9 | -0.0 | 375.2 | c01 42 / 32 / 7 / 10 / 24; c02 50 / 30 / 6 / 9 / 25; c03 96 / 22 / 6 / 8 / 24; c04 31 / 21 / 6 / 10 / 31; c05 26 / 21 / 6 / 9 / 30; c06 116 / 24 / 7 / 10 / 28 |
 | rtspc_div2_1 | fastest_tt_k6_w2.4_r2 | 3 | 8.0 | 531.2 | 0.0 | 539.2 | c01 - / - / - / - / -; c02 - / - / - / - / -; c03 - / - / - / - / -; c04 - / - / - / - / -; c05 33 / 27 / 6 / 10 / 55; c06 - / - / - / - / -; r2c01 132 / 25 / 7 / 13 / 58; r2c02 38 / 26 / 7 / 12 / 75; r2c03 21 / 25 / 8 / 12 / 59; r2c04 25 / 17 / 5 / 8 / 46; r2c05 26 / 17 / 5 / 8 / 46; r2c06 31 / 15 / 5 / 8 / 53 |
@@ -114,7 +114,7 @@ Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp
 | screen's top choice within 10% of the best confirmed | 0.0% below | met | rtspc_dff9n_1 smallest_ss_2000MHz_k4_r2_clk4.2 |
 | screen's top choice within 10% of the best confirmed | 0.0% below | met | rtspc_dff9n_1 smallest_ss_2000MHz_k6_clk4.2 |
 | screen's top choice within 10% of the best confirmed | 0.0% below | met | rtspc_div2_1 fastest_tt_k6_w2.4_r2 |
-| one loop (screen + K=4) <= 300 s on 2 cores | 344 s | missed: 15% over | rtspc_dff9n_1 fastest_tt_k4 |
+| one loop (screen + K=4) <= 300 s on 2 cores | 190 s | met | rtspc_dff9n_1 fastest_tt_k4 |
 
 ## Why targets are missed (from these runs)
 
@@ -123,5 +123,5 @@ Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp
 - **Divider speed.** The fastest confirmed 9T divider (fastest_tt_k4 c04) runs 1.55x its unsized max clock rate at tt, on 21.77 um2 and 7.16 fF of CLK pin. Its speed comes from wide devices, so it is a cell of its own (a stronger drive), not the small latch. Devices at the stated maximum width: MN2, MN3, MP4.
 - **Area.** The sized cells without folded devices are 7, 8 sites wide, as the unsized ones: lclayout places the same devices in the same columns and widths up to the stated maximum fit the row's halves. 0.40x of dfrbp_1 is 7.7 sites of 0.54 um in the 5.04 um row, so the 9T latch needs a denser placement (one column less), not other widths.
 - **CLK pin.** The fastest mode widens the clocked devices: up to 7.16 fF against 4.21 fF for dfrbp_1 (unsized 3.72 fF). The screen takes a limit (`--max-clk-ff`) to trade speed for clock load. The split-output divider, which would halve it, divides only with ratioed widths and only up to about 1 GHz (reports/postlayout.md); the fast divider rtspc_div2_1 pays for its speed with about 3x dfrbp_1's clock load.
-- **Loop time.** Per confirmed candidate (median over 25): draw 36 s, kit DRC 21 s, LVS 6 s, kpex 9 s, ngspice 28 s; K = 4 on 2 cores is two rounds of these plus the unsized cell and dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of each run: 5.9, 1.6, 7.0, 5.0 on 8 cores).
+- **Loop time.** Per confirmed candidate (median over 25): draw 34 s, kit DRC 18 s, LVS 5 s, kpex 8 s, ngspice 24 s; K = 4 on 2 cores is two rounds of these plus the unsized cell and dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of each run: 2.8, 1.6, 7.0, 5.0 on 8 cores).
 
