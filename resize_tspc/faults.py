@@ -83,12 +83,18 @@ def metal1_spacing(work: Path) -> list[Verdict]:
     polys = list(db.Region(top.shapes(m1)).merged().each())
     target = tech.rule("M1_b") - 0.01
     best = None
+    reach = round(1.0 / layout.dbu)
     for a in polys:
         for b in polys:
             ba, bb = a.bbox(), b.bbox()
             if ba.right <= bb.left and min(ba.top, bb.top) - max(ba.bottom, bb.bottom) > 0:
-                gap = (bb.left - ba.right) * layout.dbu
-                if best is None or gap < best[0]:
+                # the facing distance of the shapes themselves (bounding boxes of L-shaped
+                # wires can be 10 nm apart where the metal is not): moving b left closes it
+                facing = db.Region(a).separation_check(db.Region(b), reach, False, db.Metrics.Projection)
+                if facing.is_empty():
+                    continue
+                gap = min(ep.distance() for ep in facing.each()) * layout.dbu
+                if gap > target and (best is None or gap < best[0]):
                     best = (gap, b)
     if best is None:
         raise flow.StageError(f"{cell}: no side-by-side Metal1 pair to move")
