@@ -321,6 +321,14 @@ clocked cell states `min_period`, `max_clock_period` and `min_pulse_width`.
 
 ## Noticed and left alone
 
+- `rtspc_dff9_1` (lclayout, hierarchical placer, seed 0) came out in two different layouts on
+  this day's redraws: the clean-clone CI on 2 cores (`taskset -c 0,1`) drew the one in
+  `lib/rtspc.lef` and passed the LEF test; a clean clone on 4 cores (`taskset -c 4-7`, machine
+  loaded) and the library build on 6 cores drew the other, and `test_lef_regenerates_to_the_committed_file`
+  failed on it (dff9_1's pin and OBS rectangles differ; every GDS else byte-equal). Not traced:
+  the draw stage disables ASLR and fixes seeds, so the next suspect is a time limit inside
+  lclayout's placer or router that load or core count moves.
+
 - Sizing `rtspc_div2_1` (`size --cell rtspc_div2_1 --mode fastest --max-width 2.4 --k 6 --rounds 2`):
   5 of its 6 first-round candidates were not drawn within the loop's lclayout attempts ("pin
   CLK holds no Via1 pad on a routing track", or Metal2 within Mn.b/2 of the boundary, the screen
