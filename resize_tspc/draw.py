@@ -215,6 +215,14 @@ def no_aslr() -> list[str]:
     return []
 
 
+def lclayout_env(seed: int) -> dict[str, str]:
+    """A fixed environment for lclayout: with addresses not randomised, its layout still
+    followed the size of the caller's environment (pytest's, make's, the shell's), which
+    moves where objects land and so the order of its address-hashed sets."""
+    return {"PATH": "/usr/local/bin:/usr/bin:/bin", "LANG": "C.UTF-8",
+            "PYTHONHASHSEED": str(seed), "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+
+
 def first_placer(cell: str, cells_dir: Path) -> str | None:
     """The spec may name a placer to try before ATTEMPTS ([layout] placer = "smt"):
     lclayout's SMT placer searches the narrowest placement, one site less than the
@@ -244,12 +252,11 @@ def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_onl
         techfile = lctech.write_tech_file(work / f"lctech_m{2 if metal2 else 1}.py", metal2)
         out = work / name.replace("/", "_")
         out.mkdir(exist_ok=True)
-        env = dict(os.environ, PYTHONHASHSEED=str(seed))
-        cmd = no_aslr() + [str(lclayout_exe()), "--cell", s.name, "--netlist", str(source),
-               "--tech", str(techfile), "--output-dir", str(out), "--placer", placer,
-               "--route-max-iter", str(ROUTE_MAX_ITER), "--log", str(out / "lclayout.log")]
+        cmd = no_aslr() + [str(lclayout_exe()), "--cell", s.name, "--netlist", source.name,
+               "--tech", techfile.name, "--output-dir", out.name, "--placer", placer,
+               "--route-max-iter", str(ROUTE_MAX_ITER), "--log", f"{out.name}/lclayout.log"]
         try:
-            subprocess.run(cmd, env=env, cwd=work, timeout=LCLAYOUT_TIMEOUT,
+            subprocess.run(cmd, env=lclayout_env(seed), cwd=work, timeout=LCLAYOUT_TIMEOUT,
                            capture_output=True, check=False)
         except subprocess.TimeoutExpired:
             causes.append(f"{name}: timeout")

@@ -62,3 +62,15 @@ def test_spec_naming_an_unknown_placer_is_an_error(tmp_path):
     with pytest.raises(draw.DrawError, match="rtspc_x: spec.toml names placer 'annealing'"):
         draw.first_placer("rtspc_x", tmp_path)
     assert draw.first_placer("rtspc_dff9n_1", flow.CELLS_DIR) == "smt"
+
+
+
+def test_same_bytes_alone_or_beside_other_cells(tmp_path, monkeypatch):
+    """rtspc_dff9_1 drawn alone (`cells --cell`) and within the library, whatever the caller's
+    environment: before lclayout ran in a fixed environment with relative paths, the two gave
+    two different layouts on this machine, and the committed LEF depended on which ran last."""
+    draw.draw_library(["rtspc_dff9_1"], flow.CELLS_DIR, tmp_path / "a", log=lambda *_: None)
+    monkeypatch.setenv("RTSPC_PADDING", "x" * 5000)
+    draw.draw_library(["rtspc_dff9_1", "rtspc_cbit_1", "rtspc_inv_1"], flow.CELLS_DIR, tmp_path / "b",
+                      log=lambda *_: None, jobs=3)
+    assert (tmp_path / "a" / "rtspc_dff9_1.gds").read_bytes() == (tmp_path / "b" / "rtspc_dff9_1.gds").read_bytes()
