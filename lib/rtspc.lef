@@ -226,8 +226,8 @@ MACRO rtspc_dff9_1
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.49 1.97 2.29 2.23 ;
-        RECT 2.03 2.23 2.29 3.07 ;
+        RECT 2.55 2.37 2.85 2.67 ;
+        RECT 2.85 2.415 3.115 2.625 ;
     END
   END CLK
   PIN Q
@@ -235,7 +235,11 @@ MACRO rtspc_dff9_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 1.11 0.4 3.55 ;
+        RECT 0.68 1.11 0.94 1.13 ;
+        RECT 0.41 1.13 0.94 1.39 ;
+        RECT 0.94 1.155 0.955 1.365 ;
+        RECT 0.41 1.39 0.67 3.29 ;
+        RECT 0.41 3.29 0.94 3.55 ;
     END
   END Q
   PIN VDD
@@ -244,7 +248,7 @@ MACRO rtspc_dff9_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.68 4.11 0.94 4.72 ;
+        RECT 0.14 4.11 0.4 4.72 ;
         RECT 1.76 4.11 2.3 4.37 ;
         RECT 2.3 4.11 2.56 4.72 ;
         RECT 4.46 4.11 4.72 4.72 ;
@@ -258,7 +262,7 @@ MACRO rtspc_dff9_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.32 5.4 0.32 ;
-        RECT 0.68 0.32 0.94 0.93 ;
+        RECT 0.14 0.32 0.4 0.93 ;
         RECT 2.3 0.32 2.56 0.93 ;
         RECT 3.92 0.32 4.18 0.93 ;
         RECT 5 0.32 5.26 0.93 ;
@@ -266,21 +270,18 @@ MACRO rtspc_dff9_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.22 0.67 1.48 1.13 ;
+      RECT 1.22 0.67 1.48 4.37 ;
       RECT 2.84 0.67 3.1 1.39 ;
       RECT 4.46 0.67 4.72 1.39 ;
-      RECT 0.95 1.13 1.48 1.39 ;
       RECT 2.03 1.13 2.84 1.39 ;
       RECT 3.38 1.13 4.46 1.39 ;
-      RECT 0.95 1.39 1.21 2.81 ;
-      RECT 2.57 1.39 2.83 2.81 ;
+      RECT 2.03 1.39 2.29 3.23 ;
       RECT 3.38 1.39 3.64 4.37 ;
+      RECT 0.95 1.97 1.22 2.23 ;
       RECT 3.11 1.97 3.38 2.23 ;
-      RECT 0.95 2.81 1.48 3.07 ;
-      RECT 2.57 2.81 3.1 3.07 ;
-      RECT 1.22 3.07 1.48 4.37 ;
-      RECT 2.84 3.07 3.1 4.37 ;
-      RECT 1.76 3.65 2.84 3.91 ;
+      RECT 2.03 3.23 2.84 3.49 ;
+      RECT 2.84 3.23 3.1 4.37 ;
+      RECT 2.03 3.49 2.29 3.91 ;
   END
 END rtspc_dff9_1
 

@@ -4,10 +4,10 @@ Source `blocks/tspc_demo/` (structural Verilog, SDC), flow `blocks/flow.tcl` (pl
 
 | item | value |
 |---|---|
-| cells | 192 (58 logic of which 4 from CTS and 0 hold buffers, 16 rtspc_tap, 118 fill) |
+| cells | 191 (58 logic of which 4 from CTS and 0 hold buffers, 16 rtspc_tap, 117 fill) |
 | die / core | 49.56 x 53.16 um / 42.66 x 40.32 um (1720 um2) |
 | cell area, utilisation | 1116 um2, 65% of the core (OpenROAD report_design_area, fill excluded) |
-| routed wire length | 891 um (Metal1-Metal4 signal routing) |
+| routed wire length | 828 um (Metal1-Metal4 signal routing) |
 | detailed-route violations | 0 |
 | kit DRC (run_drc.py --no_density) | 0 errors  |
 | kit LVS (run_lvs.py, deep mode) | PASS |
@@ -24,8 +24,8 @@ Source `blocks/tspc_demo/` (structural Verilog, SDC), flow `blocks/flow.tcl` (pl
 | rtspc_dff9n_1 | 8 |
 | rtspc_div2_1 | 1 |
 | rtspc_div2s_1 | 1 |
-| rtspc_fill_1 | 14 |
-| rtspc_fill_2 | 104 |
+| rtspc_fill_1 | 12 |
+| rtspc_fill_2 | 105 |
 | rtspc_inv_1 | 1 |
 | rtspc_inv_4 | 1 |
 | rtspc_nand2_1 | 6 |
@@ -38,8 +38,8 @@ Source `blocks/tspc_demo/` (structural Verilog, SDC), flow `blocks/flow.tcl` (pl
 
 | corner | Liberty | WNS setup (ns) | TNS (ns) | WNS hold (ns) | unconstrained endpoints | unclocked registers |
 |---|---|---|---|---|---|---|
-| tt | rtspc_typ_1p20V_25C.lib | 2.317 | 0.000 | 0.047 | 0 | 0 |
-| ss | rtspc_slow_1p08V_125C.lib | 0.811 | 0.000 | 0.050 | 0 | 0 |
+| tt | rtspc_typ_1p20V_25C.lib | 2.327 | 0.000 | 0.049 | 0 | 0 |
+| ss | rtspc_slow_1p08V_125C.lib | 0.851 | 0.000 | 0.073 | 0 | 0 |
 
 Worst setup path at tt:
 
@@ -52,16 +52,16 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock cnt7 (rise edge)
-                     1.792    1.792   clock source latency
-   0.008    0.084    0.000    1.792 ^ cnt7/Q (rtspc_cbit_1)
-   0.005    0.056    0.075    1.867 v g67/Y (rtspc_nand2_1)
-   0.006    0.071    0.077    1.945 ^ g47/Y (rtspc_nor2_1)
-   0.005    0.051    0.071    2.015 v gall/Y (rtspc_nand2_1)
-   0.005    0.066    0.078    2.093 ^ gen/Y (rtspc_nor2_1)
-   0.023    0.141    0.143    2.236 v gout/Y (rtspc_nand2_1)
-   0.006    0.036    0.047    2.283 ^ fdrv/Y (rtspc_inv_4)
-            0.036    0.000    2.283 ^ flag (out)
-                              2.283   data arrival time
+                     1.786    1.786   clock source latency
+   0.008    0.086    0.000    1.786 ^ cnt7/Q (rtspc_cbit_1)
+   0.006    0.057    0.076    1.863 v g67/Y (rtspc_nand2_1)
+   0.005    0.068    0.073    1.936 ^ g47/Y (rtspc_nor2_1)
+   0.004    0.047    0.066    2.001 v gall/Y (rtspc_nand2_1)
+   0.006    0.070    0.082    2.083 ^ gen/Y (rtspc_nor2_1)
+   0.023    0.141    0.142    2.225 v gout/Y (rtspc_nand2_1)
+   0.007    0.036    0.047    2.273 ^ fdrv/Y (rtspc_inv_4)
+            0.036    0.000    2.273 ^ flag (out)
+                              2.273   data arrival time
 
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
@@ -70,9 +70,9 @@ Path Type: max
                               4.600   data required time
 ---------------------------------------------------------------------------
                               4.600   data required time
-                             -2.283   data arrival time
+                             -2.273   data arrival time
 ---------------------------------------------------------------------------
-                              2.317   slack (MET)
+                              2.327   slack (MET)
 
 
 Startpoint: cnt0/Q (clock source 'cnt0')
@@ -83,22 +83,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      5.000    5.000   clock cnt0 (fall edge)
-                     0.436    5.436   clock source latency
-   0.010    0.087    0.000    5.436 v cnt0/Q (rtspc_cbit_1)
-   0.007    0.035    0.114    5.549 v cbuf0/X (rtspc_buf_1)
-            0.035    0.000    5.549 v count[0] (out)
-                              5.549   data arrival time
+                     0.435    5.435   clock source latency
+   0.010    0.086    0.000    5.435 v cnt0/Q (rtspc_cbit_1)
+   0.007    0.035    0.113    5.548 v cbuf0/X (rtspc_buf_1)
+            0.035    0.000    5.548 v count[0] (out)
+                              5.548   data arrival time
 
                     10.000   10.000   clock cnt0 (rise edge)
-                     0.377   10.377   clock network delay (propagated)
-                     0.000   10.377   clock reconvergence pessimism
-                    -0.400    9.977   output external delay
-                              9.977   data required time
+                     0.376   10.376   clock network delay (propagated)
+                     0.000   10.376   clock reconvergence pessimism
+                    -0.400    9.976   output external delay
+                              9.976   data required time
 ---------------------------------------------------------------------------
-                              9.977   data required time
-                             -5.549   data arrival time
+                              9.976   data required time
+                             -5.548   data arrival time
 ---------------------------------------------------------------------------
-                              4.427   slack (MET)
+                              4.428   slack (MET)
 
 
 Startpoint: cnt1/Q (clock source 'cnt1')
@@ -109,22 +109,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     10.000   10.000   clock cnt1 (fall edge)
-                     0.646   10.646   clock source latency
-   0.011    0.090    0.000   10.646 v cnt1/Q (rtspc_cbit_1)
-   0.006    0.034    0.113   10.759 v cbuf1/X (rtspc_buf_1)
-            0.034    0.000   10.759 v count[1] (out)
-                             10.759   data arrival time
+                     0.643   10.643   clock source latency
+   0.011    0.087    0.000   10.643 v cnt1/Q (rtspc_cbit_1)
+   0.006    0.033    0.112   10.755 v cbuf1/X (rtspc_buf_1)
+            0.033    0.000   10.755 v count[1] (out)
+                             10.755   data arrival time
 
                     20.000   20.000   clock cnt1 (rise edge)
-                     0.587   20.587   clock network delay (propagated)
-                     0.000   20.587   clock reconvergence pessimism
-                    -0.400   20.187   output external delay
-                             20.187   data required time
+                     0.584   20.584   clock network delay (propagated)
+                     0.000   20.584   clock reconvergence pessimism
+                    -0.400   20.184   output external delay
+                             20.184   data required time
 ---------------------------------------------------------------------------
-                             20.187   data required time
-                            -10.759   data arrival time
+                             20.184   data required time
+                            -10.755   data arrival time
 ---------------------------------------------------------------------------
-                              9.428   slack (MET)
+                              9.429   slack (MET)
 
 
 Startpoint: cnt2/Q (clock source 'cnt2')
@@ -135,22 +135,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     20.000   20.000   clock cnt2 (fall edge)
-                     0.852   20.852   clock source latency
-   0.010    0.086    0.000   20.852 v cnt2/Q (rtspc_cbit_1)
-   0.006    0.032    0.111   20.962 v cbuf2/X (rtspc_buf_1)
-            0.032    0.000   20.962 v count[2] (out)
-                             20.962   data arrival time
+                     0.844   20.844   clock source latency
+   0.010    0.082    0.000   20.844 v cnt2/Q (rtspc_cbit_1)
+   0.007    0.035    0.112   20.956 v cbuf2/X (rtspc_buf_1)
+            0.035    0.000   20.956 v count[2] (out)
+                             20.956   data arrival time
 
                     40.000   40.000   clock cnt2 (rise edge)
-                     0.793   40.793   clock network delay (propagated)
-                     0.000   40.793   clock reconvergence pessimism
-                    -0.400   40.393   output external delay
-                             40.393   data required time
+                     0.785   40.785   clock network delay (propagated)
+                     0.000   40.785   clock reconvergence pessimism
+                    -0.400   40.385   output external delay
+                             40.385   data required time
 ---------------------------------------------------------------------------
-                             40.393   data required time
-                            -20.962   data arrival time
+                             40.385   data required time
+                            -20.956   data arrival time
 ---------------------------------------------------------------------------
-                             19.431   slack (MET)
+                             19.430   slack (MET)
 
 
 Startpoint: cnt3/Q (clock source 'cnt3')
@@ -161,20 +161,20 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     40.000   40.000   clock cnt3 (fall edge)
-                     1.056   41.056   clock source latency
-   0.010    0.085    0.000   41.056 v cnt3/Q (rtspc_cbit_1)
-   0.007    0.036    0.113   41.170 v cbuf3/X (rtspc_buf_1)
-            0.036    0.000   41.170 v count[3] (out)
-                             41.170   data arrival time
+                     1.046   41.046   clock source latency
+   0.010    0.082    0.000   41.046 v cnt3/Q (rtspc_cbit_1)
+   0.007    0.036    0.112   41.158 v cbuf3/X (rtspc_buf_1)
+            0.036    0.000   41.158 v count[3] (out)
+                             41.158   data arrival time
 
                     80.000   80.000   clock cnt3 (rise edge)
-                     0.998   80.998   clock network delay (propagated)
-                     0.000   80.998   clock reconvergence pessimism
-                    -0.400   80.598   output external delay
-                             80.598   data required time
+                     0.986   80.986   clock network delay (propagated)
+                     0.000   80.986   clock reconvergence pessimism
+                    -0.400   80.586   output external delay
+                             80.586   data required time
 ---------------------------------------------------------------------------
-                             80.598   data required time
-                            -41.170   data arrival time
+                             80.586   data required time
+                            -41.158   data arrival time
 ---------------------------------------------------------------------------
                              39.428   slack (MET)
 
@@ -187,22 +187,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     80.000   80.000   clock cnt4 (fall edge)
-                     1.259   81.259   clock source latency
-   0.010    0.084    0.000   81.259 v cnt4/Q (rtspc_cbit_1)
-   0.006    0.033    0.110   81.370 v cbuf4/X (rtspc_buf_1)
-            0.033    0.000   81.370 v count[4] (out)
-                             81.370   data arrival time
+                     1.250   81.250   clock source latency
+   0.011    0.087    0.000   81.250 v cnt4/Q (rtspc_cbit_1)
+   0.006    0.034    0.113   81.363 v cbuf4/X (rtspc_buf_1)
+            0.034    0.000   81.363 v count[4] (out)
+                             81.363   data arrival time
 
                    160.000  160.000   clock cnt4 (rise edge)
-                     1.200  161.200   clock network delay (propagated)
-                     0.000  161.200   clock reconvergence pessimism
-                    -0.400  160.800   output external delay
-                            160.800   data required time
+                     1.190  161.190   clock network delay (propagated)
+                     0.000  161.190   clock reconvergence pessimism
+                    -0.400  160.790   output external delay
+                            160.790   data required time
 ---------------------------------------------------------------------------
-                            160.800   data required time
-                            -81.370   data arrival time
+                            160.790   data required time
+                            -81.363   data arrival time
 ---------------------------------------------------------------------------
-                             79.430   slack (MET)
+                             79.427   slack (MET)
 
 
 Startpoint: cnt5/Q (clock source 'cnt5')
@@ -213,22 +213,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                    160.000  160.000   clock cnt5 (fall edge)
-                     1.462  161.462   clock source latency
-   0.010    0.086    0.000  161.462 v cnt5/Q (rtspc_cbit_1)
-   0.006    0.033    0.112  161.574 v cbuf5/X (rtspc_buf_1)
-            0.033    0.000  161.574 v count[5] (out)
-                            161.574   data arrival time
+                     1.454  161.454   clock source latency
+   0.010    0.086    0.000  161.454 v cnt5/Q (rtspc_cbit_1)
+   0.006    0.033    0.111  161.565 v cbuf5/X (rtspc_buf_1)
+            0.033    0.000  161.565 v count[5] (out)
+                            161.565   data arrival time
 
                    320.000  320.000   clock cnt5 (rise edge)
-                     1.402  321.402   clock network delay (propagated)
-                     0.000  321.402   clock reconvergence pessimism
-                    -0.400  321.002   output external delay
-                            321.002   data required time
+                     1.395  321.395   clock network delay (propagated)
+                     0.000  321.395   clock reconvergence pessimism
+                    -0.400  320.995   output external delay
+                            320.995   data required time
 ---------------------------------------------------------------------------
-                            321.002   data required time
-                           -161.574   data arrival time
+                            320.995   data required time
+                           -161.565   data arrival time
 ---------------------------------------------------------------------------
-                            159.429   slack (MET)
+                            159.430   slack (MET)
 
 
 Startpoint: cnt6/Q (clock source 'cnt6')
@@ -239,22 +239,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                    320.000  320.000   clock cnt6 (fall edge)
-                     1.666  321.666   clock source latency
-   0.010    0.084    0.000  321.666 v cnt6/Q (rtspc_cbit_1)
-   0.006    0.033    0.110  321.777 v cbuf6/X (rtspc_buf_1)
-            0.033    0.000  321.777 v count[6] (out)
-                            321.777   data arrival time
+                     1.659  321.659   clock source latency
+   0.010    0.086    0.000  321.659 v cnt6/Q (rtspc_cbit_1)
+   0.006    0.033    0.111  321.770 v cbuf6/X (rtspc_buf_1)
+            0.033    0.000  321.770 v count[6] (out)
+                            321.770   data arrival time
 
                    640.000  640.000   clock cnt6 (rise edge)
-                     1.607  641.607   clock network delay (propagated)
-                     0.000  641.607   clock reconvergence pessimism
-                    -0.400  641.207   output external delay
-                            641.207   data required time
+                     1.600  641.600   clock network delay (propagated)
+                     0.000  641.600   clock reconvergence pessimism
+                    -0.400  641.200   output external delay
+                            641.200   data required time
 ---------------------------------------------------------------------------
-                            641.207   data required time
-                           -321.777   data arrival time
+                            641.200   data required time
+                           -321.770   data arrival time
 ---------------------------------------------------------------------------
-                            319.431   slack (MET)
+                            319.430   slack (MET)
 
 
 Startpoint: cnt7/Q (clock source 'cnt7')
@@ -265,22 +265,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                    640.000  640.000   clock cnt7 (fall edge)
-                     1.859  641.859   clock source latency
-   0.008    0.072    0.000  641.859 v cnt7/Q (rtspc_cbit_1)
-   0.006    0.034    0.106  641.965 v cbuf7/X (rtspc_buf_1)
-            0.034    0.000  641.965 v count[7] (out)
-                            641.965   data arrival time
+                     1.852  641.852   clock source latency
+   0.008    0.073    0.000  641.852 v cnt7/Q (rtspc_cbit_1)
+   0.006    0.034    0.106  641.958 v cbuf7/X (rtspc_buf_1)
+            0.034    0.000  641.959 v count[7] (out)
+                            641.959   data arrival time
 
                   1280.000 1280.000   clock cnt7 (rise edge)
-                     1.792 1281.792   clock network delay (propagated)
-                     0.000 1281.792   clock reconvergence pessimism
-                    -0.400 1281.392   output external delay
-                           1281.392   data required time
+                     1.786 1281.786   clock network delay (propagated)
+                     0.000 1281.786   clock reconvergence pessimism
+                    -0.400 1281.386   output external delay
+                           1281.386   data required time
 ---------------------------------------------------------------------------
-                           1281.392   data required time
-                           -641.965   data arrival time
+                           1281.386   data required time
+                           -641.959   data arrival time
 ---------------------------------------------------------------------------
-                            639.427   slack (MET)
+                            639.428   slack (MET)
 
 
 Startpoint: div3/Q (clock source 'div3')
@@ -291,22 +291,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     40.000   40.000   clock div3 (fall edge)
-                     0.809   40.809   clock source latency
-   0.004    0.050    0.000   40.809 v div3/Q (rtspc_cbit_1)
-   0.006    0.033    0.096   40.905 v divbuf/X (rtspc_buf_1)
-            0.033    0.000   40.905 v div16 (out)
+                     0.810   40.810   clock source latency
+   0.004    0.049    0.000   40.810 v div3/Q (rtspc_cbit_1)
+   0.006    0.032    0.095   40.905 v divbuf/X (rtspc_buf_1)
+            0.032    0.000   40.905 v div16 (out)
                              40.905   data arrival time
 
                     80.000   80.000   clock div3 (rise edge)
-                     0.742   80.742   clock network delay (propagated)
-                     0.000   80.742   clock reconvergence pessimism
-                    -0.400   80.342   output external delay
-                             80.342   data required time
+                     0.743   80.743   clock network delay (propagated)
+                     0.000   80.743   clock reconvergence pessimism
+                    -0.400   80.343   output external delay
+                             80.343   data required time
 ---------------------------------------------------------------------------
-                             80.342   data required time
+                             80.343   data required time
                             -40.905   data arrival time
 ---------------------------------------------------------------------------
-                             39.437   slack (MET)
+                             39.438   slack (MET)
 
 
 Startpoint: pre/Q (clock source 'pre')
@@ -317,11 +317,11 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      5.000    5.000   clock pre (fall edge)
-                     0.247    5.247   clock source latency
-   0.003    0.046    0.000    5.247 v pre/Q (rtspc_div2_1)
-   0.006    0.033    0.095    5.342 v prebuf/X (rtspc_buf_1)
-            0.033    0.000    5.342 v div2 (out)
-                              5.342   data arrival time
+                     0.248    5.248   clock source latency
+   0.003    0.046    0.000    5.248 v pre/Q (rtspc_div2_1)
+   0.006    0.034    0.095    5.343 v prebuf/X (rtspc_buf_1)
+            0.034    0.000    5.343 v div2 (out)
+                              5.343   data arrival time
 
                     10.000   10.000   clock pre (rise edge)
                      0.276   10.276   clock network delay (propagated)
@@ -330,7 +330,7 @@ Path Type: max
                               9.876   data required time
 ---------------------------------------------------------------------------
                               9.876   data required time
-                             -5.342   data arrival time
+                             -5.343   data arrival time
 ---------------------------------------------------------------------------
                               4.533   slack (MET)
 ```
@@ -346,16 +346,16 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock cnt7 (rise edge)
-                     2.997    2.997   clock source latency
-   0.008    0.131    0.000    2.997 ^ cnt7/Q (rtspc_cbit_1)
-   0.005    0.090    0.124    3.121 v g67/Y (rtspc_nand2_1)
-   0.005    0.105    0.123    3.244 ^ g47/Y (rtspc_nor2_1)
-   0.005    0.078    0.115    3.360 v gall/Y (rtspc_nand2_1)
-   0.005    0.097    0.124    3.483 ^ gen/Y (rtspc_nor2_1)
-   0.023    0.228    0.227    3.710 v gout/Y (rtspc_nand2_1)
-   0.006    0.057    0.079    3.789 ^ fdrv/Y (rtspc_inv_4)
-            0.057    0.000    3.789 ^ flag (out)
-                              3.789   data arrival time
+                     2.965    2.965   clock source latency
+   0.008    0.132    0.000    2.965 ^ cnt7/Q (rtspc_cbit_1)
+   0.005    0.091    0.125    3.091 v g67/Y (rtspc_nand2_1)
+   0.005    0.099    0.116    3.207 ^ g47/Y (rtspc_nor2_1)
+   0.004    0.072    0.107    3.314 v gall/Y (rtspc_nand2_1)
+   0.006    0.103    0.129    3.443 ^ gen/Y (rtspc_nor2_1)
+   0.022    0.225    0.226    3.669 v gout/Y (rtspc_nand2_1)
+   0.007    0.057    0.080    3.749 ^ fdrv/Y (rtspc_inv_4)
+            0.057    0.000    3.749 ^ flag (out)
+                              3.749   data arrival time
 
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
@@ -364,9 +364,9 @@ Path Type: max
                               4.600   data required time
 ---------------------------------------------------------------------------
                               4.600   data required time
-                             -3.789   data arrival time
+                             -3.749   data arrival time
 ---------------------------------------------------------------------------
-                              0.811   slack (MET)
+                              0.851   slack (MET)
 
 
 Startpoint: cnt0/Q (clock source 'cnt0')
@@ -377,22 +377,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      5.000    5.000   clock cnt0 (fall edge)
-                     0.715    5.715   clock source latency
-   0.010    0.143    0.000    5.715 v cnt0/Q (rtspc_cbit_1)
-   0.007    0.055    0.182    5.897 v cbuf0/X (rtspc_buf_1)
-            0.055    0.000    5.897 v count[0] (out)
-                              5.897   data arrival time
+                     0.704    5.704   clock source latency
+   0.010    0.140    0.000    5.704 v cnt0/Q (rtspc_cbit_1)
+   0.007    0.056    0.184    5.887 v cbuf0/X (rtspc_buf_1)
+            0.056    0.000    5.888 v count[0] (out)
+                              5.888   data arrival time
 
                     10.000   10.000   clock cnt0 (rise edge)
-                     0.619   10.619   clock network delay (propagated)
-                     0.000   10.619   clock reconvergence pessimism
-                    -0.400   10.219   output external delay
-                             10.219   data required time
+                     0.608   10.608   clock network delay (propagated)
+                     0.000   10.608   clock reconvergence pessimism
+                    -0.400   10.208   output external delay
+                             10.208   data required time
 ---------------------------------------------------------------------------
-                             10.219   data required time
-                             -5.897   data arrival time
+                             10.208   data required time
+                             -5.888   data arrival time
 ---------------------------------------------------------------------------
-                              4.322   slack (MET)
+                              4.321   slack (MET)
 
 
 Startpoint: cnt1/Q (clock source 'cnt1')
@@ -403,22 +403,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     10.000   10.000   clock cnt1 (fall edge)
-                     1.066   11.066   clock source latency
-   0.011    0.147    0.000   11.066 v cnt1/Q (rtspc_cbit_1)
-   0.006    0.053    0.182   11.247 v cbuf1/X (rtspc_buf_1)
-            0.053    0.000   11.247 v count[1] (out)
-                             11.247   data arrival time
+                     1.049   11.049   clock source latency
+   0.010    0.145    0.000   11.049 v cnt1/Q (rtspc_cbit_1)
+   0.006    0.053    0.183   11.232 v cbuf1/X (rtspc_buf_1)
+            0.053    0.000   11.232 v count[1] (out)
+                             11.232   data arrival time
 
                     20.000   20.000   clock cnt1 (rise edge)
-                     0.971   20.971   clock network delay (propagated)
-                     0.000   20.971   clock reconvergence pessimism
-                    -0.400   20.571   output external delay
-                             20.571   data required time
+                     0.954   20.954   clock network delay (propagated)
+                     0.000   20.954   clock reconvergence pessimism
+                    -0.400   20.554   output external delay
+                             20.554   data required time
 ---------------------------------------------------------------------------
-                             20.571   data required time
-                            -11.247   data arrival time
+                             20.554   data required time
+                            -11.232   data arrival time
 ---------------------------------------------------------------------------
-                              9.324   slack (MET)
+                              9.322   slack (MET)
 
 
 Startpoint: cnt2/Q (clock source 'cnt2')
@@ -429,22 +429,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     20.000   20.000   clock cnt2 (fall edge)
-                     1.411   21.411   clock source latency
-   0.010    0.140    0.000   21.411 v cnt2/Q (rtspc_cbit_1)
-   0.006    0.051    0.177   21.588 v cbuf2/X (rtspc_buf_1)
-            0.051    0.000   21.588 v count[2] (out)
-                             21.588   data arrival time
+                     1.387   21.387   clock source latency
+   0.009    0.133    0.000   21.387 v cnt2/Q (rtspc_cbit_1)
+   0.007    0.056    0.181   21.568 v cbuf2/X (rtspc_buf_1)
+            0.056    0.000   21.568 v count[2] (out)
+                             21.568   data arrival time
 
                     40.000   40.000   clock cnt2 (rise edge)
-                     1.316   41.316   clock network delay (propagated)
-                     0.000   41.316   clock reconvergence pessimism
-                    -0.400   40.916   output external delay
-                             40.916   data required time
+                     1.292   41.292   clock network delay (propagated)
+                     0.000   41.292   clock reconvergence pessimism
+                    -0.400   40.892   output external delay
+                             40.892   data required time
 ---------------------------------------------------------------------------
-                             40.916   data required time
-                            -21.588   data arrival time
+                             40.892   data required time
+                            -21.568   data arrival time
 ---------------------------------------------------------------------------
-                             19.328   slack (MET)
+                             19.324   slack (MET)
 
 
 Startpoint: cnt3/Q (clock source 'cnt3')
@@ -455,22 +455,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     40.000   40.000   clock cnt3 (fall edge)
-                     1.753   41.753   clock source latency
-   0.010    0.139    0.000   41.753 v cnt3/Q (rtspc_cbit_1)
-   0.007    0.056    0.182   41.934 v cbuf3/X (rtspc_buf_1)
-            0.056    0.000   41.934 v count[3] (out)
-                             41.934   data arrival time
+                     1.722   41.722   clock source latency
+   0.010    0.137    0.000   41.722 v cnt3/Q (rtspc_cbit_1)
+   0.007    0.057    0.183   41.906 v cbuf3/X (rtspc_buf_1)
+            0.057    0.000   41.906 v count[3] (out)
+                             41.906   data arrival time
 
                     80.000   80.000   clock cnt3 (rise edge)
-                     1.658   81.658   clock network delay (propagated)
-                     0.000   81.658   clock reconvergence pessimism
-                    -0.400   81.258   output external delay
-                             81.258   data required time
+                     1.627   81.627   clock network delay (propagated)
+                     0.000   81.627   clock reconvergence pessimism
+                    -0.400   81.227   output external delay
+                             81.227   data required time
 ---------------------------------------------------------------------------
-                             81.258   data required time
-                            -41.934   data arrival time
+                             81.227   data required time
+                            -41.906   data arrival time
 ---------------------------------------------------------------------------
-                             39.324   slack (MET)
+                             39.322   slack (MET)
 
 
 Startpoint: cnt4/Q (clock source 'cnt4')
@@ -481,22 +481,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     80.000   80.000   clock cnt4 (fall edge)
-                     2.094   82.094   clock source latency
-   0.010    0.140    0.000   82.094 v cnt4/Q (rtspc_cbit_1)
-   0.006    0.051    0.177   82.272 v cbuf4/X (rtspc_buf_1)
-            0.051    0.000   82.272 v count[4] (out)
-                             82.272   data arrival time
+                     2.065   82.065   clock source latency
+   0.010    0.143    0.000   82.065 v cnt4/Q (rtspc_cbit_1)
+   0.006    0.055    0.184   82.249 v cbuf4/X (rtspc_buf_1)
+            0.055    0.000   82.249 v count[4] (out)
+                             82.249   data arrival time
 
                    160.000  160.000   clock cnt4 (rise edge)
-                     2.000  162.000   clock network delay (propagated)
-                     0.000  162.000   clock reconvergence pessimism
-                    -0.400  161.600   output external delay
-                            161.600   data required time
+                     1.971  161.971   clock network delay (propagated)
+                     0.000  161.971   clock reconvergence pessimism
+                    -0.400  161.571   output external delay
+                            161.571   data required time
 ---------------------------------------------------------------------------
-                            161.600   data required time
-                            -82.272   data arrival time
+                            161.571   data required time
+                            -82.249   data arrival time
 ---------------------------------------------------------------------------
-                             79.328   slack (MET)
+                             79.321   slack (MET)
 
 
 Startpoint: cnt5/Q (clock source 'cnt5')
@@ -507,22 +507,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                    160.000  160.000   clock cnt5 (fall edge)
-                     2.437  162.437   clock source latency
-   0.010    0.141    0.000  162.437 v cnt5/Q (rtspc_cbit_1)
-   0.006    0.052    0.179  162.616 v cbuf5/X (rtspc_buf_1)
-            0.052    0.000  162.616 v count[5] (out)
-                            162.616   data arrival time
+                     2.409  162.409   clock source latency
+   0.010    0.140    0.000  162.409 v cnt5/Q (rtspc_cbit_1)
+   0.006    0.053    0.181  162.590 v cbuf5/X (rtspc_buf_1)
+            0.053    0.000  162.590 v count[5] (out)
+                            162.590   data arrival time
 
                    320.000  320.000   clock cnt5 (rise edge)
-                     2.342  322.342   clock network delay (propagated)
-                     0.000  322.342   clock reconvergence pessimism
-                    -0.400  321.942   output external delay
-                            321.942   data required time
+                     2.315  322.315   clock network delay (propagated)
+                     0.000  322.315   clock reconvergence pessimism
+                    -0.400  321.915   output external delay
+                            321.915   data required time
 ---------------------------------------------------------------------------
-                            321.942   data required time
-                           -162.616   data arrival time
+                            321.915   data required time
+                           -162.590   data arrival time
 ---------------------------------------------------------------------------
-                            159.326   slack (MET)
+                            159.325   slack (MET)
 
 
 Startpoint: cnt6/Q (clock source 'cnt6')
@@ -533,22 +533,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                    320.000  320.000   clock cnt6 (fall edge)
-                     2.780  322.780   clock source latency
-   0.010    0.141    0.000  322.780 v cnt6/Q (rtspc_cbit_1)
-   0.006    0.052    0.178  322.958 v cbuf6/X (rtspc_buf_1)
-            0.052    0.000  322.958 v count[6] (out)
-                            322.958   data arrival time
+                     2.751  322.751   clock source latency
+   0.010    0.140    0.000  322.751 v cnt6/Q (rtspc_cbit_1)
+   0.006    0.053    0.181  322.932 v cbuf6/X (rtspc_buf_1)
+            0.053    0.000  322.932 v count[6] (out)
+                            322.932   data arrival time
 
                    640.000  640.000   clock cnt6 (rise edge)
-                     2.685  642.685   clock network delay (propagated)
-                     0.000  642.685   clock reconvergence pessimism
-                    -0.400  642.285   output external delay
-                            642.285   data required time
+                     2.656  642.656   clock network delay (propagated)
+                     0.000  642.656   clock reconvergence pessimism
+                    -0.400  642.256   output external delay
+                            642.256   data required time
 ---------------------------------------------------------------------------
-                            642.285   data required time
-                           -322.958   data arrival time
+                            642.256   data required time
+                           -322.932   data arrival time
 ---------------------------------------------------------------------------
-                            319.327   slack (MET)
+                            319.325   slack (MET)
 
 
 Startpoint: cnt7/Q (clock source 'cnt7')
@@ -559,22 +559,22 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                    640.000  640.000   clock cnt7 (fall edge)
-                     3.105  643.105   clock source latency
-   0.008    0.118    0.000  643.105 v cnt7/Q (rtspc_cbit_1)
-   0.006    0.053    0.170  643.274 v cbuf7/X (rtspc_buf_1)
-            0.053    0.000  643.275 v count[7] (out)
-                            643.275   data arrival time
+                     3.073  643.073   clock source latency
+   0.008    0.119    0.000  643.073 v cnt7/Q (rtspc_cbit_1)
+   0.006    0.054    0.172  643.245 v cbuf7/X (rtspc_buf_1)
+            0.054    0.000  643.245 v count[7] (out)
+                            643.245   data arrival time
 
                   1280.000 1280.000   clock cnt7 (rise edge)
-                     2.997 1282.997   clock network delay (propagated)
-                     0.000 1282.997   clock reconvergence pessimism
-                    -0.400 1282.597   output external delay
-                           1282.597   data required time
+                     2.965 1282.965   clock network delay (propagated)
+                     0.000 1282.965   clock reconvergence pessimism
+                    -0.400 1282.565   output external delay
+                           1282.565   data required time
 ---------------------------------------------------------------------------
-                           1282.597   data required time
-                           -643.275   data arrival time
+                           1282.565   data required time
+                           -643.245   data arrival time
 ---------------------------------------------------------------------------
-                            639.323   slack (MET)
+                            639.320   slack (MET)
 
 
 Startpoint: div3/Q (clock source 'div3')
@@ -585,20 +585,20 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                     40.000   40.000   clock div3 (fall edge)
-                     1.347   41.347   clock source latency
-   0.004    0.083    0.000   41.347 v div3/Q (rtspc_cbit_1)
-   0.006    0.052    0.153   41.499 v divbuf/X (rtspc_buf_1)
-            0.052    0.000   41.499 v div16 (out)
-                             41.499   data arrival time
+                     1.334   41.334   clock source latency
+   0.004    0.080    0.000   41.334 v div3/Q (rtspc_cbit_1)
+   0.006    0.052    0.153   41.487 v divbuf/X (rtspc_buf_1)
+            0.052    0.000   41.487 v div16 (out)
+                             41.487   data arrival time
 
                     80.000   80.000   clock div3 (rise edge)
-                     1.237   81.237   clock network delay (propagated)
-                     0.000   81.237   clock reconvergence pessimism
-                    -0.400   80.837   output external delay
-                             80.837   data required time
+                     1.224   81.224   clock network delay (propagated)
+                     0.000   81.224   clock reconvergence pessimism
+                    -0.400   80.824   output external delay
+                             80.824   data required time
 ---------------------------------------------------------------------------
-                             80.837   data required time
-                            -41.499   data arrival time
+                             80.824   data required time
+                            -41.487   data arrival time
 ---------------------------------------------------------------------------
                              39.337   slack (MET)
 
@@ -611,27 +611,27 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      5.000    5.000   clock pre (fall edge)
-                     0.407    5.407   clock source latency
-   0.003    0.070    0.000    5.407 v pre/Q (rtspc_div2_1)
-   0.006    0.052    0.147    5.555 v prebuf/X (rtspc_buf_1)
-            0.052    0.000    5.555 v div2 (out)
-                              5.555   data arrival time
+                     0.399    5.399   clock source latency
+   0.003    0.069    0.000    5.399 v pre/Q (rtspc_div2_1)
+   0.006    0.054    0.150    5.549 v prebuf/X (rtspc_buf_1)
+            0.054    0.000    5.549 v div2 (out)
+                              5.549   data arrival time
 
                     10.000   10.000   clock pre (rise edge)
-                     0.450   10.450   clock network delay (propagated)
-                     0.000   10.450   clock reconvergence pessimism
-                    -0.400   10.050   output external delay
-                             10.050   data required time
+                     0.441   10.441   clock network delay (propagated)
+                     0.000   10.441   clock reconvergence pessimism
+                    -0.400   10.041   output external delay
+                             10.041   data required time
 ---------------------------------------------------------------------------
-                             10.050   data required time
-                             -5.555   data arrival time
+                             10.041   data required time
+                             -5.549   data arrival time
 ---------------------------------------------------------------------------
-                              4.495   slack (MET)
+                              4.493   slack (MET)
 ```
 
 ## Run time per step (s)
 
-One run on 2 cores of a machine shared with other jobs (times are pessimistic).
+One run on 8 cores of a machine shared with other jobs (times are pessimistic).
 
 | step | s |
 |---|---|
@@ -640,15 +640,15 @@ One run on 2 cores of a machine shared with other jobs (times are pessimistic).
 | openroad: tapcell | 0.0 |
 | openroad: pdn | 0.0 |
 | openroad: place | 0.0 |
-| openroad: cts | 7.1 |
+| openroad: cts | 5.3 |
 | openroad: fill | 0.0 |
-| openroad: global_route | 0.1 |
-| openroad: detailed_route | 9.2 |
+| openroad: global_route | 0.0 |
+| openroad: detailed_route | 6.7 |
 | openroad: write | 0.0 |
-| openroad | 17.3 |
+| openroad | 12.6 |
 | merge | 0.0 |
 | sta | 0.4 |
-| drc | 31.4 |
-| lvs | 6.1 |
+| drc | 36.8 |
+| lvs | 4.2 |
 
 ![routed block](block.png)

@@ -4,16 +4,16 @@ Each fault is planted on a copy (build/faults/) and the named checks run on it (
 
 | fault | check | verdict | detail | time (s) |
 |---|---|---|---|---|
-| Metal1 spacing cut 10 nm below M1.b (rtspc_dff9n_1) | kit DRC (run_drc.py) M1.b | caught | M1.b items: 2 (gap 0.280 -> 0.170 um) | 19.2 |
-| only contacts of the NMOS source removed (rtspc_inv_1) | kit LVS (run_lvs.py) | caught | Status FAIL | 12.5 |
+| Metal1 spacing cut 10 nm below M1.b (rtspc_dff9n_1) | kit DRC (run_drc.py) M1.b | caught | M1.b items: 2 (gap 0.280 -> 0.170 um) | 12.6 |
+| only contacts of the NMOS source removed (rtspc_inv_1) | kit LVS (run_lvs.py) | caught | Status FAIL | 9.2 |
 |  | extraction open-node check (kpex) | caught | device terminal(s) connected to nothing: X$1:\$5 |  |
-| D and CLK labels swapped in the layout (rtspc_dff9_1) | kit LVS (run_lvs.py) | caught | Status FAIL | 6.5 |
+| D and CLK labels swapped in the layout (rtspc_dff9_1) | kit LVS (run_lvs.py) | caught | Status FAIL | 4.9 |
 |  | function bench dff9_data tt (Magic RC of the faulted layout) | caught | 9 of 16 cycles differ |  |
-| inner node cut in Metal1 (rtspc_dff9n_1) | kit LVS (run_lvs.py) | caught | Status FAIL | 14.7 |
+| inner node cut in Metal1 (rtspc_dff9n_1) | kit LVS (run_lvs.py) | caught | Status FAIL | 11.2 |
 |  | extraction open-node check (kpex) | caught | device terminal(s) connected to nothing: X$3:\$2, X$5:\$9, X$9:\$8 |  |
 |  | function bench dff9n_data tt (Magic RC of the faulted layout) | caught | 7 of 16 cycles differ |  |
-| D and CLK swapped, layout labels and schematic (rtspc_dff9n_1) | layout labels: kit LVS (run_lvs.py) | caught | Status FAIL | 12.5 |
+| D and CLK swapped, layout labels and schematic (rtspc_dff9n_1) | layout labels: kit LVS (run_lvs.py) | caught | Status FAIL | 9.5 |
 |  | layout labels: function bench dff9n_data tt (Magic RC of the faulted layout) | caught | 9 of 16 cycles differ |  |
 |  | schematic: kit LVS (run_lvs.py) | caught | Status FAIL |  |
-| LEF pin A moved 1 um off its shape (rtspc_inv_1) | LEF-vs-layout pin check | caught | rtspc_dff9_1.CLK: (1490,1970;1490,2230;2290,2230;2290,1970) not on its net; rtspc_dff9_1.CLK: (2030,2230;2030,3070;2290, | 0.0 |
-| Liberty cell_rise halved (rtspc_inv_1, typical) | off-grid arc re-simulation (10%) | caught | cell_rise: simulated 0.2600 ns, table 0.1299 ns | 0.3 |
+| LEF pin A moved 1 um off its shape (rtspc_inv_1) | LEF-vs-layout pin check | caught | rtspc_inv_1.A: (1140,1550;1140,3070;1400,3070;1400,1550) not on its net; rtspc_inv_1.A: Metal1 of the net missing from t | 0.0 |
+| Liberty cell_rise halved (rtspc_inv_1, typical) | off-grid arc re-simulation (10%) | caught | cell_rise: simulated 0.2600 ns, table 0.1299 ns | 0.2 |
