@@ -321,13 +321,14 @@ clocked cell states `min_period`, `max_clock_period` and `min_pulse_width`.
 
 ## Noticed and left alone
 
-- `rtspc_dff9_1` (lclayout, hierarchical placer, seed 0) came out in two different layouts on
-  this day's redraws: the clean-clone CI on 2 cores (`taskset -c 0,1`) drew the one in
-  `lib/rtspc.lef` and passed the LEF test; a clean clone on 4 cores (`taskset -c 4-7`, machine
-  loaded) and the library build on 6 cores drew the other, and `test_lef_regenerates_to_the_committed_file`
-  failed on it (dff9_1's pin and OBS rectangles differ; every GDS else byte-equal). Not traced:
-  the draw stage disables ASLR and fixes seeds, so the next suspect is a time limit inside
-  lclayout's placer or router that load or core count moves.
+- `rtspc_dff9_1` (lclayout, hierarchical placer, seed 0) came out in two layouts: drawn alone
+  (`cells --cell rtspc_dff9_1`) and drawn within the library gave different bytes, each
+  repeatably, and a 4-core clean clone failed the LEF and typical-Liberty tests on it. lclayout
+  keeps sets hashed by address; ASLR was already off, but its arguments (absolute paths) and the
+  caller's environment still moved its allocations. It now runs with a fixed environment and
+  paths relative to its work folder (`draw.lclayout_env`); both ways give the same bytes, in
+  another clone path too, and `tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells`
+  fails on the previous draw.py. Which of the two changes was the cause was not separated.
 
 - Sizing `rtspc_div2_1` (`size --cell rtspc_div2_1 --mode fastest --max-width 2.4 --k 6 --rounds 2`):
   5 of its 6 first-round candidates were not drawn within the loop's lclayout attempts ("pin
