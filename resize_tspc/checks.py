@@ -26,6 +26,37 @@ def kit_python() -> str:
     return os.environ.get("PYTHON_EXE") or sys.executable
 
 
+KLAYOUT_CRASH = "ERROR: Signal number:"    # KLayout's own crash banner (segfault, abort)
+KIT_ATTEMPTS = 3
+
+
+def run_kit_script(cmd: list[str], log: Path, stale: str | None = None) -> subprocess.CompletedProcess:
+    """Run one of the kit's check scripts; run it again, whole, when KLayout crashed.
+
+    KLayout 0.30.8 segfaults now and then in the kit DRC (seen here while freeing its deep
+    shape store, after every rule had reported; upstream KLayout issue 1907 is of the same
+    kind). A crash is not a verdict: the same check runs again from scratch, at most
+    KIT_ATTEMPTS times, and the log keeps every attempt. Any other failure is returned as is.
+    Files matching `stale` beside the log are removed before each attempt (no report of an
+    earlier run can be read as this one's).
+    """
+    outputs = []
+    for attempt in range(1, KIT_ATTEMPTS + 1):
+        for old in log.parent.glob(stale) if stale else ():
+            old.unlink()
+        proc = subprocess.run(cmd, capture_output=True, text=True)
+        outputs.append(f"=== attempt {attempt}: exit {proc.returncode}\n{proc.stdout}{proc.stderr}")
+        crashed = proc.returncode != 0 and KLAYOUT_CRASH in proc.stdout + proc.stderr
+        if not crashed:
+            break
+        print(f"[check] KLayout crashed in {Path(cmd[1]).name} (attempt {attempt} of {KIT_ATTEMPTS}); "
+              f"see {log}", file=sys.stderr, flush=True)
+    log.write_text("\n".join(outputs))
+    if crashed:
+        raise CheckError(f"KLayout crashed in all {KIT_ATTEMPTS} runs of {Path(cmd[1]).name}; see {log}")
+    return proc
+
+
 @dataclass
 class DrcResult:
     topcell: str
@@ -52,14 +83,11 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, jobs: int = 1) -> DrcResult:
     """Kit DRC (run_drc.py --no_density) on one top cell; density is a chip-level check."""
     script = tech.kit_path(*tech.KLAYOUT_TECH, "drc", "run_drc.py")
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
     cmd = [kit_python(), str(script), f"--path={gds.resolve()}", f"--topcell={topcell}",
            f"--run_dir={run_dir.resolve()}", "--no_density"]
     if jobs > 1:
         cmd.append(f"--mp={jobs}")
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
+    proc = run_kit_script(cmd, run_dir / "run_drc.out", stale="*.lyrdb")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
         raise CheckError(f"{topcell}: kit DRC wrote no report (exit {proc.returncode}); see {run_dir}/run_drc.out")
@@ -102,9 +130,8 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, pins: list[str] |
            f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}"]
     if deep:
         cmd.append("--run_mode=deep")
-    proc = subprocess.run(cmd, capture_output=True, text=True)
     log = run_dir / "run_lvs.out"
-    log.write_text(proc.stdout + proc.stderr)
+    proc = run_kit_script(cmd, log)
     found = _STATUS.findall(proc.stdout + proc.stderr)
     if not found:
         raise CheckError(f"{topcell}: kit LVS printed no Status line (exit {proc.returncode}); see {log}")

@@ -10,8 +10,8 @@ change after ln2 times the Elmore delay of its lowest-resistance path; changes
 propagate (the loops of the latch included) until nothing moves. Nets with no
 path keep their charge (the dynamic nodes).
 
-Three refinements over plain switch-level Elmore (each measured against the
-extracted candidates of the loop, see reports/sizing.md "Model"):
+Three refinements over plain switch-level Elmore (each checked against the
+extracted candidates of the loop, whose figures are in reports/sizing.md):
 - input slope: a stage whose switch is turned on by a moving gate starts late
   by SLOPE_SHARE of that gate's 10-90% edge (the clock's is the bench's edge);
 - settling: a phase must hold each gate net past its 50% point, by SETTLE_EXTRA

@@ -488,6 +488,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
         t = time.monotonic()
         results = []
         ref_future = None
+        screen_rounds = {1}
         for rnd in range(1, goal.rounds + 1):
             confirmed = {tuple(r["widths"]) for r in results}
             recalibrated = rnd > 1 and goal.mode != "fastest" and recalibrate(results, goal.corner)
@@ -499,6 +500,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
                 screen = Screen(goal, model, current, scale)
                 proposals = screen.run(exclude=confirmed)
                 scales.append(round(scale, 4))
+                screen_rounds.add(rnd)
                 print(f"[size] {goal.cell} round {rnd}: model recalibrated on {sum(r['ok'] for r in results)} "
                       f"confirmed candidates (scale {scale:.3f}), screen proposes {len(proposals)}", flush=True)
             elif rnd > 1:             # around the best sizing known (confirmed, or the cell as it is),
@@ -553,13 +555,12 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
     best = _best_of(goal, results)
     pairs = [(r["predicted_mhz"], r["fmax_mhz"][goal.corner]) for r in ok]
     rho = spearman([p for p, _ in pairs], [m for _, m in pairs]) if pairs else None
-    top = next((r for r in results if r["ok"] and r["round"] == 1), None)
-    best1 = _best_of(goal, [r for r in results if r["round"] == 1])
+    # the screen's ranking: each screen's top choice against the best of what that screen proposed
+    # (round 1, and each recalibrated round; the move rounds are not ranked by a screen)
+    tops = {rnd: top_choice(goal, [r for r in results if r["round"] == rnd]) for rnd in sorted(screen_rounds)}
     summary = {"goal": goal.__dict__, "devices": [m.name for m in cell.devices], "baseline": base,
                "reference": ref, "candidates": results, "best": best and best["label"],
-               # the screen's ranking: its top choice against the best of the same (first) round
-               "top_within_pct": (round(100 * (1 - top["fmax_mhz"][goal.corner] / best1["fmax_mhz"][goal.corner]), 1)
-                                  if top and best1 else None),
+               "top_choice": {str(rnd): t for rnd, t in tops.items() if t},
                "rank_correlation": rho, "scale": scales[0], "round_scales": scales, "times_s": times, "cores": jobs,
                "written": False, "load_average": round(os.getloadavg()[0], 1)}
     if write:
@@ -582,6 +583,35 @@ def recalibrate(results: list[dict], corner: str) -> float | None:
     ratios = [r["fmax_mhz"][corner] / r["predicted_raw_mhz"] for r in results
               if r["ok"] and r.get("predicted_raw_mhz")]
     return statistics.median(ratios) if ratios else None
+
+
+def top_choice(goal: Goal, proposed: list[dict]) -> dict | None:
+    """How the screen's top choice fared among the candidates of the same screen.
+
+    The top choice is the best-ranked candidate that was drawn and confirmed (higher ranks
+    that failed are listed). The gap is measured on the goal's own figure: fastest, the
+    max clock rate below the best one's; smallest or energy, the area or energy above the
+    best one's when both meet the target, the max clock rate when neither does. A top
+    choice that misses the target (or the clock-load limit) while another candidate meets it
+    has no gap: it is a miss.
+    """
+    ranked = sorted(proposed, key=lambda r: r["rank"])
+    top = next((r for r in ranked if r["ok"]), None)
+    best = _best_of(goal, proposed)
+    if top is None:
+        return None
+    out = {"label": top["label"], "best": best["label"], "not_drawn": [r["label"] for r in ranked
+                                                                    if r["rank"] < top["rank"]]}
+    if goal.max_clk_ff and top["clk_cap_ff"] > goal.max_clk_ff >= best["clk_cap_ff"]:
+        return dict(out, on="clock-load limit", gap_pct=None)
+    f_top, f_best = top["fmax_mhz"][goal.corner], best["fmax_mhz"][goal.corner]
+    if goal.mode == "fastest" or (f_top < goal.target_mhz and f_best < goal.target_mhz):
+        return dict(out, on="fmax", gap_pct=round(100 * (1 - f_top / f_best), 1))
+    if f_top < goal.target_mhz:
+        return dict(out, on="target", gap_pct=None)
+    key = "area_um2" if goal.mode == "smallest" else "energy_fj"
+    return dict(out, on="area" if goal.mode == "smallest" else "energy",
+                gap_pct=round(100 * (top[key] / best[key] - 1), 1))
 
 
 def _best_of(goal: Goal, results: list[dict]) -> dict | None:

@@ -76,6 +76,23 @@ def _best(run: dict) -> dict | None:
     return next((c for c in run["candidates"] if c["label"] == run["best"]), None)
 
 
+def _capital(text: str) -> str:
+    return text[:1].upper() + text[1:]
+
+
+def _top_text(run: dict, rnd: str, t: dict) -> str:
+    """One screen's top choice against the best candidate it proposed, on the goal's figure."""
+    where = "screen" if rnd == "1" else f"recalibrated screen of round {rnd}"
+    skipped = f" ({', '.join(t['not_drawn'])} ranked above it, not confirmed)" if t["not_drawn"] else ""
+    head = f"{where}: top choice {t['label']}{skipped}"
+    if t["label"] == t["best"]:
+        return f"{head} is the best it proposed"
+    if t["gap_pct"] is None:
+        return f"{head} misses the {t['on']}; {t['best']} meets it"
+    figure = {"fmax": "lower max clock rate", "area": "more area", "energy": "more energy"}[t["on"]]
+    return f"{head}: **{t['gap_pct']:.1f}%** {figure} than the best it proposed, {t['best']}"
+
+
 def _miss(value, target, higher_is_better: bool) -> str:
     if value is None or target is None or (isinstance(value, float) and math.isnan(value)):
         return "not measured"
@@ -135,7 +152,7 @@ def write_report(path: Path = REPORT) -> Path:
                   f"Rank correlation (Spearman) of predicted vs measured max clock rate at {c0} over the "
                   f"confirmed candidates: **{_f(rho, '{:.2f}')}**"
                   + (" (fewer than 3 confirmed: not defined)" if rho is None else "") + ". "
-                  f"Screen's top choice below the best confirmed by: **{_f(run['top_within_pct'], '{:.1f}')}%**. "
+                  + "".join(f"{_capital(_top_text(run, rnd, t))}. " for rnd, t in run["top_choice"].items()) +
                   f"Model calibration factor (measured / predicted, target modes only): {run['scale']:.2f}.", "",
                   f"| candidate | widths (um) | predicted fmax {c0} (MHz) | measured tt / ss (MHz) | "
                   f"clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | "
@@ -253,38 +270,50 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     else:
         out.append("| smallest mode meets 2000 MHz at ss | - | not run | - |")
     for r in runs:
-        w = r["top_within_pct"]
-        out.append(f"| screen's top choice within 10% of the best confirmed | {_f(w, '{:.1f}')}% below | "
-                   f"{'not measured' if w is None else ('met' if w <= 10 else f'missed by {w - 10:.1f} points')} | "
-                   f"{r['goal']['cell']} {_run_name(r)} |")
-    one = [r for r in runs if r["cores"] <= 2 and len(r["candidates"]) >= 4]
+        if not r["top_choice"]:
+            out.append(f"| screen's top choice within 10% of the best confirmed | nothing confirmed | not measured | "
+                       f"{r['goal']['cell']} {_run_name(r)} |")
+        for rnd, t in r["top_choice"].items():
+            gap = t["gap_pct"]
+            result = (f"missed: misses the {t['on']}, {t['best']} meets it" if gap is None else
+                      "met" if gap <= 10 else f"missed by {gap - 10:.1f} points")
+            out.append(f"| screen's top choice within 10% of the best confirmed | {_top_text(r, rnd, t)} | "
+                       f"{result} | {r['goal']['cell']} {_run_name(r)} |")
+    # one loop is one screen and its K >= 4 candidates: runs with later rounds are several loops
+    one = [r for r in runs if r["cores"] <= 2 and r["goal"]["k"] >= 4 and r["goal"]["rounds"] == 1]
     for r in one:
         t = r["times_s"]["loop"]
-        out.append(f"| one loop (screen + K={len(r['candidates'])}) <= 300 s on 2 cores | {t:.0f} s | "
+        out.append(f"| one loop (screen + K={r['goal']['k']}) <= 300 s on 2 cores | {t:.0f} s | "
                    f"{_miss(t, 300, False)} | {r['goal']['cell']} {_run_name(r)} |")
     out.append("")
-    out += _why(runs, ref_area)
+    out += _why(runs, ref_area, [row for row in out if "| missed" in row])
     return out
 
 
-def _why(runs: list[dict], ref_area: float | None) -> list[str]:
-    """Causes of the misses, with the figures of these runs."""
-    out = ["## Why targets are missed (from these runs)", ""]
+def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[str]:
+    """Causes of the misses and notes on the runs, each worded from the figures of these runs."""
+    out = ["## Why targets are missed (from these runs)" if missed else
+           "## Notes on the runs (every target above is met)", ""]
     ok = [(r, c) for r in runs for c in r["candidates"] if c["ok"]]
-    if ok:
-        ratios = sorted(c["fmax_mhz"][r["goal"]["corner"]] / c["predicted_mhz"] for r, c in ok
-                        if r["scale"] == 1.0 and c["predicted_mhz"])
-        if ratios:
-            out.append(f"- **Model accuracy.** Measured / predicted max clock rate over all {len(ratios)} "
-                       f"confirmed candidates of the uncalibrated runs: {ratios[0]:.2f} to {ratios[-1]:.2f}. "
-                       "The switch-level Elmore model has no input slopes, no fight currents while a "
-                       "clocked stage switches and no charge sharing, so it predicts about twice the speed; "
-                       "the candidates it proposes are near one optimum, closer together than its error, "
-                       "so the rank correlation among them is weak.")
-        beat = [r for r in runs if _best(r) and _best(r)["fmax_mhz"][r["goal"]["corner"]]
-                > r["baseline"]["fmax_mhz"][r["goal"]["corner"]]]
-        out.append(f"- **What the screen gets right.** In {len(beat)} of {len(runs)} runs the best confirmed "
-                   "candidate has a higher max clock rate than the unsized cell (table above).")
+    ratios = sorted(c["fmax_mhz"][r["goal"]["corner"]] / c["predicted_mhz"] for r, c in ok
+                    if r["scale"] == 1.0 and c["predicted_mhz"])
+    if ratios:
+        mid = ratios[len(ratios) // 2]
+        lean = ("optimistic" if mid < 0.9 else "pessimistic" if mid > 1.1 else "right on the median")
+        rhos = [r["rank_correlation"] for r in runs if r["rank_correlation"] is not None]
+        out.append(f"- **Model accuracy.** Measured / predicted max clock rate over the {len(ratios)} "
+                   f"confirmed candidates of the uncalibrated runs: {ratios[0]:.2f} to {ratios[-1]:.2f}, "
+                   f"median {mid:.2f} (the model is {lean}). Rank correlation within a run: "
+                   + (f"{min(rhos):.2f} to {max(rhos):.2f}" if rhos else "not defined") + ". The switch-level "
+                   "model has no fight currents while a clocked stage switches and no charge sharing; the "
+                   "candidates of one screen lie near one optimum, often closer together than that spread, "
+                   "so their order among themselves is the weakest part.")
+    beat = [r for r in runs if _best(r) and _best(r)["fmax_mhz"][r["goal"]["corner"]]
+            > r["baseline"]["fmax_mhz"][r["goal"]["corner"]]]
+    if runs:
+        out.append(f"- **Against the library's widths.** In {len(beat)} of {len(runs)} runs the best confirmed "
+                   "candidate has a higher max clock rate at the run's corner than the cell as it is "
+                   "(in a target mode a slower, smaller one can be the better).")
     div = [(r, _best(r)) for r in runs if r["goal"]["cell"] == "rtspc_dff9n_1" and r["goal"]["mode"] == "fastest"]
     div = [(r, c) for r, c in div if c]
     if div:
@@ -292,12 +321,12 @@ def _why(runs: list[dict], ref_area: float | None) -> list[str]:
         at_max = [n for n, w in zip(r["devices"], c["widths"]) if w >= r["goal"]["max_w"] - 1e-9]
         gain = c["fmax_mhz"]["tt"] / r["baseline"]["fmax_mhz"]["tt"]
         folded = [f"{n} {w:.2f}" for n, w in zip(r["devices"], c["widths"]) if w > tech.ROW.finger_w_max + 1e-9]
-        out.append(f"- **Divider speed.** The fastest confirmed 9T divider ({_run_name(r)} {c['label']}) runs "
-                   f"{gain:.2f}x its unsized max clock rate at tt, on {c['area_um2']:.2f} um2 and "
-                   f"{c['clk_cap_ff']:.2f} fF of CLK pin"
+        out.append(f"- **Divider speed.** The fastest confirmed 9T latch in the toggle connection "
+                   f"({_run_name(r)} {c['label']}) runs {gain:.2f}x the library latch's max clock rate at tt, "
+                   f"on {c['area_um2']:.2f} um2 and {c['clk_cap_ff']:.2f} fF of CLK pin"
                    + (f", with {', '.join(folded)} um drawn as fingers of at most {tech.ROW.finger_w_max} um"
                       if folded else "")
-                   + ". Its speed comes from wide devices, so it is a cell of its own (a stronger drive), not "
+                   + ". Its speed comes from wide devices, so it is a cell of its own (rtspc_div2_1), not "
                      "the small latch. "
                    + (f"Devices at the stated maximum width: {', '.join(at_max)}." if at_max else
                       "No device is at the stated maximum width."))
@@ -305,31 +334,35 @@ def _why(runs: list[dict], ref_area: float | None) -> list[str]:
     sites = sorted({round(c["width_um"] / tech.ROW.site_width) for _, c in unfolded if c.get("width_um")})
     if sites and ref_area:
         need = 0.40 * ref_area / (tech.ROW.height * tech.ROW.site_width)
-        out.append(f"- **Area.** The sized cells without folded devices are {', '.join(map(str, sites))} sites wide, as the unsized "
-                   f"ones: lclayout places the same devices in the same columns and widths up to the "
-                   f"stated maximum fit the row's halves. 0.40x of dfrbp_1 is {need:.1f} sites of "
-                   f"{tech.ROW.site_width} um in the {tech.ROW.height} um row, so the 9T latch needs a "
-                   "denser placement (one column less), not other widths.")
+        fits = [n for n in sites if n <= need]
+        out.append(f"- **Area.** The confirmed latches without folded devices are {', '.join(map(str, sites))} "
+                   f"sites wide; 0.40x of dfrbp_1 is {need:.1f} sites of {tech.ROW.site_width} um in the "
+                   f"{tech.ROW.height} um row, so "
+                   + (f"the {max(fits)}-site placements meet it and the wider ones do not."
+                      if fits and len(fits) < len(sites) else "every one of them meets it." if fits else
+                      "none meets it: the latch needs a denser placement (one column less), not other widths."))
     clk = [(r, c) for r, c in unfolded if r["goal"]["cell"] == "rtspc_dff9n_1"]
     if clk:
         r, c = max(clk, key=lambda rc: rc[1]["clk_cap_ff"])
-        out.append(f"- **CLK pin.** The fastest mode widens the clocked devices: up to {c['clk_cap_ff']:.2f} fF "
-                   f"against {r['reference']['clk_cap_ff']:.2f} fF for dfrbp_1 (unsized "
-                   f"{r['baseline']['clk_cap_ff']:.2f} fF). The screen takes a limit (`--max-clk-ff`) "
-                   "to trade speed for clock load. The split-output divider, which would halve it, divides "
-                   "only with ratioed widths and only up to about 1 GHz (reports/postlayout.md); the fast "
-                   "divider rtspc_div2_1 pays for its speed with about 3x dfrbp_1's clock load.")
+        _, lo_c = min(clk, key=lambda rc: rc[1]["clk_cap_ff"])
+        ref = r["reference"]["clk_cap_ff"]
+        div2 = [(q, _best(q)) for q in runs if q["goal"]["cell"] == "rtspc_div2_1" and _best(q)]
+        out.append(f"- **CLK pin.** Widening the clocked devices for speed raises the CLK pin: the confirmed "
+                   f"latches span {lo_c['clk_cap_ff']:.2f} to {c['clk_cap_ff']:.2f} fF against {ref:.2f} fF "
+                   "for dfrbp_1. The screen takes a limit (`--max-clk-ff`) to trade speed for clock load. "
+                   "The split-output divider, which would halve it, divides only with ratioed widths and "
+                   "only at low clock rates (reports/postlayout.md)"
+                   + ("; the fast divider rtspc_div2_1 pays for its speed with "
+                      f"{max(q['clk_cap_ff'] for _, q in div2) / ref:.1f}x dfrbp_1's clock load." if div2 else "."))
     for r in runs:
         best = _best(r)
         if r["written"] and best and _in_schematic(r).startswith("written"):
             cell = flow.schematic(r["goal"]["cell"])
-            smaller = [f"{m.name} {m.w:.2f} to {w:.2f} um" for m, w in zip(cell.devices, best["widths"]) if w < m.w - 1e-9]
-            out.append(f"- **{r['goal']['cell']} not kept.** Its fastest sizing at the bench load narrows "
-                       f"{', '.join(smaller) or 'no device'}. Where that is the output inverter, the cell would "
-                       "drive its real load (a _1 cell's fanout; for the counter bit the next bit's CLK pin, "
-                       "which sizing makes larger) less than before, which the fmax bench (inv_1 + 2 fF) does "
-                       "not see. Reverted on review; it needs a drive floor on the output devices or the real "
-                       "load in the bench (not in the screen yet).")
+            changed = [f"{m.name} {w:.2f} (now {m.w:.2f}) um" for m, w in zip(cell.devices, best["widths"])
+                       if abs(w - m.w) > 1e-9]
+            out.append(f"- **{r['goal']['cell']}: {_run_name(r)} written, then reverted on review.** Its best "
+                       f"sizing had {', '.join(changed) or 'the same widths'}; the cell's schematic keeps its "
+                       "own widths (see the README for the reason).")
     divs = [(r, c) for r in runs if r["goal"]["cell"] == "rtspc_div2s_1" for c in r["candidates"]]
     if divs:
         failed = [c for _, c in divs if not c["ok"]]
@@ -344,7 +377,7 @@ def _why(runs: list[dict], ref_area: float | None) -> list[str]:
             return v[len(v) // 2]
         out.append(f"- **Loop time.** Per confirmed candidate (median over {len(times)}): draw {med('draw'):.0f} s, "
                    f"kit DRC {med('drc'):.0f} s, LVS {med('lvs'):.0f} s, kpex {med('pex'):.0f} s, ngspice "
-                   f"{med('sim'):.0f} s; K = 4 on 2 cores is two rounds of these plus the unsized cell and "
+                   f"{med('sim'):.0f} s; K = 4 on 2 cores is two waves of these plus the unsized cell and "
                    "dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of "
                    "each run: " + ", ".join(f"{r['load_average']}" for r in runs if "load_average" in r)
                    + f" on {os.cpu_count()} cores).")

@@ -146,3 +146,30 @@ def test_one_loop_run_confirms_or_reports_every_candidate(extracted):
             assert c["failed"] and c["label"] in (flow.ROOT / "reports" / "sizing.md").read_text()
     assert result["baseline"]["fmax_mhz"]["tt"] > 200
     assert result["reference"]["fmax_mhz"]["tt"] > 200
+
+
+def _candidate(label, rank, ok=True, mhz=None, area=19.05, energy=10.0, clk=3.0):
+    c = {"label": label, "rank": rank, "ok": ok, "sum_w": 4.0}
+    if ok:
+        c.update(fmax_mhz={"tt": mhz, "ss": mhz}, area_um2=area, energy_fj=energy, clk_cap_ff=clk)
+    return c
+
+
+def test_top_choice_is_judged_on_the_goal_s_own_figure():
+    fastest = sizing.check_goal(sizing.Goal("rtspc_dff9n_1", k=3))
+    three = [_candidate("c01", 1, ok=False), _candidate("c02", 2, mhz=4000), _candidate("c03", 3, mhz=5000)]
+    top = sizing.top_choice(fastest, three)
+    assert (top["label"], top["best"], top["not_drawn"]) == ("c02", "c03", ["c01"])
+    assert top["on"] == "fmax" and top["gap_pct"] == pytest.approx(20.0)
+
+    smallest = sizing.check_goal(sizing.Goal("rtspc_dff9n_1", mode="smallest", corner="ss", target_mhz=2000, k=2))
+    # the top choice misses the target while the other meets it: a miss, not a small gap
+    top = sizing.top_choice(smallest, [_candidate("c01", 1, mhz=1990), _candidate("c02", 2, mhz=2500, area=21.77)])
+    assert top["best"] == "c02" and top["gap_pct"] is None and top["on"] == "target"
+    # both meet it: the gap is in area, whatever their clock rates
+    top = sizing.top_choice(smallest, [_candidate("c01", 1, mhz=3000, area=21.77), _candidate("c02", 2, mhz=2100)])
+    assert top["on"] == "area" and top["gap_pct"] == pytest.approx(14.3)
+    # neither meets it: the faster one is the better
+    top = sizing.top_choice(smallest, [_candidate("c01", 1, mhz=1800), _candidate("c02", 2, mhz=1500)])
+    assert top["best"] == "c01" and top["gap_pct"] == 0.0
+    assert sizing.top_choice(fastest, [_candidate("c01", 1, ok=False)]) is None

@@ -8,18 +8,36 @@ The screen is the switch-level Elmore model of `resize_tspc/elmore.py` with the 
 
 | cell | run | max clock rate tt (MHz) U / S | ss (MHz) U / S | sum of widths (um) U / S | D input load, model (fF) U / S | CLK pin, measured (fF) U / S | area (um2) U / S | sized widths in the schematic |
 |---|---|---|---|---|---|---|---|---|
+| rtspc_dff9n_1 | energy_tt_3000MHz_k4_r2 | 3962 / 3340 | 2546 / 2146 | 3.95 / 3.20 | 0.93 / 0.93 | 3.72 / 3.23 | 19.05 / 19.05 | no |
 | rtspc_dff9n_1 | fastest_tt_k4 | 3962 / 6156 | 2546 / 4108 | 3.95 / 8.45 | 0.93 / 1.95 | 3.72 / 7.16 | 19.05 / 21.77 | no |
-| rtspc_dff9n_1 | smallest_ss_2000MHz_k4_r2_clk4.2 | 4575 / 3962 | 2859 / 2546 | 5.30 / 3.95 | 1.17 / 0.93 | 4.75 / 3.72 | 19.05 / 19.05 | yes, in the schematic |
-| rtspc_dff9n_1 | smallest_ss_2000MHz_k6_clk4.2 | 4575 / 2765 | 2859 / 1777 | 5.30 / 2.90 | 1.17 / 0.93 | 4.75 / 3.09 | 19.05 / 19.05 | no |
+| rtspc_dff9n_1 | smallest_ss_2000MHz_k4_r2_clk4.2 | 3962 / 3525 | 2546 / 2265 | 3.95 / 3.70 | 0.93 / 0.93 | 3.72 / 3.66 | 19.05 / 19.05 | no |
 | rtspc_div2_1 | fastest_tt_k6_w2.4_r2 | 8209 / 8136 | 5326 / 5328 | 17.45 / 17.15 | - / - | 13.82 / 14.11 | 29.94 / 29.94 | no |
 
 Max clock rate: toggle bench (latch QN to D, dividers as they are; dff9_1, which has no toggle connection, on the data bench), load kit inv_1 + 2 fF, 20 ps clock edges, bisection (resize_tspc.measure.fmax). D input load is the gate capacitance on D from the device data (dividers have no D). CLK pin: charge per rising edge over VDD at the energy frequency.
 
 ## Elmore prediction vs ngspice, every candidate
 
+### rtspc_dff9n_1, energy at tt, target 3000 MHz, K = 4 (`energy_tt_3000MHz_k4_r2`)
+
+Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 1.20 um. Rank correlation (Spearman) of predicted vs measured max clock rate at tt over the confirmed candidates: **0.32**. Screen: top choice c01 is the best it proposed. Recalibrated screen of round 2: top choice r2c01 is the best it proposed. Model calibration factor (measured / predicted, target modes only): 0.71.
+
+| candidate | widths (um) | predicted fmax tt (MHz) | measured tt / ss (MHz) | clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | area (um2) | result |
+|---|---|---|---|---|---|---|---|---|
+| unsized | 0.30 0.30 0.30 0.40 0.50 0.50 0.65 0.50 0.50 | 3784 | 3962 / 2546 | 87.8 / 36.0 | - / 10.9 | 3.72 | 19.05 | library build |
+| c01 (rank 1) | 0.30 0.30 0.30 0.30 0.35 0.35 0.50 0.40 0.40 | 3314 | 3340 / 2146 | 98.4 / 40.9 | 10.2 / 9.9 | 3.23 | 19.05 | **best** |
+| c02 (rank 2) | 0.30 0.30 0.30 0.45 0.40 0.40 0.45 0.40 0.40 | 3329 | 2971 / 1909 | 97.8 / 39.8 | 10.3 / 10.0 | 3.54 | 19.05 | confirmed |
+| c03 (rank 3) | 0.30 0.30 0.30 0.30 0.40 0.40 0.45 0.50 0.50 | 3322 | 2998 / 1927 | 105.0 / 37.0 | 10.5 / 11.1 | 3.48 | 21.77 | confirmed |
+| c04 (rank 4) | 0.30 0.30 0.30 0.30 0.50 0.50 0.45 0.40 0.40 | 3329 | 3431 / 2226 | 89.5 / 40.3 | 10.5 / 10.1 | 3.46 | 19.05 | confirmed |
+| r2c01 (rank 1) | 0.30 0.30 0.30 0.30 0.40 0.40 0.50 0.45 0.45 | 3356 | 3400 / 2206 | 99.9 / 39.1 | 10.5 / 10.8 | 3.45 | 21.77 | confirmed |
+| r2c02 (rank 2) | 0.30 0.30 0.30 0.50 0.45 0.45 0.50 0.45 0.45 | 3400 | 3052 / 1962 | 102.3 / 39.2 | 10.7 / 10.8 | 3.84 | 21.77 | confirmed |
+| r2c03 (rank 3) | 0.30 0.30 0.30 0.35 0.45 0.45 0.55 0.50 0.50 | 3531 | 3525 / 2265 | 98.3 / 36.0 | 10.9 / 10.9 | 3.66 | 19.05 | confirmed |
+| r2c04 (rank 4) | 0.30 0.30 0.30 0.80 0.45 0.45 0.50 0.45 0.45 | 3333 | 2918 / 1858 | 102.6 / 39.3 | 10.9 / 11.0 | 4.29 | 21.77 | confirmed |
+
+Slowest predicted state transition (what limits the clock in the model): unsized: CLK rise, QN=1 (89 ps); c01: CLK rise, QN=1 (107 ps); c02: CLK rise, QN=1 (106 ps); c03: CLK rise, QN=0 (106 ps); c04: CLK rise, QN=1 (106 ps); r2c01: CLK rise, QN=0 (101 ps); r2c02: CLK rise, QN=0 (99 ps); r2c03: CLK rise, QN=0 (96 ps); r2c04: CLK rise, QN=0 (101 ps).
+
 ### rtspc_dff9n_1, fastest at tt, K = 4 (`fastest_tt_k4`)
 
-Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 1.20 um. Rank correlation (Spearman) of predicted vs measured max clock rate at tt over the confirmed candidates: **-0.40**. Screen's top choice below the best confirmed by: **6.1%**. Model calibration factor (measured / predicted, target modes only): 1.00.
+Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 1.20 um. Rank correlation (Spearman) of predicted vs measured max clock rate at tt over the confirmed candidates: **-0.40**. Screen: top choice c01: **6.1%** lower max clock rate than the best it proposed, c04. Model calibration factor (measured / predicted, target modes only): 1.00.
 
 | candidate | widths (um) | predicted fmax tt (MHz) | measured tt / ss (MHz) | clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | area (um2) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -33,41 +51,25 @@ Slowest predicted state transition (what limits the clock in the model): unsized
 
 ### rtspc_dff9n_1, smallest at ss, target 2000 MHz, K = 4 (`smallest_ss_2000MHz_k4_r2_clk4.2`)
 
-Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 1.20 um. Rank correlation (Spearman) of predicted vs measured max clock rate at ss over the confirmed candidates: **0.18**. Screen's top choice below the best confirmed by: **0.0%**. Model calibration factor (measured / predicted, target modes only): 0.85.
+Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 1.20 um. Rank correlation (Spearman) of predicted vs measured max clock rate at ss over the confirmed candidates: **0.68**. Screen: top choice c01 is the best it proposed. Recalibrated screen of round 2: top choice r2c01 is the best it proposed. Model calibration factor (measured / predicted, target modes only): 0.72.
 
 | candidate | widths (um) | predicted fmax ss (MHz) | measured tt / ss (MHz) | clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | area (um2) | result |
 |---|---|---|---|---|---|---|---|---|
-| unsized | 0.35 0.35 0.40 0.60 0.80 0.80 1.00 0.50 0.50 | 2093 | 4575 / 2859 | 73.1 / 38.8 | - / 12.9 | 4.75 | 19.05 | library build |
-| c01 (rank 1) | 0.30 0.30 0.30 0.30 0.30 0.30 0.40 0.35 0.35 | 2247 | 2765 / 1777 | 105.1 / 43.6 | 7.7 / 9.4 | 3.09 | 19.05 | confirmed |
-| c02 (rank 2) | 0.30 0.30 0.30 0.35 0.40 0.40 0.35 0.35 0.35 | 2258 | 2573 / 1638 | 103.9 / 43.0 | 8.0 / 9.6 | 3.37 | 19.05 | confirmed |
-| c03 (rank 3) | 0.30 0.30 0.30 0.30 0.35 0.35 0.35 0.45 0.45 | 2214 | 2289 / 1457 | 129.0 / 37.6 | 8.1 / 10.8 | 3.37 | 19.05 | confirmed |
-| c04 (rank 4) | 0.40 0.40 0.30 0.30 0.35 0.35 0.35 0.35 0.35 | 2219 | 2527 / 1639 | 104.5 / 42.8 | 8.0 / 9.6 | 3.26 | 19.05 | confirmed |
-| r2c01 (rank 1) | 0.30 0.30 0.30 0.40 0.50 0.50 0.65 0.50 0.50 | 2218 | 3962 / 2546 | 87.8 / 36.0 | 9.0 / 10.9 | 3.72 | 19.05 | **best** |
-| r2c02 (rank 2) | 0.30 0.30 0.30 0.45 0.60 0.60 0.60 0.50 0.50 | 2228 | 3856 / 2478 | 87.8 / 38.1 | 9.2 / 11.5 | 4.04 | 21.77 | confirmed |
-| r2c03 (rank 3) | 0.30 0.30 0.30 0.65 0.55 0.55 0.65 0.50 0.50 | 2218 | 3687 / 2370 | 89.9 / 35.9 | 9.2 / 11.3 | 4.22 | 19.05 | confirmed |
-| r2c04 (rank 4) | 0.35 0.35 0.30 0.45 0.55 0.55 0.65 0.55 0.55 | 2266 | 3926 / 2524 | 89.8 / 36.2 | 9.4 / 11.9 | 4.12 | 21.77 | confirmed |
+| unsized | 0.30 0.30 0.30 0.40 0.50 0.50 0.65 0.50 0.50 | 2377 | 3962 / 2546 | 87.8 / 36.0 | - / 10.9 | 3.72 | 19.05 | library build |
+| c01 (rank 1) | 0.30 0.30 0.30 0.30 0.40 0.40 0.50 0.45 0.45 | 2260 | 3400 / 2206 | 99.9 / 39.1 | 8.4 / 10.8 | 3.45 | 21.77 | confirmed |
+| c02 (rank 2) | 0.45 0.45 0.30 0.30 0.40 0.40 0.50 0.45 0.45 | 2213 | 3400 / 2206 | 96.7 / 40.4 | 8.7 / 11.0 | 3.57 | 21.77 | confirmed |
+| c03 (rank 3) | 0.30 0.30 0.60 0.30 0.40 0.40 0.50 0.45 0.45 | 2222 | 3052 / 1980 | 106.1 / 41.2 | 8.8 / 11.7 | 3.40 | 19.05 | confirmed |
+| c04 (rank 4) | 0.30 0.30 0.30 0.60 0.40 0.40 0.50 0.45 0.45 | 2204 | 2944 / 1875 | 105.7 / 40.4 | 8.5 / 10.9 | 3.92 | 21.77 | confirmed |
+| r2c01 (rank 1) | 0.30 0.30 0.30 0.35 0.45 0.45 0.55 0.50 0.50 | 2224 | 3525 / 2265 | 98.3 / 36.0 | 8.7 / 10.9 | 3.66 | 19.05 | **best** |
+| r2c02 (rank 2) | 0.30 0.30 0.30 0.45 0.50 0.50 0.65 0.50 0.50 | 2375 | - / - | - / - | 9.0 / - | - | - | FAILED (draw: DrawError: rtspc_dff9n_1: lclayout failed (smt/seed0: failed to create layout: Failed to create layout; smt/seed1: pin CLK holds no Via1 pad on a routing track; smt/seed0/metal2: pin CLK holds no Via1 pad on a routing track; hierarchical/seed0: pin CLK holds no Via1 pad on a routing track; hierarchical/seed1: ) |
+| r2c03 (rank 3) | 0.30 0.30 0.60 0.35 0.45 0.45 0.55 0.50 0.50 | 2226 | 3370 / 2186 | 97.6 / 37.8 | 9.2 / 11.8 | 3.69 | 21.77 | confirmed |
+| r2c04 (rank 4) | 0.30 0.30 0.30 0.35 0.60 0.60 0.60 0.50 0.50 | 2308 | 4034 / 2592 | 86.1 / 35.7 | 9.2 / 11.1 | 3.83 | 19.05 | confirmed |
 
-Slowest predicted state transition (what limits the clock in the model): unsized: CLK rise, QN=1 (149 ps); c01: CLK rise, QN=1 (190 ps); c02: CLK rise, QN=1 (189 ps); c03: CLK rise, QN=0 (193 ps); c04: CLK rise, QN=1 (192 ps); r2c01: CLK rise, QN=1 (141 ps); r2c02: CLK rise, QN=1 (140 ps); r2c03: CLK rise, QN=1 (141 ps); r2c04: CLK rise, QN=0 (138 ps).
-
-### rtspc_dff9n_1, smallest at ss, target 2000 MHz, K = 6 (`smallest_ss_2000MHz_k6_clk4.2`)
-
-Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 1.20 um. Rank correlation (Spearman) of predicted vs measured max clock rate at ss over the confirmed candidates: **0.54**. Screen's top choice below the best confirmed by: **0.0%**. Model calibration factor (measured / predicted, target modes only): 0.85.
-
-| candidate | widths (um) | predicted fmax ss (MHz) | measured tt / ss (MHz) | clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | area (um2) | result |
-|---|---|---|---|---|---|---|---|---|
-| unsized | 0.35 0.35 0.40 0.60 0.80 0.80 1.00 0.50 0.50 | 2859 | 4575 / 2859 | 73.1 / 38.8 | - / 12.9 | 4.75 | 19.05 | library build |
-| c01 (rank 1) | 0.30 0.30 0.30 0.30 0.30 0.30 0.40 0.35 0.35 | 2247 | 2765 / 1777 | 105.1 / 43.6 | 7.7 / 9.4 | 3.09 | 19.05 | **best** |
-| c02 (rank 2) | 0.30 0.30 0.30 0.35 0.40 0.40 0.35 0.35 0.35 | 2258 | 2573 / 1638 | 103.9 / 43.0 | 8.0 / 9.6 | 3.37 | 19.05 | confirmed |
-| c03 (rank 3) | 0.30 0.30 0.30 0.30 0.35 0.35 0.35 0.45 0.45 | 2214 | 2289 / 1457 | 129.0 / 37.6 | 8.1 / 10.8 | 3.37 | 19.05 | confirmed |
-| c04 (rank 4) | 0.40 0.40 0.30 0.30 0.35 0.35 0.35 0.35 0.35 | 2219 | 2527 / 1639 | 104.5 / 42.8 | 8.0 / 9.6 | 3.26 | 19.05 | confirmed |
-| c05 (rank 5) | 0.30 0.30 0.30 0.55 0.35 0.35 0.35 0.35 0.35 | 2225 | 2373 / 1511 | 109.5 / 42.0 | 7.9 / 9.6 | 3.56 | 19.05 | confirmed |
-| c06 (rank 6) | 0.30 0.30 0.35 0.30 0.50 0.50 0.30 0.35 0.35 | 2220 | 2352 / 1497 | 108.7 / 47.2 | 8.2 / 10.2 | 3.48 | 21.77 | confirmed |
-
-Slowest predicted state transition (what limits the clock in the model): unsized: CLK rise, QN=1 (149 ps); c01: CLK rise, QN=1 (190 ps); c02: CLK rise, QN=1 (189 ps); c03: CLK rise, QN=0 (193 ps); c04: CLK rise, QN=1 (192 ps); c05: CLK rise, QN=0 (192 ps); c06: CLK rise, QN=0 (192 ps).
+Slowest predicted state transition (what limits the clock in the model): unsized: CLK rise, QN=1 (141 ps); c01: CLK rise, QN=0 (159 ps); c02: CLK rise, QN=0 (162 ps); c03: CLK rise, QN=1 (162 ps); c04: CLK rise, QN=0 (163 ps); r2c01: CLK rise, QN=0 (151 ps); r2c02: CLK rise, QN=0 (141 ps); r2c03: CLK rise, QN=0 (151 ps); r2c04: CLK fall, QN=1 (145 ps).
 
 ### rtspc_div2_1, fastest at tt, K = 6 (`fastest_tt_k6_w2.4_r2`)
 
-Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 2.40 um. Rank correlation (Spearman) of predicted vs measured max clock rate at tt over the confirmed candidates: **0.71**. Screen's top choice below the best confirmed by: **0.0%**. Model calibration factor (measured / predicted, target modes only): 1.00.
+Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 2.40 um. Rank correlation (Spearman) of predicted vs measured max clock rate at tt over the confirmed candidates: **0.71**. Screen: top choice c05 (c01, c02, c03, c04 ranked above it, not confirmed) is the best it proposed. Model calibration factor (measured / predicted, target modes only): 1.00.
 
 | candidate | widths (um) | predicted fmax tt (MHz) | measured tt / ss (MHz) | clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | area (um2) | result |
 |---|---|---|---|---|---|---|---|---|
@@ -91,10 +93,10 @@ Slowest predicted state transition (what limits the clock in the model): unsized
 
 | cell | run | cores | screen (s) | candidates, in parallel (s) | then unsized + dfrbp_1 (s) | whole loop (s) | per candidate: draw / DRC / LVS / pex / sim (s) |
 |---|---|---|---|---|---|---|---|
-| rtspc_dff9n_1 | fastest_tt_k4 | 2 | 3.4 | 186.3 | 0.0 | 189.7 | c01 15 / 16 / 4 / 7 / 21; c02 31 / 15 / 4 / 7 / 21; c03 35 / 16 / 4 / 7 / 21; c04 59 / 14 / 4 / 6 / 24 |
-| rtspc_dff9n_1 | smallest_ss_2000MHz_k4_r2_clk4.2 | 4 | 23.4 | 285.2 | 0.0 | 308.6 | c01 29 / 20 / 5 / 7 / 20; c02 34 / 19 / 5 / 7 / 20; c03 49 / 18 / 5 / 7 / 21; c04 36 / 18 / 5 / 7 / 19; r2c01 25 / 17 / 5 / 7 / 20; r2c02 44 / 17 / 5 / 7 / 19; r2c03 26 / 17 / 5 / 7 / 20; r2c04 69 / 15 / 5 / 7 / 20 |
-| rtspc_dff9n_1 | smallest_ss_2000MHz_k6_clk4.2 | 3 | 32.3 | 342.9 | -0.0 | 375.2 | c01 42 / 32 / 7 / 10 / 24; c02 50 / 30 / 6 / 9 / 25; c03 96 / 22 / 6 / 8 / 24; c04 31 / 21 / 6 / 10 / 31; c05 26 / 21 / 6 / 9 / 30; c06 116 / 24 / 7 / 10 / 28 |
-| rtspc_div2_1 | fastest_tt_k6_w2.4_r2 | 3 | 8.0 | 531.2 | 0.0 | 539.2 | c01 - / - / - / - / -; c02 - / - / - / - / -; c03 - / - / - / - / -; c04 - / - / - / - / -; c05 33 / 27 / 6 / 10 / 55; c06 - / - / - / - / -; r2c01 132 / 25 / 7 / 13 / 58; r2c02 38 / 26 / 7 / 12 / 75; r2c03 21 / 25 / 8 / 12 / 59; r2c04 25 / 17 / 5 / 8 / 46; r2c05 26 / 17 / 5 / 8 / 46; r2c06 31 / 15 / 5 / 8 / 53 |
+| rtspc_dff9n_1 | energy_tt_3000MHz_k4_r2 | 2 | 1.8 | 365.3 | 0.1 | 367.2 | c01 19 / 16 / 5 / 8 / 20; c02 21 / 16 / 5 / 8 / 21; c03 42 / 15 / 4 / 7 / 17; c04 21 / 16 / 4 / 6 / 19; r2c01 72 / 15 / 4 / 7 / 19; r2c02 44 / 17 / 4 / 7 / 18; r2c03 24 / 15 / 4 / 7 / 21; r2c04 45 / 15 / 5 / 7 / 21 |
+| rtspc_dff9n_1 | fastest_tt_k4 | 2 | 2.4 | 175.6 | 43.8 | 221.8 | c01 10 / 13 / 3 / 6 / 17; c02 22 / 12 / 3 / 6 / 19; c03 33 / 17 / 5 / 8 / 22; c04 61 / 15 / 5 / 8 / 25 |
+| rtspc_dff9n_1 | smallest_ss_2000MHz_k4_r2_clk4.2 | 4 | 16.7 | 223.9 | 0.0 | 240.6 | c01 62 / 16 / 5 / 7 / 20; c02 36 / 16 / 5 / 6 / 20; c03 23 / 16 / 4 / 6 / 21; c04 38 / 16 / 5 / 6 / 20; r2c01 25 / 18 / 5 / 7 / 18; r2c02 - / - / - / - / -; r2c03 74 / 12 / 4 / 6 / 15; r2c04 25 / 12 / 4 / 6 / 16 |
+| rtspc_div2_1 | fastest_tt_k6_w2.4_r2 | 4 | 5.5 | 298.8 | 0.0 | 304.3 | c01 - / - / - / - / -; c02 - / - / - / - / -; c03 - / - / - / - / -; c04 - / - / - / - / -; c05 19 / 17 / 4 / 7 / 41; c06 - / - / - / - / -; r2c01 80 / 17 / 4 / 8 / 53; r2c02 23 / 17 / 5 / 8 / 49; r2c03 13 / 15 / 4 / 8 / 42; r2c04 16 / 16 / 5 / 8 / 43; r2c05 23 / 14 / 4 / 7 / 44; r2c06 29 / 14 / 4 / 8 / 41 |
 
 Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp_1 are measured on the same benches and the same pool, after the candidates, once per build (kept by a hash of their extracted netlist, the benches, the measuring code and the kit models; a run that found them kept spent no time on them) (the target modes measure the unsized cell first: the screen's frequency is calibrated on it, so their screen time includes it). The machine was shared with other jobs, so the times are pessimistic.
 
@@ -106,22 +108,24 @@ Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp
 | divide-by-two fmax tt >= 6000 MHz (floor) | 8136 MHz | met | rtspc_div2_1 r2c03 |
 | divide-by-two fmax ss >= 4900 MHz (dfrbp_1 here 1805) | 5328 MHz (2.95x) | met | rtspc_div2_1 r2c03 |
 | sized 9T latch area <= 0.40x | 19.05 um2 (0.36x) | met | rtspc_dff9n_1 r2c01 |
-| sized 9T latch clk-to-Q <= 0.5x (slower edge of each) | 87.8 ps (0.42x) | met | rtspc_dff9n_1 r2c01 |
+| sized 9T latch clk-to-Q <= 0.5x (slower edge of each) | 98.3 ps (0.48x) | met | rtspc_dff9n_1 r2c01 |
 | sized 9T latch energy per cycle <= 0.25x | 10.9 fJ (0.17x) | met | rtspc_dff9n_1 r2c01 |
-| sized 9T latch CLK pin <= 1.0x | 3.72 fF (0.88x) | met | rtspc_dff9n_1 r2c01 |
-| smallest mode meets 2000 MHz at ss with the least area | 2546 MHz at ss, 19.05 um2 (unsized 19.05) | met | rtspc_dff9n_1 r2c01 |
-| screen's top choice within 10% of the best confirmed | 6.1% below | met | rtspc_dff9n_1 fastest_tt_k4 |
-| screen's top choice within 10% of the best confirmed | 0.0% below | met | rtspc_dff9n_1 smallest_ss_2000MHz_k4_r2_clk4.2 |
-| screen's top choice within 10% of the best confirmed | 0.0% below | met | rtspc_dff9n_1 smallest_ss_2000MHz_k6_clk4.2 |
-| screen's top choice within 10% of the best confirmed | 0.0% below | met | rtspc_div2_1 fastest_tt_k6_w2.4_r2 |
-| one loop (screen + K=4) <= 300 s on 2 cores | 190 s | met | rtspc_dff9n_1 fastest_tt_k4 |
+| sized 9T latch CLK pin <= 1.0x | 3.66 fF (0.87x) | met | rtspc_dff9n_1 r2c01 |
+| smallest mode meets 2000 MHz at ss with the least area | 2265 MHz at ss, 19.05 um2 (unsized 19.05) | met | rtspc_dff9n_1 r2c01 |
+| screen's top choice within 10% of the best confirmed | screen: top choice c01 is the best it proposed | met | rtspc_dff9n_1 energy_tt_3000MHz_k4_r2 |
+| screen's top choice within 10% of the best confirmed | recalibrated screen of round 2: top choice r2c01 is the best it proposed | met | rtspc_dff9n_1 energy_tt_3000MHz_k4_r2 |
+| screen's top choice within 10% of the best confirmed | screen: top choice c01: **6.1%** lower max clock rate than the best it proposed, c04 | met | rtspc_dff9n_1 fastest_tt_k4 |
+| screen's top choice within 10% of the best confirmed | screen: top choice c01 is the best it proposed | met | rtspc_dff9n_1 smallest_ss_2000MHz_k4_r2_clk4.2 |
+| screen's top choice within 10% of the best confirmed | recalibrated screen of round 2: top choice r2c01 is the best it proposed | met | rtspc_dff9n_1 smallest_ss_2000MHz_k4_r2_clk4.2 |
+| screen's top choice within 10% of the best confirmed | screen: top choice c05 (c01, c02, c03, c04 ranked above it, not confirmed) is the best it proposed | met | rtspc_div2_1 fastest_tt_k6_w2.4_r2 |
+| one loop (screen + K=4) <= 300 s on 2 cores | 222 s | met | rtspc_dff9n_1 fastest_tt_k4 |
 
-## Why targets are missed (from these runs)
+## Notes on the runs (every target above is met)
 
-- **Model accuracy.** Measured / predicted max clock rate over all 11 confirmed candidates of the uncalibrated runs: 0.79 to 1.17. The switch-level Elmore model has no input slopes, no fight currents while a clocked stage switches and no charge sharing, so it predicts about twice the speed; the candidates it proposes are near one optimum, closer together than its error, so the rank correlation among them is weak.
-- **What the screen gets right.** In 1 of 4 runs the best confirmed candidate has a higher max clock rate than the unsized cell (table above).
-- **Divider speed.** The fastest confirmed 9T divider (fastest_tt_k4 c04) runs 1.55x its unsized max clock rate at tt, on 21.77 um2 and 7.16 fF of CLK pin. Its speed comes from wide devices, so it is a cell of its own (a stronger drive), not the small latch. Devices at the stated maximum width: MN2, MN3, MP4.
-- **Area.** The sized cells without folded devices are 7, 8 sites wide, as the unsized ones: lclayout places the same devices in the same columns and widths up to the stated maximum fit the row's halves. 0.40x of dfrbp_1 is 7.7 sites of 0.54 um in the 5.04 um row, so the 9T latch needs a denser placement (one column less), not other widths.
-- **CLK pin.** The fastest mode widens the clocked devices: up to 7.16 fF against 4.21 fF for dfrbp_1 (unsized 3.72 fF). The screen takes a limit (`--max-clk-ff`) to trade speed for clock load. The split-output divider, which would halve it, divides only with ratioed widths and only up to about 1 GHz (reports/postlayout.md); the fast divider rtspc_div2_1 pays for its speed with about 3x dfrbp_1's clock load.
-- **Loop time.** Per confirmed candidate (median over 25): draw 34 s, kit DRC 18 s, LVS 5 s, kpex 8 s, ngspice 24 s; K = 4 on 2 cores is two rounds of these plus the unsized cell and dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of each run: 2.8, 1.6, 7.0, 5.0 on 8 cores).
+- **Model accuracy.** Measured / predicted max clock rate over the 11 confirmed candidates of the uncalibrated runs: 0.79 to 1.17, median 0.97 (the model is right on the median). Rank correlation within a run: -0.40 to 0.71. The switch-level model has no fight currents while a clocked stage switches and no charge sharing; the candidates of one screen lie near one optimum, often closer together than that spread, so their order among themselves is the weakest part.
+- **Against the library's widths.** In 1 of 4 runs the best confirmed candidate has a higher max clock rate at the run's corner than the cell as it is (in a target mode a slower, smaller one can be the better).
+- **Divider speed.** The fastest confirmed 9T latch in the toggle connection (fastest_tt_k4 c04) runs 1.55x the library latch's max clock rate at tt, on 21.77 um2 and 7.16 fF of CLK pin. Its speed comes from wide devices, so it is a cell of its own (rtspc_div2_1), not the small latch. Devices at the stated maximum width: MN2, MN3, MP4.
+- **Area.** The confirmed latches without folded devices are 7, 8 sites wide; 0.40x of dfrbp_1 is 7.7 sites of 0.54 um in the 5.04 um row, so the 7-site placements meet it and the wider ones do not.
+- **CLK pin.** Widening the clocked devices for speed raises the CLK pin: the confirmed latches span 3.23 to 7.16 fF against 4.21 fF for dfrbp_1. The screen takes a limit (`--max-clk-ff`) to trade speed for clock load. The split-output divider, which would halve it, divides only with ratioed widths and only at low clock rates (reports/postlayout.md); the fast divider rtspc_div2_1 pays for its speed with 3.3x dfrbp_1's clock load.
+- **Loop time.** Per confirmed candidate (median over 26): draw 25 s, kit DRC 16 s, LVS 4 s, kpex 7 s, ngspice 21 s; K = 4 on 2 cores is two waves of these plus the unsized cell and dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of each run: 4.0, 6.4, 5.7, 7.0 on 8 cores).
 
