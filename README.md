@@ -171,8 +171,11 @@ proposed six sizings with devices of 1.3 to 2.0 um and lclayout drew none ("Grap
 disconnected by removal of reserved nodes (CLK)"): an unfolded wide device leaves no channel
 for the gate wiring between the halves of the row.
 
-**Rounds.** The Elmore model is about 2x optimistic and ranks wide sizings poorly (it keeps the
-precharge device MP3 small, which measurement punishes). `--rounds R` adds R-1 rounds after
+**Rounds.** Before its input-slope, settling and carry refinements (`resize_tspc/elmore.py`)
+the Elmore model was about 2x optimistic and ranked wide sizings poorly (it kept the precharge
+device MP3 small, which measurement punishes); with them, measured / predicted max clock rate
+is 0.79 to 1.17 over the 11 confirmed candidates of the uncalibrated runs in reports/sizing.md,
+and the candidates of one screen still lie closer together than that spread. `--rounds R` adds R-1 rounds after
 the screen's K: each confirms K moves of one device group (its width times or over 1.3) from the
 best sizing known so far (confirmed, or the cell as it is), the model ranking the moves. With
 folding and five rounds the 9T divider went from 6556 MHz (best of the screen's six) to 8063 MHz
@@ -333,12 +336,22 @@ clocked cell states `min_period`, `max_clock_period` and `min_pulse_width`.
 - Sizing `rtspc_div2_1` (`size --cell rtspc_div2_1 --mode fastest --max-width 2.4 --k 6 --rounds 2`):
   5 of its 6 first-round candidates were not drawn within the loop's lclayout attempts ("pin
   CLK holds no Via1 pad on a routing track", or Metal2 within Mn.b/2 of the boundary, the screen
-  added with the smt placer). The screen's "top choice" of such a run is its best-ranked
-  candidate that was drawn (c05 there), so its 0.0% in reports/sizing.md says little; the
-  dff9n_1 runs, whose first-ranked candidates were drawn, give 6.1% (fastest) and 0.0%.
-- The loop's 2-core time (190 s for `size --cell rtspc_dff9n_1 --k 4` under `taskset -c 2,3`)
-  found the unsized cell and dfrbp_1 already measured in this build; the first run of a build
-  measures them once (61 s of the 375 s of the first, loaded run).
+  added with the smt placer). The screen's top choice of such a run is its best-ranked
+  candidate that was confirmed (c05 there), and reports/sizing.md names the ones ranked above
+  it that were not; the dff9n_1 runs, whose first-ranked candidates were drawn, are the real
+  test of the ranking (6.1% in the fastest run; the top choice was the best in the others).
+- How the top choice is judged (`sizing.top_choice`): on the goal's own figure, against the
+  best of the candidates the same screen proposed (round 1, and each recalibrated round of a
+  target mode). Until this session a target-mode run compared max clock rates only, so a top
+  choice with more area than the best, or one missing the target, could still read "0.0%".
+- KLayout 0.30.8 crashed once (signal 11, while freeing its deep shape store after every rule
+  had reported 0) in the kit DRC of a clean-clone CI run here: `cells drc lvs xor report`
+  failed and four foundation tests with it. The kit's scripts now run through
+  `checks.run_kit_script`, which reruns the whole check when KLayout's crash banner appears
+  (at most 3 times, every attempt kept in the log) and returns any other failure as it is.
+- The loop's 2-core time in reports/sizing.md (222 s for `size --cell rtspc_dff9n_1 --k 4`
+  under `taskset -c 2,3`) is the first run of a fresh build, so it includes measuring the
+  unsized cell and dfrbp_1 (44 s); later runs of the same build find them kept.
 
 - `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
   leakage for `CLK&Q` is 4.5 µW; the other states are 46 to 90 pW). A hand bench (one rising
