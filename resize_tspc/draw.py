@@ -13,6 +13,7 @@ leaves no partial output.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import shutil
 import subprocess
@@ -197,12 +198,35 @@ def wants_metal2(cell: str, cells_dir: Path) -> bool:
 
 # ------------------------------------------------------------ lclayout -----
 
-def lclayout_exe() -> Path:
-    """lclayout's entry point in the project's venv (made by `make setup`)."""
-    exe = Path(__file__).resolve().parents[1] / "venvs" / "lclayout" / "bin" / "lclayout"
-    if not exe.is_file():
-        raise DrawError(f"lclayout: {exe} not found: run 'make setup'")
-    return exe
+def lclayout_venv() -> Path:
+    """lclayout's venv in the project (made by `make setup`)."""
+    return Path(__file__).resolve().parents[1] / "venvs" / "lclayout"
+
+
+LCLAYOUT_LINK_LEN = 25    # characters: the length of /work/main/venvs/lclayout, where the library was drawn
+
+
+def lclayout_command() -> list[str]:
+    """lclayout's interpreter and script, reached through a link whose path has one length.
+
+    With addresses not randomised, lclayout's layouts still follow the length of its venv's
+    path (the paths of the modules it loads move where its objects land, and so the order of
+    its address-hashed sets): rtspc_cbit_1 came out in another layout from a clone whose venv
+    path had 28 characters than from one with 25, and in the first layout again when the
+    28-character venv was reached through a 25-character link. So every clone reaches its venv
+    through /tmp/rtspc-lcl-<10 hex digits of the venv's path>, whatever its own path.
+    """
+    venv = lclayout_venv()
+    if not (venv / "bin" / "lclayout").is_file():
+        raise DrawError(f"lclayout: {venv / 'bin' / 'lclayout'} not found: run 'make setup'")
+    link = Path("/tmp") / f"rtspc-lcl-{hashlib.sha1(str(venv).encode()).hexdigest()[:10]}"
+    assert len(str(link)) == LCLAYOUT_LINK_LEN
+    if not (link.is_symlink() and os.readlink(link) == str(venv)):
+        tmp = link.with_name(f"{link.name}.{os.getpid()}")      # made aside, then swapped in whole
+        tmp.unlink(missing_ok=True)
+        tmp.symlink_to(venv)
+        os.replace(tmp, link)
+    return [str(link / "bin" / "python"), str(link / "bin" / "lclayout")]
 
 
 def no_aslr() -> list[str]:
@@ -252,7 +276,7 @@ def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_onl
         techfile = lctech.write_tech_file(work / f"lctech_m{2 if metal2 else 1}.py", metal2)
         out = work / name.replace("/", "_")
         out.mkdir(exist_ok=True)
-        cmd = no_aslr() + [str(lclayout_exe()), "--cell", s.name, "--netlist", source.name,
+        cmd = no_aslr() + lclayout_command() + ["--cell", s.name, "--netlist", source.name,
                "--tech", techfile.name, "--output-dir", out.name, "--placer", placer,
                "--route-max-iter", str(ROUTE_MAX_ITER), "--log", f"{out.name}/lclayout.log"]
         try:

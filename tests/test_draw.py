@@ -1,5 +1,9 @@
 """The draw stage is deterministic (the same sources give the same bytes), and its
 fixes of lclayout's output do what they say."""
+import shutil
+import tempfile
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -74,3 +78,19 @@ def test_same_bytes_alone_or_beside_other_cells(tmp_path, monkeypatch):
     draw.draw_library(["rtspc_dff9_1", "rtspc_cbit_1", "rtspc_inv_1"], flow.CELLS_DIR, tmp_path / "b",
                       log=lambda *_: None, jobs=3)
     assert (tmp_path / "a" / "rtspc_dff9_1.gds").read_bytes() == (tmp_path / "b" / "rtspc_dff9_1.gds").read_bytes()
+
+
+def test_same_layout_from_a_clone_at_another_path(built, tmp_path, monkeypatch):
+    """lclayout's layout followed the length of its venv's path: a clone at /tmp/ci1/main (a
+    28-character venv path) drew another rtspc_cbit_1 than /work/main (25) and failed the LEF
+    and Liberty tests. Reached from a 28-character path, the venv must give the library's bytes."""
+    other = Path(tempfile.mkdtemp(prefix="", dir="/tmp"))   # /tmp/XXXXXXXX/venvs/lclayout: 28 characters
+    try:
+        (other / "venvs").mkdir()
+        (other / "venvs" / "lclayout").symlink_to(draw.lclayout_venv())
+        monkeypatch.setattr(draw, "lclayout_venv", lambda: other / "venvs" / "lclayout")
+        assert len(str(draw.lclayout_venv())) == 28
+        draw.draw_library(["rtspc_cbit_1"], flow.CELLS_DIR, tmp_path, log=lambda *_: None)
+    finally:
+        shutil.rmtree(other)
+    assert (tmp_path / "rtspc_cbit_1.gds").read_bytes() == (flow.GDS_DIR / "rtspc_cbit_1.gds").read_bytes()
