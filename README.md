@@ -333,6 +333,16 @@ clocked cell states `min_period`, `max_clock_period` and `min_pulse_width`.
   another clone path too, and `tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells`
   fails on the previous draw.py. Which of the two changes was the cause was not separated.
 
+- The same cause reached further: lclayout's layouts also follow the length of its venv's
+  path. A clean clone at `/tmp/ci1/main` (venv path 28 characters) drew another
+  `rtspc_cbit_1` than `/work/main` (25), and failed the LEF and Liberty tests; a clone at
+  `/tmp/ci1/main` reaching its venv through a 25-character link drew the library's layout
+  again, and one-character changes of a same-length path changed nothing. lclayout now runs
+  as `/tmp/rtspc-lcl-<10 hex digits>/bin/python .../bin/lclayout` (`draw.lclayout_command`,
+  25 characters, the length the library was drawn with), whatever the clone's path.
+  `tests/test_draw.py::test_same_layout_from_a_clone_at_another_path` draws cbit_1 through a
+  28-character venv path: it fails with the venv reached directly and passes with the link.
+  A proper fix belongs in lclayout (sets ordered by address); not attempted here.
 - Sizing `rtspc_div2_1` (`size --cell rtspc_div2_1 --mode fastest --max-width 2.4 --k 6 --rounds 2`):
   5 of its 6 first-round candidates were not drawn within the loop's lclayout attempts ("pin
   CLK holds no Via1 pad on a routing track", or Metal2 within Mn.b/2 of the boundary, the screen
