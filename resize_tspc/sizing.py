@@ -600,7 +600,7 @@ def top_choice(goal: Goal, proposed: list[dict]) -> dict | None:
     best = _best_of(goal, proposed)
     if top is None:
         return None
-    out = {"label": top["label"], "best": best["label"], "not_drawn": [r["label"] for r in ranked
+    out = {"label": top["label"], "best": best["label"], "failed_above": [r["label"] for r in ranked
                                                                     if r["rank"] < top["rank"]]}
     if goal.max_clk_ff and top["clk_cap_ff"] > goal.max_clk_ff >= best["clk_cap_ff"]:
         return dict(out, on="clock-load limit", gap_pct=None)

@@ -83,7 +83,7 @@ def _capital(text: str) -> str:
 def _top_text(run: dict, rnd: str, t: dict) -> str:
     """One screen's top choice against the best candidate it proposed, on the goal's figure."""
     where = "screen" if rnd == "1" else f"recalibrated screen of round {rnd}"
-    skipped = f" ({', '.join(t['not_drawn'])} ranked above it, not confirmed)" if t["not_drawn"] else ""
+    skipped = f" ({', '.join(t['failed_above'])} ranked above it, not confirmed)" if t["failed_above"] else ""
     head = f"{where}: top choice {t['label']}{skipped}"
     if t["label"] == t["best"]:
         return f"{head} is the best it proposed"

@@ -159,7 +159,7 @@ def test_top_choice_is_judged_on_the_goal_s_own_figure():
     fastest = sizing.check_goal(sizing.Goal("rtspc_dff9n_1", k=3))
     three = [_candidate("c01", 1, ok=False), _candidate("c02", 2, mhz=4000), _candidate("c03", 3, mhz=5000)]
     top = sizing.top_choice(fastest, three)
-    assert (top["label"], top["best"], top["not_drawn"]) == ("c02", "c03", ["c01"])
+    assert (top["label"], top["best"], top["failed_above"]) == ("c02", "c03", ["c01"])
     assert top["on"] == "fmax" and top["gap_pct"] == pytest.approx(20.0)
 
     smallest = sizing.check_goal(sizing.Goal("rtspc_dff9n_1", mode="smallest", corner="ss", target_mhz=2000, k=2))
