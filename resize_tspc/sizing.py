@@ -97,6 +97,10 @@ def check_goal(goal: Goal) -> Goal:
                           f"diffusion: Cnt.a + 2 Cnt.c)")
     if goal.max_w < lo:
         raise SizingError(f"maximum width {goal.max_w} um is below the minimum width {lo} um")
+    widest = netlist.MAX_FINGERS * tech.ROW.finger_w_max
+    if goal.max_w > widest + 1e-9:      # every candidate must be drawable: fold into at most MAX_FINGERS
+        raise SizingError(f"maximum width {goal.max_w:g} um is above {widest:g} um ({netlist.MAX_FINGERS} "
+                          f"fingers of {tech.ROW.finger_w_max} um); a wider device is a cell of its own")
     if goal.mode != "fastest" and not goal.target_mhz:
         raise SizingError(f"mode '{goal.mode}' needs --target-mhz")
     if goal.target_mhz is not None and goal.target_mhz <= 0:
@@ -349,7 +353,10 @@ def confirm(job: tuple) -> dict:
             raise flow.StageError("does not work at 200 MHz on the fmax bench")
         result["ok"] = True
     except Exception as err:     # a failed candidate is a result, reported with its cause
-        result["failed"] = f"{step}: {type(err).__name__}: {str(err).splitlines()[0][:300]}"
+        cause = (str(err).splitlines() or [""])[0]
+        # the report keeps one short line; a cut is marked, the whole cause stays in the work folder
+        (work / "failed.txt").write_text(f"{step}: {type(err).__name__}: {err}\n")
+        result["failed"] = f"{step}: {type(err).__name__}: {cause[:300]}{' ...' if len(cause) > 300 else ''}"
     return result
 
 

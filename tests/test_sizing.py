@@ -75,6 +75,7 @@ def test_screen_is_quick_and_proposes_distinct_grid_widths():
     (["--cell", "rtspc_dff9n_1", "--mode", "cheapest"], "unknown mode 'cheapest'"),
     (["--cell", "rtspc_dff9n_1", "--max-width", "0.2"], "maximum width 0.2 um is below the minimum"),
     (["--cell", "rtspc_dff9n_1", "--min-width", "0.1"], "minimum width 0.1 um is below"),
+    (["--cell", "rtspc_dff9n_1", "--max-width", "6"], "maximum width 6 um is above 4.8 um"),
     (["--cell", "rtspc_dff9n_1", "--mode", "smallest"], "needs --target-mhz"),
     ([], "size needs exactly one --cell"),
 ])
