@@ -18,6 +18,7 @@ import os
 import shutil
 import subprocess
 import tempfile
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -222,7 +223,8 @@ def lclayout_command() -> list[str]:
     link = Path("/tmp") / f"rtspc-lcl-{hashlib.sha1(str(venv).encode()).hexdigest()[:10]}"
     assert len(str(link)) == LCLAYOUT_LINK_LEN
     if not (link.is_symlink() and os.readlink(link) == str(venv)):
-        tmp = link.with_name(f"{link.name}.{os.getpid()}")      # made aside, then swapped in whole
+        # made aside (a name of this process and thread: the library draws in threads), then swapped in whole
+        tmp = link.with_name(f"{link.name}.{os.getpid()}.{threading.get_ident()}")
         tmp.unlink(missing_ok=True)
         tmp.symlink_to(venv)
         os.replace(tmp, link)
