@@ -271,6 +271,7 @@ def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_onl
     source.write_text(netlist.to_lclayout(s))
     first = tuple((m2, placer_first, seed) for m2, seeds in FIRST_SEEDS for seed in range(seeds)) \
         if placer_first else ()
+    lclayout = lclayout_command()          # the link is checked once per cell, not per attempt
     for metal2, placer, seed in first + ATTEMPTS:
         if metal2_only and not metal2:
             continue
@@ -278,7 +279,7 @@ def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_onl
         techfile = lctech.write_tech_file(work / f"lctech_m{2 if metal2 else 1}.py", metal2)
         out = work / name.replace("/", "_")
         out.mkdir(exist_ok=True)
-        cmd = no_aslr() + lclayout_command() + ["--cell", s.name, "--netlist", source.name,
+        cmd = no_aslr() + lclayout + ["--cell", s.name, "--netlist", source.name,
                "--tech", techfile.name, "--output-dir", out.name, "--placer", placer,
                "--route-max-iter", str(ROUTE_MAX_ITER), "--log", f"{out.name}/lclayout.log"]
         try:
