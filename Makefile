@@ -1,6 +1,10 @@
 # resize-tspc: each target is one stage of the flow; files pass between them under build/.
 # Set-up makes the tool environments outside git (venvs/, pinned), then the stages run.
-PYTHON      ?= python3
+# The project runs from its own virtual environment (.venv), never the user's Python:
+# two clones side by side each keep their own editable install.
+BASE_PYTHON ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
 PY312       ?= $(shell ls -d /root/.pyenv/versions/3.12.*/bin/python 2>/dev/null | tail -n 1)
 LCLAYOUT_PY := venvs/lclayout/bin/python
 KPEX        := venvs/kpex/bin/kpex
@@ -12,15 +16,16 @@ export PDK ?= ihp-sg13g2
 # The main job: build every cell from source and verify it in the kit's DRC and LVS.
 all: setup cells drc lvs xor report
 
-setup: venvs/.python-ok $(LCLAYOUT_PY) $(KPEX)
+setup: $(VENV)/.installed $(LCLAYOUT_PY) $(KPEX)
 
-venvs/.python-ok: pyproject.toml
+$(VENV)/.installed: pyproject.toml
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e '.[test]'
-	mkdir -p venvs && touch $@
+	touch $@
 
 # lclayout wants klayout<0.30 (its notch filling breaks on the 0.30 Region API)
 $(LCLAYOUT_PY):
-	$(PYTHON) -m venv venvs/lclayout
+	$(BASE_PYTHON) -m venv venvs/lclayout
 	venvs/lclayout/bin/pip install -q 'lclayout==0.0.18' 'klayout==0.29.12'
 
 # klayout-pex needs Python 3.12 (used from the post-layout stages on)
