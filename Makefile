@@ -9,7 +9,7 @@ PY312       ?= $(shell ls -d /root/.pyenv/versions/3.12.*/bin/python 2>/dev/null
 LCLAYOUT_PY := venvs/lclayout/bin/python
 KPEX        := venvs/kpex/bin/kpex
 RTSPC       := $(PYTHON) -m resize_tspc
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all setup refs cells drc lvs xor report check test clean
 
@@ -49,7 +49,7 @@ test: setup
 clean:
 	rm -rf build
 
-# Post-layout (issue 3): extraction, function against the Verilog models, metrics, report.
+# Post-layout: extraction, function against the Verilog models, metrics, report.
 .PHONY: kpex pex sim measure postlayout
 kpex: $(KPEX)
 pex: setup $(KPEX)
@@ -63,18 +63,18 @@ measure: setup
 postlayout: setup
 	$(RTSPC) postlayout
 
-# Planted faults (issue 8): each check proves it can fail; writes reports/faults.md.
+# Planted faults: each check proves it can fail; writes reports/faults.md.
 .PHONY: faults
 faults: setup
 	$(RTSPC) faults
 
-# Monte Carlo (issue 5): the daily run, 1000 mismatch samples per cell at tt and ss.
+# Monte Carlo: the daily run, 1000 mismatch samples per cell at tt and ss.
 .PHONY: mc
 MC_SAMPLES ?= 1000
 mc: setup
 	$(RTSPC) mc --samples $(MC_SAMPLES)
 
-# Sizing loop (issue 4): make size CELL=rtspc_dff9n_1 [SIZE_ARGS="--mode smallest --corner ss --target-mhz 2000"]
+# Sizing loop: make size CELL=rtspc_dff9n_1 [SIZE_ARGS="--mode smallest --corner ss --target-mhz 2000"]
 .PHONY: size devicefit
 CELL ?= rtspc_dff9n_1
 size: setup
@@ -82,7 +82,7 @@ size: setup
 devicefit: setup
 	$(PYTHON) -m resize_tspc.devicefit
 
-# Library views (issue 6): LEF from the drawn layouts, Liberty from the extracted netlists.
+# Library views: LEF from the drawn layouts, Liberty from the extracted netlists.
 # `make views` regenerates both (all three corners); after re-sizing a cell run
 # `make cells pex views` and commit lib/.
 .PHONY: lef liberty views
@@ -93,7 +93,17 @@ liberty: setup
 views: setup
 	$(RTSPC) lef liberty
 
-# A block (issue 7): OpenROAD places and routes blocks/tspc_demo; merged GDS through kit DRC and LVS.
+# A block: OpenROAD places and routes blocks/tspc_demo; merged GDS through kit DRC and LVS.
 .PHONY: block
 block: setup
 	$(RTSPC) block
+
+# The figures list: every row of spec/targets.toml judged on the latest results;
+# writes reports/figures.md and prints the rows not met. CI runs it after the tests.
+.PHONY: figures release
+figures: setup
+	$(RTSPC) figures
+# make release VERSION=X.Y.Z: refused while a row of that release is not met;
+# otherwise writes the CHANGELOG.md entry, commits it with reports/figures.md and tags vX.Y.Z.
+release: setup
+	$(RTSPC) release --version "$(VERSION)"

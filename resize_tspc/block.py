@@ -65,7 +65,7 @@ def _openroad(script: Path, env: dict[str, str], log: Path) -> str:
     exe = shutil.which("openroad")
     if not exe:
         raise BlockError("openroad is not on PATH")
-    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(script)], env={**os.environ, **env},
+    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(script)], env={**tech.kit_env(), **env},
                           capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     log.write_text(text)

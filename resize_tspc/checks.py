@@ -44,7 +44,7 @@ def run_kit_script(cmd: list[str], log: Path, stale: str | None = None) -> subpr
     for attempt in range(1, KIT_ATTEMPTS + 1):
         for old in log.parent.glob(stale) if stale else ():
             old.unlink()
-        proc = subprocess.run(cmd, capture_output=True, text=True)
+        proc = subprocess.run(cmd, capture_output=True, text=True, env=tech.kit_env())
         outputs.append(f"=== attempt {attempt}: exit {proc.returncode}\n{proc.stdout}{proc.stderr}")
         crashed = proc.returncode != 0 and KLAYOUT_CRASH in proc.stdout + proc.stderr
         if not crashed:

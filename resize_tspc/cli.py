@@ -10,12 +10,13 @@ from . import checks, flow, netlist, pex, spice, tech
 
 # The foundation stages ("all"); the later ones run when named.
 STAGES = ("cells", "drc", "lvs", "xor", "report")
-LATER_STAGES = ("pex", "sim", "measure", "postlayout",   # post-layout (issue 3)
-                "size", "sizing-report",                 # sizing loop (issue 4)
-                "mc",                                    # Monte Carlo (issue 5)
-                "lef", "liberty",                        # library views (issue 6)
-                "block",                                 # a placed and routed block (issue 7)
-                "faults")                                # planted faults (issue 8)
+LATER_STAGES = ("pex", "sim", "measure", "postlayout",   # post-layout
+                "size", "sizing-report",                 # sizing loop
+                "mc",                                    # Monte Carlo
+                "lef", "liberty",                        # library views
+                "block",                                 # a placed and routed block
+                "faults",                                # planted faults
+                "figures", "release")                    # the unmet-figures list and the release gate
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -43,6 +44,7 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--max-clk-ff", type=float, default=None, help="limit on the modelled CLK gate load (fF)")
     size.add_argument("--write", action="store_true", help="write the best confirmed widths to the cell's .sp")
     parser.add_argument("--block", default="tspc_demo", help="the block (blocks/NAME/) for the block stage")
+    parser.add_argument("--version", dest="release_version", help="X.Y.Z for the release stage")
     args = parser.parse_args(argv)
     stages = STAGES if "all" in args.stages else args.stages
     try:
@@ -104,12 +106,18 @@ def run_stage(stage: str, args: argparse.Namespace) -> None:
     elif stage == "faults":
         from . import faults
         faults.stage_faults()
+    elif stage == "figures":
+        from . import figures
+        figures.stage_figures()
+    elif stage == "release":
+        from . import figures
+        print(f"[release] tagged {figures.release(args.release_version)}")
 
 
 def errors() -> tuple:
     """The project's errors: each is one line for the user and exit code 2."""
-    from . import block, characterise, draw, elmore, lef, sizing
-    return (characterise.CharError, tech.KitError, netlist.NetlistError, checks.CheckError, flow.StageError, pex.PexError,
+    from . import block, characterise, draw, elmore, figures, lef, sizing
+    return (figures.FiguresError, characterise.CharError, tech.KitError, netlist.NetlistError, checks.CheckError, flow.StageError, pex.PexError,
             spice.SimError, draw.DrawError, lef.LefError, block.BlockError, sizing.SizingError, elmore.ModelError)
 
 

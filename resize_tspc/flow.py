@@ -90,8 +90,11 @@ def stage_drc() -> dict:
     print(f"[drc] kit DRC on {len(structures)} structures (cells alone, between taps, abutment array)", flush=True)
     result = checks.run_drc(check_gds, "RTSPC_CHECK", run_dir / "kit", jobs=jobs())
     charged = arrays.charge_errors(result.report, structures)
+    names = cell_names()
+    by_cell = {n: sum(sum(charged.get(f"{n} {where}", {}).values()) for where in ("alone", "between taps"))
+               for n in names}
     summary = {"errors": result.errors, "by_rule": result.by_rule, "by_structure": charged,
-               "seconds": round(time.monotonic() - start, 1)}
+               "errors_by_cell": by_cell, "seconds": round(time.monotonic() - start, 1)}
     files.write_json(run_dir / "results.json", summary)
     for label, rules in charged.items():
         if rules:
@@ -165,6 +168,18 @@ def _reference_sources() -> tuple[Path, Path]:
     return gds, cdl
 
 
+def reference_area() -> float:
+    """um2 of the kit reference cell inside its prBoundary, from the kit's layout."""
+    import klayout.db as db
+    gds = PEX_DIR / "ref" / f"{REFERENCE}.gds"
+    if not gds.exists():
+        _reference_sources()
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
+    return round(box.width() * box.height(), 4)
+
+
 def _pex_one(name: str) -> dict:
     from . import pex
     start = time.monotonic()
@@ -216,8 +231,9 @@ def _function_one(job: tuple[str, str]) -> dict:
             "seconds": round(time.monotonic() - start, 1)}
 
 
-def stage_sim(corners: tuple[str, ...] = ("tt", "ss")) -> dict:
-    """Post-layout function: every TSPC bench against its Verilog model at each corner."""
+def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
+    """Post-layout function: every TSPC bench against its Verilog model at each corner
+    (the fast corner too: a cell that stops dividing there is a figure not met)."""
     from . import function
     jobs_list = [(b, c) for b in function.benches() for c in corners]
     results = {}
@@ -272,9 +288,13 @@ def _measure_one(job: tuple[str, str]) -> dict:
     if hook.toggle:
         result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir)
         timed("fmax")
-        if corner == "ss":
-            result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir)
-            timed("min_hold")
+    if corner == "ss":      # every clocked cell: the dynamic nodes leak fastest at the slow, hot corner
+        result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir)
+        timed("min_hold")
+    first = result["delays"][measure.HEADLINE_DELAY]
+    worst = max(first["rise"], first["fall"])            # NaN when an edge was never seen
+    result["tcq_worst_ps"] = None if worst != worst else round(worst, 2)
+    result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
     if corner == "tt":    # second opinion: the same delay bench on Magic's RC extraction
         from . import pex
         gds = PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds"

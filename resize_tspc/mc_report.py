@@ -1,6 +1,9 @@
 """reports/montecarlo.md and a clk-to-Q histogram per cell, from one Monte Carlo run."""
 from __future__ import annotations
 
+import datetime
+import json
+
 from . import files
 
 from pathlib import Path
@@ -37,6 +40,32 @@ def histogram(groups: list[dict], path: Path) -> None:
     fig.savefig(tmp, dpi=90)
     plt.close(fig)
     tmp.replace(path)
+
+
+RECORD = "montecarlo.json"
+RECORD_FIELDS = ("cell", "corner", "mhz", "worst_slew_ps", "samples", "passed", "failed", "errors", "not_passed")
+
+
+def record_inputs(cell: str) -> dict[str, str]:
+    """The files a group's verdict depends on: a later change to one makes the record stale."""
+    from . import figures
+    root = figures.ROOT
+    return figures.file_inputs(root, [root / "cells" / cell / f"{cell}.sp", root / "cells" / cell / "spec.toml",
+                                      root / "sim" / "montecarlo.sp"])
+
+
+def write_record(data: dict, report_dir: Path | None = None) -> Path:
+    """montecarlo.json beside the report: each mismatch group's counts, its run seed and the
+    hashes of its inputs, merged into the groups an earlier run recorded (a one-cell rerun
+    keeps the others). The figures list reads the daily rows from it."""
+    path = Path(report_dir or REPORTS) / RECORD
+    old = json.loads(path.read_text()).get("groups", {}) if path.exists() else {}
+    meta = data["meta"]
+    new = {key: {**{f: g[f] for f in RECORD_FIELDS}, "seed": meta["seed"], "spread": meta["spread"],
+                 "date": datetime.date.today().isoformat(), "inputs": record_inputs(g["cell"])}
+           for key, g in data["groups"].items()}
+    files.write_json(path, {"groups": dict(sorted({**old, **new}.items()))})
+    return path
 
 
 def write_report(data: dict, report_dir: Path | None = None) -> Path:

@@ -22,6 +22,7 @@ LOADS = (0.0, 10e-15)              # extra load beside the kit inv_1 input
 DELAY_MHZ = {"tt": 500.0, "ss": 250.0, "ff": 500.0}   # well below every cell's fmax
 HOLD_FLOOR_MHZ = 1e-3    # 1 kHz: the slowest clock the holding bisection tries
 ENERGY_MHZ = {"tt": 1000.0, "ss": 500.0, "ff": 1000.0}
+HEADLINE_DELAY = "slew20ps_loadinv1"      # the delays entry the figures compare: 20 ps clock, inv_1 load
 
 
 @dataclass(frozen=True)
@@ -203,16 +204,19 @@ def leakage_nw(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
 
 
 def min_hold_mhz(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
-    """Lowest clock frequency (MHz) at which the toggle bench still divides (bisection in log f)."""
+    """Lowest clock frequency (MHz) at which the toggle bench still divides, or for a cell
+    with only a data bench, the output still follows D alternating every cycle (bisection in log f)."""
+    mode = "toggle" if HOOKUPS[cell].toggle else "data"
+
     def ok(mhz: float) -> bool:
         # slow clocks: the output step may be coarse; the clock edges are breakpoints
         try:
-            w = simulate(cell, netlist, corner, "toggle", mhz, run_dir, cycles=4, tstep=1e-6 / mhz / 400)
+            w = simulate(cell, netlist, corner, mode, mhz, run_dir, cycles=4, tstep=1e-6 / mhz / 400)
         except spice.SimError:
             # ngspice gave up (timestep too small) on nodes that have decayed to mid-rail and
             # fight: not shown to divide at this frequency (measured on rtspc_div2_1 at ss)
             return False
-        return divides_correctly(w, per_edge=False)
+        return divides_correctly(w, per_edge=mode == "data")
     lo, hi = HOLD_FLOOR_MHZ, 100.0
     if ok(lo):
         return lo

@@ -281,7 +281,7 @@ def _prepare(run_dir: Path) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
     init = tech.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(init + "\n* resize-tspc: one thread per process\nset num_threads=1\n")
-    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tech.pdk_root().parent))
+    return tech.kit_env()
 
 
 def run_batch(job: Job, seeds: list[int | None], keep: bool = False) -> dict:
@@ -430,6 +430,7 @@ def summarise(results: list[dict]) -> dict:
             "passed": sum(s["status"] == "pass" for s in samples),
             "failed": sum(s["status"] == "fail" for s in samples),
             "errors": sum(s["status"] == "error" for s in samples),
+            "not_passed": sum(s["status"] != "pass" for s in samples),     # failed or crashed
             "nominal": g["nominal"],
             "tcq_fast_ps": {"mean": stat(np.mean, tcq), "sigma": stat(np.std, tcq),
                             "min": stat(np.min, tcq), "max": stat(np.max, tcq)},
@@ -493,6 +494,8 @@ def stage_mc(cells: list[str] | None = None, corners: list[str] | None = None, s
         files.write_json(mc_dir / "results.json", data)
         from . import mc_report
         print(mc_report.write_report(data, report_dir))
+        if spread == "mismatch":
+            print(mc_report.write_record(data, report_dir))
     else:
         print(f"[mc] waveforms kept in {mc_dir}/<cell>_<corner>/batch_*/s_<seed>.txt")
     for key, g in summary.items():

@@ -46,7 +46,7 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, tie_butted: bool = False
     """
     if not KPEX.exists():
         raise PexError(f"{cell}: {KPEX} not found: run 'make setup'")
-    env = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"), PDK_ROOT=str(tech.pdk_root().parent))
+    env = tech.kit_env()
     with tempfile.TemporaryDirectory(prefix=f"kpex_{cell}_") as tmp:
         cmd = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds.resolve()), "--cell", cell,
                "--schematic", str(cdl.resolve()), "--2.5D", "--mode", "RC", "--out-dir", tmp,
@@ -170,7 +170,7 @@ def extract_magic(cell: str, gds: Path, out: Path) -> Path:
     with tempfile.TemporaryDirectory(prefix=f"magic_{cell}_") as tmp:
         target = Path(tmp) / out.name
         (Path(tmp) / "rc.tcl").write_text(script.substitute(gds=gds.resolve(), cell=cell, out=target))
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tech.pdk_root().parent))
+        env = tech.kit_env()
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "rc.tcl"], cwd=tmp,
                               capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
         out.parent.mkdir(parents=True, exist_ok=True)

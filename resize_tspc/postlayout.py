@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import flow
 from .flow import BUILD, GDS_DIR, PEX_DIR, REFERENCE, ROOT, StageError
 
 REPORTS = ROOT / "reports"
@@ -16,15 +17,6 @@ def _load(path: Path) -> dict:
     if not path.exists():
         raise StageError(f"{path} is missing: run the stage that writes it first")
     return json.loads(path.read_text())
-
-
-def _reference_area() -> float:
-    import klayout.db as db
-    from . import tech
-    layout = db.Layout()
-    layout.read(str(PEX_DIR / "ref" / f"{REFERENCE}.gds"))
-    box = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
-    return box.width() * box.height()
 
 
 def _fmt(value, digits=1) -> str:
@@ -56,7 +48,7 @@ def write_report() -> Path:
     pex = _load(PEX_DIR / "results.json")
     draw = _load(GDS_DIR / "draw.json")["cells"]
     areas = {n: d["width"] * d["height"] for n, d in draw.items()}
-    areas[REFERENCE] = _reference_area()
+    areas[REFERENCE] = flow.reference_area()
     lines = ["# Post-layout results (extracted with klayout-pex 2.5D RC, ngspice, kit models)", "",
              "Regenerate: `make pex sim` (or `python3 -m resize_tspc pex sim measure postlayout`). Every figure below comes from the run that "
              "wrote this file; nothing is typed in.", "", "## Function against the Verilog models", "",

@@ -568,7 +568,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
     summary = {"goal": goal.__dict__, "devices": [m.name for m in cell.devices], "baseline": base,
                "reference": ref, "candidates": results, "best": best and best["label"],
                "top_choice": {str(rnd): t for rnd, t in tops.items() if t},
-               "rank_correlation": rho, "scale": scales[0], "round_scales": scales, "times_s": times, "cores": jobs,
+               "rank_correlation": rho, "scale": scales[0], "round_scales": scales, "times_s": times, "cores": jobs, "cpus": flow.cores(),
                "written": False, "load_average": round(os.getloadavg()[0], 1)}
     if write:
         if best is None:

@@ -203,7 +203,17 @@ def write_report(path: Path = REPORT) -> Path:
     return files.write_text(path, "\n".join(lines) + "\n")
 
 
-LATCH_TARGETS = {"area": 0.40, "delay": 0.5, "energy": 0.25, "clk": 1.0}    # x sg13g2_dfrbp_1
+def target(row_id: str) -> float:
+    """A limit of the library's targets (spec/targets.toml): the sizing runs are judged by the
+    same numbers as the library's cells, never by a copy of them."""
+    from . import figures
+    rows = {r.id: r for r in figures.load_rows(figures.ROOT / figures.SPEC)}
+    return rows[row_id].limit
+
+
+def latch_targets() -> dict[str, float]:      # x sg13g2_dfrbp_1
+    return {"area": target("latch-area-vs-dfrbp"), "delay": target("latch-clk-to-q-vs-dfrbp"),
+            "energy": target("latch-energy-vs-dfrbp"), "clk": target("latch-clk-pin-vs-dfrbp")}
 
 
 def _latch_ratios(r: dict, c: dict, ref_area: float | None) -> dict[str, float]:
@@ -215,8 +225,12 @@ def _latch_ratios(r: dict, c: dict, ref_area: float | None) -> dict[str, float]:
 
 
 def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
-    out = ["## Targets of the issue (measured after extraction, beside sg13g2_dfrbp_1 in the same run)", "",
+    out = ["## Sizing runs against the library's targets (limits from spec/targets.toml; measured after "
+           "extraction, beside sg13g2_dfrbp_1 in the same run)", "",
            "| target | measured | result | run |", "|---|---|---|---|"]
+    div_tt, div_ss, top_gap, loop_s = (target("div2-fmax-tt"), target("div2-fmax-ss"), target("sizing-top-choice"),
+                                       target("sizing-loop-time"))
+    lt = latch_targets()
 
     def best_of(cell, mode=None):
         found = [(r, _best(r)) for r in runs if r["goal"]["cell"] == cell and (mode is None or r["goal"]["mode"] == mode)]
@@ -229,34 +243,33 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
         r, c = max(div, key=lambda rc: rc[1]["fmax_mhz"]["tt"])
         ref = r["reference"]["fmax_mhz"]
         tt, ss = c["fmax_mhz"]["tt"], c["fmax_mhz"]["ss"]
-        out.append(f"| divide-by-two fmax tt >= 7800 MHz (3x dfrbp_1; dfrbp_1 here {ref['tt']:.0f}) | {tt:.0f} MHz "
-                   f"({tt / ref['tt']:.2f}x) | {_miss(tt, 7800, True)} | {r['goal']['cell']} {c['label']} |")
-        out.append(f"| divide-by-two fmax tt >= 6000 MHz (floor) | {tt:.0f} MHz | {_miss(tt, 6000, True)} | "
-                   f"{r['goal']['cell']} {c['label']} |")
-        out.append(f"| divide-by-two fmax ss >= 4900 MHz (dfrbp_1 here {ref['ss']:.0f}) | {ss:.0f} MHz "
-                   f"({ss / ref['ss']:.2f}x) | {_miss(ss, 4900, True)} | {r['goal']['cell']} {c['label']} |")
+        out.append(f"| divide-by-two fmax tt >= {div_tt:g} MHz (dfrbp_1 here {ref['tt']:.0f}) | {tt:.0f} MHz "
+                   f"({tt / ref['tt']:.2f}x) | {_miss(tt, div_tt, True)} | {r['goal']['cell']} {c['label']} |")
+        out.append(f"| divide-by-two fmax ss >= {div_ss:g} MHz (dfrbp_1 here {ref['ss']:.0f}) | {ss:.0f} MHz "
+                   f"({ss / ref['ss']:.2f}x) | {_miss(ss, div_ss, True)} | {r['goal']['cell']} {c['label']} |")
     else:
-        out.append("| divide-by-two fmax tt >= 7800 / ss >= 4900 MHz | - | not run | - |")
+        out.append(f"| divide-by-two fmax tt >= {div_tt:g} / ss >= {div_ss:g} MHz | - | not run | - |")
     # the latch targets: runs whose devices fit one finger (a folded latch is the fast divider,
     # not the small latch), in any mode: the targets ask for one sizing, not for a mode
     latch = [(r, c) for r, c in best_of("rtspc_dff9n_1") if _unfolded(r)]
     if latch:
         # one sizing must meet them together: the fastest that meets the most of them
-        r, c = max(latch, key=lambda rc: (sum(_latch_ratios(*rc, ref_area)[k] <= LATCH_TARGETS[k]
-                                              for k in LATCH_TARGETS), rc[1]["fmax_mhz"]["tt"]))
+        r, c = max(latch, key=lambda rc: (sum(_latch_ratios(*rc, ref_area)[k] <= lt[k]
+                                              for k in lt), rc[1]["fmax_mhz"]["tt"]))
         ref = r["reference"]
         a_ratio = c["area_um2"] / ref_area if ref_area else None
         d_ratio = max(c["delay_ps"].values()) / max(ref["delay_ps"].values())
         e_ratio = c["energy_fj"] / ref["energy_fj"]
         k_ratio = c["clk_cap_ff"] / ref["clk_cap_ff"]
-        out += [f"| sized 9T latch area <= 0.40x | {c['area_um2']:.2f} um2 ({_f(a_ratio, '{:.2f}')}x) | "
-                f"{_miss(a_ratio, 0.40, False)} | rtspc_dff9n_1 {c['label']} |",
-                f"| sized 9T latch clk-to-Q <= 0.5x (slower edge of each) | {max(c['delay_ps'].values()):.1f} ps "
-                f"({d_ratio:.2f}x) | {_miss(d_ratio, 0.5, False)} | rtspc_dff9n_1 {c['label']} |",
-                f"| sized 9T latch energy per cycle <= 0.25x | {c['energy_fj']:.1f} fJ ({e_ratio:.2f}x) | "
-                f"{_miss(e_ratio, 0.25, False)} | rtspc_dff9n_1 {c['label']} |",
-                f"| sized 9T latch CLK pin <= 1.0x | {c['clk_cap_ff']:.2f} fF ({k_ratio:.2f}x) | "
-                f"{_miss(k_ratio, 1.0, False)} | rtspc_dff9n_1 {c['label']} |"]
+        out += [f"| sized 9T latch area <= {lt['area']:.2f}x | {c['area_um2']:.2f} um2 ({_f(a_ratio, '{:.2f}')}x) | "
+                f"{_miss(a_ratio, lt['area'], False)} | rtspc_dff9n_1 {c['label']} |",
+                f"| sized 9T latch clk-to-Q <= {lt['delay']:g}x (slower edge of each) | "
+                f"{max(c['delay_ps'].values()):.1f} ps ({d_ratio:.2f}x) | {_miss(d_ratio, lt['delay'], False)} | "
+                f"rtspc_dff9n_1 {c['label']} |",
+                f"| sized 9T latch energy per cycle <= {lt['energy']:g}x | {c['energy_fj']:.1f} fJ ({e_ratio:.2f}x) | "
+                f"{_miss(e_ratio, lt['energy'], False)} | rtspc_dff9n_1 {c['label']} |",
+                f"| sized 9T latch CLK pin <= {lt['clk']:g}x | {c['clk_cap_ff']:.2f} fF ({k_ratio:.2f}x) | "
+                f"{_miss(k_ratio, lt['clk'], False)} | rtspc_dff9n_1 {c['label']} |"]
     else:
         out.append("| sized 9T latch area / clk-to-Q / energy / CLK pin | - | not run | - |")
     small = [(r, c) for r in runs if r["goal"]["mode"] == "smallest" and r["goal"]["corner"] == "ss"
@@ -271,20 +284,20 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
         out.append("| smallest mode meets 2000 MHz at ss | - | not run | - |")
     for r in runs:
         if not r["top_choice"]:
-            out.append(f"| screen's top choice within 10% of the best confirmed | nothing confirmed | not measured | "
+            out.append(f"| screen's top choice within {top_gap:g}% of the best confirmed | nothing confirmed | not measured | "
                        f"{r['goal']['cell']} {_run_name(r)} |")
         for rnd, t in r["top_choice"].items():
             gap = t["gap_pct"]
             result = (f"missed: misses the {t['on']}, {t['best']} meets it" if gap is None else
-                      "met" if gap <= 10 else f"missed by {gap - 10:.1f} points")
-            out.append(f"| screen's top choice within 10% of the best confirmed | {_top_text(r, rnd, t)} | "
+                      "met" if gap <= top_gap else f"missed by {gap - top_gap:.1f} points")
+            out.append(f"| screen's top choice within {top_gap:g}% of the best confirmed | {_top_text(r, rnd, t)} | "
                        f"{result} | {r['goal']['cell']} {_run_name(r)} |")
     # one loop is one screen and its K >= 4 candidates: runs with later rounds are several loops
     one = [r for r in runs if r["cores"] <= 2 and r["goal"]["k"] >= 4 and r["goal"]["rounds"] == 1]
     for r in one:
         t = r["times_s"]["loop"]
-        out.append(f"| one loop (screen + K={r['goal']['k']}) <= 300 s on 2 cores | {t:.0f} s | "
-                   f"{_miss(t, 300, False)} | {r['goal']['cell']} {_run_name(r)} |")
+        out.append(f"| one loop (screen + K={r['goal']['k']}) <= {loop_s:g} s on 2 cores | {t:.0f} s | "
+                   f"{_miss(t, loop_s, False)} | {r['goal']['cell']} {_run_name(r)} |")
     out.append("")
     out += _why(runs, ref_area, [row for row in out if "| missed" in row])
     return out
@@ -333,10 +346,11 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
     unfolded = [(r, c) for r, c in ok if _unfolded(r)]
     sites = sorted({round(c["width_um"] / tech.ROW.site_width) for _, c in unfolded if c.get("width_um")})
     if sites and ref_area:
-        need = 0.40 * ref_area / (tech.ROW.height * tech.ROW.site_width)
+        area_limit = target("latch-area-vs-dfrbp")
+        need = area_limit * ref_area / (tech.ROW.height * tech.ROW.site_width)
         fits = [n for n in sites if n <= need]
         out.append(f"- **Area.** The confirmed latches without folded devices are {', '.join(map(str, sites))} "
-                   f"sites wide; 0.40x of dfrbp_1 is {need:.1f} sites of {tech.ROW.site_width} um in the "
+                   f"sites wide; {area_limit:.2f}x of dfrbp_1 is {need:.1f} sites of {tech.ROW.site_width} um in the "
                    f"{tech.ROW.height} um row, so "
                    + (f"the {max(fits)}-site placements meet it and the wider ones do not."
                       if fits and len(fits) < len(sites) else "every one of them meets it." if fits else

@@ -55,7 +55,7 @@ def run(deck: str, run_dir: Path, name: str = "bench") -> Path:
     init = tech.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(init + "\n* resize-tspc: one thread per process\nset num_threads=1\n")
     (run_dir / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tech.pdk_root().parent))
+    env = tech.kit_env()
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
     log = run_dir / f"{name}.log"
     log.write_text(proc.stdout + proc.stderr)

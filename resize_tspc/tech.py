@@ -28,6 +28,15 @@ def pdk_root() -> Path:
     return kit
 
 
+KIT = "ihp-sg13g2"     # the only kit this project uses, whatever PDK the caller's shell carries
+
+
+def kit_env() -> dict[str, str]:
+    """The environment for every kit tool: PDK set to our kit (the kit's .spiceinit and
+    set-up scripts build their paths from it), never the caller's."""
+    return dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root().parent))
+
+
 def kit_path(*parts: str) -> Path:
     path = pdk_root().joinpath(*parts)
     if not path.exists():

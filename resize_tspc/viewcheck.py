@@ -17,7 +17,7 @@ import numpy as np
 from . import characterise as ch
 from . import tech
 
-ARC_TOLERANCE = 0.10      # re-simulated arc vs table interpolation (issue 6)
+ARC_TOLERANCE = 0.10      # re-simulated arc vs table interpolation
 
 
 def parse_lef_pins(text: str) -> dict[str, dict[str, list[tuple[float, ...]]]]:

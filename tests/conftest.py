@@ -66,3 +66,13 @@ def simulated(extracted):
     proc = run_cli("sim")      # exits non-zero while a bench mismatches; the JSON says which
     print(proc.stdout[-3000:], proc.stderr[-2000:])
     return json.loads((flow.BUILD / "sim" / "function.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def measured(extracted):
+    """Post-layout metrics of every TSPC cell and of sg13g2_dfrbp_1 at tt, ss and ff (the
+    figures list reads its speed, area, energy, clock-load and holding rows from them)."""
+    from resize_tspc import flow
+    proc = run_cli("measure")
+    assert proc.returncode == 0, proc.stderr[-3000:]
+    return json.loads((flow.BUILD / "sim" / "measure.json").read_text())

@@ -1,4 +1,4 @@
-"""Monte Carlo (issue 5): the CI-size run on the extracted cells, reproducibility by seed,
+"""Monte Carlo: the CI-size run on the extracted cells, reproducibility by seed,
 the Dask runner, crashed samples counted as errors, and bad input."""
 import json
 from dataclasses import asdict
@@ -10,7 +10,6 @@ from resize_tspc import flow, montecarlo as mc
 
 CI_SAMPLES = 100
 CORNERS = ("tt", "ss")
-NOMINAL_BENCH = {c: b for c, b in mc.CELL_BENCH.items()}      # cell -> its function bench
 
 
 @pytest.fixture(scope="session")
@@ -27,11 +26,7 @@ def mc_ci(extracted, tmp_path_factory):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", sorted(mc.CELL_BENCH))
-def test_every_sample_counts(mc_ci, simulated, cell, corner, request):
-    function_result = simulated[f"{NOMINAL_BENCH[cell]}_{corner}"]
-    if function_result["mismatched_cycles"]:    # strict: goes the day the nominal bench passes
-        request.applymarker(pytest.mark.xfail(
-            reason=f"{cell} fails its nominal function bench at {corner} too", strict=True))
+def test_every_sample_counts(mc_ci, cell, corner):
     data, _, _ = mc_ci
     group = data["groups"][f"{cell}_{corner}"]
     assert group["samples"] >= CI_SAMPLES
@@ -50,6 +45,10 @@ def test_report_and_histograms(mc_ci):
         for corner in CORNERS:
             assert f"| {cell} | {corner} |" in text
     assert "samples per second per core" in text
+    record = json.loads((out / "montecarlo.json").read_text())["groups"]     # what the figures list reads
+    for key, g in data["groups"].items():
+        assert record[key]["samples"] == g["samples"] and record[key]["not_passed"] == g["failed"] + g["errors"]
+        assert f"cells/{g['cell']}/{g['cell']}.sp" in record[key]["inputs"]
     assert data["meta"]["samples_per_core_second"] > 0
     assert "ETA" in proc.stdout
 

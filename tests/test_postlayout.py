@@ -37,3 +37,20 @@ def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
     # QN: D rising gives a falling output
     assert abs(pushout["reference_delay_rise"] - d["fall"]) < 0.05 * d["fall"]
     assert abs(pushout["reference_delay_fall"] - d["rise"]) < 0.05 * d["rise"]
+
+
+def test_metrics_of_every_cell_and_the_reference(measured):
+    from resize_tspc import measure
+    for cell in measure.HOOKUPS:
+        for corner in ("tt", "ss", "ff"):
+            r = measured[f"{cell}_{corner}"]
+            first = r["delays"][measure.HEADLINE_DELAY]
+            assert r["tcq_worst_ps"] == pytest.approx(max(first["rise"], first["fall"]), abs=0.01), (cell, corner)
+            assert r["energy_fj"] > 0 and r["clk_cap_ff"] > 0, (cell, corner)
+            assert r["area_um2"] == measured[f"{cell}_tt"]["area_um2"] > 0
+        assert r["area_um2"] == pytest.approx(flow.cell_area(cell) if cell != flow.REFERENCE else 52.6176, abs=1e-3)
+    # the lowest holding clock at ss: the kit's static flip-flop holds at the bench's floor,
+    # every dynamic TSPC cell loses its state above it
+    hold = {cell: measured[f"{cell}_ss"]["min_hold_mhz"] for cell in measure.HOOKUPS}
+    assert hold.pop(flow.REFERENCE) == measure.HOLD_FLOOR_MHZ
+    assert all(measure.HOLD_FLOOR_MHZ < mhz < 1e3 for mhz in hold.values()), hold

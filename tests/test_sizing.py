@@ -1,4 +1,4 @@
-"""The sizing loop (issue 4): the Elmore screen, its input checks, write-back, one loop run."""
+"""The sizing loop: the Elmore screen, its input checks, write-back, one loop run."""
 import json
 import shutil
 
@@ -127,18 +127,20 @@ def test_rank_correlation():
 
 
 def test_one_loop_run_confirms_or_reports_every_candidate(extracted):
-    """Screen + K=2 candidates of the 9T latch, drawn, checked, extracted and simulated in
-    build/sizing; the library's build/gds is not touched and nothing is written back."""
+    """The loop as a user runs it by default: screen + K=4 candidates of the 9T latch, drawn,
+    checked, extracted and simulated in build/sizing; the library's build/gds is not touched
+    and nothing is written back. Its time and its top choice are rows of the figures list."""
     gds = flow.GDS_DIR / "rtspc_dff9n_1.gds"
     stamp = gds.stat().st_mtime_ns
     sp = (flow.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp").read_text()
-    proc = run_cli("size", "--cell", "rtspc_dff9n_1", "--k", "2")
+    proc = run_cli("size", "--cell", "rtspc_dff9n_1", "--k", "4")
     print(proc.stdout[-3000:], proc.stderr[-2000:])
     assert proc.returncode == 0, proc.stderr[-2000:]
     assert gds.stat().st_mtime_ns == stamp
     assert (flow.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp").read_text() == sp
-    result = json.loads((flow.BUILD / "sizing" / "rtspc_dff9n_1" / "fastest_tt_k2" / "result.json").read_text())
-    assert len(result["candidates"]) == 2
+    result = json.loads((flow.BUILD / "sizing" / "rtspc_dff9n_1" / "fastest_tt_k4" / "result.json").read_text())
+    assert len(result["candidates"]) == 4
+    assert result["cpus"] == flow.cores() and result["times_s"]["loop"] > 0
     for c in result["candidates"]:
         assert f"{c['label']} (screen rank {c['rank']})" in proc.stdout     # one progress line each
         if c["ok"]:

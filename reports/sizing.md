@@ -100,12 +100,11 @@ Slowest predicted state transition (what limits the clock in the model): unsized
 
 Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp_1 are measured on the same benches and the same pool, after the candidates, once per build (kept by a hash of their extracted netlist, the benches, the measuring code and the kit models; a run that found them kept spent no time on them) (the target modes measure the unsized cell first: the screen's frequency is calibrated on it, so their screen time includes it). The machine was shared with other jobs, so the times are pessimistic.
 
-## Targets of the issue (measured after extraction, beside sg13g2_dfrbp_1 in the same run)
+## Sizing runs against the library's targets (limits from spec/targets.toml; measured after extraction, beside sg13g2_dfrbp_1 in the same run)
 
 | target | measured | result | run |
 |---|---|---|---|
-| divide-by-two fmax tt >= 7800 MHz (3x dfrbp_1; dfrbp_1 here 2944) | 8136 MHz (2.76x) | met | rtspc_div2_1 r2c03 |
-| divide-by-two fmax tt >= 6000 MHz (floor) | 8136 MHz | met | rtspc_div2_1 r2c03 |
+| divide-by-two fmax tt >= 7800 MHz (dfrbp_1 here 2944) | 8136 MHz (2.76x) | met | rtspc_div2_1 r2c03 |
 | divide-by-two fmax ss >= 4900 MHz (dfrbp_1 here 1805) | 5328 MHz (2.95x) | met | rtspc_div2_1 r2c03 |
 | sized 9T latch area <= 0.40x | 19.05 um2 (0.36x) | met | rtspc_dff9n_1 r2c01 |
 | sized 9T latch clk-to-Q <= 0.5x (slower edge of each) | 98.3 ps (0.48x) | met | rtspc_dff9n_1 r2c01 |
