@@ -163,15 +163,18 @@ class _Missing(Exception):
 
 
 def _liberty_cells(text: str) -> dict:
-    """What a row may read of a Liberty file: per cell, dont_use (1 or 0) and area."""
+    """What a row may read of a Liberty file: per cell, dont_use (1 or 0), logic (1 for a cell
+    with an output pin; fill and tap cells are dont_use by nature) and area."""
     cells = {}
     starts = [(m.start(), m.group(1)) for m in re.finditer(r"^  cell \((\w+)\) \{", text, re.M)]
     for (a, name), (b, _) in zip(starts, starts[1:] + [(len(text), None)]):
         block = text[a:b]
         area = re.search(r"^\s+area : ([0-9.eE+-]+);", block, re.M)
         cells[name] = {"dont_use": int(bool(re.search(r"^\s+dont_use : true;", block, re.M))),
+                       "logic": int(bool(re.search(r"^\s+direction : \"?output\"?;", block, re.M))),
                        "area": float(area.group(1)) if area else None}
-    return {"cells": cells, "dont_use": sum(c["dont_use"] for c in cells.values())}
+    return {"cells": cells, "dont_use": sum(c["dont_use"] for c in cells.values()),
+            "dont_use_logic": sum(c["dont_use"] * c["logic"] for c in cells.values())}
 
 
 def _read(root: Path, source: str, cache: dict):

@@ -1,4 +1,4 @@
-"""Issue 7: a block of our cells, placed and routed by OpenROAD, signed off with the kit's decks."""
+"""A block of our cells, placed and routed by OpenROAD, signed off with the kit's decks."""
 import json
 import re
 

@@ -1,4 +1,4 @@
-"""Issue 8: every planted fault is caught by the check the issue names for it."""
+"""Planted faults: each one is caught by the check named for it."""
 import json
 
 import pytest

@@ -202,3 +202,17 @@ def test_release_command_refuses_with_one_line(scratch_project):
     assert not (scratch_project / "CHANGELOG.md").exists()
     proc = run_cli("release", "--version", "one", cwd=scratch_project)
     assert proc.returncode == 2 and "is not X.Y.Z" in proc.stderr
+
+
+def test_liberty_rows_count_logic_cells_only(tmp_path):
+    """Fill and tap cells are dont_use by nature; a logic cell marked dont_use is a figure not met."""
+    lib = ('library (x) {\n  cell (fill) {\n    area : 1;\n    dont_use : true;\n  }\n'
+           '  cell (inv) {\n    area : 2;\n    pin (Y) {\n      direction : "output";\n    }\n  }\n}\n')
+    root = _project(tmp_path, _row("==", 0, "dont_use_logic").replace("build/r.json", "lib/x.lib"))
+    (root / "lib").mkdir()
+    (root / "lib" / "x.lib").write_text(lib)
+    [v] = figures.evaluate(root)
+    assert v.met and v.measured == 0
+    (root / "lib" / "x.lib").write_text(lib.replace("area : 2;", "area : 2;\n    dont_use : true;"))
+    [v] = figures.evaluate(root)
+    assert not v.met and v.measured == 1

@@ -69,3 +69,23 @@ def test_undrawable_cell_named_and_outputs_kept(scratch_project):
     assert len(errors) == 1 and "rtspc_toowide_1: MP0: W=6 um needs 5 fingers" in errors[0], proc.stderr
     assert sorted(p.name for p in gds.iterdir()) == ["rtspc_inv_1.gds"]
     assert (gds / "rtspc_inv_1.gds").read_bytes() == b"earlier good output"
+
+
+def test_kit_tools_get_our_kit_whatever_the_shell_carries(monkeypatch, tmp_path):
+    """The shell may carry PDK for another kit: the kit's .spiceinit builds its model paths
+    from $PDK, so ngspice run as the shell would fails, and through the project it works."""
+    import subprocess
+    from resize_tspc import spice
+    monkeypatch.setenv("PDK", "nokit")
+    assert tech.kit_env()["PDK"] == "ihp-sg13g2"
+    models = tech.kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    deck = (f".lib {models} mos_tt\nVD d 0 1.2\nVG g 0 1.2\nXM1 d g 0 0 sg13_lv_nmos w=0.3u l=0.13u\n"
+            ".control\nop\nprint -i(VD)\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path / "ours", "nmos")
+    assert "i(vd)" in log.read_text().lower()
+    shell = tmp_path / "shell"
+    shell.mkdir()
+    (shell / ".spiceinit").write_text((tmp_path / "ours" / ".spiceinit").read_text())
+    (shell / "nmos.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "nmos.sp"], cwd=shell, capture_output=True, text=True)
+    assert proc.returncode != 0 or "i(vd)" not in (proc.stdout + proc.stderr).lower()

@@ -25,7 +25,7 @@ kit's rule values in `resize_tspc/tech.py` (read by rule name from the kit's
 - `rtspc_tap` starts and ends every row: it closes both bands with vertical contacted bars at
   its sides (p+ rising from the VSS band, n+ hanging from the VDD band).
 - No other tap spacing is needed; the block flow places `rtspc_tap` as the end cap of each row
-  (issue 7), and the check layout (`resize_tspc/arrays.py`) checks every cell between two taps.
+  of the block, and the check layout (`resize_tspc/arrays.py`) checks every cell between two taps.
 
 ## Checked
 

@@ -1,0 +1,353 @@
+# Design notes
+
+Why the flow is built the way it is, and what was found on the way. These notes were moved out
+of the README; how to run things is in the README. Figures quoted here were measured when the
+note was written, in the run the note names; today's values are in `reports/` and in the
+figures list (`reports/figures.md`).
+
+## Tool environments and their pins
+
+Made by `make setup`, outside git, pinned:
+
+- `venvs/lclayout`: lclayout 0.0.18 with klayout 0.29.12 (lclayout's notch filling breaks on
+  the klayout 0.30 Region API).
+- the project itself, in its own `.venv`, with klayout 0.30.12 and pytest 8.3.4;
+  matplotlib 3.11.2 and numpy 2.4.6 for the report plots and waveform analysis;
+  `dask`/`distributed` 2026.8.0 for the Monte Carlo's cluster runner (all pinned in
+  `pyproject.toml`).
+- `venvs/kpex`: klayout-pex 0.6.12 on the pyenv Python 3.12 (`PY312` in the Makefile).
+
+## Why our own characteriser, not lctime or CharLib
+
+Both lctime (LibreCell) and CharLib characterise a flip-flop as a static cell: they find its
+state by DC operating points or long settling, and search setup/hold with the clock and data
+alone. Our latches are dynamic TSPC stages whose nodes float for half of each clock cycle: they
+need a supply ramp and running clock edges to reach a state, their output settles only while
+CLK is high, and they lose state below a clock frequency that neither tool can express. The
+divider cells (`cbit`, `div2s`) have no data input at all. So `resize_tspc/characterise.py`
+drives every table point as its own short transient (power-up, capture edges, measured edges);
+neither tool was installed.
+
+Each table point is one ngspice run on one copy of the cell. Putting many copies into one run
+(the first design) was slower: on `rtspc_dff9_1` at tt, 56 copies in one run took 165 s,
+7 copies 5.8 s, one copy 0.55 s, since the shared time axis follows every copy's edges and the
+matrix grows. Transient settings (`charz.OPTIONS`: `trtol=1 reltol=1e-5`, steps up to 200 ps)
+agree within 1% with 1 ps fixed steps on the fastest edges.
+
+## The split-output divider's threshold losses
+
+The split-output divider `rtspc_div2s_1` (Yuan & Svensson, Figs. 5 and 14) loses a threshold
+on two nodes, both on the Q 1->0 path: A1 low through the clocked PMOS and B2 high through the
+clocked NMOS. With every device at 0.30 um it divided by three after extraction (A1 at
+0.55-0.70 V left the N stage's PMOS too weak to lift B1 within half a period, and MN2's clock
+feedthrough pulled B2 to -0.2 V). Its schematic now sets the ratios against those losses (the
+comment in `cells/rtspc_div2s_1/rtspc_div2s_1.sp` gives the measured levels); it divides at tt
+and ss after extraction, alone (`div2s_toggle`) and as a 4-bit ripple chain (`div2s_ripple4`).
+
+What the split-output divider still pays for its threshold losses (figures in
+`reports/postlayout.md`): Q falls through MN4, whose gate B2 only reaches VDD - Vtn, so its fall
+delay and its full-swing fmax are barely above the rated clocks (about 1.0 GHz tt, 0.52 GHz
+ss), and its half-high nodes leak, so at ss it loses state below about 13 MHz.
+
+- Rating: `rtspc_div2s_1` is rated at 500 MHz tt / 250 MHz ss, half the nine-transistor
+  cells' rating: at 1 GHz / 500 MHz, 65 and 4 of 100 mismatch samples failed (its full-swing
+  fmax is about 1.0 / 0.52 GHz nominal); at the new rating none did.
+- Fast corner: it does not divide at the fast corner (1.32 V, -40 C) even at a 10 ns clock;
+  its Liberty at that corner marks it `dont_use` (`reports/views.md`).
+- Before the ratioed schematic it did not divide after extraction at all, and its Liberty
+  carried it with its area, pins and function but no timing, as `dont_use`; today that holds
+  only at the fast corner.
+
+The ripple-counter bit `rtspc_cbit_1` stays on the nine-transistor divider, which needs no
+ratioed widths.
+
+## Post-layout measurements
+
+Setup and hold of D are given two ways: the pass/fail boundary of capture, and the D-to-CLK
+offset at which clk-to-output grows by 10% (`measure.setup_hold_pushout_ps`, the criterion a
+Liberty characterisation uses). The report's run-time section gives the seconds of every
+extraction, function bench and metric bench per cell and corner.
+
+The kit's reference cell `sg13g2_dfrbp_1` has sources butted against its tie strips without
+contacts of their own; kpex leaves those diffusions off the rail's resistor network. For that
+reference only, `pex.extract(tie_butted=True)` ties them to their rail with 1 mOhm and says so
+in the netlist; our own cells give every source its own contact and get no such help. Its GDS
+and CDL are written from the kit into `build/pex/ref/`, never into git.
+
+## lclayout's determinism and the fixed-length venv link
+
+- `rtspc_dff9_1` (lclayout, hierarchical placer, seed 0) came out in two layouts: drawn alone
+  (`cells --cell rtspc_dff9_1`) and drawn within the library gave different bytes, each
+  repeatably, and a 4-core clean clone failed the LEF and typical-Liberty tests on it. lclayout
+  keeps sets hashed by address; ASLR was already off, but its arguments (absolute paths) and the
+  caller's environment still moved its allocations. It now runs with a fixed environment and
+  paths relative to its work folder (`draw.lclayout_env`); both ways give the same bytes, in
+  another clone path too, and `tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells`
+  fails on the previous draw.py. Which of the two changes was the cause was not separated.
+- The same cause reached further: lclayout's layouts also follow the length of its venv's
+  path. A clean clone at `/tmp/ci1/main` (venv path 28 characters) drew another
+  `rtspc_cbit_1` than `/work/main` (25), and failed the LEF and Liberty tests; a clone at
+  `/tmp/ci1/main` reaching its venv through a 25-character link drew the library's layout
+  again, and one-character changes of a same-length path changed nothing. lclayout now runs
+  as `/tmp/rtspc-lcl-<10 hex digits>/bin/python .../bin/lclayout` (`draw.lclayout_command`,
+  25 characters, the length the library was drawn with), whatever the clone's path.
+  `tests/test_draw.py::test_same_layout_from_a_clone_at_another_path` draws cbit_1 through a
+  28-character venv path: it fails with the venv reached directly and passes with the link.
+- The block stage writes the abstracts again from the cells in `build/gds` and says whether
+  they equal `lib/rtspc.lef`: they did not once after a redraw of every cell on a loaded
+  machine (lclayout gave `rtspc_dff9_1` another layout).
+- A proper fix belongs in lclayout (sets ordered by address); not attempted here.
+
+## The sizing loop
+
+How it works:
+
+1. **screen** (`resize_tspc/elmore.py`, `resize_tspc/sizing.py`): a switch-level Elmore model of
+   the cell from its schematic, run through every critical state transition (both clock edges
+   with each data/output value: Fig. 2 of the second reference), with device data per corner
+   fitted by `python -m resize_tspc.devicefit` from small ngspice runs on
+   `sg13_lv_nmos`/`sg13_lv_pmos` (on-resistance, gate and drain capacitance per um; stored in
+   `resize_tspc/data/devices.json`, bench `sim/devicefit.sp`). Coordinate descent over the
+   widths on a 0.05 um grid from several starts proposes the K best distinct sizings in
+   seconds. Series stacks get one width (lclayout puts a width step on their shared diffusion
+   closer than Gat.d to the next gate).
+2. **confirm**, each candidate in its own folder under `build/sizing/<cell>/<run>/` (never
+   `build/gds`): lclayout draws it, the kit DRC and LVS check it, klayout-pex extracts it,
+   ngspice measures fmax (tt and ss), clk-to-out, energy and CLK pin beside the unsized cell and
+   `sg13g2_dfrbp_1` in the same run. Candidates run in parallel up to the core count; failures
+   are listed with their cause.
+3. `--write` writes the best confirmed widths into `cells/<cell>/<cell>.sp` (only if they beat
+   the current widths).
+
+`reports/sizing.md` collects every run: unsized vs sized like the reference's Table II,
+prediction vs ngspice per candidate with the rank correlation, run times, and the latch targets
+with the measured values.
+
+### Folding
+
+A device wider than one finger (`tech.ROW.finger_w_max`, 1.2 um) is drawn as the fewest equal
+parallel fingers on the grid (`netlist.folded`, at most four; the LVS netlist is folded the same
+way). Before folding, `size --cell rtspc_dff9n_1 --max-width 2.0 --k 6` proposed six sizings
+with devices of 1.3 to 2.0 um and lclayout drew none ("Graph has been disconnected by removal of
+reserved nodes (CLK)"): an unfolded wide device leaves no channel for the gate wiring between
+the halves of the row.
+
+### Rounds
+
+Before its input-slope, settling and carry refinements (`resize_tspc/elmore.py`) the Elmore
+model was about 2x optimistic and ranked wide sizings poorly (it kept the precharge device MP3
+small, which measurement punishes); with them, measured / predicted max clock rate is 0.79 to
+1.17 over the 11 confirmed candidates of the uncalibrated runs in reports/sizing.md, and the
+candidates of one screen still lie closer together than that spread. `--rounds R` adds R-1
+rounds after the screen's K: each confirms K moves of one device group (its width times or over
+1.3) from the best sizing known so far (confirmed, or the cell as it is), the model ranking the
+moves. With folding and five rounds the 9T divider went from 6556 MHz (best of the screen's six)
+to 8063 MHz at tt (`size --cell rtspc_dff9n_1 --max-width 2.4 --k 6 --rounds 5`, 1270 s on
+6 cores). Those widths made a cell of their own, `rtspc_div2_1` (the divider with QN fed back
+inside the cell).
+
+### Target modes recalibrate
+
+In `smallest` and `energy` mode the screen needs absolute frequencies, so its model is scaled
+by measured / predicted fmax of the unsized cell. That scale does not carry to other widths:
+`size --cell rtspc_dff9n_1 --mode smallest --corner ss --target-mhz 2000 --max-clk-ff 4.2 --k 6`
+proposed six minimum-width sizings predicted at 2215-2258 MHz and measured at 1457-1777 MHz at
+ss (scale 0.85 from the unsized cell, 0.56-0.73 on the candidates): none met the target. From
+round 2 on, a target-mode run scales the model by the median measured / predicted of its
+confirmed candidates and screens again, leaving out what it has confirmed. With
+`--k 4 --rounds 2` round 2 (scale 0.625) confirmed four sizings at 2370-2546 MHz at ss; the
+smallest of them (r2c01, 19.05 um2, CLK pin 3.72 fF) is now the library's `rtspc_dff9n_1`, and
+meets every latch target (reports/sizing.md).
+
+### The SMT placer
+
+A cell's `spec.toml` may name lclayout's placer to try first (`[layout] placer = "smt"`). The
+SMT placer finds the narrowest placement: `rtspc_dff9n_1` in 7 sites instead of 8, `rtspc_buf_1`
+in 3 instead of 4, `rtspc_buf_4` in 6 instead of 7. Its placements needed two fixes in the draw
+stage, both screened before the kit DRC judges: a width step where two devices of different
+widths share a diffusion is moved Gat.d away from the narrower gate
+(`draw.step_activ_off_gates`), and an attempt with Metal2 within Mn.b/2 of the cell boundary is
+rejected (rows abut flipped about their rails, so Metal2 on a rail track meets the next row's).
+The sizing loop's candidates try it with three seeds (`sizing.DRAW_FIRST`); it drew none of the
+wide sizings of the fastest runs, where the hierarchical placer takes over.
+
+### Candidates not drawn: sizing `rtspc_div2_1`
+
+`size --cell rtspc_div2_1 --mode fastest --max-width 2.4 --k 6 --rounds 2`: 5 of its 6
+first-round candidates were not drawn within the loop's lclayout attempts ("pin CLK holds no
+Via1 pad on a routing track", or Metal2 within Mn.b/2 of the boundary, the screen added with
+the smt placer). The screen's top choice of such a run is its best-ranked candidate that was
+confirmed (c05 there), and reports/sizing.md names the ones ranked above it that were not; the
+dff9n_1 runs, whose first-ranked candidates were drawn, are the real test of the ranking (6.1%
+in the fastest run; the top choice was the best in the others).
+
+### How the top choice is judged
+
+`sizing.top_choice` judges the screen's top choice on the goal's own figure, against the best
+of the candidates the same screen proposed (round 1, and each recalibrated round of a target
+mode). Before this, a target-mode run compared max clock rates only, so a top choice with more
+area than the best, or one missing the target, could still read "0.0%".
+
+## Monte Carlo
+
+- One ngspice process runs a batch of samples (`setseed K`, `mc_source`, `tran`, `wrdata` per
+  sample), one process per core (`RTSPC_JOBS`), a progress line with ETA per batch. The run
+  seed fixes every sample's ngspice seed; the same seed gives the same numbers, alone or in a
+  batch.
+- A sample whose ngspice dies or whose transient stops short is an error, never a pass.
+- Clock edges: each cell runs at the rated frequency of its spec with 50 ps clock edges and then
+  with the spec's `worst_slew_ps` (200 ps: the chain stops counting at 400 ps at tt nominally;
+  100 ps for `rtspc_div2_1`, rated 3 GHz tt / 2 GHz ss).
+- `--scheduler` sends the batches to a Dask distributed cluster. Its workers must see this tree
+  and `build/` at the same path and have ngspice and `$PDK_ROOT`.
+- At first a cell's Monte Carlo verdict was to be a strict xfail only while its nominal function
+  bench failed too (none did); a shortfall now lives only in the figures list.
+
+### Warm-up
+
+Unjudged warm-up: 2 cycles (16 for the chain) and at least 2 ns of clock. The first daily run
+with `rtspc_div2_1` (2 warm-up cycles at 3 GHz, 0.67 ns) failed 11 of 1000 samples at tt and 2
+at ss: each powered up with Q at mid-rail (about 0.6 V; the divider has no reset and a large Q
+node) and reached full swing only after up to 3 cycles. With 2 ns of warm-up all 13 pass
+(`mc --cell rtspc_div2_1 --ngspice-seed ...`); the other cells' timelines did not change.
+
+## Library views
+
+### LEF
+
+`lib/rtspc.lef`: `SITE rtspc_site` (0.54 x 5.04, from `tech.ROW`), one `MACRO` per cell:
+`CLASS CORE`, `CORE SPACER` (fill), `CORE WELLTAP` (tap), `CORE TIEHIGH/TIELOW`; `SIZE` from the
+prBoundary; `SYMMETRY X Y`; pins with `DIRECTION`/`USE` from `spec.toml` and their Metal1 shapes
+found from the pin labels by klayout.db connectivity (Metal1-Via1-Metal2); all other Metal1 and
+all Metal2 as `OBS`.
+
+### Liberty
+
+NLDM Liberty from ngspice on the klayout-pex netlists (`resize_tspc/characterise.py`,
+`liberty.py`). Liberty conventions follow the kit's own files (ns, pF, pJ, pW; 50% delay,
+20-80% transition); the 7x7 slew and load indexes are read at run time from the kit's Liberty of
+the same corner (0.0186 to 2.5074 ns, 0.001 to 0.3 pF). Per cell: `cell_rise/fall`,
+`rise/fall_transition`, internal power (supply energy of the event less the load's C V^2, less
+the clock's own energy for the clock-to-output arc), pin capacitances (charge drawn from the
+input source / VDD), leakage per state, `ff (IQ,IQN)` groups and function strings; for the
+latches `setup_rising` and `hold_rising` (3x3: three of the kit's four constraint slews,
+criterion clock-to-output push-out of 10%, bisection to 2 ps), `min_pulse_width` high and low on
+CLK for every clocked cell, `min_period` (latches: the two narrowest pulses, STA checks their
+data paths; dividers: also the shortest period at which they still toggle, since their loop is
+inside the cell) and, for these dynamic cells, `max_clock_period` (a `define`d pin attribute,
+ns): the longest 50%-duty clock period at which the output is still at a rail at the end of
+every phase after four edges (log bisection, about 4% steps).
+
+### Limits written into the files
+
+Measured and written into the files rather than hidden:
+
+- A TSPC output drives only while CLK is high: where the output cannot swing a load within the
+  high phase of the bench (slowest clock ramp + 5 ns at tt), that load is cut from the
+  clock-to-output tables and `max_capacitance` says so (`rtspc_dff9n_1` at tt: 0.18 pF).
+- Where a clocked cell misbehaves at slow clock edges, the clock-slew rows are cut instead and
+  the CLK pin's `max_transition` says so (`rtspc_cbit_1` at ss: 0.3294 ns; all three clocked
+  cells at ff: 0.51636 ns, slower clock edges no longer capture or toggle right there). Loads are
+  cut first when that leaves at least two.
+- Leakage of the dynamic cells is the mean over 0.5 to 1 us after the last clock edge; it drifts
+  with the floating nodes (see `rtspc_cbit_1` below).
+
+### Checks
+
+`tests/test_views.py`: LEF regenerated equal to the committed file; every LEF pin rectangle lies
+on the Metal1 of its own net (independent flood fill over the layout) and the net's Metal1 is
+all pin; OpenROAD reads the kit tech LEF and ours without warnings; a layout without a pin label
+is a clear error. Liberty: the typical corner regenerated in full and equal to the committed
+file in every word and within the tolerance below in every number; at ss and ff `rtspc_inv_1`
+and `rtspc_cbit_1` regenerated and their blocks equal in the same sense. A test characterises
+`rtspc_inv_1` with FMA/AVX2 off, shows its bytes differ and pass, and shows that a halved delay,
+a 3% slower delay and a changed word all fail; one arc per timed cell re-simulated at an
+off-grid slew and load (between index points 3-4 in both) within 10% of the table's bilinear
+interpolation; OpenROAD (OpenSTA) reads each Liberty with the LEF, links
+`tests/cases/every_cell.v` (every cell) and reports timing and power without warnings; Yosys
+`read_liberty -lib` without warnings; every clocked cell states `min_period`,
+`max_clock_period` and `min_pulse_width`.
+
+## The FMA/AVX2 libm finding and the Liberty tolerance
+
+Byte-for-byte equality of the regenerated Liberty held on this machine but failed on the CI
+machine (dff9_1's leakage printed 58.95 there, 58.948 here): ngspice's PSP models call libm,
+whose exp/log take other code paths on other CPUs. With FMA/AVX2 turned off
+(`GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX`), 260 of the 3883 numbers of the typical
+Liberty moved: delays, slews and leakage by at most 0.23%, a bisected hold by 1.3 ps, internal
+energies by at most 0.035 fJ. So the tolerance (`viewcheck.liberty_differences`) is 1% of each
+number, one bisection step (2 ps) for setup, hold, pulse widths and min_period, and 0.1 fJ for
+internal energies (they cross zero).
+
+## The block flow
+
+`blocks/tspc_demo/` is placed and routed with plain OpenROAD Tcl (`blocks/flow.tcl`) and signed
+off with the kit's own decks:
+
+- `blocks/tspc_demo/tspc_demo.v`: structural Verilog using every logic cell (8-bit ripple counter
+  of `rtspc_cbit_1`, 16-stage shift register of `rtspc_dff9_1`/`rtspc_dff9n_1`, divider chain
+  `rtspc_div2s_1` -> 3 x `rtspc_cbit_1`, NAND/NOR/INV/BUF glue, tie cells); `tspc_demo.sdc` makes
+  every counter and divider bit a generated clock, so no path is unconstrained.
+- Flow: the kit's tech LEF from `$PDK_ROOT`, `lib/rtspc.lef`, the typical Liberty; site
+  `rtspc_site`; our tracks (vertical layers on the 0.54 um site pitch through the site centres,
+  horizontal layers on the 0.42 um row grid; the core origin sits on both grids); `tapcell` with
+  `rtspc_tap` as the end cap of every row (docs/row.md); Metal1 followpin rails and one Metal4
+  strap per net over the tap columns (the via stacks land where no cell has Metal2); placement;
+  TritonCTS on `clk` with `rtspc_buf_4`/`rtspc_buf_1` (only `clk`: TritonCTS crashes walking the
+  ripple counter's generated clocks, which need no tree: each bit clocks one flip-flop); hold
+  repair at tt and ss (`repair_timing -hold`: the tree's insertion delay lets `din` race); fill
+  with `rtspc_fill_2`/`rtspc_fill_1`; global and detailed route on Metal1-Metal4 (must end with 0
+  violations).
+- Sign-off: KLayout merges the routed DEF (through the kit's `sg13g2.lyt`/`sg13g2.map`) with the
+  cells' GDS into `build/block/tspc_demo.gds`; kit `run_drc.py --no_density`; kit `run_lvs.py` in
+  deep (hierarchical) mode against a CDL written from OpenROAD's netlist with our schematics as
+  subcircuits (flat mode joins the cells' pin labels into the block's net names, so its strict
+  top-port check cannot pass on any block); OpenSTA at tt and ss with our Liberty (wire RC per
+  unit length from the kit's tech LEF on placement estimates: the kit ships no OpenRCX rules).
+- The block's abstracts are written again from the cells in `build/gds` by the views stage's
+  LEF generator (`build/block/tspc_demo/rtspc.lef`), so that what is routed is what is merged;
+  the report says whether that LEF equals `lib/rtspc.lef` (see the lclayout notes above).
+- `tests/test_block.py`: 0 route violations, DRC 0, LVS PASS, no unconstrained endpoint, every
+  library cell placed, LVS fails on a swapped net.
+
+The draw stage keeps every pin's Via1 landing clear of the cell's Metal2 of other nets (with a
+vertical Metal1 stub where needed): `rtspc_div2s_1` had its CLK pin under Metal2 and the router
+found no access point.
+
+## The KLayout crash rerun
+
+KLayout 0.30.8 crashed once (signal 11, while freeing its deep shape store after every rule had
+reported 0) in the kit DRC of a clean-clone CI run here: `cells drc lvs xor report` failed and
+four foundation tests with it. The kit's scripts now run through `checks.run_kit_script`, which
+reruns the whole check when KLayout's crash banner appears (at most 3 times, every attempt kept
+in the log) and returns any other failure as it is.
+
+## Speed measurements
+
+- Liberty: the whole library at one corner took 426 s (tt) and 412 s (ss) with `RTSPC_JOBS=2`
+  under `taskset -c 2,3` on the shared 8-core machine (other helpers running: pessimistic); the
+  latches' constraint tables are most of it (about 90 s each of 8). The same typical run inside
+  `pytest tests/test_views.py` took 873 s when the machine was loaded further (load 9 on
+  8 cores); the views tests as a whole (typical in full, ss subset, LEF, OpenROAD, Yosys) took
+  942 s there.
+- Monte Carlo (CI size, `taskset -c 6,7`, machine shared with four other jobs): the `mc` run took
+  612 s wall and 873 s of ngspice CPU (about 440 s on two idle cores); the four-bit chain is 74%
+  of it (3.7 s per sample at ss, 2.6 s at tt). The daily 1000-sample run is about ten times that.
+- Sizing loop: the loop's 2-core time in reports/sizing.md (222 s for
+  `size --cell rtspc_dff9n_1 --k 4` under `taskset -c 2,3`) is the first run of a fresh build,
+  so it includes measuring the unsized cell and dfrbp_1 (44 s); later runs of the same build
+  find them kept.
+
+## Noticed and left alone
+
+- `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
+  leakage for `CLK&Q` is 4.5 µW, which dominates its `cell_leakage_power`; the other states are
+  46 to 90 pW). A hand bench (one rising edge, then CLK held high, 5 fF on Q) shows why: after
+  the edge X floats and the clock edge has lifted it to 0.30 V, so MN2 leaks and the dynamic node
+  Y falls from 1.2 V to 0.59 V within 1 µs; QN rises to 0.41 V and stage 3 and the output
+  inverter conduct (supply current 5 nA at 4 ns, 64 nA at 100 ns, 4.2 µA at 1 µs). Q stays at
+  1.197 V, so the function benches and `max_clock_period` (400 µs) do not see it. A keeper on Y
+  or a stronger pull on X would mend it; it is a topology change, not made. The figures list
+  has a leakage row for it (`leakage-tt-rtspc_cbit_1`).
+- `rtspc_div2s_1` does not divide at the fast corner (see the split-output divider above).
+- lclayout's address-ordered sets: worked around, not fixed (see the lclayout notes above).
