@@ -16,6 +16,7 @@ from __future__ import annotations
 import hashlib
 import os
 import shutil
+import signal
 import subprocess
 import tempfile
 import threading
@@ -48,8 +49,18 @@ PLACERS = ("hierarchical", "flat", "smt", "meta")    # lclayout's --placer choic
 # The spec's placer: (Metal2 allowed, seeds), tried before ATTEMPTS. Measured on rtspc_dff9n_1
 # with smt: Metal1-only seed 1 of 0-7 routes; with Metal2, seeds 1 and 4 keep the rails clear.
 FIRST_SEEDS = ((False, 3), (True, 5))
+# Every attempt is bounded by counts, never by seconds, so a slow machine draws the same layouts.
+# PathFinder rounds per placement: the library routes in 0 to 90; rtspc_dff9n_1's smt/seed0
+# fails at 100, so another value could change which attempt draws a cell.
 ROUTE_MAX_ITER = 100
-LCLAYOUT_TIMEOUT = 300          # s per attempt
+# Placements lclayout tries per attempt (its default): ATTEMPTS itself moves to the next placement.
+PLACE_MAX_CANDIDATES = 1
+# lclayout 0.0.18 has no count option inside a placer: the flat and hierarchical placers
+# enumerate every Euler tour of the netlist (finite, no limit to set; meta only picks one of
+# them) and smt runs Z3's optimiser with no limit; only the hang guard bounds those. Its Z3
+# DRC cleaner, also unlimited, never runs: our tech file gives no min_area.
+# A hang guard, not a budget: far above any normal attempt (1 to 60 s); reaching it fails the draw.
+LCLAYOUT_HANG_GUARD = 1800      # s
 
 # lclayout's private layers (lclayout.layout.layers.layermap) we read back.
 LCL = {"ndiff": (3, 0), "pdiff": (4, 0), "poly": (5, 0), "pcont": (6, 0),
@@ -262,11 +273,25 @@ def first_placer(cell: str, cells_dir: Path) -> str | None:
     return placer
 
 
+def run_within_hang_guard(cmd: list[str], env: dict[str, str], cwd: Path) -> bool:
+    """Run one lclayout attempt to its end; False if it ran past LCLAYOUT_HANG_GUARD, and then
+    its whole process group is killed (its own session), so nothing of it keeps running."""
+    with subprocess.Popen(cmd, env=env, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                          start_new_session=True) as proc:
+        try:
+            proc.communicate(timeout=LCLAYOUT_HANG_GUARD)
+            return True
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.communicate()
+            return False
+
+
 def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_only: bool = False,
                       placer_first: str | None = None):
     """Place and route with lclayout, attempt after attempt (the spec's placer, then
     ATTEMPTS); yield the GDS and the attempt's name of each that succeeds, note the
-    causes of the others."""
+    causes of the others. An attempt that hangs past LCLAYOUT_HANG_GUARD stops the draw."""
     source = work / f"{s.name}.sp"
     source.write_text(netlist.to_lclayout(s))
     first = tuple((m2, placer_first, seed) for m2, seeds in FIRST_SEEDS for seed in range(seeds)) \
@@ -281,13 +306,12 @@ def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_onl
         out.mkdir(exist_ok=True)
         cmd = no_aslr() + lclayout + ["--cell", s.name, "--netlist", source.name,
                "--tech", techfile.name, "--output-dir", out.name, "--placer", placer,
-               "--route-max-iter", str(ROUTE_MAX_ITER), "--log", f"{out.name}/lclayout.log"]
-        try:
-            subprocess.run(cmd, env=lclayout_env(seed), cwd=work, timeout=LCLAYOUT_TIMEOUT,
-                           capture_output=True, check=False)
-        except subprocess.TimeoutExpired:
-            causes.append(f"{name}: timeout")
-            continue
+               "--route-max-iter", str(ROUTE_MAX_ITER),
+               "--place-max-candidates", str(PLACE_MAX_CANDIDATES), "--log", f"{out.name}/lclayout.log"]
+        if not run_within_hang_guard(cmd, lclayout_env(seed), work):
+            # never the next attempt: which layout a cell gets must not depend on the machine's speed
+            raise DrawError(f"{s.name}: lclayout attempt {name} hung past the {LCLAYOUT_HANG_GUARD} s "
+                            f"hang guard (normal attempts take 1 to 60 s); no further attempt was tried")
         gds = out / f"{s.name}.gds"
         if gds.is_file():
             yield gds, name

@@ -2,6 +2,7 @@
 fixes of lclayout's output do what they say."""
 import shutil
 import tempfile
+import time
 from pathlib import Path
 
 import klayout.db as db
@@ -94,3 +95,41 @@ def test_same_layout_from_a_clone_at_another_path(built, tmp_path, monkeypatch):
     finally:
         shutil.rmtree(other)
     assert (tmp_path / "rtspc_cbit_1.gds").read_bytes() == (flow.GDS_DIR / "rtspc_cbit_1.gds").read_bytes()
+
+
+# --- lclayout is bounded by counts; the time guard only catches a hang, and loudly ---------
+
+HANGING_LCLAYOUT = Path(__file__).parent / "cases" / "lclayout_hang" / "lclayout_sleeps.sh"
+
+
+def _alive(pid):
+    """True while the process runs (a zombie waiting for its reaper counts as ended)."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return False
+    return stat.rsplit(")", 1)[1].split()[0] != "Z"
+
+
+def test_a_hung_lclayout_fails_the_draw_with_no_further_attempt(tmp_path, monkeypatch):
+    """Past the hang guard the draw stops with one error naming the cell and the attempt, and
+    the next attempt is not tried: on a slow machine a time limit must never pick the layout.
+    The hung process is killed with its children."""
+    calls = tmp_path / "calls.txt"
+    monkeypatch.setattr(draw, "lclayout_command", lambda: ["/bin/sh", str(HANGING_LCLAYOUT), str(calls)])
+    monkeypatch.setattr(draw, "LCLAYOUT_HANG_GUARD", 2)
+    start = time.monotonic()
+    with pytest.raises(draw.DrawError, match=r"^rtspc_inv_1: lclayout attempt hierarchical/seed0 hung "
+                                             r"past the 2 s hang guard .*no further attempt was tried"):
+        draw.draw_library(["rtspc_inv_1"], flow.CELLS_DIR, tmp_path / "gds", log=lambda *_: None)
+    assert time.monotonic() - start < 20
+    attempts = calls.read_text().splitlines()
+    assert len(attempts) == 1, attempts
+    sleep_pid, args = attempts[0].split(" ", 1)
+    # the attempt's bounds are counts, given explicitly
+    assert f"--route-max-iter {draw.ROUTE_MAX_ITER} --place-max-candidates {draw.PLACE_MAX_CANDIDATES}" in args
+    deadline = time.monotonic() + 5
+    while _alive(int(sleep_pid)) and time.monotonic() < deadline:
+        time.sleep(0.05)
+    assert not _alive(int(sleep_pid)), "the hung attempt's child still runs"
+    assert not list((tmp_path / "gds").glob("*.gds"))
