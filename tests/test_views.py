@@ -1,16 +1,23 @@
-"""Library views (issue 6): the LEF and the Liberty files are regenerated from source
+"""Library views: the LEF and the Liberty files are regenerated from source
 and equal to the committed ones, agree with the layout and with simulation, and are
 read by OpenROAD, OpenSTA and Yosys."""
-import os
 import re
 import shutil
 import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 
 from resize_tspc import flow, function, lef, tech, viewcheck
+
+
+def tool_on_path(name: str, product: str) -> str:
+    """The tool's path. A missing tool fails the test that needs it, never skips it: a
+    skipped check passes unnoticed."""
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH: install {product} (the library-view tests need it)", pytrace=False)
+    return path
 
 
 @pytest.fixture(scope="session")
@@ -47,13 +54,12 @@ def test_lef_names_site_classes_and_uses(lef_built):
 
 
 def test_openroad_reads_kit_tech_lef_and_ours(lef_built, tmp_path):
-    if not shutil.which("openroad"):
-        pytest.skip("openroad not installed")
+    openroad = tool_on_path("openroad", "OpenROAD")
     tech_lef = tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {tech_lef}\nread_lef {lef_built}\n"
                       "foreach lib [[ord::get_db] getLibs] { puts \"MASTERS [llength [$lib getMasters]]\" }\n")
-    proc = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    proc = subprocess.run([openroad, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     log = proc.stdout + proc.stderr
     assert proc.returncode == 0, log
     assert not re.search(r"\[(WARNING|ERROR)", log), log
@@ -84,6 +90,8 @@ from conftest import CASES
 from resize_tspc import characterise as ch
 from resize_tspc import liberty
 
+import liberty_fma_off
+
 CORNERS = ("tt", "ss", "ff")
 TIMED = [n for n in flow.cell_names()
          if ch.cell_spec(flow.CELLS_DIR, n).kind in ("comb", "latch", "divider") and not liberty.broken(n, "tt")]
@@ -103,33 +111,37 @@ def test_typical_liberty_regenerates_to_the_committed_file(typ_regenerated):
                          + "\n".join(diffs[:20]))
 
 
+LIBERTY_FMA_OFF_CASE = CASES / "liberty_fma_off" / "rtspc_inv_1.lib"
+
+
 def test_liberty_tolerance_is_needed_and_catches_real_changes(extracted, tmp_path):
-    """The same cell characterised with libm's FMA/AVX2 code paths turned off (as on a
-    CPU without them) gives other bytes but no difference beyond the tolerance; a halved
-    delay, a 3% slower table entry and a changed word are all differences."""
-    committed = (flow.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text()
+    """rtspc_inv_1 characterised with libm's FMA/AVX code paths off (as on a CPU without
+    them; the case file) has other bytes than the committed block, made on a CPU with FMA,
+    yet no difference beyond the tolerance; a halved delay, a 3% slower table entry and a
+    changed word are all differences. Both sides are files, so this holds on any CPU; the
+    case is characterised again here, to show it is today's cell."""
     cell = "rtspc_inv_1"
-    script = ("import sys\n"
-              "from pathlib import Path\n"
-              "from resize_tspc import characterise as ch, flow, liberty\n"
-              f"r = liberty.characterise(['{cell}'], 'tt', flow.CELLS_DIR, flow.PEX_DIR, Path(sys.argv[1]), 2)\n"
-              f"spec = ch.cell_spec(flow.CELLS_DIR, '{cell}')\n"
-              f"print('\\n'.join(liberty.cell_text(spec, flow.cell_area('{cell}'), r['{cell}'], 'tt')))\n")
-    env = dict(os.environ, GLIBC_TUNABLES="glibc.cpu.hwcaps=-AVX2,-FMA,-AVX")
-    proc = subprocess.run([sys.executable, "-c", script, str(tmp_path)], capture_output=True, text=True,
-                          env=env, cwd=flow.ROOT, timeout=600)
-    assert proc.returncode == 0, proc.stderr[-3000:]
-    other = proc.stdout[proc.stdout.index(f"  cell ({cell})"):]
-    mine = viewcheck.cell_block(committed, cell)
-    if other == mine:
-        pytest.skip("this CPU gives the same bytes with FMA/AVX2 off: no machine difference to show")
-    assert viewcheck.liberty_differences(other, mine) == []
-    first = re.search(r'cell_rise \(\w+\) \{\n\s+values \( \\\n\s+"([0-9.]+)', mine).group(1)
-    for changed in (mine.replace(first, f"{float(first) / 2:.5g}", 1),
-                    mine.replace(first, f"{float(first) * 1.03:.5g}", 1),
-                    mine.replace("timing_sense : negative_unate", "timing_sense : positive_unate", 1)):
-        assert changed != mine
-        assert viewcheck.liberty_differences(changed, mine), changed
+    committed = viewcheck.cell_block((flow.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text(), cell)
+    fma_off = LIBERTY_FMA_OFF_CASE.read_text()
+    assert viewcheck.cell_block(fma_off, cell) == fma_off, f"{LIBERTY_FMA_OFF_CASE} is not one {cell} block"
+
+    assert fma_off != committed, (f"{LIBERTY_FMA_OFF_CASE.name} has the committed bytes: "
+                                  "it shows no machine difference (see its README)")
+    beyond_tolerance = viewcheck.liberty_differences(fma_off, committed)
+    assert beyond_tolerance == [], "\n".join(beyond_tolerance)
+
+    again = liberty_fma_off.characterise(cell, tmp_path, flow.ROOT)
+    stale = viewcheck.liberty_differences(again, fma_off)
+    assert stale == [], f"{LIBERTY_FMA_OFF_CASE} is stale: remake it as its README says\n" + "\n".join(stale)
+
+    # the planted change goes into the first cell_rise value itself, not the first equal text
+    first = re.search(r'cell_rise \(\w+\) \{\n\s+values \( \\\n\s+"([0-9.]+)', committed)
+    with_first_delay = lambda value: committed[:first.start(1)] + value + committed[first.end(1):]
+    delay = float(first.group(1))
+    for changed in (with_first_delay(f"{delay / 2:.5g}"), with_first_delay(f"{delay * 1.03:.5g}"),
+                    committed.replace("timing_sense : negative_unate", "timing_sense : positive_unate", 1)):
+        assert changed != committed
+        assert viewcheck.liberty_differences(changed, committed), changed
 
 
 @pytest.mark.parametrize("corner", ["ss", "ff"])
@@ -160,8 +172,7 @@ def _every_lib():
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_openroad_sta_reads_liberty_with_lef_and_times_every_cell(lef_built, corner, tmp_path):
-    if not shutil.which("openroad"):
-        pytest.skip("openroad not installed")
+    openroad = tool_on_path("openroad", "OpenROAD")
     lib = flow.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
     tech_lef = tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
     script = tmp_path / "sta.tcl"
@@ -179,7 +190,7 @@ foreach inst [get_cells *] {{ puts "CELL [get_property $inst ref_name]" }}
 report_checks -path_delay min_max -group_path_count 20
 report_power
 """)
-    proc = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    proc = subprocess.run([openroad, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
     log = proc.stdout + proc.stderr
     assert proc.returncode == 0, log[-3000:]
     assert not re.search(r"\[(WARNING|ERROR)|^Warning|^Error", log, re.M), log[-3000:]
@@ -192,10 +203,9 @@ report_power
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads_liberty_without_warnings(corner):
-    if not shutil.which("yosys"):
-        pytest.skip("yosys not installed")
+    yosys = tool_on_path("yosys", "Yosys")
     lib = flow.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
-    proc = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=120)
+    proc = subprocess.run([yosys, "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=120)
     assert proc.returncode == 0, proc.stderr
     assert "warning" not in (proc.stdout + proc.stderr).lower(), proc.stdout[-3000:]
     assert f"Imported {len(flow.cell_names())} cell types" in proc.stdout
