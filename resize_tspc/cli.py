@@ -25,7 +25,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cell", action="append", help="limit cells/lvs to these cells (repeatable)")
     mc = parser.add_argument_group("Monte Carlo (stage mc)")
     mc.add_argument("--samples", type=int, default=1000, help="samples per cell and corner (default 1000)")
-    parser.add_argument("--corner", action="append", help="corner(s): mc runs each (default tt and ss), liberty only these (default all), size screens at the first (default tt)")
+    parser.add_argument("--corner", action="append", help="corner(s): mc runs each (default tt and ss), measure and liberty only these (default all), size screens at the first (default tt)")
     mc.add_argument("--seed", default="1", help="run seed: fixes every sample's draw (default 1)")
     mc.add_argument("--spread", default="mismatch", help="mismatch (default) or global (mos_tt_stat)")
     mc.add_argument("--scheduler", help="Dask scheduler address (tcp://host:port) instead of local processes")
@@ -45,6 +45,8 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--write", action="store_true", help="write the best confirmed widths to the cell's .sp")
     parser.add_argument("--block", default="tspc_demo", help="the block (blocks/NAME/) for the block stage")
     parser.add_argument("--version", dest="release_version", help="X.Y.Z for the release stage")
+    parser.add_argument("--no-setup-hold", action="store_true",
+                        help="measure: leave out the D setup/hold bisections (the figures list does not read them)")
     args = parser.parse_args(argv)
     stages = STAGES if "all" in args.stages else args.stages
     try:
@@ -78,7 +80,7 @@ def run_stage(stage: str, args: argparse.Namespace) -> None:
     elif stage == "sim":
         flow.stage_sim()
     elif stage == "measure":
-        flow.stage_measure()
+        flow.stage_measure(args.corner, setup_hold=not args.no_setup_hold)
     elif stage == "postlayout":
         from . import postlayout
         print(postlayout.write_report())

@@ -249,9 +249,9 @@ def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
     return results
 
 
-def _measure_one(job: tuple[str, str]) -> dict:
+def _measure_one(job: tuple[str, str, bool]) -> dict:
     from . import measure
-    cell, corner = job
+    cell, corner, setup_hold = job
     netlist_path = _need(PEX_DIR / f"{cell}.pex.spice", "pex")
     run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}"
     hook = measure.HOOKUPS[cell]
@@ -279,7 +279,7 @@ def _measure_one(job: tuple[str, str]) -> dict:
     result["leakage_nw"] = measure.leakage_nw(cell, netlist_path, corner, run_dir)
     timed("leakage")
     result["setup_hold_ps"] = result["setup_hold_pushout_ps"] = None
-    if hook.data:
+    if hook.data and setup_hold:
         result["setup_hold_ps"] = measure.setup_hold_ps(cell, netlist_path, corner, run_dir)
         timed("setup_hold")
         result["setup_hold_pushout_ps"] = measure.setup_hold_pushout_ps(cell, netlist_path, corner, run_dir)
@@ -306,10 +306,15 @@ def _measure_one(job: tuple[str, str]) -> dict:
     return result
 
 
-def stage_measure(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
-    """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches."""
-    from . import measure
-    jobs_list = [(c, k) for c in measure.HOOKUPS for k in corners]
+def stage_measure(corners: tuple[str, ...] | list[str] | None = None, setup_hold: bool = True) -> dict:
+    """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches, at each
+    corner (default tt, ss, ff). Without setup_hold the D setup/hold bisections (over half of
+    the stage's time, read by the post-layout report only) are left out."""
+    from . import measure, spice
+    corners = list(corners or ("tt", "ss", "ff"))
+    for k in corners:
+        spice.corner(k)                 # an unknown corner is one error line before any run
+    jobs_list = [(c, k, setup_hold) for c in measure.HOOKUPS for k in corners]
     results = {}
     with ProcessPoolExecutor(sim_jobs()) as pool:
         for res in pool.map(_measure_one, jobs_list):

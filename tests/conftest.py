@@ -70,9 +70,10 @@ def simulated(extracted):
 
 @pytest.fixture(scope="session")
 def measured(extracted):
-    """Post-layout metrics of every TSPC cell and of sg13g2_dfrbp_1 at tt, ss and ff (the
-    figures list reads its speed, area, energy, clock-load and holding rows from them)."""
+    """Post-layout metrics of every TSPC cell and of sg13g2_dfrbp_1 at tt and ss, the corners
+    the figures list reads its speed, area, energy, clock-load and holding rows at (the D
+    setup/hold bisections, read by the post-layout report only, are left out for time)."""
     from resize_tspc import flow
-    proc = run_cli("measure")
+    proc = run_cli("measure", "--corner", "tt", "--corner", "ss", "--no-setup-hold")
     assert proc.returncode == 0, proc.stderr[-3000:]
     return json.loads((flow.BUILD / "sim" / "measure.json").read_text())

@@ -42,7 +42,7 @@ def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
 def test_metrics_of_every_cell_and_the_reference(measured):
     from resize_tspc import measure
     for cell in measure.HOOKUPS:
-        for corner in ("tt", "ss", "ff"):
+        for corner in ("tt", "ss"):
             r = measured[f"{cell}_{corner}"]
             first = r["delays"][measure.HEADLINE_DELAY]
             assert r["tcq_worst_ps"] == pytest.approx(max(first["rise"], first["fall"]), abs=0.01), (cell, corner)
