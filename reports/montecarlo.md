@@ -2,13 +2,7 @@
 
 1000 samples per cell and corner, run seed 1, kit section `mos_<corner>_mismatch` of cornerMOSlv.lib (each device instance draws its own threshold, mobility, W and L; `stat`: global process spread). Extracted netlists (klayout-pex RC) from `build/pex`. Regenerate with `python3 -m resize_tspc mc --samples 1000 --seed 1`.
 
-The `rtspc_dff9n_1` rows below are of its earlier widths (0.35-1.00 um); its run at today's widths is [montecarlo_rtspc_dff9n_1.md](montecarlo_rtspc_dff9n_1.md) (2000 of 2000 pass).
-
-
-The cell added later the same day, `rtspc_div2_1`, has its own daily run (1000 samples at tt and ss, 2000 of 2000 pass): [montecarlo_rtspc_div2_1.md](montecarlo_rtspc_div2_1.md). This is the daily run (`make mc`, 1000 samples) of 2026-12-16, taken on 6 of 8 cores (`taskset -c 2-7`) while a CI check ran on the other two. CI runs 100 samples per cell and corner into a scratch folder (tests/test_montecarlo.py).
-
-
-Bench: the cell's counting bench (latch rtspc_dff9n_1 in toggle connection, divider rtspc_div2s_1, rtspc_dff9_1 with a 15-bit LFSR sequence on D, four rtspc_cbit_1 in a ripple chain) at the rated frequency of its spec, 2 fF on each output, 2 warm-up cycles, then the measured cycles with 50 ps clock edges, then as many with the rated worst slew (`worst_slew_ps` in the spec; 16 warm-up cycles for the chain, whose bit 3 is flushed only by rising edges of Q2). Pass: in every measured cycle each output makes exactly the edges the model asks for, inside the window from the start of that clock edge to the start of the next one, and sits within 10% of its rail just before the next edge; the chain must count through all 16 states in the run (8 cycles at each slew: only bit 0 sees the clock's slew). A sample whose ngspice dies or whose transient stops short is an error, never a pass.
+Bench: the cell's counting bench (latch rtspc_dff9n_1 in toggle connection, dividers rtspc_div2s_1 and rtspc_div2_1, rtspc_dff9_1 with a 15-bit LFSR sequence on D, four rtspc_cbit_1 in a ripple chain) at the rated frequency of its spec, 2 fF on each output, 2 warm-up cycles, then the measured cycles with 50 ps clock edges, then as many with the rated worst slew (`worst_slew_ps` in the spec; 16 warm-up cycles for the chain, whose bit 3 is flushed only by rising edges of Q2). Pass: in every measured cycle each output makes exactly the edges the model asks for, inside the window from the start of that clock edge to the start of the next one, and sits within 10% of its rail just before the next edge; the chain must count through all 16 states in the run (8 cycles at each slew: only bit 0 sees the clock's slew). A sample whose ngspice dies or whose transient stops short is an error, never a pass.
 
 clk-to-Q: CLK 50% to output 50%, mean over the sample's output edges at 50 ps clock edges (for the chain: CLK to Q0); with the 50 ps transient step clk-to-Q is within 4 ps of a 10 ps step run (measured on the chain at tt; the ripple to Q3 within 12 ps). Timing slack (the margin): the rated period's window minus the latest output crossing of any measured cycle, both slews, worst sample; it says how much the output timing may still grow before an edge lands in the wrong cycle. It is not an fmax: the internal dynamic nodes can limit first (nominal fmax is in reports/postlayout.md). Swing margin: the worst sample's distance of an output level from the 10% band, in % of VDD.
 
@@ -18,27 +12,32 @@ clk-to-Q: CLK 50% to output 50%, mean over the sample's output edges at 50 ps cl
 | rtspc_cbit_1 | tt | 1000 | 200 | 1000 | 1000 | 0 | 0 | 176.9 | 177.1 | 3.06 | 165.2 | 185.5 | 265.2 | 150 (15%) | 8.0 |
 | rtspc_dff9_1 | ss | 500 | 200 | 1000 | 1000 | 0 | 0 | 217.9 | 218.8 | 4.65 | 205.1 | 231.4 | 346.5 | 1553 (78%) | 10.0 |
 | rtspc_dff9_1 | tt | 1000 | 200 | 1000 | 1000 | 0 | 0 | 139.8 | 140.1 | 2.63 | 131.9 | 147.3 | 228.1 | 672 (67%) | 10.0 |
-| rtspc_dff9n_1 | ss | 500 | 200 | 1000 | 1000 | 0 | 0 | 105.7 | 106.1 | 1.96 | 99.6 | 113.3 | 184.8 | 1715 (86%) | 9.0 |
-| rtspc_dff9n_1 | tt | 1000 | 200 | 1000 | 1000 | 0 | 0 | 71.5 | 71.7 | 1.54 | 66.8 | 76.7 | 127.9 | 772 (77%) | 8.0 |
+| rtspc_dff9n_1 | ss | 500 | 200 | 1000 | 1000 | 0 | 0 | 113.7 | 113.9 | 2.03 | 107.6 | 119.8 | 210.4 | 1690 (84%) | 10.0 |
+| rtspc_dff9n_1 | tt | 1000 | 200 | 1000 | 1000 | 0 | 0 | 76.5 | 76.6 | 1.15 | 73.0 | 79.8 | 146.9 | 753 (75%) | 10.0 |
+| rtspc_div2_1 | ss | 2000 | 100 | 1000 | 1000 | 0 | 0 | 88.2 | 88.2 | 0.88 | 85.7 | 91.2 | 121.8 | 328 (66%) | 6.0 |
+| rtspc_div2_1 | tt | 3000 | 100 | 1000 | 1000 | 0 | 0 | 60.0 | 60.0 | 0.52 | 58.6 | 61.8 | 89.3 | 194 (58%) | 4.0 |
 | rtspc_div2s_1 | ss | 250 | 200 | 1000 | 1000 | 0 | 0 | 304.2 | 307.5 | 24.13 | 244.0 | 412.1 | 724.8 | 3175 (79%) | 11.0 |
 | rtspc_div2s_1 | tt | 500 | 200 | 1000 | 1000 | 0 | 0 | 173.7 | 175.0 | 11.14 | 145.0 | 221.7 | 397.8 | 1502 (75%) | 12.0 |
 
 ## Speed
 
-0.973 samples per second per core (all runs, nominal included, over the summed wall time of the batches); 0.979 samples per CPU-second of ngspice (8180 s CPU: the cost on idle cores); 1375 s wall on 6 processes. Transient step 50 ps; many samples per ngspice process (`setseed`, `mc_source`, `tran`, `wrdata` per sample; `mc_source` re-reads the netlist, about 0.1 s). The machine was shared with other jobs: the wall-time figures are pessimistic.
+1.528 samples per second per core (all runs, nominal included, over the summed wall time of the batches); 1.538 samples per CPU-second of ngspice (6510 s CPU: the cost on idle cores); 1639 s wall on 4 processes. Transient step 50 ps; many samples per ngspice process (`setseed`, `mc_source`, `tran`, `wrdata` per sample; `mc_source` re-reads the netlist, about 0.1 s). The machine was shared with other jobs: the wall-time figures are pessimistic.
 
 | cell | corner | ngspice CPU s | per sample s |
 |---|---|---|---|
-| rtspc_cbit_1 | ss | 3134 | 3.13 |
-| rtspc_cbit_1 | tt | 2436 | 2.43 |
-| rtspc_dff9_1 | ss | 626 | 0.63 |
-| rtspc_dff9_1 | tt | 496 | 0.50 |
-| rtspc_dff9n_1 | ss | 317 | 0.32 |
-| rtspc_dff9n_1 | tt | 197 | 0.20 |
-| rtspc_div2s_1 | ss | 630 | 0.63 |
-| rtspc_div2s_1 | tt | 345 | 0.34 |
+| rtspc_cbit_1 | ss | 2302 | 2.30 |
+| rtspc_cbit_1 | tt | 1702 | 1.70 |
+| rtspc_dff9_1 | ss | 486 | 0.49 |
+| rtspc_dff9_1 | tt | 319 | 0.32 |
+| rtspc_dff9n_1 | ss | 211 | 0.21 |
+| rtspc_dff9n_1 | tt | 183 | 0.18 |
+| rtspc_div2_1 | ss | 360 | 0.36 |
+| rtspc_div2_1 | tt | 271 | 0.27 |
+| rtspc_div2s_1 | ss | 418 | 0.42 |
+| rtspc_div2s_1 | tt | 257 | 0.26 |
 
 ![rtspc_cbit_1](mc_rtspc_cbit_1.png)
 ![rtspc_dff9_1](mc_rtspc_dff9_1.png)
 ![rtspc_dff9n_1](mc_rtspc_dff9n_1.png)
+![rtspc_div2_1](mc_rtspc_div2_1.png)
 ![rtspc_div2s_1](mc_rtspc_div2s_1.png)
