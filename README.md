@@ -45,7 +45,7 @@ Each stage reads the previous stage's files in `build/` and writes its own. Run 
 | `make report` | `report` | `reports/cells.md`, `reports/abutment.png` |
 | `make pex` | `pex` | `build/pex/` (every cell and `sg13g2_dfrbp_1`) |
 | `make sim` | `sim`, then `measure postlayout` | `build/sim/function.json`: extracted cells against their Verilog models, tt, ss and ff |
-| `make measure` | `measure` | `build/sim/measure.json`: tt, ss and ff, beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, and the lowest holding clock at ss for every clocked cell |
+| `make measure` | `measure [--corner C] [--no-setup-hold]` | `build/sim/measure.json`: tt, ss and ff (or the corners given), beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, setup/hold of D (unless `--no-setup-hold`, as the tests run it), and the lowest holding clock at ss for every clocked cell |
 | `make postlayout` | `postlayout` | `reports/postlayout.md` and its plots |
 | `make mc [MC_SAMPLES=N]` | `mc` | `build/mc/results.json`, `reports/montecarlo.md`, `reports/mc_<cell>.png`, and `reports/montecarlo.json` |
 | `make size CELL=C [SIZE_ARGS="..."]` | `size --cell C` | `build/sizing/<cell>/<run>/result.json`, `reports/sizing.md` |
@@ -148,7 +148,7 @@ prints its time); `.venv/bin/python -m resize_tspc.cireport build/ci.log` turns 
 | `rtspc_fill_1`, `rtspc_fill_2` | fill | Filler, one / two sites: continues rails and guard bands. |
 | `rtspc_tap` | tap | Guard-band end and tap cell: closes both tie bands at row ends (tap policy in docs/row.md). |
 
-Figures: `reports/figures.md`; post-layout tables: `reports/postlayout.md`; Monte Carlo:
+Figures: `reports/figures.md` (the rows not met come first); post-layout tables: `reports/postlayout.md`; Monte Carlo:
 `reports/montecarlo.md`; sizing: `reports/sizing.md`; Liberty headlines: `reports/views.md`.
 
 Which divider:
