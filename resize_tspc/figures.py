@@ -290,7 +290,7 @@ def judge(row: Row, root: Path, cache: dict | None = None) -> Verdict:
         num = _number(value)
         if num is None:
             return Verdict(row, value, False, None, f"'{row.key}' = {value!r} is not a number")
-        return Verdict(row, num, num == row.limit, -abs(num - row.limit))
+        return Verdict(row, num, num == row.limit, -abs(num - row.limit) or 0.0)
     num = _number(value)
     if num is None:
         return Verdict(row, value, False, None, f"'{row.key}' = {value!r} is not a number")
