@@ -338,6 +338,33 @@ in the log) and returns any other failure as it is.
   so it includes measuring the unsized cell and dfrbp_1 (44 s); later runs of the same build
   find them kept.
 
+## The figures list: choices behind its rows
+
+- The latch rows (area, clk-to-Q, energy, CLK pin against `sg13g2_dfrbp_1`) judge
+  `rtspc_dff9n_1`, the papers' nine-transistor latch; `rtspc_dff9_1` (the same latch plus an
+  output inverter) is not held to them. Clk-to-Q is the slower edge of each cell (20 ps clock,
+  inv_1 load), the same definition the sizing report uses.
+- The split-output divider's CLK-load row compares it with `rtspc_cbit_1`, the library's
+  minimum-width nine-transistor divider: the library has no nine-transistor divider with the
+  split-output divider's own output stage.
+- The `dont_use` rows count logic cells only (a cell with an output pin): fill and tap cells are
+  `dont_use` by nature.
+- The function rows include the fast corner: the split-output divider alone divides there at its
+  rated clock, but its four-bit ripple chain misses a cycle, which the Liberty's `dont_use` at ff
+  had stated without a bench behind it.
+- CI measures the post-layout metrics at tt and ss without the D setup/hold bisections (over half
+  of the `measure` stage's time; only the post-layout report reads them); the full stage takes
+  about 2660 s of ngspice job time over tt, ss and ff (`sg13g2_dfrbp_1` alone about 1200 s).
+- CI pins itself to 2 cores so that its own time and the sizing loop's are measured under the
+  rows' conditions. The first such run took 2507 s; its sizing loop took 302.4 s against the
+  300 s row (the same loop measured 222 s in an earlier session on another machine of this kind):
+  its four candidates took 232 s on the two cores, the unsized cell and `sg13g2_dfrbp_1` 66 s
+  more after them. About a third of each candidate's draw time goes to lclayout attempts that
+  fail before the one that routes.
+- The daily Monte Carlo record (`reports/montecarlo.json`) lists the hashes of each group's
+  schematic, cell spec and bench: a resized cell's daily rows become "stale", never met, until
+  `make mc` runs again.
+
 ## Noticed and left alone
 
 - `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
