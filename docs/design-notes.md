@@ -359,8 +359,8 @@ in the log) and returns any other failure as it is.
   rows' conditions. The first such run took 2507 s; its sizing loop took 302.4 s against the
   300 s row (the same loop measured 222 s in an earlier session on another machine of this kind):
   its four candidates took 232 s on the two cores, the unsized cell and `sg13g2_dfrbp_1` 66 s
-  more after them. About a third of each candidate's draw time goes to lclayout attempts that
-  fail before the one that routes.
+  more after them. Each candidate's draw tries the smt placer first (three attempts); all four
+  were drawn by the hierarchical placer after them (draw 18 to 74 s a candidate).
 - The daily Monte Carlo record (`reports/montecarlo.json`) lists the hashes of each group's
   schematic, cell spec and bench: a resized cell's daily rows become "stale", never met, until
   `make mc` runs again.
