@@ -356,10 +356,12 @@ in the log) and returns any other failure as it is.
   of the `measure` stage's time; only the post-layout report reads them); the full stage takes
   about 2660 s of ngspice job time over tt, ss and ff (`sg13g2_dfrbp_1` alone about 1200 s).
 - CI pins itself to 2 cores so that its own time and the sizing loop's are measured under the
-  rows' conditions. The first such run took 2507 s; its sizing loop took 302.4 s against the
-  300 s row (the same loop measured 222 s in an earlier session on another machine of this kind):
-  its four candidates took 232 s on the two cores, the unsized cell and `sg13g2_dfrbp_1` 66 s
-  more after them. Each candidate's draw tries the smt placer first (three attempts); all four
+  rows' conditions. The same machine gave very different times by core pair: a clean-clone run
+  on cores 0,1 took 2507 s and its sizing loop 302.4 s (over the 300 s row: four candidates
+  232 s, then the unsized cell and `sg13g2_dfrbp_1` 66 s more); the next, on cores 2,3, took
+  1769 s and its loop 197.4 s; the same loop in two scratch clones on cores 0,1 and 4,5 at once
+  took 247 s each (an earlier session measured 222 s). Submitting the kit reference first
+  instead of last changed nothing there (246 vs 247 s), so the order was kept. Each candidate's draw tries the smt placer first (three attempts); all four
   were drawn by the hierarchical placer after them (draw 18 to 74 s a candidate).
 - The daily Monte Carlo record (`reports/montecarlo.json`) lists the hashes of each group's
   schematic, cell spec and bench: a resized cell's daily rows become "stale", never met, until

@@ -1,62 +1,62 @@
 # CI run time
 
-One `bash .ci/run` on a clean clone, HOME=$(mktemp -d) PDK=nokit taskset -c 0,1 bash .ci/run (it pins itself to the first 2 cores it may use). Figures parsed from its log (`python3 -m resize_tspc.cireport LOG`).
+One `bash .ci/run` on a clean clone, HOME=$(mktemp -d) PDK=nokit taskset -c 2,3 bash .ci/run (it pins itself to the first 2 cores it may use), at ce5c335. Figures parsed from its log (`python3 -m resize_tspc.cireport LOG`).
 
-Result: **174 passed**
+Result: **178 passed**
 
 | step | exit | seconds |
 |---|---|---|
-| cells drc lvs xor report | 0 | 374 |
-| block | 0 | 62 |
-| pex | 0 | 111 |
-| faults | 0 | 62 |
-| release --version 0.1.0 | 2 | 1 |
+| cells drc lvs xor report | 0 | 301 |
+| block | 0 | 52 |
+| pex | 0 | 58 |
+| faults | 0 | 32 |
+| release --version 0.1.0 | 2 | 0 |
 | release --version one | 2 | 0 |
 | cells | 2 | 0 |
 | cells | 2 | 0 |
 | cells | 2 | 0 |
 | lvs --cell rtspc_nosuch_1 | 2 | 0 |
 | cells --cell rtspc_toowide_1 | 2 | 0 |
-| mc --samples 100 --seed 1 --report-dir /tmp/pytest-of-root/pytest-12/mc_report0 | 0 | 418 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-12/test_bad_input_clear_error_no_0/r --corner typical | 2 | 1 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-12/test_bad_input_clear_error_no_1/r --corner ss --spread global | 2 | 1 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-12/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 1 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-12/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 1 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-12/test_missing_extracted_netlist0/r | 2 | 0 |
-| sim | 2 | 28 |
-| measure --corner tt --corner ss --no-setup-hold | 0 | 325 |
+| mc --samples 100 --seed 1 --report-dir /tmp/pytest-of-root/pytest-14/mc_report0 | 0 | 238 |
+| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_0/r --corner typical | 2 | 0 |
+| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_1/r --corner ss --spread global | 2 | 0 |
+| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 0 |
+| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 0 |
+| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_missing_extracted_netlist0/r | 2 | 0 |
+| sim | 2 | 16 |
+| measure --corner tt --corner ss --no-setup-hold | 0 | 260 |
 | size --cell rtspc_nope_1 | 2 | 1 |
-| size --cell rtspc_inv_1 | 2 | 1 |
-| size --cell rtspc_dff9n_1 --mode cheapest | 2 | 1 |
-| size --cell rtspc_dff9n_1 --max-width 0.2 | 2 | 1 |
-| size --cell rtspc_dff9n_1 --min-width 0.1 | 2 | 1 |
-| size --cell rtspc_dff9n_1 --max-width 6 | 2 | 1 |
-| size --cell rtspc_dff9n_1 --mode smallest | 2 | 1 |
-| size | 2 | 1 |
-| size --cell rtspc_dff9n_1 --k 4 | 0 | 303 |
+| size --cell rtspc_inv_1 | 2 | 0 |
+| size --cell rtspc_dff9n_1 --mode cheapest | 2 | 0 |
+| size --cell rtspc_dff9n_1 --max-width 0.2 | 2 | 0 |
+| size --cell rtspc_dff9n_1 --min-width 0.1 | 2 | 0 |
+| size --cell rtspc_dff9n_1 --max-width 6 | 2 | 0 |
+| size --cell rtspc_dff9n_1 --mode smallest | 2 | 0 |
+| size | 2 | 0 |
+| size --cell rtspc_dff9n_1 --k 4 | 0 | 198 |
 
 | CI phase | seconds since start |
 |---|---|
-| on cores 0,1; tool check and set-up started | 0 |
-| set-up done | 99 |
-| tests (exit 0) done | 2507 |
+| on cores 2,3; tool check and set-up started | 0 |
+| set-up done | 114 |
+| tests (exit 0) done | 1769 |
 
 Slowest tests (pytest --durations, fixtures included in setup):
 
 | seconds | phase | test |
 |---|---|---|
-| 437 | setup | tests/test_block.py::test_block_flow_is_clean |
-| 418 | setup | tests/test_montecarlo.py::test_every_sample_counts[rtspc_cbit_1-tt] |
-| 355 | setup | tests/test_views.py::test_typical_liberty_regenerates_to_the_committed_file |
-| 325 | setup | tests/test_postlayout.py::test_metrics_of_every_cell_and_the_reference |
-| 303 | call | tests/test_sizing.py::test_one_loop_run_confirms_or_reports_every_candidate |
-| 172 | setup | tests/test_faults.py::test_fault_caught_by_named_check[1_metal1_spacing] |
-| 59 | call | tests/test_draw.py::test_same_bytes_twice |
-| 58 | call | tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells |
-| 43 | call | tests/test_postlayout.py::test_pushout_setup_hold_is_stricter_than_pass_fail |
-| 41 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ss] |
-| 40 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ff] |
-| 37 | call | tests/test_draw.py::test_same_layout_from_a_clone_at_another_path |
-| 28 | setup | tests/test_postlayout.py::test_extracted_cell_matches_verilog[cbit_ripple4-tt] |
-| 24 | call | tests/test_folding.py::test_folded_inverter_draws_and_passes_kit_drc_and_lvs |
-| 11 | call | tests/test_views.py::test_liberty_tolerance_is_needed_and_catches_real_changes |
+| 354 | setup | tests/test_block.py::test_block_flow_is_clean |
+| 260 | setup | tests/test_postlayout.py::test_metrics_of_every_cell_and_the_reference |
+| 259 | setup | tests/test_views.py::test_typical_liberty_regenerates_to_the_committed_file |
+| 238 | setup | tests/test_montecarlo.py::test_every_sample_counts[rtspc_cbit_1-tt] |
+| 198 | call | tests/test_sizing.py::test_one_loop_run_confirms_or_reports_every_candidate |
+| 90 | setup | tests/test_faults.py::test_fault_caught_by_named_check[1_metal1_spacing] |
+| 51 | call | tests/test_draw.py::test_same_bytes_twice |
+| 28 | call | tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells |
+| 28 | call | tests/test_postlayout.py::test_pushout_setup_hold_is_stricter_than_pass_fail |
+| 27 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ss] |
+| 26 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ff] |
+| 19 | call | tests/test_draw.py::test_same_layout_from_a_clone_at_another_path |
+| 16 | setup | tests/test_postlayout.py::test_extracted_cell_matches_verilog[cbit_ripple4-tt] |
+| 14 | call | tests/test_folding.py::test_folded_inverter_draws_and_passes_kit_drc_and_lvs |
+| 6 | call | tests/test_views.py::test_liberty_tolerance_is_needed_and_catches_real_changes |
