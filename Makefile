@@ -5,7 +5,9 @@
 BASE_PYTHON ?= python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
-PY312       ?= $(shell ls -d /root/.pyenv/versions/3.12.*/bin/python 2>/dev/null | tail -n 1)
+# pyenv's root from where its command lies (HOME may be empty, PYENV_ROOT unset)
+PYENV_ROOT  ?= $(shell d=$$(command -v pyenv) && dirname "$$(dirname "$$(readlink -f "$$d")")")
+PY312       ?= $(shell ls -d $(PYENV_ROOT)/versions/3.12.*/bin/python 2>/dev/null | tail -n 1)
 LCLAYOUT_PY := venvs/lclayout/bin/python
 KPEX        := venvs/kpex/bin/kpex
 RTSPC       := $(PYTHON) -m resize_tspc

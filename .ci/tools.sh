@@ -36,6 +36,8 @@ check_tools() {
     [ -d "$PDK_ROOT/ihp-sg13g2" ] || missing "the ihp-sg13g2 kit in PDK_ROOT=$PDK_ROOT"
     "$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null \
         || missing "PYTHON_EXE=$PYTHON_EXE with the klayout module (the kit's run_drc.py/run_lvs.py run on it)"
-    ls -d "${PYENV_ROOT:-/root/.pyenv}"/versions/3.12.*/bin/python >/dev/null 2>&1 \
-        || missing "Python 3.12 under ${PYENV_ROOT:-/root/.pyenv}/versions (klayout-pex needs it: pyenv install 3.12)"
+    # pyenv's root from where its command lies (HOME may be empty, PYENV_ROOT unset)
+    local root="${PYENV_ROOT:-$(command -v pyenv >/dev/null && dirname "$(dirname "$(readlink -f "$(command -v pyenv)")")")}"
+    ls -d "$root"/versions/3.12.*/bin/python >/dev/null 2>&1 \
+        || missing "Python 3.12 under ${root:-a pyenv root}/versions (klayout-pex needs it: pyenv install 3.12)"
 }

@@ -215,7 +215,7 @@ def lclayout_venv() -> Path:
     return Path(__file__).resolve().parents[1] / "venvs" / "lclayout"
 
 
-LCLAYOUT_LINK_LEN = 25    # characters: the length of /work/main/venvs/lclayout, where the library was drawn
+LCLAYOUT_LINK_LEN = 25    # characters: the length of the venvs/lclayout path the library was drawn from
 
 
 def lclayout_command() -> list[str]:

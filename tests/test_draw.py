@@ -82,9 +82,9 @@ def test_same_bytes_alone_or_beside_other_cells(tmp_path, monkeypatch):
 
 
 def test_same_layout_from_a_clone_at_another_path(built, tmp_path, monkeypatch):
-    """lclayout's layout followed the length of its venv's path: a clone at /tmp/ci1/main (a
-    28-character venv path) drew another rtspc_cbit_1 than /work/main (25) and failed the LEF
-    and Liberty tests. Reached from a 28-character path, the venv must give the library's bytes."""
+    """lclayout's layout followed the length of its venv's path: a clone with a 28-character
+    venv path drew another rtspc_cbit_1 than the 25-character one the library was drawn from,
+    and failed the LEF and Liberty tests. Reached from a 28-character path, the venv must give the library's bytes."""
     other = Path(tempfile.mkdtemp(prefix="", dir="/tmp"))   # /tmp/XXXXXXXX/venvs/lclayout: 28 characters
     try:
         (other / "venvs").mkdir()

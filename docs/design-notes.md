@@ -85,9 +85,10 @@ and CDL are written from the kit into `build/pex/ref/`, never into git.
   another clone path too, and `tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells`
   fails on the previous draw.py. Which of the two changes was the cause was not separated.
 - The same cause reached further: lclayout's layouts also follow the length of its venv's
-  path. A clean clone at `/tmp/ci1/main` (venv path 28 characters) drew another
-  `rtspc_cbit_1` than `/work/main` (25), and failed the LEF and Liberty tests; a clone at
-  `/tmp/ci1/main` reaching its venv through a 25-character link drew the library's layout
+  path. A clean clone whose `venvs/lclayout` path was 28 characters long drew another
+  `rtspc_cbit_1` than the working copy the library was drawn in (25 characters), and failed the
+  LEF and Liberty tests; the same clone reaching its venv through a 25-character link drew the
+  library's layout
   again, and one-character changes of a same-length path changed nothing. lclayout now runs
   as `/tmp/rtspc-lcl-<10 hex digits>/bin/python .../bin/lclayout` (`draw.lclayout_command`,
   25 characters, the length the library was drawn with), whatever the clone's path.
