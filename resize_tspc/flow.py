@@ -9,6 +9,7 @@
 from __future__ import annotations
 
 import json
+import math
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -292,8 +293,8 @@ def _measure_one(job: tuple[str, str, bool]) -> dict:
         result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir)
         timed("min_hold")
     first = result["delays"][measure.HEADLINE_DELAY]
-    worst = max(first["rise"], first["fall"])            # NaN when an edge was never seen
-    result["tcq_worst_ps"] = None if worst != worst else round(worst, 2)
+    edges = (first["rise"], first["fall"])               # NaN for an edge that was never seen
+    result["tcq_worst_ps"] = None if any(math.isnan(e) for e in edges) else round(max(edges), 2)
     result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
     if corner == "tt":    # second opinion: the same delay bench on Magic's RC extraction
         from . import pex
