@@ -16,6 +16,7 @@ counts as not met, never as met.
 """
 from __future__ import annotations
 
+import collections
 import datetime
 import hashlib
 import itertools
@@ -37,7 +38,7 @@ HEADING = "== Figures not yet met =="      # CI prints the list under this line,
 OPS = ("<=", ">=", "==")
 REDUCERS = {"max": max, "min": min, "sum": sum, "count": len}
 REQUIRED = ("id", "release", "cell", "corner", "figure", "op", "limit", "unit", "source", "key", "command")
-OPTIONAL = ("per_source", "per_key", "reduce", "when", "cells", "corners", "each", "note")
+OPTIONAL = ("per_source", "per_key", "reduce", "when", "cells", "corners", "each")
 VERSION = re.compile(r"^\d+\.\d+\.\d+$")
 
 
@@ -62,7 +63,6 @@ class Row:
     per_key: str | None = None
     reduce: str | None = None
     when: dict = field(default_factory=dict)
-    note: str = ""
 
 
 @dataclass(frozen=True)
@@ -139,11 +139,8 @@ def load_rows(spec: Path) -> list[Row]:
             for k, cond in item.get("when", {}).items():
                 _condition(cond, f"{where}: when {k}")
             rows.append(Row(**{k: item[k] for k in REQUIRED},
-                            **{k: item[k] for k in ("per_source", "per_key", "reduce", "when", "note") if k in item}))
-    seen: dict[str, int] = {}
-    for r in rows:
-        seen[r.id] = seen.get(r.id, 0) + 1
-    twice = [i for i, c in seen.items() if c > 1]
+                            **{k: item[k] for k in ("per_source", "per_key", "reduce", "when") if k in item}))
+    twice = [i for i, c in collections.Counter(r.id for r in rows).items() if c > 1]
     if twice:
         raise FiguresError(f"{spec.name}: row id(s) used twice: {', '.join(twice[:5])}")
     return rows
@@ -160,6 +157,9 @@ def _condition(text: str, where: str) -> tuple[str, float]:
 
 class _Missing(Exception):
     pass
+
+
+UNREADABLE = object()      # a results file that is not valid JSON
 
 
 def _liberty_cells(text: str) -> dict:
@@ -188,7 +188,7 @@ def _read(root: Path, source: str, cache: dict):
             try:
                 cache[source] = json.loads(path.read_text())
             except json.JSONDecodeError:
-                cache[source] = "unreadable"
+                cache[source] = UNREADABLE
     return cache[source]
 
 
@@ -204,21 +204,20 @@ def _stale(root: Path, node) -> str | None:
 
 def lookup(root: Path, data, key: str):
     """The value at a dotted key; every table on the way is checked for stale inputs."""
-    node = data
+    path = [data]
     for part in key.split("."):
+        node = path[-1]
+        if isinstance(node, dict) and part in node:
+            path.append(node[part])
+        elif isinstance(node, list) and part.isdigit() and int(part) < len(node):
+            path.append(node[int(part)])
+        else:
+            raise _Missing(f"no '{key}'")
+    for node in path:
         stale = _stale(root, node)
         if stale:
             raise _Missing(f"stale: {stale} changed since the run")
-        if isinstance(node, dict) and part in node:
-            node = node[part]
-        elif isinstance(node, list) and part.isdigit() and int(part) < len(node):
-            node = node[int(part)]
-        else:
-            raise _Missing(f"no '{key}'")
-    stale = _stale(root, node)
-    if stale:
-        raise _Missing(f"stale: {stale} changed since the run")
-    return node
+    return path[-1]
 
 
 def file_inputs(root: Path, paths: list[Path]) -> dict[str, str]:
@@ -245,8 +244,6 @@ def _reduce(how: str | None, value):
     nums = []
     for it in items:         # a list of [name, value] pairs counts by its values
         v = it[-1] if isinstance(it, (list, tuple)) and it else it
-        if isinstance(v, dict):         # a table of counts (rule -> errors) sums its values
-            v = sum(x for x in v.values() if _number(x) is not None)
         n = _number(v)
         if n is None:
             raise _Missing(f"a {how} over a value that is not a number ({v!r})")
@@ -261,7 +258,7 @@ def judge(row: Row, root: Path, cache: dict | None = None) -> Verdict:
     data = _read(root, row.source, cache)
     if data is None:
         return Verdict(row, None, False, None, f"no results: {row.source} missing")
-    if data == "unreadable":
+    if data is UNREADABLE:
         return Verdict(row, None, False, None, f"{row.source} is not valid JSON")
     try:
         for key, cond in row.when.items():

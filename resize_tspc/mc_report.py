@@ -49,9 +49,8 @@ RECORD_FIELDS = ("cell", "corner", "mhz", "worst_slew_ps", "samples", "passed", 
 def record_inputs(cell: str) -> dict[str, str]:
     """The files a group's verdict depends on: a later change to one makes the record stale."""
     from . import figures
-    root = figures.ROOT
-    return figures.file_inputs(root, [root / "cells" / cell / f"{cell}.sp", root / "cells" / cell / "spec.toml",
-                                      root / "sim" / "montecarlo.sp"])
+    return figures.file_inputs(ROOT, [ROOT / "cells" / cell / f"{cell}.sp", ROOT / "cells" / cell / "spec.toml",
+                                      ROOT / "sim" / "montecarlo.sp"])
 
 
 def write_record(data: dict, report_dir: Path | None = None) -> Path:

@@ -4,6 +4,7 @@ Every figure is read from those files, written by the runs themselves; nothing i
 """
 from __future__ import annotations
 
+import functools
 import json
 import math
 import os
@@ -203,12 +204,16 @@ def write_report(path: Path = REPORT) -> Path:
     return files.write_text(path, "\n".join(lines) + "\n")
 
 
+@functools.cache
+def _limits() -> dict[str, float]:
+    from . import figures
+    return {r.id: r.limit for r in figures.load_rows(figures.ROOT / figures.SPEC)}
+
+
 def target(row_id: str) -> float:
     """A limit of the library's targets (spec/targets.toml): the sizing runs are judged by the
     same numbers as the library's cells, never by a copy of them."""
-    from . import figures
-    rows = {r.id: r for r in figures.load_rows(figures.ROOT / figures.SPEC)}
-    return rows[row_id].limit
+    return _limits()[row_id]
 
 
 def latch_targets() -> dict[str, float]:      # x sg13g2_dfrbp_1
