@@ -553,7 +553,14 @@ def max_period(spec: CellSpec, netlist: Path, corner: str, run_dir: Path, lo: fl
                hi: float = 10e-3) -> float:
     """Longest clock period (ns) at which the cell still runs right (_runs_right): the
     dynamic nodes' holding limit. Returns hi (in ns) if the cell holds even there."""
-    ok = lambda period: _runs_right(spec, netlist, corner, run_dir, period, "max_period")
+    def ok(period: float) -> bool:
+        try:
+            return _runs_right(spec, netlist, corner, run_dir, period, "max_period")
+        except spice.TimestepTooSmall:
+            # ngspice gave up on nodes decayed to mid-rail (seen at 10 ms on rtspc_cbit_1 at tt, for
+            # one of kpex's device orders): not shown to hold state at this period, as in
+            # measure.min_hold_mhz
+            return False
     if not ok(lo):
         raise CharError(f"{spec.name} {corner}: does not work even at a {lo * 1e9:.0f} ns clock period")
     if ok(hi):

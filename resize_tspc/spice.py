@@ -34,6 +34,11 @@ class SimError(RuntimeError):
     """ngspice failed or wrote no data."""
 
 
+class TimestepTooSmall(SimError):
+    """ngspice gave up on a transient ("Timestep too small"): seen on dynamic nodes that have
+    decayed to mid-rail and fight under a very slow clock."""
+
+
 def corner(name: str) -> Corner:
     if name not in CORNERS:
         raise SimError(f"unknown corner '{name}' (have: {', '.join(CORNERS)})")
@@ -60,7 +65,8 @@ def run(deck: str, run_dir: Path, name: str = "bench") -> Path:
     log = run_dir / f"{name}.log"
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
-        raise SimError(f"{name}: ngspice failed (exit {proc.returncode}); see {log}")
+        kind = TimestepTooSmall if "Timestep too small" in proc.stdout + proc.stderr else SimError
+        raise kind(f"{name}: ngspice failed (exit {proc.returncode}); see {log}")
     return log
 
 
