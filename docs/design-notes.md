@@ -381,3 +381,10 @@ in the log) and returns any other failure as it is.
   has a leakage row for it (`leakage-tt-rtspc_cbit_1`).
 - `rtspc_div2s_1` does not divide at the fast corner (see the split-output divider above).
 - lclayout's address-ordered sets: worked around, not fixed (see the lclayout notes above).
+- klayout-pex writes the devices of one layout in different orders from run to run (two clean
+  clones drew byte-identical `rtspc_cbit_1` GDS and got differently ordered netlists). ngspice's
+  numerics follow the order: in one of them it gave up ("Timestep too small") at the 10 ms probe
+  of `max_clock_period`, which failed the Liberty test. Such a run now counts as not holding at
+  that period (`spice.TimestepTooSmall`); the bisection then gives the committed value. The order
+  itself was not pinned down. `measure.min_hold_mhz` still counts any simulator failure as not
+  holding, broader than its comment (timestep too small); narrowing it was not tried.
