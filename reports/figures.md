@@ -122,8 +122,8 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | leakage-tt-rtspc_div2_1 | rtspc_div2_1 | tt | leakage in the worst state (Liberty characterisation, every state) | <= 1000 pW | 435.5 | 564.5 | yes | 0.1.0 | `make views` |
 | leakage-tt-rtspc_div2s_1 | rtspc_div2s_1 | tt | leakage in the worst state (Liberty characterisation, every state) | <= 1000 pW | 1.0064e+06 | -1.0054e+06 | **no** | 0.1.0 | `make views` |
 | sizing-top-choice | rtspc_dff9n_1 | tt | screen's top choice below the best confirmed candidate of the same screen (max clock rate) | <= 10 % | 6.1 | 3.9 | yes | 0.1.0 | `python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
-| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | 197.4 | 102.6 | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
-| ci-time | tool | - | CI (set-up and every test) on 2 cores | <= 3600 s | 1769 | 1831 | yes | 0.1.0 | `bash .ci/run` |
+| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | 299.2 | 0.8 | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
+| ci-time | tool | - | CI (set-up and every test) on 2 cores | <= 3600 s | 2175 | 1425 | yes | 0.1.0 | `bash .ci/run` |
 | block-route-violations | tspc_demo | - | detailed-route violations | == 0 violations | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-drc | tspc_demo | - | kit DRC errors of the merged GDS | == 0 errors | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-lvs | tspc_demo | - | kit LVS of the merged GDS | == PASS  | PASS | - | yes | 0.1.0 | `make block` |
