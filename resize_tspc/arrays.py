@@ -14,6 +14,7 @@ import klayout.db as db
 from . import tech
 
 TAP = "rtspc_tap"
+ARRAY_ROW = "in abutment array"   # label of cell A's row of the abutment array: "<A> in abutment array"
 GAP = 10.0   # um between structures: beyond every interaction distance of the FEOL/BEOL rules
 H = tech.ROW.height
 
@@ -77,14 +78,16 @@ def build_check_layout(library_gds: Path, out_gds: Path, topname: str = "RTSPC_C
     #    both orientations; rows stacked in pairs that share a rail (odd rows flipped)
     y_array = y
     x_end = 0.0
+    #    (each row is a structure of its own, so an error is charged to the cell A of its row)
     for k, a in enumerate(names):
         row = [tap]
         for b in names:
             row += [(cells[b], False), (cells[a], True), (cells[b], True), (cells[a], False)]
         row.append(tap)
-        x_end = max(x_end, _place_row(top, row, 0.0, y, k % 2 == 1))
+        end = _place_row(top, row, 0.0, y, k % 2 == 1)
+        structures.append(Structure(f"{a} {ARRAY_ROW}", db.DBox(0, y, end, y + H)))
+        x_end = max(x_end, end)
         y += H
-    structures.append(Structure("abutment array", db.DBox(0, y_array, x_end, y)))
     layout.write(str(out_gds), _only_tree(layout, top))
     return structures
 

@@ -11,6 +11,12 @@ from the same results file; a results file that lists `inputs` (path -> sha256) 
 one of them has changed. A row whose result is missing, stale or made under other conditions
 counts as not met, never as met.
 
+The spec also names the cells of the brief that are not built yet (`[not_built.<cell>]`, with
+their kind): their rows are listed as "not built" until cells/<cell>/ exists. Every row names
+a cell that exists, a cell not built, a block under blocks/, or `library` or `tool`; and every
+cell, built or not, has a row for each check its kind needs (`[coverage]`, matched by a row's
+`check`). One list: a release is refused while any row, of any release, is not met.
+
   figures -> reports/figures.md, and the rows not met on standard output
   release -> CHANGELOG.md entry and a git tag, refused while a row of the release is not met
 """
@@ -35,10 +41,13 @@ SPEC = Path("spec") / "targets.toml"
 REPORT = Path("reports") / "figures.md"
 CHANGELOG = Path("CHANGELOG.md")
 HEADING = "== Figures not yet met =="      # CI prints the list under this line, every run
-OPS = ("<=", ">=", "==")
+OPS = ("<=", ">=", "==", "within")     # within: limit = [low, high], both ends met
 REDUCERS = {"max": max, "min": min, "sum": sum, "count": len}
 REQUIRED = ("id", "release", "cell", "corner", "figure", "op", "limit", "unit", "source", "key", "command")
-OPTIONAL = ("per_source", "per_key", "reduce", "when", "cells", "corners", "each")
+OPTIONAL = ("per_source", "per_key", "reduce", "when", "check", "cells", "corners", "each")
+SUBJECTS = ("library", "tool")      # rows of no one cell: the library as a whole, the tool itself
+# Why a row is not met; each is its own reason in the list and the report.
+OUTSIDE, MISSING, STALE, CONDITIONS, NOT_BUILT = "outside the limit", "missing", "stale", "other conditions", "not built"
 VERSION = re.compile(r"^\d+\.\d+\.\d+$")
 
 
@@ -63,6 +72,7 @@ class Row:
     per_key: str | None = None
     reduce: str | None = None
     when: dict = field(default_factory=dict)
+    check: str | None = None     # the kind of check the row is, for [coverage] (drc, lvs, function, ...)
 
 
 @dataclass(frozen=True)
@@ -72,6 +82,14 @@ class Verdict:
     met: bool
     margin: float | None      # how far inside the limit (negative: outside), in the row's unit
     why: str = ""             # why a row is not met when no value was measured
+    reason: str = ""          # OUTSIDE, MISSING, STALE, CONDITIONS or NOT_BUILT; "" when met
+
+
+@dataclass(frozen=True)
+class Spec:
+    rows: list[Row]
+    not_built: dict[str, dict]          # cell -> {kind, what}
+    coverage: dict[str, list[str]]      # kind (or "every") -> checks; "a|b" is either
 
 
 # --- the spec ------------------------------------------------------------------------------
@@ -107,14 +125,30 @@ def _expand(table: dict) -> list[dict]:
     return out
 
 
-def load_rows(spec: Path) -> list[Row]:
-    """Every row of the spec, families expanded; a malformed row is a one-line error."""
+def _read_spec(spec: Path) -> dict:
     if not spec.is_file():
         raise FiguresError(f"{spec} is missing")
     try:
-        tables = tomllib.loads(spec.read_text()).get("row", [])
+        return tomllib.loads(spec.read_text())
     except tomllib.TOMLDecodeError as err:
         raise FiguresError(f"{spec}: {err}")
+
+
+def _limit_error(item: dict) -> str | None:
+    """Why a row's limit does not suit its op, or None."""
+    op, limit = item["op"], item["limit"]
+    number = lambda v: isinstance(v, (int, float)) and not isinstance(v, bool)
+    if op == "within":
+        if not (isinstance(limit, list) and len(limit) == 2 and all(map(number, limit)) and limit[0] <= limit[1]):
+            return f"a 'within' limit must be [low, high] with low <= high, not {limit!r}"
+    elif op != "==" and not number(limit):
+        return f"a '{op}' limit must be a number, not {limit!r}"
+    return None
+
+
+def load_rows(spec: Path, data: dict | None = None) -> list[Row]:
+    """Every row of the spec, families expanded; a malformed row is a one-line error."""
+    tables = (data if data is not None else _read_spec(spec)).get("row", [])
     if not tables:
         raise FiguresError(f"{spec}: no [[row]] tables")
     rows: list[Row] = []
@@ -134,16 +168,80 @@ def load_rows(spec: Path) -> list[Row]:
         if not VERSION.match(str(table["release"])):
             raise FiguresError(f"{where}: release '{table['release']}' is not X.Y.Z")
         for item in _expand(table):
-            if item["op"] != "==" and (isinstance(item["limit"], bool) or not isinstance(item["limit"], (int, float))):
-                raise FiguresError(f"{where}: a '{item['op']}' limit must be a number, not {item['limit']!r}")
+            bad = _limit_error(item)
+            if bad:
+                raise FiguresError(f"{where}: {bad}")
+            if isinstance(item["limit"], list):
+                item["limit"] = tuple(item["limit"])
             for k, cond in item.get("when", {}).items():
                 _condition(cond, f"{where}: when {k}")
             rows.append(Row(**{k: item[k] for k in REQUIRED},
-                            **{k: item[k] for k in ("per_source", "per_key", "reduce", "when") if k in item}))
+                            **{k: item[k] for k in ("per_source", "per_key", "reduce", "when", "check") if k in item}))
     twice = [i for i, c in collections.Counter(r.id for r in rows).items() if c > 1]
     if twice:
         raise FiguresError(f"{spec.name}: row id(s) used twice: {', '.join(twice[:5])}")
     return rows
+
+
+def cell_kinds(root: Path) -> dict[str, str]:
+    """The kind of every cell folder (cells/<name>/spec.toml)."""
+    kinds = {}
+    for path in sorted((root / "cells").glob("*/spec.toml")):
+        try:
+            kinds[path.parent.name] = tomllib.loads(path.read_text()).get("kind", "")
+        except tomllib.TOMLDecodeError as err:
+            raise FiguresError(f"{path.relative_to(root)}: {err}")
+    for folder in sorted((root / "cells").glob("*/")):
+        kinds.setdefault(folder.name, "")      # a folder without a spec still exists
+    return kinds
+
+
+def load_spec(root: Path, spec: Path | None = None) -> Spec:
+    """The spec with its project checks: rows name known subjects, cells listed as not built
+    have no folder yet, and every cell (built or not) has the rows its kind needs."""
+    path = root / (spec or SPEC)
+    data = _read_spec(path)
+    rows = load_rows(path, data)
+    not_built = data.get("not_built", {})
+    coverage = data.get("coverage", {})
+    built = cell_kinds(root)
+    for name, entry in not_built.items():
+        lacks = [k for k in ("kind", "what") if k not in entry]
+        if lacks:
+            raise FiguresError(f"{path.name}: [not_built.{name}] lacks {', '.join(lacks)}")
+        if name in built:
+            raise FiguresError(f"{path.name}: {name} is listed as not built but cells/{name}/ exists: "
+                               f"remove [not_built.{name}] so that its rows are judged")
+    blocks = {p.name for p in (root / "blocks").glob("*/")} if (root / "blocks").is_dir() else set()
+    for row in rows:
+        if row.cell not in built and row.cell not in not_built and row.cell not in blocks and row.cell not in SUBJECTS:
+            raise FiguresError(f"{path.name} row {row.id}: cell '{row.cell}' is not a folder under cells/, "
+                               f"not listed in [not_built], not a block under blocks/, nor {' or '.join(SUBJECTS)}")
+    result = Spec(rows, not_built, coverage)
+    gaps = coverage_gaps(result, {**built, **{n: e["kind"] for n, e in not_built.items()}})
+    if gaps:
+        raise FiguresError(f"{path.name}: {gaps[0]}" + (f" (and {len(gaps) - 1} more cells)" if len(gaps) > 1 else ""))
+    return result
+
+
+def coverage_gaps(spec: Spec, kinds: dict[str, str]) -> list[str]:
+    """One line per cell that lacks a row for a check its kind needs ([coverage] of the spec)."""
+    if not spec.coverage:
+        return []
+    have = collections.defaultdict(set)
+    for row in spec.rows:
+        if row.check:
+            have[row.cell].add(row.check)
+    gaps = []
+    for cell, kind in sorted(kinds.items()):
+        if kind not in spec.coverage:
+            gaps.append(f"cell {cell}: kind '{kind}' has no [coverage] entry")
+            continue
+        needs = list(spec.coverage.get("every", [])) + list(spec.coverage[kind])
+        lacking = [need for need in needs if not set(need.split("|")) & have[cell]]
+        if lacking:
+            gaps.append(f"cell {cell} ({kind}) has no row for check {', '.join(lacking)}")
+    return gaps
 
 
 def _condition(text: str, where: str) -> tuple[str, float]:
@@ -156,25 +254,37 @@ def _condition(text: str, where: str) -> tuple[str, float]:
 # --- the results ---------------------------------------------------------------------------
 
 class _Missing(Exception):
-    pass
+    def __init__(self, why: str, reason: str = MISSING):
+        super().__init__(why)
+        self.reason = reason
 
 
 UNREADABLE = object()      # a results file that is not valid JSON
 
 
 def _liberty_cells(text: str) -> dict:
-    """What a row may read of a Liberty file: per cell, dont_use (1 or 0), logic (1 for a cell
-    with an output pin; fill and tap cells are dont_use by nature) and area."""
+    """What a row may read of a Liberty file: per cell, present (1), dont_use (1 or 0), logic (1
+    for a cell with an output pin; fill and tap cells are dont_use by nature), arcs (timing
+    groups) and area."""
     cells = {}
     starts = [(m.start(), m.group(1)) for m in re.finditer(r"^  cell \((\w+)\) \{", text, re.M)]
     for (a, name), (b, _) in zip(starts, starts[1:] + [(len(text), None)]):
         block = text[a:b]
         area = re.search(r"^\s+area : ([0-9.eE+-]+);", block, re.M)
-        cells[name] = {"dont_use": int(bool(re.search(r"^\s+dont_use : true;", block, re.M))),
+        cells[name] = {"present": 1, "arcs": len(re.findall(r"^\s+timing \(\) \{", block, re.M)),
+                       "dont_use": int(bool(re.search(r"^\s+dont_use : true;", block, re.M))),
                        "logic": int(bool(re.search(r"^\s+direction : \"?output\"?;", block, re.M))),
                        "area": float(area.group(1)) if area else None}
     return {"cells": cells, "dont_use": sum(c["dont_use"] for c in cells.values()),
             "dont_use_logic": sum(c["dont_use"] * c["logic"] for c in cells.values())}
+
+
+def _lef_macros(text: str) -> dict:
+    """What a row may read of a LEF file: per macro, present (1) and its pin count."""
+    macros = {}
+    for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
+        macros[m.group(1)] = {"present": 1, "pins": len(re.findall(r"^\s+PIN \S+", m.group(2), re.M))}
+    return {"macros": macros}
 
 
 def _read(root: Path, source: str, cache: dict):
@@ -184,6 +294,8 @@ def _read(root: Path, source: str, cache: dict):
             cache[source] = None
         elif path.suffix == ".lib":
             cache[source] = _liberty_cells(path.read_text())
+        elif path.suffix == ".lef":
+            cache[source] = _lef_macros(path.read_text())
         else:
             try:
                 cache[source] = json.loads(path.read_text())
@@ -216,7 +328,7 @@ def lookup(root: Path, data, key: str):
     for node in path:
         stale = _stale(root, node)
         if stale:
-            raise _Missing(f"stale: {stale} changed since the run")
+            raise _Missing(f"stale: {stale} changed since the run", STALE)
     return path[-1]
 
 
@@ -255,54 +367,66 @@ def _reduce(how: str | None, value):
 
 def judge(row: Row, root: Path, cache: dict | None = None) -> Verdict:
     cache = {} if cache is None else cache
+
+    def unmet(why: str, reason: str = MISSING, measured=None) -> Verdict:
+        return Verdict(row, measured, False, None, why, reason)
     data = _read(root, row.source, cache)
     if data is None:
-        return Verdict(row, None, False, None, f"no results: {row.source} missing")
+        return unmet(f"no results: {row.source} missing")
     if data is UNREADABLE:
-        return Verdict(row, None, False, None, f"{row.source} is not valid JSON")
+        return unmet(f"{row.source} is not valid JSON")
     try:
         for key, cond in row.when.items():
             op, want = _condition(cond, key)
             got = _number(lookup(root, data, key))
             if got is None or not _compare(got, op, want):
-                return Verdict(row, None, False, None, f"measured under other conditions: {key} = {got}, needs {cond}")
+                return unmet(f"measured under other conditions: {key} = {got}, needs {cond}", CONDITIONS)
         value = _reduce(row.reduce, lookup(root, data, row.key))
         if row.per_source:
             ref = _read(root, row.per_source, cache)
             if ref is None:
-                return Verdict(row, None, False, None, f"no results: {row.per_source} missing")
+                return unmet(f"no results: {row.per_source} missing")
             base = _number(lookup(root, ref, row.per_key))
             num = _number(value)
             if num is None or not base:
-                return Verdict(row, None, False, None, f"no ratio: {row.key} = {value}, {row.per_key} = {base}")
+                return unmet(f"no ratio: {row.key} = {value}, {row.per_key} = {base}")
             value = num / base
     except _Missing as err:
-        return Verdict(row, None, False, None, str(err))
+        return unmet(str(err), err.reason)
     if value is None or (isinstance(value, float) and math.isnan(value)):
-        return Verdict(row, None, False, None, f"'{row.key}' holds no value")
-    if row.op == "==":
-        if isinstance(row.limit, str):
-            met = str(value) == row.limit
-            return Verdict(row, value, met, None)
-        num = _number(value)
-        if num is None:
-            return Verdict(row, value, False, None, f"'{row.key}' = {value!r} is not a number")
-        return Verdict(row, num, num == row.limit, -abs(num - row.limit) or 0.0)
+        return unmet(f"'{row.key}' holds no value")
+    if row.op == "==" and isinstance(row.limit, str):
+        met = str(value) == row.limit
+        return Verdict(row, value, met, None, "", "" if met else OUTSIDE)
     num = _number(value)
     if num is None:
-        return Verdict(row, value, False, None, f"'{row.key}' = {value!r} is not a number")
-    margin = row.limit - num if row.op == "<=" else num - row.limit
-    return Verdict(row, num, _compare(num, row.op, row.limit), margin)
+        return unmet(f"'{row.key}' = {value!r} is not a number", measured=value)
+    if row.op == "==":
+        margin = -abs(num - row.limit) or 0.0
+    elif row.op == "within":
+        low, high = row.limit
+        margin = min(num - low, high - num)
+    else:
+        margin = row.limit - num if row.op == "<=" else num - row.limit
+    met = _compare(num, row.op, row.limit)
+    return Verdict(row, num, met, margin, "", "" if met else OUTSIDE)
 
 
-def _compare(value: float, op: str, limit: float) -> bool:
+def _compare(value: float, op: str, limit) -> bool:
+    if op == "within":
+        return limit[0] <= value <= limit[1]
     return value <= limit if op == "<=" else value >= limit if op == ">=" else value == limit
 
 
+def not_built(row: Row) -> Verdict:
+    return Verdict(row, None, False, None, f"not built: no cells/{row.cell}/ yet", NOT_BUILT)
+
+
 def evaluate(root: Path = ROOT, spec: Path | None = None) -> list[Verdict]:
-    rows = load_rows(root / (spec or SPEC))
+    """Every row judged; a row of a cell not built yet is never met, whatever its source holds."""
+    loaded = load_spec(root, spec)
     cache: dict = {}
-    return [judge(r, root, cache) for r in rows]
+    return [not_built(r) if r.cell in loaded.not_built else judge(r, root, cache) for r in loaded.rows]
 
 
 # --- output --------------------------------------------------------------------------------
@@ -315,20 +439,47 @@ def _fmt(v) -> str:
     return str(v)
 
 
+def limit_text(r: Row) -> str:
+    if r.op == "within":
+        return f"within {_fmt(r.limit[0])} .. {_fmt(r.limit[1])} {r.unit}".rstrip()
+    return f"{r.op} {_fmt(r.limit)} {r.unit}".rstrip()
+
+
 def unmet_line(v: Verdict) -> str:
     r = v.row
     where = f"{r.cell}, {r.corner}" if r.corner != "-" else r.cell
     got = f"measured {_fmt(v.measured)}" if v.measured is not None else v.why
-    return f"{r.id}: {r.figure} ({where}): {got}; limit {r.op} {_fmt(r.limit)} {r.unit}".rstrip()
+    return f"{r.id}: {r.figure} ({where}): {got}; limit {limit_text(r)} [{v.reason}]"
+
+
+def the_list(verdicts: list[Verdict]) -> list[Verdict]:
+    """The rows not met: those measured or missing first, then the cells not built yet."""
+    unmet = [v for v in verdicts if not v.met]
+    return [v for v in unmet if v.reason != NOT_BUILT] + [v for v in unmet if v.reason == NOT_BUILT]
+
+
+def _tally(verdicts: list[Verdict]) -> str:
+    unmet = [v for v in verdicts if not v.met]
+    reasons = collections.Counter(v.reason for v in unmet)
+    by_release = collections.defaultdict(lambda: [0, 0])
+    for v in verdicts:
+        by_release[v.row.release][0] += v.met
+        by_release[v.row.release][1] += 1
+    return (f"**{len(verdicts) - len(unmet)} of {len(verdicts)} rows met; {len(unmet)} not met"
+            + (f" ({', '.join(f'{n} {k}' for k, n in sorted(reasons.items()))})" if unmet else "") + ".** "
+            + "By release: " + "; ".join(f"{rel}: {m} of {n} met" for rel, (m, n) in
+                                         sorted(by_release.items(), key=lambda kv: _version_key(kv[0]))) + ".")
 
 
 def write_report(verdicts: list[Verdict], path: Path) -> Path:
-    unmet = [v for v in verdicts if not v.met]
+    unmet = the_list(verdicts)
     lines = ["# Figures: every target against the latest results", "",
              "Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.toml` and the "
              "results files each row names. A row whose result is missing, stale or measured under other "
-             "conditions is not met. Margin: how far inside the limit (negative: outside), in the row's unit.",
-             "", f"**{len(verdicts) - len(unmet)} of {len(verdicts)} rows met; {len(unmet)} not met.**", "",
+             "conditions is not met, and a row of a cell not built yet is never met. Margin: how far inside "
+             "the limit (negative: outside), in the row's unit. No release is cut while any row, of any "
+             "release, is not met.",
+             "", _tally(verdicts), "",
              "## Not met", ""]
     lines += [f"- {unmet_line(v)}" for v in unmet] or ["(none)"]
     lines += ["", "## Every row", "",
@@ -337,8 +488,9 @@ def write_report(verdicts: list[Verdict], path: Path) -> Path:
     for v in verdicts:
         r = v.row
         got = _fmt(v.measured) if v.measured is not None else f"- ({v.why})"
-        lines.append(f"| {r.id} | {r.cell} | {r.corner} | {r.figure} | {r.op} {_fmt(r.limit)} {r.unit} | {got} | "
-                     f"{_fmt(v.margin)} | {'yes' if v.met else '**no**'} | {r.release} | `{r.command}` |")
+        met = "yes" if v.met else "not built" if v.reason == NOT_BUILT else "**no**"
+        lines.append(f"| {r.id} | {r.cell} | {r.corner} | {r.figure} | {limit_text(r)} | {got} | "
+                     f"{_fmt(v.margin)} | {met} | {r.release} | `{r.command}` |")
     return files.write_text(path, "\n".join(lines) + "\n")
 
 
@@ -346,8 +498,8 @@ def stage_figures(root: Path = ROOT, report: Path | None = None) -> list[Verdict
     """Judge every row, write the report, print the rows not met under the fixed heading."""
     verdicts = evaluate(root)
     path = write_report(verdicts, report or root / REPORT)
-    unmet = [v for v in verdicts if not v.met]
-    print(f"[figures] {len(verdicts) - len(unmet)} of {len(verdicts)} rows met; report {path}")
+    unmet = the_list(verdicts)
+    print(f"[figures] {_tally(verdicts).replace('**', '')} Report {path}")
     print(HEADING)
     for v in unmet:
         print(unmet_line(v))
@@ -367,25 +519,27 @@ def _git(root: Path, *args: str) -> subprocess.CompletedProcess:
 
 
 def release(version: str, root: Path = ROOT, today: datetime.date | None = None) -> str:
-    """Cut a release: refused (FiguresError) while a row of this or an earlier release is not met."""
+    """Cut a release: refused (FiguresError) while any row of the list, of any release, is not
+    met: one list, so a release leaves nothing of the brief behind."""
     if not version or not VERSION.match(version):
         raise FiguresError(f"release version '{version}' is not X.Y.Z (make release VERSION=0.1.0)")
     verdicts = evaluate(root)
     write_report(verdicts, root / REPORT)
-    due = [v for v in verdicts if _version_key(v.row.release) <= _version_key(version)]
-    unmet = [v for v in due if not v.met]
-    if unmet:
-        raise FiguresError(f"release {version} refused: {len(unmet)} of {len(due)} figures not met "
-                           f"({', '.join(v.row.id for v in unmet[:3])}{', ...' if len(unmet) > 3 else ''}); "
-                           f"see {REPORT}")
-    if not due:
+    if not any(v.row.release == version for v in verdicts):
         raise FiguresError(f"release {version} refused: spec/targets.toml has no row for it")
+    unmet = the_list(verdicts)
+    if unmet:
+        reasons = collections.Counter(v.reason for v in unmet)
+        raise FiguresError(f"release {version} refused: {len(unmet)} of {len(verdicts)} rows not met "
+                           f"({', '.join(f'{n} {k}' for k, n in sorted(reasons.items()))}; "
+                           f"{', '.join(v.row.id for v in unmet[:3])}{', ...' if len(unmet) > 3 else ''}); "
+                           f"see {REPORT}")
     tag = f"v{version}"
     if _git(root, "rev-parse", "-q", "--verify", f"refs/tags/{tag}").returncode == 0:
         raise FiguresError(f"release {version} refused: tag {tag} exists")
     if _git(root, "status", "--porcelain", "--untracked-files=no").stdout.strip():
         raise FiguresError(f"release {version} refused: the work tree has uncommitted changes")
-    entry = _changelog_entry(version, root, due, today or datetime.date.today())
+    entry = _changelog_entry(version, root, verdicts, today or datetime.date.today())
     path = root / CHANGELOG
     earlier = path.read_text().partition("\n")[2].strip() if path.exists() else ""
     files.write_text(path, "# Changelog\n\n" + entry + (f"\n{earlier}\n" if earlier else ""))
@@ -397,7 +551,7 @@ def release(version: str, root: Path = ROOT, today: datetime.date | None = None)
     return tag
 
 
-def _changelog_entry(version: str, root: Path, due: list[Verdict], today: datetime.date) -> str:
+def _changelog_entry(version: str, root: Path, verdicts: list[Verdict], today: datetime.date) -> str:
     cells = []
     for spec in sorted((root / "cells").glob("*/spec.toml")):
         data = tomllib.loads(spec.read_text())
@@ -405,8 +559,8 @@ def _changelog_entry(version: str, root: Path, due: list[Verdict], today: dateti
     libs = sorted(p.stem for p in (root / "lib").glob("*.lib"))
     lines = [f"## {version} ({today.isoformat()})", "", "Cells:", "", *cells, "",
              "Corners (Liberty): " + (", ".join(f"`{n}`" for n in libs) or "none"), "",
-             f"Figures ({len(due)} rows, all met; reports/figures.md):", "",
+             f"Figures ({len(verdicts)} rows, all met; reports/figures.md):", "",
              "| id | figure | limit | measured |", "|---|---|---|---|"]
-    lines += [f"| {v.row.id} | {v.row.figure} | {v.row.op} {_fmt(v.row.limit)} {v.row.unit} | {_fmt(v.measured)} |"
-              for v in due]
+    lines += [f"| {v.row.id} | {v.row.figure} | {limit_text(v.row)} | {_fmt(v.measured)} |"
+              for v in verdicts]
     return "\n".join(lines) + "\n"

@@ -94,8 +94,10 @@ def stage_drc() -> dict:
     names = cell_names()
     by_cell = {n: sum(sum(charged.get(f"{n} {where}", {}).values()) for where in ("alone", "between taps"))
                for n in names}
+    in_array = {n: sum(charged.get(f"{n} {arrays.ARRAY_ROW}", {}).values()) for n in names}
     summary = {"errors": result.errors, "by_rule": result.by_rule, "by_structure": charged,
-               "errors_by_cell": by_cell, "seconds": round(time.monotonic() - start, 1)}
+               "errors_by_cell": by_cell, "array_errors_by_cell": in_array,
+               "seconds": round(time.monotonic() - start, 1)}
     files.write_json(run_dir / "results.json", summary)
     for label, rules in charged.items():
         if rules:
@@ -200,8 +202,9 @@ def _pex_one(name: str) -> dict:
 
 
 def stage_pex(selected: list[str] | None = None) -> dict:
-    """klayout-pex RC extraction of every cell with devices, and of the kit reference."""
-    names = [n for n in cell_names(selected) if schematic(n).devices] + [REFERENCE]
+    """klayout-pex RC extraction of every cell (fill and tap too: their DC bench reads it), and
+    of the kit reference."""
+    names = cell_names(selected) + [REFERENCE]
     results = {}
     with ProcessPoolExecutor(jobs()) as pool:
         for name, res in zip(names, pool.map(_pex_one, names)):
@@ -232,10 +235,21 @@ def _function_one(job: tuple[str, str]) -> dict:
             "seconds": round(time.monotonic() - start, 1)}
 
 
+def _dc_one(job: tuple[str, str]) -> dict:
+    from . import function
+    cell, corner = job
+    start = time.monotonic()
+    result = function.compare_dc(cell, corner, _need(PEX_DIR / f"{cell}.pex.spice", "pex"),
+                                 BUILD / "sim" / "function" / f"dc_{cell}_{corner}")
+    return {"cell": cell, "corner": corner, **result, "seconds": round(time.monotonic() - start, 1)}
+
+
 def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
     """Post-layout function: every TSPC bench against its Verilog model at each corner
-    (the fast corner too: a cell that stops dividing there is a figure not met)."""
+    (the fast corner too: a cell that stops dividing there is a figure not met), and the DC
+    bench of every cell with no clock."""
     from . import function
+    dc_cells = [n for n in cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
     jobs_list = [(b, c) for b in function.benches() for c in corners]
     results = {}
     with ProcessPoolExecutor(sim_jobs()) as pool:
@@ -243,8 +257,13 @@ def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
             verdict = "match" if not res["mismatched_cycles"] else f"MISMATCH at cycles {res['mismatched_cycles']}"
             print(f"[sim] {res['bench']} {res['corner']} {res['mhz']} MHz: {verdict} ({res['seconds']} s)", flush=True)
             results[f"{res['bench']}_{res['corner']}"] = res
+        for res in pool.map(_dc_one, [(n, c) for n in dc_cells for c in corners]):
+            verdict = "match" if not res["mismatched_states"] else f"WRONG in states {res['mismatched_states']}"
+            print(f"[sim] dc {res['cell']} {res['corner']}: {verdict}, supply up to {res['supply_na_max']:.3g} nA "
+                  f"({res['seconds']} s)", flush=True)
+            results[f"dc_{res['cell']}_{res['corner']}"] = res
     files.write_json(BUILD / "sim" / "function.json", results)
-    bad = [k for k, r in results.items() if r["mismatched_cycles"]]
+    bad = [k for k, r in results.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
     if bad:
         raise StageError(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
     return results

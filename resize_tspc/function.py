@@ -5,6 +5,11 @@ the behavioural model; both are sampled at the same instants (just before each
 next clock edge) and compared bit by bit. The dynamic TSPC cells power up in
 an unknown state, so the Verilog state is set to what ngspice shows before the
 first clock edge.
+
+Cells with no clock (comb, tie, fill, tap) take the DC bench instead: every input
+state held until settled, each output against the model and within RAIL_TOLERANCE
+of its rail (a restoring gate), and the current the supply gives in each state
+(for fill and tap cells, which have no output, that current is the whole test).
 """
 from __future__ import annotations
 
@@ -198,3 +203,86 @@ def _stateful(bench: Bench):
     if bench.data_bits:
         return []
     return bench.instances
+
+
+# --- the DC bench: cells with no clock --------------------------------------------------------
+
+DC_KINDS = ("comb", "tie", "fill", "tap")
+RAIL_TOLERANCE = 0.10   # an output must sit within this share of VDD of its rail
+
+
+def dc_states(cell: str) -> tuple[list[str], list[str], list[dict[str, int]]]:
+    """Input pins, output pins and every input state (binary count, first input most significant)."""
+    pins = spec(cell)["pins"]
+    inputs = [p for p, role in pins.items() if role == "input"]
+    outputs = [p for p, role in pins.items() if role == "output"]
+    states = [{p: (k >> (len(inputs) - 1 - j)) & 1 for j, p in enumerate(inputs)} for k in range(2 ** len(inputs))]
+    return inputs, outputs, states
+
+
+def run_dc_spice(cell: str, corner_name: str, netlist: Path, run_dir: Path) -> dict:
+    """ngspice on the extracted cell: per state, the operating point's output voltages and the
+    current the supply gives (nA; ngspice's i(VDD) flows into the source, hence the sign)."""
+    corner = spice.corner(corner_name)
+    inputs, outputs, states = dc_states(cell)
+    steps = []
+    for k, state in enumerate(states):
+        steps += [f"alter V{p} = {v * corner.vdd:g}" for p, v in state.items()]
+        steps += ["op", f"echo @@state {k} " + " ".join(f"$&v({p})" for p in outputs) + " $&i(VDD)"]
+    deck = spice.fill("dc.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+                      includes=f".include {netlist.resolve()}",
+                      sources="\n".join(f"V{p} {p} 0 0" for p in inputs),
+                      instances=_instance_line("X1", cell, {p: p for p in inputs + outputs}, netlist),
+                      steps="\n".join(steps))
+    log = spice.run(deck, run_dir, f"dc_{cell}")
+    found = {}
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["@@state"] and len(words) == 3 + len(outputs):
+            found[int(words[1])] = [float(w) for w in words[2:]]
+    if sorted(found) != list(range(len(states))):
+        raise spice.SimError(f"dc_{cell}: ngspice printed {len(found)} of {len(states)} states; see {log}")
+    levels = [dict(zip(outputs, found[k][:-1])) for k in range(len(states))]
+    supply = [-found[k][-1] * 1e9 for k in range(len(states))]
+    return {"vdd": corner.vdd, "states": states, "levels": levels, "supply_na": supply}
+
+
+def run_dc_verilog(cell: str, states: list[dict[str, int]], run_dir: Path) -> list[dict[str, int]]:
+    """Icarus on the behavioural model: its outputs in each input state."""
+    inputs, outputs, _ = dc_states(cell)
+    if not outputs:
+        return [{} for _ in states]
+    lines = ["`timescale 1ps/1ps", "module tb;"] + [f"  reg {p} = 0;" for p in inputs] + [f"  wire {p};" for p in outputs]
+    lines.append(f"  {cell} X1(" + ", ".join(f".{p}({p})" for p in inputs + outputs) + ");")
+    lines.append("  initial begin")
+    for state in states:
+        lines += [f"    {p} = {v};" for p, v in state.items()]
+        lines.append(f"    #1000 $display(\"%b\", {{{', '.join(outputs)}}});")
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tb = run_dir / f"dc_{cell}_tb.v"
+    tb.write_text("\n".join(lines))
+    exe = run_dir / f"dc_{cell}.vvp"
+    subprocess.run(["iverilog", "-o", str(exe), str(tb), str(CELLS_DIR / cell / f"{cell}.v")],
+                   check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True).stdout
+    rows = [l.strip() for l in out.splitlines() if re.fullmatch(r"[01xz]+", l.strip())]
+    return [{p: int(c) if c in "01" else -1 for p, c in zip(outputs, row)} for row in rows]
+
+
+def compare_dc(cell: str, corner: str, netlist: Path, run_dir: Path) -> dict:
+    """The DC bench: states whose output differs from the model or is not restored to its rail."""
+    got = run_dc_spice(cell, corner, netlist, run_dir)
+    model = run_dc_verilog(cell, got["states"], run_dir)
+    vdd = got["vdd"]
+    wrong = []
+    for k, (levels, want) in enumerate(zip(got["levels"], model)):
+        if any(want.get(p, -1) not in (0, 1) or abs(v - want[p] * vdd) > RAIL_TOLERANCE * vdd for p, v in levels.items()):
+            wrong.append(k)
+    if len(model) != len(got["states"]):
+        wrong.append(min(len(model), len(got["states"])))
+    return {"states": [" ".join(f"{p}={v}" for p, v in st.items()) or "-" for st in got["states"]],
+            "levels": [{p: round(v, 4) for p, v in lv.items()} for lv in got["levels"]],
+            "model": model, "mismatched_states": wrong,
+            "supply_na": [round(i, 4) for i in got["supply_na"]],
+            "supply_na_max": round(max(abs(i) for i in got["supply_na"]), 4)}

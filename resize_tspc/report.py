@@ -32,7 +32,7 @@ def write_cells_report() -> Path:
         lines.append(f"| {name} | {d['sites']} | {d['width']:.2f} x {d['height']:.2f} | {d['width'] * d['height']:.2f} "
                      f"| {d['devices']} | {d['generator']} | {d['seconds']:.1f} | {alone} | {taps} "
                      f"| {l.get('status', '-')} | {l.get('seconds', '-')} |")
-    array = sum(drc["by_structure"].get("abutment array", {}).values())
+    array = sum(drc["array_errors_by_cell"].values())
     lines += ["", f"Abutment array (every cell beside every other, both orientations, rows sharing rails): "
               f"{array} DRC errors. Whole kit DRC run: {drc['errors']} errors in {drc['seconds']} s.",
               "", "![abutment array](abutment.png)", ""]

@@ -1,6 +1,7 @@
 """The unmet-figures list and the release gate: every kind of row at its limit and one unit
-past it on each side, missing, stale and wrongly-conditioned results, the spec's own checks,
-and a release refused while a row is not met."""
+past it on each side, missing, stale and wrongly-conditioned results, cells not built yet, the
+spec's own checks (known cells, every cell's rows by its kind), and a release refused while any
+row of any release is not met."""
 import json
 import subprocess
 
@@ -11,9 +12,11 @@ from resize_tspc import figures
 
 
 def _project(tmp_path, rows: str, results: dict | None = None):
-    """A scratch project: spec/targets.toml with `rows`, build/r.json holding `results`."""
+    """A scratch project: spec/targets.toml with `rows`, build/r.json holding `results`, and the
+    folder of the rows' cell c."""
     (tmp_path / "spec").mkdir(parents=True)
     (tmp_path / "spec" / "targets.toml").write_text(rows)
+    (tmp_path / "cells" / "c").mkdir(parents=True)
     if results is not None:
         (tmp_path / "build").mkdir()
         (tmp_path / "build" / "r.json").write_text(json.dumps(results))
@@ -48,6 +51,25 @@ def test_a_row_at_its_limit_and_one_unit_past(tmp_path, op, limit, value, met):
         assert (v.margin >= 0) is met
 
 
+@pytest.mark.parametrize("value, met", [
+    (48.0, True), (52.0, True), (50.0, True),           # both ends of the band are inside it
+    (47.99, False), (52.01, False),                     # one unit (0.01) past each end
+    (-60.0, False), (1e9, False),
+])
+def test_a_two_sided_row_at_both_ends_and_one_unit_past(tmp_path, value, met):
+    v = _verdict(tmp_path, "within", [48.0, 52.0], value)
+    assert v.met is met, v
+    assert (v.margin >= 0) is met
+    assert v.reason == ("" if met else figures.OUTSIDE)
+    assert figures.limit_text(v.row) == "within 48 .. 52 u"
+
+
+def test_a_two_sided_row_on_a_signed_figure(tmp_path):
+    """The arbiter's mean offset: a band around zero, |mean| <= 0.5 ps."""
+    got = {x: _verdict(tmp_path / str(x), "within", [-0.5, 0.5], x).met for x in (-0.51, -0.5, 0.0, 0.5, 0.51)}
+    assert got == {-0.51: False, -0.5: True, 0.0: True, 0.5: True, 0.51: False}
+
+
 def test_a_missing_result_is_never_met(tmp_path):
     root = _project(tmp_path, _row("<=", 1))
     [v] = figures.evaluate(root)
@@ -69,7 +91,6 @@ def test_a_result_under_other_conditions_is_not_met(tmp_path):
 
 def test_a_stale_record_is_not_met(tmp_path):
     root = _project(tmp_path, _row("==", 0, key="groups.a.failed"))
-    (root / "cells").mkdir()
     sp = root / "cells" / "a.sp"
     sp.write_text("* the schematic\n")
     record = {"groups": {"a": {"failed": 0, "inputs": figures.file_inputs(root, [sp])}}}
@@ -80,6 +101,92 @@ def test_a_stale_record_is_not_met(tmp_path):
     sp.write_text("* the schematic, resized\n")
     [v] = figures.evaluate(root)
     assert not v.met and "stale: cells/a.sp changed" in v.why
+
+
+_NOT_BUILT = '[not_built.n]\nkind = "comb"\nwhat = "a cell to come"\n'
+
+
+def test_a_row_of_a_cell_not_built_is_never_met(tmp_path):
+    """Even where its results file holds a value inside the limit: the cell has no folder."""
+    rows = _NOT_BUILT + _row("<=", 1).replace('cell = "c"', 'cell = "n"')
+    root = _project(tmp_path, rows, {"x": 0})
+    [v] = figures.evaluate(root)
+    assert not v.met and v.reason == figures.NOT_BUILT and v.measured is None
+    assert v.why == "not built: no cells/n/ yet"
+    assert figures.unmet_line(v).endswith("[not built]")
+
+
+def test_not_built_rows_come_last_in_the_list(tmp_path):
+    rows = (_NOT_BUILT + _row("<=", 1).replace('cell = "c"', 'cell = "n"').replace('id = "r"', 'id = "a"')
+            + _row("<=", 1) + _row(">=", 5, "x").replace('id = "r"', 'id = "s"'))
+    root = _project(tmp_path, rows, {"x": 2})
+    verdicts = figures.stage_figures(root)
+    assert [v.row.id for v in figures.the_list(verdicts)] == ["r", "s", "a"]
+    text = (root / figures.REPORT).read_text()
+    assert "0 of 3 rows met; 3 not met (1 not built, 2 outside the limit)" in text
+    assert "| a | n | tt | f | <= 1 u | - (not built: no cells/n/ yet) | - | not built | 0.1.0 |" in text
+
+
+def test_a_cell_listed_as_not_built_must_have_no_folder(tmp_path):
+    rows = _NOT_BUILT + _row("<=", 1).replace('cell = "c"', 'cell = "n"')
+    root = _project(tmp_path, rows, {"x": 0})
+    (root / "cells" / "n").mkdir()
+    with pytest.raises(figures.FiguresError, match=r"n is listed as not built but cells/n/ exists"):
+        figures.evaluate(root)
+    (root / "spec" / "targets.toml").write_text(rows.replace('kind = "comb"\n', ""))
+    with pytest.raises(figures.FiguresError, match=r"\[not_built.n\] lacks kind"):
+        figures.evaluate(root)
+
+
+def test_every_row_names_a_cell_that_exists_or_is_not_built(tmp_path):
+    root = _project(tmp_path, _row("<=", 1).replace('cell = "c"', 'cell = "ghost"'), {"x": 0})
+    with pytest.raises(figures.FiguresError, match=r"row r: cell 'ghost' is not a folder under cells/, not listed in \[not_built\]"):
+        figures.evaluate(root)
+    for subject in ("library", "tool"):
+        root = _project(tmp_path / subject, _row("<=", 1).replace('cell = "c"', f'cell = "{subject}"'), {"x": 0})
+        assert figures.evaluate(root)[0].met
+    root = _project(tmp_path / "b", _row("<=", 1).replace('cell = "c"', 'cell = "blk"'), {"x": 0})
+    (root / "blocks" / "blk").mkdir(parents=True)
+    assert figures.evaluate(root)[0].met
+
+
+_COVERAGE = '[coverage]\nevery = ["drc"]\ncomb = ["dc"]\nlatch = ["function", "mc-ci"]\n'
+
+
+def _covered(tmp_path, cells: dict, rows: str):
+    root = _project(tmp_path, _COVERAGE + rows, {"x": 0})
+    for name, kind in cells.items():
+        (root / "cells" / name).mkdir(parents=True, exist_ok=True)
+        (root / "cells" / name / "spec.toml").write_text(f'name = "{name}"\nkind = "{kind}"\n')
+    return root
+
+
+def _check_row(cell, check):
+    return (_row("<=", 1).replace('id = "r"', f'id = "{check}-{cell}"').replace('cell = "c"', f'cell = "{cell}"')
+            + f'check = "{check}"\n')
+
+
+def test_a_cell_added_without_its_rows_stops_the_list(tmp_path):
+    rows = _check_row("c", "drc") + _check_row("c", "dc")
+    root = _covered(tmp_path, {"c": "comb"}, rows)
+    assert all(v.met for v in figures.evaluate(root))
+    (root / "cells" / "d").mkdir()                  # a latch added with only its DRC row
+    (root / "cells" / "d" / "spec.toml").write_text('name = "d"\nkind = "latch"\n')
+    (root / "spec" / "targets.toml").write_text(_COVERAGE + rows + _check_row("d", "drc"))
+    with pytest.raises(figures.FiguresError, match=r"cell d \(latch\) has no row for check function, mc-ci"):
+        figures.evaluate(root)
+    (root / "spec" / "targets.toml").write_text(_COVERAGE + rows + "".join(_check_row("d", k) for k in ("drc", "function", "mc-ci")))
+    assert len(figures.evaluate(root)) == 5
+    (root / "cells" / "d" / "spec.toml").write_text('name = "d"\nkind = "puf"\n')
+    with pytest.raises(figures.FiguresError, match=r"cell d: kind 'puf' has no \[coverage\] entry"):
+        figures.evaluate(root)
+
+
+def test_a_cell_not_built_needs_its_rows_too(tmp_path):
+    rows = _check_row("c", "drc") + _check_row("c", "dc")
+    root = _covered(tmp_path, {"c": "comb"}, _NOT_BUILT + rows + _check_row("n", "drc"))
+    with pytest.raises(figures.FiguresError, match=r"cell n \(comb\) has no row for check dc"):
+        figures.evaluate(root)
 
 
 def test_reduce_and_ratio(tmp_path):
@@ -101,6 +208,8 @@ def test_families_expand_with_typed_fields(tmp_path):
             'key = "{cell}_{corner}.{name}"\ncommand = "c"\ncells = ["a", "b"]\ncorners = ["tt", "ss"]\n'
             'each = [{ name = "area", limit = 0.4 }]\n')
     root = _project(tmp_path, rows, {"a_tt": {"area": 0.4}, "b_ss": {"area": 0.41}})
+    for cell in ("a", "b"):
+        (root / "cells" / cell).mkdir()
     got = {v.row.id: v.met for v in figures.evaluate(root)}
     assert got == {"area-a-tt": True, "area-a-ss": False, "area-b-tt": False, "area-b-ss": False}
     assert all(v.row.limit == 0.4 for v in figures.evaluate(root))
@@ -135,11 +244,62 @@ def test_the_library_spec_reads_and_names_every_figure_of_the_release():
         assert must in ids, must
 
 
+# The brief's cells not built yet (later work keeps these names).
+BRIEF_NOT_BUILT = {"rtspc_cbits_1", "rtspc_ropuf_1", "rtspc_arb_1", "rtspc_trng_1", "rtspc_glitch_1"}
+
+
+def test_the_library_spec_holds_the_whole_brief():
+    """Every cell folder has its rows (load_spec checks [coverage]); every cell of the brief not
+    built yet is listed, with its rows and its figure rows, and judged not built whatever build/
+    holds."""
+    spec = figures.load_spec(figures.ROOT)
+    kinds = figures.cell_kinds(figures.ROOT)
+    assert set(spec.not_built) == BRIEF_NOT_BUILT - set(kinds)
+    assert not figures.coverage_gaps(spec, {**kinds, **{n: e["kind"] for n, e in spec.not_built.items()}})
+    checks = {(r.cell, r.check) for r in spec.rows}
+    for cell, kind in kinds.items():            # the rows the issue names for every cell folder
+        for check in ("drc", "lvs", "array", "lef", "liberty", "block"):
+            assert (cell, check) in checks, (cell, check)
+        assert (cell, "function") in checks or (cell, "dc") in checks, cell
+        if kind in ("latch", "divider"):
+            assert (cell, "mc-ci") in checks and (cell, "mc-daily") in checks, cell
+    ids = {r.id for r in spec.rows}
+    for must in ("function-cbits_ripple4-ff", "function-cbits_ripple8-ss", "mc-daily-rtspc_cbits_1-ss",
+                 "min-hold-ss-rtspc_cbits_1", "leakage-tt-rtspc_cbits_1", "div2s-fmax-tt", "div2s-fmax-ss",
+                 "div2s-fmax-mc-worst-tt", "div2s-screen-rank", "ropuf-ring-tt", "ropuf-within-sigma",
+                 "ropuf-uniqueness-ci", "ropuf-uniqueness-daily", "ropuf-uniformity", "ropuf-reliability-hot",
+                 "ropuf-reliability-cold", "ropuf-masked-flips", "ropuf-mask-dropped", "ropuf-current-enable low",
+                 "arb-offset-sigma", "arb-offset-mean", "arb-tau", "arb-grant-ss", "arbpuf-uniqueness",
+                 "arbpuf-reliability-cold", "trng-hmin-ff", "trng-health-ss", "trng-conditioned-tt",
+                 "trng-memory-ss", "trng-energy", "trng-rate", "glitch-detect-sustained-60mV-ff",
+                 "glitch-detect-pulse-120mV-500ps-tt", "glitch-false-alarms-ss", "dc-rtspc_nand2_1-ff",
+                 "dc-rails-rtspc_tap-tt", "array-rtspc_div2s_1", "block-uses-rtspc_tiehi", "lef-rtspc_fill_2",
+                 "liberty-rtspc_dff9_1-ff"):
+        assert must in ids, must
+    bands = {r.id: r.limit for r in spec.rows if r.op == "within"}
+    assert bands == {"ropuf-uniqueness-ci": (48.0, 52.0), "ropuf-uniqueness-daily": (48.0, 52.0),
+                     "ropuf-uniformity": (45.0, 55.0), "arb-offset-mean": (-0.5, 0.5), "arbpuf-uniqueness": (47.0, 53.0)}
+    for v in figures.evaluate(figures.ROOT):
+        assert (v.reason == figures.NOT_BUILT) == (v.row.cell in spec.not_built), v.row.id
+    releases = {r.cell: r.release for r in spec.rows if r.cell in BRIEF_NOT_BUILT}
+    assert releases == {"rtspc_cbits_1": "0.1.0", "rtspc_ropuf_1": "0.2.0", "rtspc_arb_1": "0.2.0",
+                        "rtspc_trng_1": "0.2.0", "rtspc_glitch_1": "0.2.0"}
+
+
+def test_views_are_read_by_cell(tmp_path):
+    lef = "MACRO a\n  PIN X\n  END X\n  PIN VDD\n  END VDD\nEND a\nMACRO b\nEND b\n"
+    assert figures._lef_macros(lef) == {"macros": {"a": {"present": 1, "pins": 2}, "b": {"present": 1, "pins": 0}}}
+    lib = ('library (x) {\n  cell (inv) {\n    area : 2;\n    pin (Y) {\n      direction : "output";\n'
+           '      timing () {\n      }\n    }\n  }\n  cell (tie) {\n    pin (HI) {\n      direction : "output";\n    }\n  }\n}\n')
+    cells = figures._liberty_cells(lib)["cells"]
+    assert (cells["inv"]["arcs"], cells["inv"]["present"], cells["tie"]["arcs"]) == (1, 1, 0)
+
+
 def test_figures_stage_writes_the_report_and_prints_the_list(tmp_path):
     root = _project(tmp_path, _row("<=", 1) + _row(">=", 5, "y").replace('id = "r"', 'id = "s"'), {"x": 2, "y": 5})
     verdicts = figures.stage_figures(root)
     text = (root / figures.REPORT).read_text()
-    assert "**1 of 2 rows met; 1 not met.**" in text and "| r | c | tt | f | <= 1 u | 2 | -1 | **no** |" in text
+    assert "**1 of 2 rows met; 1 not met (1 outside the limit).** By release: 0.1.0: 1 of 2 met." in text and "| r | c | tt | f | <= 1 u | 2 | -1 | **no** |" in text
     assert [v.row.id for v in verdicts if not v.met] == ["r"]
 
 
@@ -156,10 +316,13 @@ def _git(root, *args):
                         "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": "/usr/bin:/bin"})
 
 
-def _releasable(tmp_path, value):
-    root = _project(tmp_path, _row("<=", 1) + _row("<=", 1, "later").replace('id = "r"', 'id = "z"')
-                    .replace('release = "0.1.0"', 'release = "0.2.0"'), {"x": value, "later": 5})
-    (root / "cells" / "c").mkdir(parents=True)
+def _releasable(tmp_path, value, later=5, not_built=False):
+    """A scratch git project: row r (0.1.0) holds `value`, row z (0.2.0) `later`, limits <= 1;
+    with not_built, a row n of a cell n listed as not built."""
+    rows = _row("<=", 1) + _row("<=", 1, "later").replace('id = "r"', 'id = "z"').replace('release = "0.1.0"', 'release = "0.2.0"')
+    if not_built:
+        rows = _NOT_BUILT + rows + _row("<=", 1).replace('id = "r"', 'id = "n"').replace('cell = "c"', 'cell = "n"')
+    root = _project(tmp_path, rows, {"x": value, "later": later})
     (root / "cells" / "c" / "spec.toml").write_text('name = "c"\nkind = "comb"\ndescription = "a cell"\n')
     (root / "lib").mkdir()
     (root / "lib" / "c_typ.lib").write_text("library (c_typ) {}\n")
@@ -171,26 +334,52 @@ def _releasable(tmp_path, value):
 
 
 def test_release_refused_while_a_row_is_not_met(tmp_path, monkeypatch):
-    root = _releasable(tmp_path, 2)
-    with pytest.raises(figures.FiguresError, match=r"release 0.1.0 refused: 1 of 1 figures not met \(r\)"):
+    root = _releasable(tmp_path, 2, later=1)
+    with pytest.raises(figures.FiguresError, match=r"release 0.1.0 refused: 1 of 2 rows not met \(1 outside the limit; r\)"):
         figures.release("0.1.0", root)
     assert not (root / "CHANGELOG.md").exists()
 
 
-def test_release_is_cut_when_its_rows_are_met(tmp_path, monkeypatch):
+def _git_identity(monkeypatch):
     for k, v in {"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
                  "GIT_COMMITTER_EMAIL": "t@t"}.items():
         monkeypatch.setenv(k, v)
-    root = _releasable(tmp_path, 1)                  # at the limit: met; the 0.2.0 row does not hold 0.1.0
+
+
+def test_an_unmet_row_of_a_later_release_refuses_an_earlier_one(tmp_path, monkeypatch):
+    """One list: the 0.1.0 row is met, the 0.2.0 row is not, and 0.1.0 is refused."""
+    _git_identity(monkeypatch)
+    root = _releasable(tmp_path, 1)
+    verdicts = {v.row.id: v for v in figures.evaluate(root)}
+    assert verdicts["r"].met and verdicts["r"].row.release == "0.1.0"
+    assert not verdicts["z"].met and verdicts["z"].row.release == "0.2.0"
+    with pytest.raises(figures.FiguresError, match=r"release 0.1.0 refused: 1 of 2 rows not met \(1 outside the limit; z\)"):
+        figures.release("0.1.0", root)
+    assert not (root / "CHANGELOG.md").exists()
+    tags = subprocess.run(["git", "tag"], cwd=root, capture_output=True, text=True).stdout.split()
+    assert tags == []
+
+
+def test_a_release_is_cut_when_every_row_is_met(tmp_path, monkeypatch):
+    _git_identity(monkeypatch)
+    root = _releasable(tmp_path, 1, later=1)          # both at their limits: met
     assert figures.release("0.1.0", root) == "v0.1.0"
     log = (root / "CHANGELOG.md").read_text()
     assert "## 0.1.0" in log and "`c` (comb): a cell" in log and "`c_typ`" in log and "| r | f | <= 1 u | 1 |" in log
+    assert "| z | f | <= 1 u | 1 |" in log             # the whole list, later releases' rows too
     tags = subprocess.run(["git", "tag"], cwd=root, capture_output=True, text=True).stdout.split()
     assert tags == ["v0.1.0"]
     with pytest.raises(figures.FiguresError, match="tag v0.1.0 exists"):
         figures.release("0.1.0", root)
-    with pytest.raises(figures.FiguresError, match=r"release 0.2.0 refused: 1 of 2 figures not met \(z\)"):
-        figures.release("0.2.0", root)
+    with pytest.raises(figures.FiguresError, match="spec/targets.toml has no row for it"):
+        figures.release("0.3.0", root)
+
+
+def test_a_release_is_refused_while_a_cell_is_not_built(tmp_path, monkeypatch):
+    _git_identity(monkeypatch)
+    root = _releasable(tmp_path, 1, later=1, not_built=True)
+    with pytest.raises(figures.FiguresError, match=r"release 0.1.0 refused: 1 of 3 rows not met \(1 not built; n\)"):
+        figures.release("0.1.0", root)
 
 
 def test_release_command_refuses_with_one_line(scratch_project):
@@ -198,7 +387,8 @@ def test_release_command_refuses_with_one_line(scratch_project):
     proc = run_cli("release", "--version", "0.1.0", cwd=scratch_project)
     assert proc.returncode == 2
     lines = [ln for ln in proc.stderr.splitlines() if ln.strip()]
-    assert len(lines) == 1 and "release 0.1.0 refused" in lines[0] and "figures not met" in lines[0], proc.stderr
+    assert len(lines) == 1 and "release 0.1.0 refused" in lines[0] and "rows not met" in lines[0], proc.stderr
+    assert "not built" in lines[0], proc.stderr         # the cells of the brief not built yet hold it too
     assert not (scratch_project / "CHANGELOG.md").exists()
     proc = run_cli("release", "--version", "one", cwd=scratch_project)
     assert proc.returncode == 2 and "is not X.Y.Z" in proc.stderr

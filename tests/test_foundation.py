@@ -26,9 +26,9 @@ def test_kit_drc_zero_everywhere(built):
     drc = json.loads((flow.BUILD / "drc" / "results.json").read_text())
     assert drc["errors"] == 0, drc["by_rule"]
     labels = drc["by_structure"]
-    for name in CELLS:   # every cell was really in the checked layout
-        assert f"{name} alone" in labels and f"{name} between taps" in labels
-    assert "abutment array" in labels
+    for name in CELLS:   # every cell was really in the checked layout, alone, between taps, in the array
+        assert f"{name} alone" in labels and f"{name} between taps" in labels and f"{name} in abutment array" in labels
+    assert drc["array_errors_by_cell"] == {name: 0 for name in CELLS}
 
 
 def test_kit_lvs_every_cell(built):
