@@ -54,9 +54,21 @@ def write_report() -> Path:
              "wrote this file; nothing is typed in.", "", "## Function against the Verilog models", "",
              "| bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) | time (s) |",
              "|---|---|---|---|---|---|---|"]
+    dc = {k: r for k, r in function.items() if "mismatched_states" in r}
     for key, r in sorted(function.items()):
+        if key in dc:
+            continue
         verdict = "match" if not r["mismatched_cycles"] else f"**MISMATCH** at cycles {r['mismatched_cycles']}"
         lines.append(f"| {r['bench']} | {r['corner']} | {r['mhz']} | {r['cycles']} | {verdict} | {r['swing']:.2f} | {r['seconds']} |")
+    lines += ["", "## Cells with no clock: every input state (DC operating point)", "",
+              "Each output against the Verilog model and within 10% of VDD of its rail; the current the supply "
+              "gives in each state (fill and tap cells: the whole test).", "",
+              "| cell | corner | states | result | output levels (V) | supply current (nA) |", "|---|---|---|---|---|---|"]
+    for key, r in sorted(dc.items(), key=lambda kv: (kv[1]["cell"], ["tt", "ss", "ff"].index(kv[1]["corner"]))):
+        verdict = "match" if not r["mismatched_states"] else f"**WRONG** in states {r['mismatched_states']}"
+        levels = "; ".join(" ".join(f"{p} {v:.3f}" for p, v in lv.items()) for lv in r["levels"] if lv) or "-"
+        lines.append(f"| {r['cell']} | {r['corner']} | {', '.join(r['states'])} | {verdict} | {levels} | "
+                     f"{', '.join(f'{i:.3g}' for i in r['supply_na'])} |")
     for corner in sorted({r["corner"] for r in measured.values()}, key=["tt", "ss", "ff"].index):
         ref = measured.get(f"{REFERENCE}_{corner}")
         lines += ["", f"## Metrics at {corner} (ratios to {REFERENCE})", "",

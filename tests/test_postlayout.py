@@ -1,8 +1,9 @@
-"""Post-layout: extraction keeps every pin and node, and the extracted TSPC cells
-match their Verilog models at the typical and the slow corner."""
+"""Post-layout: extraction keeps every pin and node, the extracted TSPC cells match their
+Verilog models at the typical and the slow corner, and every cell with no clock holds its
+function (and its rails apart) in every input state."""
 import pytest
 
-from resize_tspc import flow, function, netlist, pex
+from resize_tspc import figures, flow, function, netlist, pex
 
 
 def test_every_cell_extracted_with_its_pins(extracted):
@@ -21,6 +22,21 @@ def test_extracted_cell_matches_verilog(simulated, bench, corner):
     result = simulated[f"{bench}_{corner}"]
     assert result["cycles"] >= 16
     assert result["mismatched_cycles"] == [], result
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_cells_with_no_clock_in_every_input_state(simulated, corner):
+    rows = {r.id: r for r in figures.load_rows(figures.ROOT / figures.SPEC)}
+    dc_cells = [n for n in flow.cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
+    assert len(dc_cells) == 11
+    for name in dc_cells:
+        inputs, outputs, _ = function.dc_states(name)
+        result = simulated[f"dc_{name}_{corner}"]
+        assert len(result["states"]) == 2 ** len(inputs), name
+        assert result["mismatched_states"] == [], (name, result)
+        if not outputs:               # fill and tap: the current between the rails, against its row
+            row = rows[f"dc-rails-{name}-{corner}"]
+            assert result["supply_na_max"] <= row.limit, (name, result)
 
 
 def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
