@@ -286,6 +286,17 @@ def test_the_library_spec_holds_the_whole_brief():
                         "rtspc_trng_1": "0.2.0", "rtspc_glitch_1": "0.2.0"}
 
 
+def test_a_cell_folder_added_to_the_library_without_rows_stops_figures(scratch_project):
+    """The project as a user has it: a new inverter folder with no rows is one line, exit 2."""
+    import shutil
+    new = scratch_project / "cells" / "rtspc_inv_2"
+    shutil.copytree(scratch_project / "cells" / "rtspc_inv_1", new)
+    proc = run_cli("figures", cwd=scratch_project)
+    lines = [ln for ln in proc.stderr.splitlines() if ln.strip()]
+    assert proc.returncode == 2 and len(lines) == 1, proc.stderr
+    assert "cell rtspc_inv_2 (comb) has no row for check drc, lvs, array, lef, liberty, block, dc, leakage" in lines[0]
+
+
 def test_views_are_read_by_cell(tmp_path):
     lef = "MACRO a\n  PIN X\n  END X\n  PIN VDD\n  END VDD\nEND a\nMACRO b\nEND b\n"
     assert figures._lef_macros(lef) == {"macros": {"a": {"present": 1, "pins": 2}, "b": {"present": 1, "pins": 0}}}

@@ -41,10 +41,10 @@ Each stage reads the previous stage's files in `build/` and writes its own. Run 
 | make | stage(s) | writes |
 |---|---|---|
 | `make cells` | `cells` | `build/gds/` (one GDS per cell and the library) |
-| `make drc` / `lvs` / `xor` | `drc`, `lvs`, `xor` | `build/<stage>/results.json` (kit DRC: each cell alone, between taps, abutment array; kit LVS; XOR against kit cells) |
+| `make drc` / `lvs` / `xor` | `drc`, `lvs`, `xor` | `build/<stage>/results.json` (kit DRC: each cell alone, between taps, and its row of the abutment array; kit LVS; XOR against kit cells) |
 | `make report` | `report` | `reports/cells.md`, `reports/abutment.png` |
-| `make pex` | `pex` | `build/pex/` (every cell and `sg13g2_dfrbp_1`) |
-| `make sim` | `sim`, then `measure postlayout` | `build/sim/function.json`: extracted cells against their Verilog models, tt, ss and ff |
+| `make pex` | `pex` | `build/pex/` (every cell, fill and tap too, and `sg13g2_dfrbp_1`) |
+| `make sim` | `sim`, then `measure postlayout` | `build/sim/function.json`: extracted cells against their Verilog models, tt, ss and ff (clocked cells: the function benches; cells with no clock: every input state at its DC operating point, outputs within 10% of their rail, and the supply current) |
 | `make measure` | `measure [--corner C] [--no-setup-hold]` | `build/sim/measure.json`: tt, ss and ff (or the corners given), beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, setup/hold of D (unless `--no-setup-hold`, as the tests run it), and the lowest holding clock at ss for every clocked cell |
 | `make postlayout` | `postlayout` | `reports/postlayout.md` and its plots |
 | `make mc [MC_SAMPLES=N]` | `mc` | `build/mc/results.json`, `reports/montecarlo.md`, `reports/mc_<cell>.png`, and `reports/montecarlo.json` |
@@ -101,23 +101,39 @@ then `make cells drc lvs pex sim`. `sizing-report` rewrites `reports/sizing.md` 
 
 ## The figures list and the release gate
 
-`spec/targets.toml` holds every target the library must meet, one `[[row]]` per figure: `id`,
-`cell`, `corner`, `figure`, the `limit` with `op` (`<=`, `>=`, `==`) and `unit`, the results
-file (`source`) and `key` its value is read from, the `command` that measures it, and the
-`release` it belongs to. A row may stand for a family expanded over `cells`, `corners` and
-`each`; `reduce` (max, min, sum, count) takes one value from a list or table; `per_source` +
-`per_key` make it a ratio to a reference (for example `sg13g2_dfrbp_1`); `when` states the
-conditions the measurement must have been made under (samples, cores); a results file that lists
-the hashes of its inputs is stale once one changes (rules: `resize_tspc/figures.py`).
+`spec/targets.toml` holds every target of the brief, one `[[row]]` per figure: `id`, `cell`,
+`corner`, `figure`, the `limit` with `op` and `unit`, the results file (`source`) and `key` its
+value is read from, the `command` that measures it, the `release` it belongs to, and `check` (the
+kind of check it is: `drc`, `lvs`, `array`, `function`, `dc`, `mc-ci`, ...). `op` is `<=`, `>=`,
+`==`, or `within` with `limit = [low, high]` (a band, both ends met). A row may stand for a
+family expanded over `cells`, `corners` and `each`; `reduce` (max, min, sum, count) takes one
+value from a list or table; `per_source` + `per_key` make it a ratio to a reference (for example
+`sg13g2_dfrbp_1`); `when` states the conditions the measurement must have been made under
+(samples, cores); a results file that lists the hashes of its inputs is stale once one changes
+(rules: `resize_tspc/figures.py`).
 
-- `make figures` judges every row on the latest results, writes `reports/figures.md` (every
-  row with its measured value and margin) and prints the rows not met. A missing, stale or
-  wrongly-conditioned result is never met.
+The list holds the whole brief, built or not:
+
+- `[not_built.<cell>]` names each cell of the brief that has no folder yet (`rtspc_cbits_1`,
+  `rtspc_ropuf_1`, `rtspc_arb_1`, `rtspc_trng_1`, `rtspc_glitch_1`) with its kind. Its rows are
+  listed as **not built** and are never met, whatever `build/` holds. Once `cells/<cell>/`
+  exists, remove the entry: `make figures` refuses a cell that is both.
+- `[coverage]` says which checks every cell needs by its kind (every cell: DRC, LVS, abutment
+  array, LEF, Liberty, block; clocked cells: function benches, Monte Carlo at CI and daily size,
+  lowest holding clock, leakage; cells with no clock: the DC bench). A cell folder, or a cell not
+  built, without a row for each stops `make figures` with one line naming the cell and the
+  checks; so does a row whose `cell` is neither a cell folder, a cell not built, a block under
+  `blocks/`, `library` nor `tool`.
+- `make figures` judges every row on the latest results, writes `reports/figures.md` (every row
+  with its measured value, margin and release, and a count by reason and by release) and prints
+  the rows not met, each with its reason: `outside the limit`, `missing`, `stale`, `other
+  conditions`, or `not built` (listed last).
 - CI prints the list at the end of every run under the heading `== Figures not yet met ==`. It
   is the only place a shortfall may live: no test is skipped or marked xfail.
-- `make release VERSION=X.Y.Z` refuses with one line while a row of that release (or of an
-  earlier one) is not met. Otherwise it writes the `CHANGELOG.md` entry (cells, corners,
-  figures), commits it with `reports/figures.md` and tags `vX.Y.Z`.
+- `make release VERSION=X.Y.Z` refuses with one line while **any** row, of any release, is not
+  met: one list, so a release leaves nothing of the brief behind (`release` on a row says which
+  release its figure was promised for). Otherwise it writes the `CHANGELOG.md` entry (cells,
+  corners, every figure), commits it with `reports/figures.md` and tags `vX.Y.Z`.
 
 ## CI
 
@@ -147,6 +163,12 @@ prints its time); `.venv/bin/python -m resize_tspc.cireport build/ci.log` turns 
 | `rtspc_tiehi`, `rtspc_tielo` | tie | Tie-high, tie-low. |
 | `rtspc_fill_1`, `rtspc_fill_2` | fill | Filler, one / two sites: continues rails and guard bands. |
 | `rtspc_tap` | tap | Guard-band end and tap cell: closes both tie bands at row ends (tap policy in docs/row.md). |
+
+Not built yet (each is in the figures list as "not built", with every row the brief asks of it):
+`rtspc_cbits_1` (ripple-counter bit from the split-output divider, release 0.1.0), and for release
+0.2.0 `rtspc_ropuf_1` (ring-oscillator PUF stage with enable), `rtspc_arb_1` (arbiter latch),
+`rtspc_trng_1` (metastable-latch random-bit cell) and `rtspc_glitch_1` (supply-glitch tamper
+sensor), with the PUF, arbiter-PUF, entropy and glitch-detection figures.
 
 Figures: `reports/figures.md` (the rows not met come first); post-layout tables: `reports/postlayout.md`; Monte Carlo:
 `reports/montecarlo.md`; sizing: `reports/sizing.md`; Liberty headlines: `reports/views.md`.

@@ -368,6 +368,35 @@ in the log) and returns any other failure as it is.
   schematic, cell spec and bench: a resized cell's daily rows become "stale", never met, until
   `make mc` runs again.
 
+## The whole brief in the list
+
+- The list was only as long as the cells that existed, so it could have been empty with half
+  the brief missing. Now `spec/targets.toml` names the brief's cells not built yet
+  (`[not_built]`, with their kinds) and carries every row the brief asks of them: kit DRC alone
+  and between taps, LVS, their row of the abutment array, function at tt and ss (the counter bit
+  in 4- and 8-bit chains and at ff), Monte Carlo at CI and daily size for the clocked ones, LEF,
+  a Liberty cell at each corner, placement in the block, worst-state leakage; and the figure
+  rows of the split-output divider's sizing and of the PUF, arbiter, random-bit and glitch
+  cells. Their limits are the ones the lab set from probes; their `source`/`key` name where the
+  bench that is still to be built will write (for example `build/puf/results.json`,
+  `build/trng/results.json`): later work may move them, but a row is never met while its cell
+  has no folder.
+- `release` on a row says when its figure was promised, no more: `make release` used to ignore
+  every row of a later release, so 0.1.0 could have been cut with 0.2.0's cells absent. It now
+  refuses while any row is not met.
+- `[coverage]` is the rule "every cell has its rows" as data, by kind. Rows say which check they
+  are (`check`), so the rule does not depend on how ids are spelled.
+- Cells with no clock had no function row. Their DC bench takes the operating point of the
+  extracted cell in every input state (an `op` per state; a transient read after 2 ns gave
+  supply currents of either sign that had not settled) and compares each output with the
+  Verilog model within 10% of its rail. Fill and tap cells have no output: their test is the
+  current between the rails (<= 1 nA), for which the flow now extracts them too (kpex gives two
+  capacitors each). A Metal1 bar across a fill cell's rails extracts as 2.55 Ohm, and the row
+  fails (tests/test_dc_bench.py).
+- The abutment array is now one check structure per row (cell A beside every B, both
+  orientations), so an error there is charged to a cell and each cell has its own array row; the
+  library row sums them.
+
 ## Noticed and left alone
 
 - `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
@@ -388,3 +417,8 @@ in the log) and returns any other failure as it is.
   that period (`spice.TimestepTooSmall`); the bisection then gives the committed value. The order
   itself was not pinned down. `measure.min_hold_mhz` still counts any simulator failure as not
   holding, broader than its comment (timestep too small); narrowing it was not tried.
+- The DC bench's operating-point supply current of `rtspc_inv_1` at tt (40.7 and 54.1 pW) agrees
+  with its Liberty leakage (40.5 and 53.3 pW), but `rtspc_nand2_1`'s state A&!B is 38.3 pW at
+  its operating point and 71.7 pW in the Liberty (read from a transient at 1 us; !A&!B 47.2 vs
+  52.8). The Liberty's leakage is characterised before its stacked node has settled; left for
+  the verification bench and the characteriser's fixes.
