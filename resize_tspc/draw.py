@@ -252,11 +252,18 @@ def no_aslr() -> list[str]:
     return []
 
 
+# glibc picks AVX-512 variants of its routines where the CPU has them, and lclayout drew
+# rtspc_cbit_1 otherwise on such a host (same seed, same attempt); with them off the host draws
+# the layout of the hosts without AVX-512 that lib/ was made on.
+NO_AVX512 = "glibc.cpu.hwcaps=-AVX512F,-AVX512DQ,-AVX512VL,-AVX512BW,-AVX512CD"
+
+
 def lclayout_env(seed: int) -> dict[str, str]:
     """A fixed environment for lclayout: with addresses not randomised, its layout still
     followed the size of the caller's environment (pytest's, make's, the shell's), which
-    moves where objects land and so the order of its address-hashed sets."""
-    return {"PATH": "/usr/local/bin:/usr/bin:/bin", "LANG": "C.UTF-8",
+    moves where objects land and so the order of its address-hashed sets; and the CPU's
+    AVX-512 (NO_AVX512)."""
+    return {"PATH": "/usr/local/bin:/usr/bin:/bin", "LANG": "C.UTF-8", "GLIBC_TUNABLES": NO_AVX512,
             "PYTHONHASHSEED": str(seed), "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
 
 

@@ -99,6 +99,13 @@ and CDL are written from the kit into `build/pex/ref/`, never into git.
   machine (lclayout gave `rtspc_dff9_1` another layout).
 - A proper fix belongs in lclayout (sets ordered by address); not attempted here.
 
+
+- The CPU matters too. On a host with AVX-512 (Xeon, 2.60 GHz) lclayout drew `rtspc_cbit_1`
+  otherwise than the committed LEF (same attempt, hierarchical/seed1; other Metal1 on CLK and
+  inner nets), and so the LEF test and three Liberty tests failed. Redrawing it with
+  `GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX512F,...` gave the committed macro again; turning off
+  numpy's AVX-512 dispatch alone did not. glibc's AVX-512 routines are now off in lclayout's
+  environment (`draw.NO_AVX512`). A host without AVX2 was not tried.
 ## The sizing loop
 
 How it works:
