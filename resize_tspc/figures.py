@@ -18,7 +18,7 @@ cell, built or not, has a row for each check its kind needs (`[coverage]`, match
 `check`). One list: a release is refused while any row, of any release, is not met.
 
   figures -> reports/figures.md, and the rows not met on standard output
-  release -> CHANGELOG.md entry and a git tag, refused while a row of the release is not met
+  release -> CHANGELOG.md entry and a git tag, refused while any row of the list is not met
 """
 from __future__ import annotations
 
@@ -89,7 +89,7 @@ class Verdict:
 class Spec:
     rows: list[Row]
     not_built: dict[str, dict]          # cell -> {kind, what}
-    coverage: dict[str, list[str]]      # kind (or "every") -> checks; "a|b" is either
+    coverage: dict[str, list[str]]      # kind (or "every") -> the checks it needs
 
 
 # --- the spec ------------------------------------------------------------------------------
@@ -238,7 +238,7 @@ def coverage_gaps(spec: Spec, kinds: dict[str, str]) -> list[str]:
             gaps.append(f"cell {cell}: kind '{kind}' has no [coverage] entry")
             continue
         needs = list(spec.coverage.get("every", [])) + list(spec.coverage[kind])
-        lacking = [need for need in needs if not set(need.split("|")) & have[cell]]
+        lacking = [need for need in needs if need not in have[cell]]
         if lacking:
             gaps.append(f"cell {cell} ({kind}) has no row for check {', '.join(lacking)}")
     return gaps
