@@ -105,7 +105,7 @@ block: setup
 .PHONY: figures release
 figures: setup
 	$(RTSPC) figures
-# make release VERSION=X.Y.Z: refused while a row of that release is not met;
+# make release VERSION=X.Y.Z: refused while any row of the list (of any release) is not met;
 # otherwise writes the CHANGELOG.md entry, commits it with reports/figures.md and tags vX.Y.Z.
 release: setup
 	$(RTSPC) release --version "$(VERSION)"
