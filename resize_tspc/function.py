@@ -177,11 +177,17 @@ def run_verilog(bench: Bench, initial: list[int], freq_mhz: float, run_dir: Path
         lines.append(f"    #{t_ps - previous} $display(\"%b\", {{{', '.join(bench.outputs)}}});")
         previous = t_ps
     lines += ["    $finish;", "  end", "endmodule", ""]
+    return _icarus(lines, bench.cells, run_dir, bench.name)
+
+
+def _icarus(lines: list[str], cells: list[str], run_dir: Path, name: str) -> list[list[int]]:
+    """Icarus on a testbench and the cells' models: each line of output bits it displays
+    (x or z as -1)."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    tb = run_dir / f"{bench.name}_tb.v"
+    tb = run_dir / f"{name}_tb.v"
     tb.write_text("\n".join(lines))
-    models = [str(CELLS_DIR / c / f"{c}.v") for c in sorted(set(bench.cells))]
-    exe = run_dir / f"{bench.name}.vvp"
+    models = [str(CELLS_DIR / c / f"{c}.v") for c in sorted(set(cells))]
+    exe = run_dir / f"{name}.vvp"
     subprocess.run(["iverilog", "-o", str(exe), str(tb), *models], check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True).stdout
     rows = [l.strip() for l in out.splitlines() if re.fullmatch(r"[01xz]+", l.strip())]
@@ -259,15 +265,7 @@ def run_dc_verilog(cell: str, states: list[dict[str, int]], run_dir: Path) -> li
         lines += [f"    {p} = {v};" for p, v in state.items()]
         lines.append(f"    #1000 $display(\"%b\", {{{', '.join(outputs)}}});")
     lines += ["    $finish;", "  end", "endmodule", ""]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    tb = run_dir / f"dc_{cell}_tb.v"
-    tb.write_text("\n".join(lines))
-    exe = run_dir / f"dc_{cell}.vvp"
-    subprocess.run(["iverilog", "-o", str(exe), str(tb), str(CELLS_DIR / cell / f"{cell}.v")],
-                   check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True).stdout
-    rows = [l.strip() for l in out.splitlines() if re.fullmatch(r"[01xz]+", l.strip())]
-    return [{p: int(c) if c in "01" else -1 for p, c in zip(outputs, row)} for row in rows]
+    return [dict(zip(outputs, row)) for row in _icarus(lines, [cell], run_dir, f"dc_{cell}")]
 
 
 def compare_dc(cell: str, corner: str, netlist: Path, run_dir: Path) -> dict:
