@@ -17,6 +17,8 @@ CI = re.compile(r"^\[ci\] (.+) in (\d+) s$")
 # "=== 3 passed in 1.2s ===" (default) or "3 passed in 1.2s (0:00:01)" (pytest -q)
 SUMMARY = re.compile(r"^=*\s*(\d+ (?:passed|failed).*?) in ([\d.]+)s")
 SLOW = re.compile(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)")
+# pytest's per-run folder (/tmp/pytest-of-<user>/pytest-<n>/...): the report names it, not the machine's path
+PYTEST_TMP = re.compile(r"\S*/pytest-of-[^/\s]+/pytest-\d+/")
 
 
 def parse(log: str) -> dict:
@@ -24,7 +26,7 @@ def parse(log: str) -> dict:
     for line in log.splitlines():
         line = line.strip()
         if m := STAGE.match(line):
-            out["stages"].append((m.group(1), int(m.group(2)), int(m.group(3))))
+            out["stages"].append((PYTEST_TMP.sub("<pytest tmp>/", m.group(1)), int(m.group(2)), int(m.group(3))))
         elif m := CI.match(line):
             out["ci"].append((m.group(1), int(m.group(2))))
         elif m := SUMMARY.match(line):

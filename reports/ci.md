@@ -18,12 +18,12 @@ Result: **209 passed**
 | cells | 2 | 0 |
 | lvs --cell rtspc_nosuch_1 | 2 | 0 |
 | cells --cell rtspc_toowide_1 | 2 | 0 |
-| mc --samples 100 --seed 1 --report-dir /tmp/pytest-of-root/pytest-14/mc_report0 | 0 | 241 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_0/r --corner typical | 2 | 0 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_1/r --corner ss --spread global | 2 | 0 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 0 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 0 |
-| mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_missing_extracted_netlist0/r | 2 | 0 |
+| mc --samples 100 --seed 1 --report-dir <pytest tmp>/mc_report0 | 0 | 241 |
+| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_0/r --corner typical | 2 | 0 |
+| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_1/r --corner ss --spread global | 2 | 0 |
+| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 0 |
+| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 0 |
+| mc --samples 2 --report-dir <pytest tmp>/test_missing_extracted_netlist0/r | 2 | 0 |
 | sim | 2 | 16 |
 | measure --corner tt --corner ss --no-setup-hold | 0 | 171 |
 | size --cell rtspc_nope_1 | 2 | 0 |
