@@ -75,10 +75,8 @@ def build_check_layout(library_gds: Path, out_gds: Path, topname: str = "RTSPC_C
         x = end + GAP
     y += H + GAP
     # 2. abutment array: row per cell A: taps at the ends; A beside every B in
-    #    both orientations; rows stacked in pairs that share a rail (odd rows flipped)
-    y_array = y
-    x_end = 0.0
-    #    (each row is a structure of its own, so an error is charged to the cell A of its row)
+    #    both orientations; rows stacked in pairs that share a rail (odd rows flipped);
+    #    each row is a structure of its own, so an error is charged to the cell A of its row
     for k, a in enumerate(names):
         row = [tap]
         for b in names:
@@ -86,7 +84,6 @@ def build_check_layout(library_gds: Path, out_gds: Path, topname: str = "RTSPC_C
         row.append(tap)
         end = _place_row(top, row, 0.0, y, k % 2 == 1)
         structures.append(Structure(f"{a} {ARRAY_ROW}", db.DBox(0, y, end, y + H)))
-        x_end = max(x_end, end)
         y += H
     layout.write(str(out_gds), _only_tree(layout, top))
     return structures

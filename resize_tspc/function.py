@@ -6,8 +6,8 @@ next clock edge) and compared bit by bit. The dynamic TSPC cells power up in
 an unknown state, so the Verilog state is set to what ngspice shows before the
 first clock edge.
 
-Cells with no clock (comb, tie, fill, tap) take the DC bench instead: every input
-state held until settled, each output against the model and within RAIL_TOLERANCE
+Cells with no clock (comb, tie, fill, tap) take the DC bench instead: the operating
+point in every input state, each output against the model and within RAIL_TOLERANCE
 of its rail (a restoring gate), and the current the supply gives in each state
 (for fill and tap cells, which have no output, that current is the whole test).
 """
