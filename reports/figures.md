@@ -378,8 +378,8 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | liberty-rtspc_tielo-ss | rtspc_tielo | ss | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | liberty-rtspc_tielo-ff | rtspc_tielo | ff | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | sizing-top-choice | rtspc_dff9n_1 | tt | screen's top choice below the best confirmed candidate of the same screen (max clock rate) | <= 10 % | 6.1 | 3.9 | yes | 0.1.0 | `python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
-| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | 209.4 | 90.6 | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
-| ci-time | tool | - | CI (set-up and every test) on 2 cores | <= 3600 s | 1432 | 2168 | yes | 0.1.0 | `bash .ci/run` |
+| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | 175.6 | 124.4 | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
+| ci-time | tool | - | CI (set-up and every test) on 2 cores | <= 3600 s | 1499 | 2101 | yes | 0.1.0 | `bash .ci/run` |
 | block-route-violations | tspc_demo | - | detailed-route violations | == 0 violations | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-drc | tspc_demo | - | kit DRC errors of the merged GDS | == 0 errors | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-lvs | tspc_demo | - | kit LVS of the merged GDS | == PASS | PASS | - | yes | 0.1.0 | `make block` |
