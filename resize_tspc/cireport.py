@@ -17,7 +17,7 @@ CI = re.compile(r"^\[ci\] (.+) in (\d+) s$")
 # "=== 3 passed in 1.2s ===" (default) or "3 passed in 1.2s (0:00:01)" (pytest -q)
 SUMMARY = re.compile(r"^=*\s*(\d+ (?:passed|failed).*?) in ([\d.]+)s")
 SLOW = re.compile(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)")
-# pytest's per-run folder (/tmp/pytest-of-<user>/pytest-<n>/...): the report names it, not the machine's path
+# pytest's per-run folder (<temp dir>/pytest-of-<user>/pytest-<n>/...): the report names it, not the machine's path
 PYTEST_TMP = re.compile(r"\S*/pytest-of-[^/\s]+/pytest-\d+/")
 
 

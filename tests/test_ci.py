@@ -42,12 +42,14 @@ def test_a_missing_kit_stops_with_one_line(tmp_path):
 
 def test_the_ci_report_names_no_temporary_folder(tmp_path):
     """A stage run in pytest's folder is reported with that folder named, not the machine's path."""
+    import tempfile
     from resize_tspc import cireport
     log = tmp_path / "ci.log"
+    run_folder = f"{tempfile.gettempdir()}/pytest-of-root/pytest-14"     # where pytest puts its folders
     log.write_text("[ci] set-up done in 60 s\n"
-                   "[stage] mc --samples 2 --report-dir /tmp/pytest-of-root/pytest-14/test_bad_0/r --corner ss: exit 2 in 0 s\n"
+                   f"[stage] mc --samples 2 --report-dir {run_folder}/test_bad_0/r --corner ss: exit 2 in 0 s\n"
                    "[stage] cells drc: exit 0 in 104 s\n"
                    "209 passed in 1373.08s (0:22:53)\n")
     text = cireport.write(log, "2 cores", tmp_path / "ci.md").read_text()
     assert "| mc --samples 2 --report-dir <pytest tmp>/test_bad_0/r --corner ss | 2 | 0 |" in text
-    assert "/tmp/" not in text and "| cells drc | 0 | 104 |" in text
+    assert run_folder not in text and "| cells drc | 0 | 104 |" in text
