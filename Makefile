@@ -15,8 +15,81 @@ export PDK := ihp-sg13g2
 
 .PHONY: all setup refs cells drc lvs xor report check test clean
 
-# The main job: build every cell from source and verify it in the kit's DRC and LVS.
-all: setup cells drc lvs xor report
+# --- the daily run --------------------------------------------------------------------------------
+# `make all`: every stage that feeds the figures list, in dependency order, each rerun only when
+# its inputs changed (a stamp per stage in build/stamp/), and the list printed at the end.
+# Stages run with --keep-going: a design finding (DRC errors, a bench that mismatches) goes to
+# the list instead of stopping the run. Exit 0 unless a stage crashed or a row that the
+# committed reports/figures.md shows as met is not met now (the rows are named).
+STAMP       := build/stamp
+CODE        := pyproject.toml $(wildcard resize_tspc/*.py resize_tspc/data/*)   # a change to the tool reruns every stage
+CELL_SRC    := $(wildcard cells/*/*)
+BENCHES     := $(wildcard sim/*)
+BLOCK_SRC   := $(wildcard blocks/*.tcl blocks/*/*)
+DAILY_RUN   := $(RTSPC) --keep-going
+MC_DAILY    := 1000                                  # samples per cell and corner: the daily rows ask >= 1000
+SIZE_CELL   := rtspc_dff9n_1                         # the sizing loop whose time and top choice are rows
+# the loop-time row is a limit on 2 cores: the daily run gives the loop the first two it may use
+TWO_CORES   := $(shell python3 -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0))[:2])))')
+DAILY       := cells drc lvs xor report pex sim measure postlayout mc lef liberty size block figures
+step         = @echo "== make all: $(1) (stage $(2) of $(words $(DAILY)))"
+
+all: setup $(STAMP)/figures
+	@cat build/figures.txt
+
+$(STAMP)/cells: $(CODE) $(CELL_SRC) $(LCLAYOUT_PY)
+	$(call step,cells,1)
+	$(DAILY_RUN) cells
+	@mkdir -p $(@D) && touch $@
+$(STAMP)/drc: $(STAMP)/cells
+	$(call step,drc,2)
+	$(DAILY_RUN) drc && touch $@
+$(STAMP)/lvs: $(STAMP)/cells
+	$(call step,lvs,3)
+	$(DAILY_RUN) lvs && touch $@
+$(STAMP)/xor: $(STAMP)/cells
+	$(call step,xor,4)
+	$(DAILY_RUN) xor && touch $@
+$(STAMP)/report: $(STAMP)/drc $(STAMP)/lvs
+	$(call step,report,5)
+	$(DAILY_RUN) report && touch $@
+$(STAMP)/pex: $(STAMP)/cells $(KPEX)
+	$(call step,pex,6)
+	$(DAILY_RUN) pex && touch $@
+$(STAMP)/sim: $(STAMP)/pex $(BENCHES)
+	$(call step,sim,7)
+	$(DAILY_RUN) sim && touch $@
+$(STAMP)/measure: $(STAMP)/pex $(BENCHES)
+	$(call step,measure,8)
+	$(DAILY_RUN) measure && touch $@
+$(STAMP)/postlayout: $(STAMP)/sim $(STAMP)/measure
+	$(call step,postlayout,9)
+	$(DAILY_RUN) postlayout && touch $@
+$(STAMP)/mc: $(STAMP)/pex $(BENCHES)
+	$(call step,mc,10)
+	$(DAILY_RUN) mc --samples $(MC_DAILY) && touch $@
+$(STAMP)/lef: $(STAMP)/cells
+	$(call step,lef,11)
+	$(DAILY_RUN) lef && touch $@
+$(STAMP)/liberty: $(STAMP)/pex $(BENCHES)
+	$(call step,liberty,12)
+	$(DAILY_RUN) liberty && touch $@
+# its report goes to build/: reports/sizing.md is the record of the sizing studies (make size)
+$(STAMP)/size: $(STAMP)/pex $(BENCHES)
+	$(call step,size,13)
+	taskset -c $(TWO_CORES) $(DAILY_RUN) size --cell $(SIZE_CELL) --k 4 --report-dir build/sizing && touch $@
+$(STAMP)/block: $(STAMP)/lef $(STAMP)/liberty $(BLOCK_SRC)
+	$(call step,block,14)
+	$(DAILY_RUN) block && touch $@
+# the list: judged against the committed reports/figures.md; printed at the end of every `make all`
+$(STAMP)/figures: $(foreach s,$(filter-out figures,$(DAILY)),$(STAMP)/$(s)) spec/targets.toml $(wildcard reports/ci.json)
+	$(call step,figures,15)
+	@$(DAILY_RUN) figures > build/figures.txt || { cat build/figures.txt; exit 1; }
+	@touch $@
+
+# `make check`: the quick path (draw, kit DRC and LVS, XOR, the cells report), a few minutes.
+check: setup
+	$(RTSPC) cells drc lvs xor report
 
 setup: $(VENV)/.installed $(LCLAYOUT_PY) $(KPEX)
 
@@ -43,13 +116,13 @@ refs:
 cells drc lvs xor report: setup
 	$(RTSPC) $@
 
-check: cells drc lvs xor
-
 test: setup
 	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
 
+# build/, and the one file runs leave outside the project: the link to lclayout's venv in /tmp
 clean:
 	rm -rf build
+	test ! -x $(PYTHON) || $(PYTHON) -c 'from resize_tspc import draw; draw.lclayout_link().unlink(missing_ok=True)'
 
 # Post-layout: extraction, function against the Verilog models, metrics, report.
 .PHONY: kpex pex sim measure postlayout

@@ -311,5 +311,5 @@ def stage_block(name: str = DEFAULT_BLOCK, lef: Path = LEF, libs: dict[str, Path
             faults.append(f"{corner}: {r['unconstrained_endpoints']} unconstrained endpoints, "
                           f"{r['unclocked_registers']} unclocked registers")
     if faults:
-        raise BlockError(f"block {name}: " + "; ".join(faults))
+        raise flow.Finding(f"block {name}: " + "; ".join(faults))
     return result

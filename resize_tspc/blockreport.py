@@ -3,11 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import tech
-from . import flow
-from .flow import ROOT
-
-REPORTS = ROOT / "reports"
+from . import files, flow, tech
 
 
 def write_png(gds: Path, out: Path, width_px: int = 1400) -> Path:
@@ -63,14 +59,13 @@ def write(name: str, r: dict, gds: Path) -> Path:
     for corner, t in r["timing"].items():
         if t["critical_path"]:
             lines += ["", f"Worst setup path at {corner}:", "", "```", t["critical_path"], "```"]
-    lines += ["", "## Run time per step (s)", "",
-              f"One run on {flow.cores()} cores of a machine shared with other jobs (times are pessimistic).", "",
-              "| step | s |", "|---|---|"]
-    lines += [f"| openroad: {k} | {v:.1f} |" for k, v in steps.items()]
-    lines += [f"| {k} | {v:.1f} |" for k, v in r["step_s"].items()]
-    lines += ["", "![routed block](block.png)", ""]
-    REPORTS.mkdir(exist_ok=True)
-    write_png(gds, REPORTS / "block.png")
-    out = REPORTS / "block.md"
-    out.write_text("\n".join(lines))
-    return out
+    times = ["# Block run time per step (s)", "", f"One run on {flow.cores()} cores.", "", "| step | s |", "|---|---|"]
+    times += [f"| openroad: {k} | {v:.1f} |" for k, v in steps.items()]
+    times += [f"| {k} | {v:.1f} |" for k, v in r["step_s"].items()]
+    files.write_text(files.times_dir() / "block.md", "\n".join(times) + "\n")
+    lines += ["", f"Run time per step: {files.times_dir().relative_to(flow.ROOT)}/block.md (not committed: it "
+              "changes from run to run).", "", "![routed block](block.png)", ""]
+    reports = files.reports_dir()
+    reports.mkdir(parents=True, exist_ok=True)
+    write_png(gds, reports / "block.png")
+    return files.write_text(reports / "block.md", "\n".join(lines))

@@ -218,6 +218,14 @@ def lclayout_venv() -> Path:
 LCLAYOUT_LINK_LEN = 25    # characters: the length of the venvs/lclayout path the library was drawn from
 
 
+def lclayout_link() -> Path:
+    """The fixed-length link to this clone's lclayout venv: the one file a run leaves outside
+    the project (several runs share it); `make clean` removes it."""
+    link = Path("/tmp") / f"rtspc-lcl-{hashlib.sha1(str(lclayout_venv()).encode()).hexdigest()[:10]}"
+    assert len(str(link)) == LCLAYOUT_LINK_LEN
+    return link
+
+
 def lclayout_command() -> list[str]:
     """lclayout's interpreter and script, reached through a link whose path has one length.
 
@@ -231,8 +239,7 @@ def lclayout_command() -> list[str]:
     venv = lclayout_venv()
     if not (venv / "bin" / "lclayout").is_file():
         raise DrawError(f"lclayout: {venv / 'bin' / 'lclayout'} not found: run 'make setup'")
-    link = Path("/tmp") / f"rtspc-lcl-{hashlib.sha1(str(venv).encode()).hexdigest()[:10]}"
-    assert len(str(link)) == LCLAYOUT_LINK_LEN
+    link = lclayout_link()
     if not (link.is_symlink() and os.readlink(link) == str(venv)):
         # made aside (a name of this process and thread: the library draws in threads), then swapped in whole
         tmp = link.with_name(f"{link.name}.{os.getpid()}.{threading.get_ident()}")

@@ -17,7 +17,8 @@ a cell that exists, a cell not built, a block under blocks/, or `library` or `to
 cell, built or not, has a row for each check its kind needs (`[coverage]`, matched by a row's
 `check`). One list: a release is refused while any row, of any release, is not met.
 
-  figures -> reports/figures.md, and the rows not met on standard output
+  figures -> reports/figures.md, build/figures.json, and the rows not met on standard output;
+             a Regression when a row the committed reports/figures.md shows as met is not met now
   release -> CHANGELOG.md entry and a git tag, refused while any row of the list is not met
 """
 from __future__ import annotations
@@ -39,6 +40,8 @@ from . import files
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = Path("spec") / "targets.toml"
 REPORT = Path("reports") / "figures.md"
+RECORD = Path("build") / "figures.json"     # every verdict with its value, run times included
+RUN_TIME_UNIT = "s"     # a run time: per-run noise, so its value stays out of the committed report
 CHANGELOG = Path("CHANGELOG.md")
 HEADING = "== Figures not yet met =="      # CI prints the list under this line, every run
 OPS = ("<=", ">=", "==", "within")     # within: limit = [low, high], both ends met
@@ -53,6 +56,10 @@ VERSION = re.compile(r"^\d+\.\d+\.\d+$")
 
 class FiguresError(RuntimeError):
     """A spec that cannot be read, or a release that may not be cut; one line for the user."""
+
+
+class Regression(RuntimeError):
+    """Rows the committed reports/figures.md shows as met that are not met now."""
 
 
 @dataclass(frozen=True)
@@ -445,10 +452,17 @@ def limit_text(r: Row) -> str:
     return f"{r.op} {_fmt(r.limit)} {r.unit}".rstrip()
 
 
-def unmet_line(v: Verdict) -> str:
+def is_run_time(r: Row) -> bool:
+    return r.unit == RUN_TIME_UNIT
+
+
+def unmet_line(v: Verdict, stable: bool = False) -> str:
+    """One row of the list; `stable` (the committed report) leaves a run time's value out."""
     r = v.row
     where = f"{r.cell}, {r.corner}" if r.corner != "-" else r.cell
     got = f"measured {_fmt(v.measured)}" if v.measured is not None else v.why
+    if stable and v.measured is not None and is_run_time(r):
+        got = f"measured a run time outside the limit (value in {RECORD})"
     return f"{r.id}: {r.figure} ({where}): {got}; limit {limit_text(r)} [{v.reason}]"
 
 
@@ -477,27 +491,81 @@ def write_report(verdicts: list[Verdict], path: Path) -> Path:
              "Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.toml` and the "
              "results files each row names. A row whose result is missing, stale or measured under other "
              "conditions is not met, and a row of a cell not built yet is never met. Margin: how far inside "
-             "the limit (negative: outside), in the row's unit. No release is cut while any row, of any "
-             "release, is not met.",
+             "the limit (negative: outside), in the row's unit. Run times (unit s) show only their verdict "
+             f"here: a rerun with the same inputs leaves this file as it was; their values are in {RECORD}. "
+             "No release is cut while any row, of any release, is not met.",
              "", _tally(verdicts), "",
              "## Not met", ""]
-    lines += [f"- {unmet_line(v)}" for v in unmet] or ["(none)"]
+    lines += [f"- {unmet_line(v, stable=True)}" for v in unmet] or ["(none)"]
     lines += ["", "## Every row", "",
               "| id | cell | corner | figure | limit | measured | margin | met | release | measured by |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for v in verdicts:
         r = v.row
         got = _fmt(v.measured) if v.measured is not None else f"- ({v.why})"
-        met = "yes" if v.met else "not built" if v.reason == NOT_BUILT else "**no**"
+        margin = _fmt(v.margin)
+        if is_run_time(r) and v.measured is not None:
+            got, margin = "(run time)", "-"
         lines.append(f"| {r.id} | {r.cell} | {r.corner} | {r.figure} | {limit_text(r)} | {got} | "
-                     f"{_fmt(v.margin)} | {met} | {r.release} | `{r.command}` |")
+                     f"{margin} | {_met_text(v)} | {r.release} | `{r.command}` |")
     return files.write_text(path, "\n".join(lines) + "\n")
 
 
-def stage_figures(root: Path = ROOT, report: Path | None = None) -> list[Verdict]:
-    """Judge every row, write the report, print the rows not met under the fixed heading."""
+def _met_text(v: Verdict) -> str:
+    return "yes" if v.met else "not built" if v.reason == NOT_BUILT else "**no**"
+
+
+def write_record(verdicts: list[Verdict], path: Path) -> Path:
+    """build/figures.json: every verdict with its measured value (run times too)."""
+    return files.write_json(path, {v.row.id: {"met": v.met, "measured": v.measured, "margin": v.margin,
+                                              "reason": v.reason, "why": v.why} for v in verdicts})
+
+
+# --- the baseline: the committed report ----------------------------------------------------
+
+def met_rows(report_text: str) -> set[str]:
+    """The ids a figures report shows as met (its "Every row" table)."""
+    met, in_table = set(), False
+    for line in report_text.splitlines():
+        if line.startswith("## "):
+            in_table = line.strip() == "## Every row"
+            continue
+        cells = [c.strip() for c in line.split("|")]
+        if in_table and len(cells) >= 12 and cells[1] not in ("id", "") and not set(cells[1]) <= set("-"):
+            if cells[-4] == "yes":
+                met.add(cells[1])
+    return met
+
+
+def committed_report(root: Path) -> tuple[str | None, str]:
+    """reports/figures.md as committed at HEAD (text, where from); the file on disk when the
+    tree is not a git checkout or the file is not committed; None when there is neither."""
+    proc = _git(root, "show", f"HEAD:{REPORT.as_posix()}")
+    if proc.returncode == 0:
+        return proc.stdout, f"{REPORT} at HEAD"
+    path = root / REPORT
+    return (path.read_text(), str(REPORT)) if path.is_file() else (None, "no baseline")
+
+
+def regressions(verdicts: list[Verdict], baseline_text: str) -> list[Verdict]:
+    """Rows met in the baseline and not met now (a row already in its list is not one)."""
+    was_met = met_rows(baseline_text)
+    return [v for v in verdicts if not v.met and v.row.id in was_met]
+
+
+def stage_figures(root: Path = ROOT, report: Path | None = None, baseline: Path | None = None) -> list[Verdict]:
+    """Judge every row, write the report and build/figures.json, print the rows not met under
+    the fixed heading; then raise Regression if a row the baseline (the committed report, read
+    before it is rewritten) shows as met is not met now."""
+    if baseline is not None:
+        if not baseline.is_file():
+            raise FiguresError(f"baseline {baseline} not found")
+        base_text, base_name = baseline.read_text(), str(baseline)
+    else:
+        base_text, base_name = committed_report(root)
     verdicts = evaluate(root)
     path = write_report(verdicts, report or root / REPORT)
+    write_record(verdicts, root / RECORD)
     unmet = the_list(verdicts)
     print(f"[figures] {_tally(verdicts).replace('**', '')} Report {path}")
     print(HEADING)
@@ -505,6 +573,15 @@ def stage_figures(root: Path = ROOT, report: Path | None = None) -> list[Verdict
         print(unmet_line(v))
     if not unmet:
         print("(none)")
+    if base_text is None:
+        print("[figures] no committed reports/figures.md to compare with: no regression check")
+        return verdicts
+    worse = regressions(verdicts, base_text)
+    print(f"[figures] against {base_name}: " + (f"{len(worse)} row(s) met there are not met now"
+                                                  if worse else "no row met there is unmet now"))
+    if worse:
+        raise Regression(f"{len(worse)} row(s) met in {base_name} are not met now: "
+                         + "; ".join(f"{v.row.id} ({v.reason})" for v in worse))
     return verdicts
 
 
@@ -537,18 +614,39 @@ def release(version: str, root: Path = ROOT, today: datetime.date | None = None)
     tag = f"v{version}"
     if _git(root, "rev-parse", "-q", "--verify", f"refs/tags/{tag}").returncode == 0:
         raise FiguresError(f"release {version} refused: tag {tag} exists")
-    if _git(root, "status", "--porcelain", "--untracked-files=no").stdout.strip():
-        raise FiguresError(f"release {version} refused: the work tree has uncommitted changes")
+    outputs, sources = _changed_files(root)
+    if sources:
+        raise FiguresError(f"release {version} refused: uncommitted changes to sources, commit or undo them first: "
+                           f"{', '.join(sources[:6])}{', ...' if len(sources) > 6 else ''}")
     entry = _changelog_entry(version, root, verdicts, today or datetime.date.today())
     path = root / CHANGELOG
     earlier = path.read_text().partition("\n")[2].strip() if path.exists() else ""
     files.write_text(path, "# Changelog\n\n" + entry + (f"\n{earlier}\n" if earlier else ""))
-    for args in (("add", str(CHANGELOG), str(REPORT)), ("commit", "-q", "-m", f"Release {version}"),
+    for args in (("add", str(CHANGELOG), str(REPORT), *outputs), ("commit", "-q", "-m", f"Release {version}"),
                  ("tag", "-a", tag, "-m", f"resize-tspc {version}")):
         proc = _git(root, *args)
         if proc.returncode:
             raise FiguresError(f"release {version}: git {args[0]} failed: {proc.stderr.strip().splitlines()[-1:]}")
     return tag
+
+
+GENERATED = ("reports/", "lib/")     # what the flow rewrites: a release commits them with its tag
+
+
+def _changed_files(root: Path) -> tuple[list[str], list[str]]:
+    """Uncommitted changes as (the flow's outputs under reports/ and lib/, everything else
+    tracked). Untracked files count only under reports/ and lib/ (a new plot)."""
+    proc = _git(root, "status", "--porcelain", "--untracked-files=all")
+    if proc.returncode:
+        raise FiguresError(f"release refused: {root} is not a git work tree")
+    outputs, sources = [], []
+    for line in proc.stdout.splitlines():
+        state, path = line[:2], line[3:].split(" -> ")[-1]
+        if path.startswith(GENERATED):
+            outputs.append(path)
+        elif state != "??":
+            sources.append(path)
+    return outputs, sources
 
 
 def _changelog_entry(version: str, root: Path, verdicts: list[Verdict], today: datetime.date) -> str:

@@ -25,7 +25,13 @@ LIBRARY_GDS = GDS_DIR / "rtspc.gds"
 
 
 class StageError(RuntimeError):
-    """A stage that ran and found the design wrong."""
+    """A stage that cannot run: an input missing, a name unknown."""
+
+
+class Finding(StageError):
+    """A stage that ran to its end, wrote its results and found the design wrong (DRC errors,
+    an LVS mismatch, a bench that differs). With --keep-going the run goes on and the figures
+    list judges it."""
 
 
 def cores() -> int:
@@ -104,7 +110,7 @@ def stage_drc() -> dict:
             print(f"[drc] {label}: {rules}")
     print(f"[drc] {result.errors} errors in {summary['seconds']} s")
     if result.errors:
-        raise StageError(f"kit DRC: {result.errors} errors {result.by_rule}")
+        raise Finding(f"kit DRC: {result.errors} errors {result.by_rule}")
     return summary
 
 
@@ -135,7 +141,7 @@ def stage_lvs(selected: list[str] | None = None) -> dict:
     files.write_json(path, results)
     failed = [n for n in names if results[n]["status"] != "PASS"]
     if failed:
-        raise StageError(f"kit LVS failed for {', '.join(failed)}")
+        raise Finding(f"kit LVS failed for {', '.join(failed)}")
     return results
 
 
@@ -145,7 +151,7 @@ def stage_xor() -> dict:
     files.write_json(BUILD / "xor" / "results.json", {"equal_pairs": pairs})
     print(f"[xor] Activ/GatPoly/Metal1 equal to a kit cell: {pairs or 'none'}")
     if pairs:
-        raise StageError(f"cells equal to kit cells: {pairs}")
+        raise Finding(f"cells equal to kit cells: {pairs}")
     return {"equal_pairs": pairs}
 
 
@@ -265,7 +271,7 @@ def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
     files.write_json(BUILD / "sim" / "function.json", results)
     bad = [k for k, r in results.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
     if bad:
-        raise StageError(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
+        raise Finding(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
     return results
 
 
@@ -394,5 +400,5 @@ def stage_liberty(corners: list[str] | None = None, out_dir: Path | None = None,
         print(f"[liberty] {path.name}: {len(names)} cells in {time.monotonic() - start:.0f} s", flush=True)
         written.append(path)
     if out_dir is None:
-        print(liberty.write_report(BUILD, names, ROOT / "reports" / "views.md"), flush=True)
+        print(liberty.write_report(BUILD, names, files.reports_dir() / "views.md"), flush=True)
     return written

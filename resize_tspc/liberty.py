@@ -316,7 +316,7 @@ def write_report(build: Path, cells: list[str], path: Path) -> Path:
             continue
         lines += [f"## {LIB_NAMES[corner]}", "",
                   "| cell | arc | delay (ps) | transition (ps) | setup / hold (ps) | min period (ns) | "
-                  "max clock period (us) | leakage (pW) | ngspice (s) |", "|---|---|---|---|---|---|---|---|---|"]
+                  "max clock period (us) | leakage (pW) |", "|---|---|---|---|---|---|---|---|"]
         for cell in cells:
             f = folder / f"{cell}.json"
             if not f.is_file():
@@ -329,11 +329,11 @@ def write_report(build: Path, cells: list[str], path: Path) -> Path:
             leak = t.get("leak_seq") or t.get("leak_comb")
             mean_leak = sum(v for _, v in leak) / len(leak)
             if arc is None:
-                lines.append(f"| {cell} | - | - | - | - | - | - | {mean_leak:.1f} | {res['seconds']:.0f} |")
+                lines.append(f"| {cell} | - | - | - | - | - | - | {mean_leak:.1f} |")
                 continue
             tb = arc["tables"]
             if len(tb["cell_rise"]) < 2 or len(tb["cell_rise"][0]) < 2:
-                lines.append(f"| {cell} | table cut (see Liberty) | - | - | - | - | - | {mean_leak:.1f} | - |")
+                lines.append(f"| {cell} | table cut (see Liberty) | - | - | - | - | - | {mean_leak:.1f} |")
                 continue
             name = "CLK->out" if "clk_q" in t else f"{arc['related']}->out"
             d = f"{tb['cell_rise'][1][1] * 1e3:.1f} / {tb['cell_fall'][1][1] * 1e3:.1f}"
@@ -348,8 +348,7 @@ def write_report(build: Path, cells: list[str], path: Path) -> Path:
                 cs = sorted(k for k in t if k.startswith("mpw/high/"))
                 mp = t[cs[0]] + t[cs[0].replace("high", "low")]
                 lim = (f"{max(mp, t.get('min_period', 0.0)):.3f}", f"{t['max_period'] / 1e3:.0f}")
-            lines.append(f"| {cell} | {name} | {d} | {tr} | {sh} | {lim[0]} | {lim[1]} | {mean_leak:.1f} | "
-                         f"{res['seconds']:.0f} |")
+            lines.append(f"| {cell} | {name} | {d} | {tr} | {sh} | {lim[0]} | {lim[1]} | {mean_leak:.1f} |")
         lines.append("")
     gaps = "".join(f"; `{c}` at {k} ({why})" for c, ks in KNOWN_BROKEN.items() for k, why in ks.items())
     lines += [f"Not characterised: fill and tap cells (no devices){gaps}.", ""]

@@ -1,16 +1,11 @@
 """reports/montecarlo.md and a clk-to-Q histogram per cell, from one Monte Carlo run."""
 from __future__ import annotations
 
-import datetime
 import json
-
-from . import files
-
 from pathlib import Path
 
+from . import files
 from .flow import ROOT
-
-REPORTS = ROOT / "reports"
 SHOWN_SEEDS = 20          # failing seeds listed per cell and corner (all are in build/mc/results.json)
 
 
@@ -57,18 +52,18 @@ def write_record(data: dict, report_dir: Path | None = None) -> Path:
     """montecarlo.json beside the report: each mismatch group's counts, its run seed and the
     hashes of its inputs, merged into the groups an earlier run recorded (a one-cell rerun
     keeps the others). The figures list reads the daily rows from it."""
-    path = Path(report_dir or REPORTS) / RECORD
+    path = Path(report_dir or files.reports_dir()) / RECORD
     old = json.loads(path.read_text()).get("groups", {}) if path.exists() else {}
     meta = data["meta"]
     new = {key: {**{f: g[f] for f in RECORD_FIELDS}, "seed": meta["seed"], "spread": meta["spread"],
-                 "date": datetime.date.today().isoformat(), "inputs": record_inputs(g["cell"])}
+                 "inputs": record_inputs(g["cell"])}
            for key, g in data["groups"].items()}
     files.write_json(path, {"groups": dict(sorted({**old, **new}.items()))})
     return path
 
 
 def write_report(data: dict, report_dir: Path | None = None) -> Path:
-    out = Path(report_dir or REPORTS)
+    out = Path(report_dir or files.reports_dir())
     out.mkdir(parents=True, exist_ok=True)
     meta, groups = data["meta"], data["groups"]
     section = "mos_<corner>_mismatch" if meta["spread"] == "mismatch" else "mos_<corner>_stat"
@@ -132,7 +127,7 @@ def write_report(data: dict, report_dir: Path | None = None) -> Path:
                              + (f" and {more} more in build/mc/results.json" if more > 0 else ""))
                 lines.append(f"  - first: {shown[0]['reason']}")
         lines.append("")
-    lines += ["## Speed", "",
+    speed = ["# Monte Carlo run time", "",
               f"{meta['samples_per_core_second']} samples per second per core (all runs, nominal included, over "
               f"the summed wall time of the batches); {meta.get('samples_per_cpu_second', '-')} samples per CPU-second of "
               f"ngspice ({_f(meta.get('cpu_seconds'), 0)} s CPU: the cost on idle cores); {meta['wall_seconds']:.0f} s wall on "
@@ -140,10 +135,11 @@ def write_report(data: dict, report_dir: Path | None = None) -> Path:
               + f". Transient step {meta['tstep_ps']:.0f} ps; many samples per ngspice process "
               "(`setseed`, `mc_source`, `tran`, `wrdata` per sample; `mc_source` re-reads the netlist, about 0.1 s). "
               "The machine was shared with other jobs: the wall-time figures are pessimistic.", ""]
-    lines += ["| cell | corner | ngspice CPU s | per sample s |", "|---|---|---|---|"]
+    speed += ["| cell | corner | ngspice CPU s | per sample s |", "|---|---|---|---|"]
     for g in groups.values():
-        lines.append(f"| {g['cell']} | {g['corner']} | {_f(g.get('cpu_seconds'), 0)} | {_f(g['cpu_seconds'] / (g['samples'] + 1) if g.get('cpu_seconds') else None, 2)} |")
-    lines.append("")
+        speed.append(f"| {g['cell']} | {g['corner']} | {_f(g.get('cpu_seconds'), 0)} | {_f(g['cpu_seconds'] / (g['samples'] + 1) if g.get('cpu_seconds') else None, 2)} |")
+    files.write_text(files.times_dir() / "montecarlo.md", "\n".join(speed) + "\n")
+    lines += [f"Run time: {files.times_dir().relative_to(ROOT)}/montecarlo.md (not committed: it changes from run to run).", ""]
     cells = sorted({g["cell"] for g in groups.values()})
     for cell in cells:
         png = out / f"mc_{cell}.png"

@@ -505,5 +505,5 @@ def stage_mc(cells: list[str] | None = None, corners: list[str] | None = None, s
     print(f"[mc] {n} runs in {wall:.0f} s wall, {meta['samples_per_core_second']} samples per core-second, "
           f"{cpu:.0f} s ngspice CPU ({meta['samples_per_cpu_second']} samples per CPU-second)")
     if bad:
-        raise flow.StageError(f"Monte Carlo samples failed or crashed in {', '.join(bad)}")
+        raise flow.Finding(f"Monte Carlo samples failed or crashed in {', '.join(bad)}")
     return data

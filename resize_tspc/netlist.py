@@ -125,7 +125,11 @@ def _mos(words: list[str], where: str) -> Mos:
     bulk = "VSS" if model == tech.NMOS else "VDD"
     if b != bulk:
         raise NetlistError(f"{where}: {model} bulk must be {bulk}, not {b}")
-    return Mos(name, d, g, s, b, model, _length_um(params["w"], where), _length_um(params["l"], where))
+    w, l = _length_um(params["w"], where), _length_um(params["l"], where)
+    problems = tech.device_rule_problems(w, l)
+    if problems:      # refused here, before any drawing: the kit's DRC would find it minutes later
+        raise NetlistError(f"{where}: {name}: {'; '.join(problems)}")
+    return Mos(name, d, g, s, b, model, w, l)
 
 
 def _write(cell: Cell, prefix: str = "", model=lambda m: m.model) -> str:

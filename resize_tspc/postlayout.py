@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow
-from .flow import BUILD, GDS_DIR, PEX_DIR, REFERENCE, ROOT, StageError
-
-REPORTS = ROOT / "reports"
+from . import files, flow
+from .flow import BUILD, GDS_DIR, PEX_DIR, REFERENCE, StageError
 
 
 def _load(path: Path) -> dict:
@@ -52,14 +50,14 @@ def write_report() -> Path:
     lines = ["# Post-layout results (extracted with klayout-pex 2.5D RC, ngspice, kit models)", "",
              "Regenerate: `make pex sim` (or `python3 -m resize_tspc pex sim measure postlayout`). Every figure below comes from the run that "
              "wrote this file; nothing is typed in.", "", "## Function against the Verilog models", "",
-             "| bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) | time (s) |",
-             "|---|---|---|---|---|---|---|"]
+             "| bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) |",
+             "|---|---|---|---|---|---|"]
     dc = {k: r for k, r in function.items() if "mismatched_states" in r}
     for key, r in sorted(function.items()):
         if key in dc:
             continue
         verdict = "match" if not r["mismatched_cycles"] else f"**MISMATCH** at cycles {r['mismatched_cycles']}"
-        lines.append(f"| {r['bench']} | {r['corner']} | {r['mhz']} | {r['cycles']} | {verdict} | {r['swing']:.2f} | {r['seconds']} |")
+        lines.append(f"| {r['bench']} | {r['corner']} | {r['mhz']} | {r['cycles']} | {verdict} | {r['swing']:.2f} |")
     lines += ["", "## Cells with no clock: every input state (DC operating point)", "",
               "Each output against the Verilog model and within 10% of VDD of its rail; the current the supply "
               "gives in each state (fill and tap cells: the whole test).", "",
@@ -119,14 +117,14 @@ def write_report() -> Path:
         flag = " **over 10%**" if diff > 0.10 else ""
         lines.append(f"| {r['cell']} | {_fmt(k['rise'])} / {_fmt(k['fall'])} | {_fmt(m['rise'])} / {_fmt(m['fall'])} "
                      f"| {diff * 100:.1f}%{flag} |")
-    lines += _run_times(pex, function, measured)
-    lines += ["", "![4-bit ripple counter](counter_tt.png)", "", "![delay vs load](delay_vs_load.png)", ""]
-    REPORTS.mkdir(exist_ok=True)
+    lines += ["", f"Run times of the steps: {files.times_dir().relative_to(flow.ROOT)}/postlayout.md "
+              "(not committed: they change from run to run).",
+              "", "![4-bit ripple counter](counter_tt.png)", "", "![delay vs load](delay_vs_load.png)", ""]
+    files.write_text(files.times_dir() / "postlayout.md", "\n".join(_run_times(pex, function, measured)) + "\n")
+    files.reports_dir().mkdir(parents=True, exist_ok=True)
     _plot_counter()
     _plot_delay(measured)
-    out = REPORTS / "postlayout.md"
-    out.write_text("\n".join(lines))
-    return out
+    return files.write_text(files.reports_dir() / "postlayout.md", "\n".join(lines))
 
 
 MEASURE_BENCHES = ("delay", "energy", "leakage", "setup_hold", "setup_hold_pushout", "fmax", "min_hold", "magic")
@@ -134,7 +132,7 @@ MEASURE_BENCHES = ("delay", "energy", "leakage", "setup_hold", "setup_hold_pusho
 
 def _run_times(pex: dict, function: dict, measured: dict) -> list[str]:
     """Wall seconds of every step, as the run that wrote the results timed them."""
-    lines = ["", "## Run time", "",
+    lines = ["# Post-layout run times", "",
              "Wall seconds as this run measured them (parallel jobs share the machine's cores, so a "
              "loaded machine shows longer times).", "",
              "Extraction (klayout-pex 2.5D RC, pins and open-node check included):", "",
@@ -171,7 +169,7 @@ def _plot_counter() -> None:
     axes[-1].set_xlabel("time (ns)")
     fig.suptitle("4-bit ripple counter of extracted rtspc_cbit_1, tt, 1.2 V, 25 C")
     fig.tight_layout()
-    fig.savefig(REPORTS / "counter_tt.png", dpi=90)
+    fig.savefig(files.reports_dir() / "counter_tt.png", dpi=90)
     plt.close(fig)
 
 
@@ -191,5 +189,5 @@ def _plot_delay(measured: dict) -> None:
     ax.set_title("Delay vs load, tt, 20 ps clock edges")
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(REPORTS / "delay_vs_load.png", dpi=90)
+    fig.savefig(files.reports_dir() / "delay_vs_load.png", dpi=90)
     plt.close(fig)

@@ -47,7 +47,7 @@ DRAW_FIRST = ((False, 2), (True, 1))   # the spec's placer first (smt): it drew 
 
 def contacted_min_width() -> float:
     """Narrowest device whose drain and source hold a contact: Cnt.a + 2 Cnt.c (Act.a alone is narrower)."""
-    return tech.snap(tech.band_height_min(1))
+    return tech.contacted_width()
 
 
 class SizingError(ValueError):

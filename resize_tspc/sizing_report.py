@@ -12,7 +12,6 @@ from pathlib import Path
 
 from . import files, flow, tech
 
-REPORT = flow.ROOT / "reports" / "sizing.md"
 TSPC = ("rtspc_dff9n_1", "rtspc_dff9_1", "rtspc_cbit_1", "rtspc_div2_1", "rtspc_div2s_1")
 
 
@@ -105,7 +104,8 @@ def _miss(value, target, higher_is_better: bool) -> str:
     return f"missed: {100 * (value / target - 1):.0f}% over"
 
 
-def write_report(path: Path = REPORT) -> Path:
+def write_report(path: Path | None = None) -> Path:
+    path = path or files.reports_dir() / "sizing.md"
     runs = load_runs()
     ref_area = reference_area()
     lines = ["# Sizing loop (Elmore screen, lclayout, kit DRC/LVS, klayout-pex, ngspice)", "",
@@ -183,8 +183,16 @@ def write_report(path: Path = REPORT) -> Path:
         if slow:
             lines += ["Slowest predicted state transition (what limits the clock in the model): "
                       + "; ".join(slow) + ".", ""]
-    # -------------------------------------------------------------- run time --
-    lines += ["## Run time", "",
+    lines += _targets(runs, ref_area)
+    lines += [f"Run times (screen, candidates, the whole loop, and the one-loop time limit): "
+              f"{files.times_dir().relative_to(flow.ROOT)}/sizing.md, not committed (they change from run to run).", ""]
+    files.write_text(files.times_dir() / "sizing.md", "\n".join(_run_times(runs)) + "\n")
+    return files.write_text(path, "\n".join(lines) + "\n")
+
+
+def _run_times(runs: list[dict]) -> list[str]:
+    lines = ["# Sizing run times", ""]
+    lines += [
               "| cell | run | cores | screen (s) | candidates, in parallel (s) | then unsized + dfrbp_1 (s) | whole loop (s) | "
               "per candidate: draw / DRC / LVS / pex / sim (s) |", "|---|---|---|---|---|---|---|---|"]
     for run in runs:
@@ -200,8 +208,28 @@ def write_report(path: Path = REPORT) -> Path:
               "a run that found them kept spent no time on them) (the target modes measure the "
               "unsized cell first: the screen's frequency is calibrated on it, so their screen time includes "
               "it). The machine was shared with other jobs, so the times are pessimistic.", ""]
-    lines += _targets(runs, ref_area)
-    return files.write_text(path, "\n".join(lines) + "\n")
+    loop_s = target("sizing-loop-time")
+    # one loop is one screen and its K >= 4 candidates: runs with later rounds are several loops
+    one = [r for r in runs if r["cores"] <= 2 and r["goal"]["k"] >= 4 and r["goal"]["rounds"] == 1]
+    lines += ["| target | measured | result | run |", "|---|---|---|---|"]
+    for r in one:
+        t = r["times_s"]["loop"]
+        lines.append(f"| one loop (screen + K={r['goal']['k']}) <= {loop_s:g} s on 2 cores | {t:.0f} s | "
+                     f"{_miss(t, loop_s, False)} | {r['goal']['cell']} {_run_name(r)} |")
+    ok = [(r, c) for r in runs for c in r["candidates"] if c["ok"]]
+    times = [c["seconds"] for _, c in ok]
+    if times:
+        def med(k):
+            v = sorted(t.get(k, 0) for t in times)
+            return v[len(v) // 2]
+        lines += ["", f"Per confirmed candidate (median over {len(times)}): draw {med('draw'):.0f} s, "
+                  f"kit DRC {med('drc'):.0f} s, LVS {med('lvs'):.0f} s, kpex {med('pex'):.0f} s, ngspice "
+                  f"{med('sim'):.0f} s; K = 4 on 2 cores is two waves of these plus the unsized cell and "
+                  "dfrbp_1 (one-minute load average at the end of each run: "
+                  + ", ".join(f"{r['load_average']}" for r in runs if "load_average" in r)
+                  + f" on {os.cpu_count()} cores)."]
+    return lines + [""]
+
 
 
 @functools.cache
@@ -233,8 +261,7 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     out = ["## Sizing runs against the library's targets (limits from spec/targets.toml; measured after "
            "extraction, beside sg13g2_dfrbp_1 in the same run)", "",
            "| target | measured | result | run |", "|---|---|---|---|"]
-    div_tt, div_ss, top_gap, loop_s = (target("div2-fmax-tt"), target("div2-fmax-ss"), target("sizing-top-choice"),
-                                       target("sizing-loop-time"))
+    div_tt, div_ss, top_gap = target("div2-fmax-tt"), target("div2-fmax-ss"), target("sizing-top-choice")
     lt = latch_targets()
 
     def best_of(cell, mode=None):
@@ -297,12 +324,6 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
                       "met" if gap <= top_gap else f"missed by {gap - top_gap:.1f} points")
             out.append(f"| screen's top choice within {top_gap:g}% of the best confirmed | {_top_text(r, rnd, t)} | "
                        f"{result} | {r['goal']['cell']} {_run_name(r)} |")
-    # one loop is one screen and its K >= 4 candidates: runs with later rounds are several loops
-    one = [r for r in runs if r["cores"] <= 2 and r["goal"]["k"] >= 4 and r["goal"]["rounds"] == 1]
-    for r in one:
-        t = r["times_s"]["loop"]
-        out.append(f"| one loop (screen + K={r['goal']['k']}) <= {loop_s:g} s on 2 cores | {t:.0f} s | "
-                   f"{_miss(t, loop_s, False)} | {r['goal']['cell']} {_run_name(r)} |")
     out.append("")
     out += _why(runs, ref_area, [row for row in out if "| missed" in row])
     return out
@@ -389,16 +410,5 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
                    f"({'; '.join(sorted({c['failed'].split(':')[0] for c in failed})) or 'none'}); "
                    "the switch-level model cannot see its known defect (each clocked pass device loses a "
                    "threshold), so the screen believes it divides.")
-    times = [c["seconds"] for _, c in ok]
-    if times:
-        def med(k):
-            v = sorted(t.get(k, 0) for t in times)
-            return v[len(v) // 2]
-        out.append(f"- **Loop time.** Per confirmed candidate (median over {len(times)}): draw {med('draw'):.0f} s, "
-                   f"kit DRC {med('drc'):.0f} s, LVS {med('lvs'):.0f} s, kpex {med('pex'):.0f} s, ngspice "
-                   f"{med('sim'):.0f} s; K = 4 on 2 cores is two waves of these plus the unsized cell and "
-                   "dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of "
-                   "each run: " + ", ".join(f"{r['load_average']}" for r in runs if "load_average" in r)
-                   + f" on {os.cpu_count()} cores).")
     out.append("")
     return out

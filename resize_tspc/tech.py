@@ -118,6 +118,28 @@ def band_height_min(contact_rows: int = 2) -> float:
     return n * rule("Cnt_a") + (n - 1) * rule("Cnt_b") + 2 * rule("Cnt_c")
 
 
+def contacted_width() -> float:
+    """Narrowest device whose drain and source hold a contact: Cnt.a + 2 Cnt.c (Act.a alone is
+    narrower, but lclayout draws every diffusion with its contacts)."""
+    return snap(band_height_min(1))
+
+
+def device_rule_problems(w: float, l: float) -> list[str]:
+    """Why a device of W x L um breaks a kit rule or cannot be drawn (empty when it is fine):
+    each reason names the value and the rule, in the kit's own rule names."""
+    problems = []
+    if l < rule("Gat_a") - 1e-9:
+        problems.append(f"L={l:g} um is below the kit's minimum gate length (Gat.a = {rule('Gat_a'):g} um)")
+    elif abs(l - GATE_LENGTH) > 1e-9:
+        problems.append(f"L={l:g} um: lclayout draws every gate at {GATE_LENGTH:g} um (Gat.a)")
+    if w < rule("Act_a") - 1e-9:
+        problems.append(f"W={w:g} um is below the kit's minimum Activ width (Act.a = {rule('Act_a'):g} um)")
+    elif w < contacted_width() - 1e-9:
+        problems.append(f"W={w:g} um is narrower than a contacted diffusion (Cnt.a + 2 Cnt.c = "
+                        f"{contacted_width():g} um), which lclayout cannot draw")
+    return problems
+
+
 def snap(value: float) -> float:
     """Round to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 6)

@@ -1,7 +1,9 @@
 import json
+import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -15,8 +17,15 @@ _config = None     # for pytest's terminal reporter, which can write past the ca
 
 
 def pytest_configure(config):
+    """The runs of a test session write their reports into a folder of their own, so a test
+    run leaves the committed reports/ as it found them (the stages read RTSPC_REPORTS)."""
     global _config
     _config = config
+    os.environ["RTSPC_REPORTS"] = tempfile.mkdtemp(prefix="rtspc-reports-")
+
+
+def pytest_unconfigure(config):
+    shutil.rmtree(os.environ.pop("RTSPC_REPORTS", ""), ignore_errors=True)
 
 
 def run_cli(*args, env=None, cwd=ROOT):
@@ -55,8 +64,10 @@ def extracted(built):
 def scratch_project(tmp_path):
     """A copy of the sources (no build) to break things in, never the real tree."""
     dst = tmp_path / "proj"
-    shutil.copytree(ROOT, dst, ignore=shutil.ignore_patterns("build", "venvs", ".git", "__pycache__", "*.egg-info"))
-    (dst / "venvs").symlink_to(ROOT / "venvs")
+    shutil.copytree(ROOT, dst, ignore=shutil.ignore_patterns("build", "venvs", ".venv", ".git", "__pycache__",
+                                                             "*.egg-info"))
+    (dst / "venvs").symlink_to(ROOT / "venvs")      # the environments are shared, never copied
+    (dst / ".venv").symlink_to(ROOT / ".venv")
     return dst
 
 

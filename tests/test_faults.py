@@ -36,7 +36,7 @@ def test_fault_caught_by_named_check(planted, fault):
 
 
 def test_every_fault_reported(planted):
-    text = faults.REPORT.read_text()
+    text = faults.report_path().read_text()
     for key, (title, _) in faults.FAULTS.items():
         assert title in text
     assert set(planted) == set(faults.FAULTS)

@@ -386,6 +386,27 @@ def test_a_release_is_cut_when_every_row_is_met(tmp_path, monkeypatch):
         figures.release("0.3.0", root)
 
 
+def test_a_release_after_a_daily_run_commits_the_reports_it_rewrote(tmp_path, monkeypatch):
+    """The daily run rewrote a report and a view: the release commits them with its tag; a
+    changed source refuses it in one line naming the file."""
+    _git_identity(monkeypatch)
+    root = _releasable(tmp_path, 1, later=1)
+    (root / "reports").mkdir()
+    (root / "reports" / "new_plot.png").write_bytes(b"png")
+    (root / "lib" / "c_typ.lib").write_text("library (c_typ) { /* regenerated */ }\n")
+    (root / "cells" / "c" / "spec.toml").write_text('name = "c"\nkind = "comb"\ndescription = "a changed cell"\n')
+    with pytest.raises(figures.FiguresError, match=r"^release 0.1.0 refused: uncommitted changes to sources, "
+                                                   r"commit or undo them first: cells/c/spec.toml$"):
+        figures.release("0.1.0", root)
+    _git(root, "checkout", "cells/c/spec.toml")
+    assert figures.release("0.1.0", root) == "v0.1.0"
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True).stdout
+    assert status == ""
+    shown = subprocess.run(["git", "diff-tree", "--no-commit-id", "--name-only", "-r", "v0.1.0^{commit}"], cwd=root,
+                           capture_output=True, text=True).stdout.split()
+    assert sorted(shown) == ["CHANGELOG.md", "lib/c_typ.lib", "reports/figures.md", "reports/new_plot.png"]
+
+
 def test_a_release_is_refused_while_a_cell_is_not_built(tmp_path, monkeypatch):
     _git_identity(monkeypatch)
     root = _releasable(tmp_path, 1, later=1, not_built=True)

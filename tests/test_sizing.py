@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from conftest import run_cli
-from resize_tspc import elmore, flow, measure, netlist, sizing
+from resize_tspc import elmore, files, flow, measure, netlist, sizing
 
 
 def _model(name, corner="tt"):
@@ -146,7 +146,7 @@ def test_one_loop_run_confirms_or_reports_every_candidate(extracted):
         if c["ok"]:
             assert c["drc_errors"] == 0 and c["lvs"] == "PASS" and c["fmax_mhz"]["tt"] > 200
         else:
-            assert c["failed"] and c["label"] in (flow.ROOT / "reports" / "sizing.md").read_text()
+            assert c["failed"] and c["label"] in (files.reports_dir() / "sizing.md").read_text()
     assert result["baseline"]["fmax_mhz"]["tt"] > 200
     assert result["reference"]["fmax_mhz"]["tt"] > 200
 

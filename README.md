@@ -9,7 +9,7 @@ of them with OpenROAD. Why it is built this way: [docs/design-notes.md](docs/des
 ## Two commands on a fresh machine
 
 ```sh
-make all     # set up, draw every cell, kit DRC + LVS, XOR, report
+make all     # the daily run: set up, then every stage that feeds the figures list, then the list
 make test    # the test suite: the whole flow from source and every check
 ```
 
@@ -17,7 +17,8 @@ Both run `make setup` first. It makes the project's own virtual environment `.ve
 editable install of this project with its pinned packages; the project never installs into
 your Python, and two clones side by side each keep their own) and the tool environments in
 `venvs/`: `venvs/lclayout` (lclayout with klayout 0.29.12) and `venvs/kpex` (klayout-pex on the
-pyenv Python 3.12). `.venv`, `venvs/` and `build/` are never committed. `make setup
+pyenv Python 3.12). Set-up installs about 1.2 GB (`.venv` 0.36 GB, `venvs/` 0.85 GB) and takes
+about 4 minutes. `.venv`, `venvs/` and `build/` are never committed. `make setup
 BASE_PYTHON=... PY312=...` picks other interpreters.
 
 What it needs:
@@ -28,15 +29,45 @@ What it needs:
 - `python3` 3.11 or newer with `venv`, and the pyenv Python 3.12.
 - On `PATH`: `klayout`, `magic`, `netgen`, `ngspice`, `openroad`, `sta`, `yosys`, `iverilog`.
 
-`make test` rebuilds every cell from source and runs every check below: DRC, LVS, XOR,
-extraction, function benches, Monte Carlo at CI size, the library views against the committed
-ones (read by OpenSTA and Yosys), one sizing loop, the block, the planted faults.
+### The daily run: `make all`
+
+Stages, in dependency order: `cells`, `drc`, `lvs`, `xor`, `report`, `pex`, `sim`, `measure`,
+`postlayout`, `mc` (1000 samples per cell and corner), `lef`, `liberty`, `size` (the sizing loop
+of `rtspc_dff9n_1`, on two cores: its time is a row of the list), `block`, `figures`. Each
+prints a line `== make all: STAGE (stage N of 15)` and its own progress. A stage reruns only
+when its inputs changed (`build/stamp/` holds one stamp per stage): a cell's folder reruns
+everything, `sim/` the simulation stages on, `blocks/` the block, `spec/targets.toml` the list
+alone; any change to the tool's code (`resize_tspc/`) reruns every stage. A second `make all`
+with nothing changed runs nothing and prints the list again. It takes DAILY_TIME.
+
+The run ends with the list (`== Figures not yet met ==`) and its exit code says:
+
+- **0**: every stage ran, and no row that the committed `reports/figures.md` shows as met is
+  unmet now. Rows already in the list are printed, not failed on.
+- **1**: a regression: the last line names each row that was met in the committed report
+  (`git show HEAD:reports/figures.md`) and is not met now, with its reason. A stage that finds
+  the design wrong (DRC errors, a bench that mismatches) does not stop the daily run: its row
+  goes to the list, and fails the run only if it was met before.
+- **2** (`make: *** ... Error 2`): a stage could not run; one line `resize-tspc: error: ...`
+  says why.
+
+The committed reports carry no run times or other per-run noise (those go to `build/times/`
+and, for CI, `reports/ci.md`): rerunning with the same inputs leaves `git status` clean. After a
+run that changed them, commit `reports/` and `lib/`, or let `make release` commit them.
+
+`make check` is the quick path (a few minutes): draw, kit DRC and LVS, XOR, the cells report.
+`make clean` removes `build/` and the one thing runs leave outside the project, the link
+`/tmp/rtspc-lcl-<hash>` to this clone's lclayout environment (`draw.lclayout_command` says why
+it exists).
 
 ## Stages
 
 Each stage reads the previous stage's files in `build/` and writes its own. Run a stage with
 `make TARGET` or `.venv/bin/python -m resize_tspc STAGE [STAGE ...]` (the console script is
 `.venv/bin/resize-tspc`); `--cell NAME` (repeatable) limits the per-cell stages.
+`resize-tspc STAGE --help` shows a stage's options, what it reads, what it writes and the
+tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-going`, as
+`make all` runs them, records the finding for the figures list and exits 0).
 
 | make | stage(s) | writes |
 |---|---|---|
@@ -55,8 +86,8 @@ Each stage reads the previous stage's files in `build/` and writes its own. Run 
 | `make figures` | `figures` | `reports/figures.md`; prints the rows not met |
 | `make release VERSION=X.Y.Z` | `release --version X.Y.Z` | `CHANGELOG.md`, a commit and the tag `vX.Y.Z` |
 
-`make pex sim` is the whole post-layout run (the report is written even when a bench
-mismatches; make still fails). `make devicefit` refits the sizing screen's device data,
+`make pex sim` is the post-layout part (the report is written even when a bench mismatches,
+and make then fails; `make all` records it for the list instead). `make devicefit` refits the sizing screen's device data,
 `make refs` copies the papers into `docs/references/`, `make clean` removes `build/`.
 `liberty --corner tt --cell rtspc_dff9_1` re-characterises one cell and rewrites the file with
 the others' last results (`build/char/<corner>/<cell>.json`). After re-sizing a cell, run
@@ -65,9 +96,14 @@ the others' last results (`build/char/<corner>/<cell>.json`). After re-sizing a 
 `reports/montecarlo.json` is the daily Monte Carlo record the figures list reads: each group's
 counts, seed and the hashes of its inputs, so a changed schematic makes it stale.
 
-Errors (a bad schematic, no `PDK_ROOT`, a cell that cannot be drawn, a bad option) stop with
-one line `resize-tspc: error: ...` naming the cell and the cause, exit code 2; result files are
-written whole or not at all, so nothing is left half-written.
+Errors stop with one line `resize-tspc: error: ...`, exit code 2, and no usage dump: an
+unknown stage or option, an option value out of range or an option of another stage, a
+schematic that cannot be read, a device whose W or L breaks a kit rule (L below Gat.a =
+0.13 um, W below Act.a = 0.15 um, or narrower than a contacted diffusion, 0.30 um, which
+lclayout cannot draw; named with the device, the value and the rule, before any drawing), no
+`PDK_ROOT`, a tool missing from `PATH`, a cell that cannot be drawn, a build folder that
+cannot be written or a full disk. Result files are written whole or not at all, so nothing is
+left half-written.
 
 ### Monte Carlo options
 
@@ -133,7 +169,9 @@ The list holds the whole brief, built or not:
 - `make release VERSION=X.Y.Z` refuses with one line while **any** row, of any release, is not
   met: one list, so a release leaves nothing of the brief behind (`release` on a row says which
   release its figure was promised for). Otherwise it writes the `CHANGELOG.md` entry (cells,
-  corners, every figure), commits it with `reports/figures.md` and tags `vX.Y.Z`.
+  corners, every figure), commits it with `reports/figures.md` and every report and view the
+  flow rewrote under `reports/` and `lib/`, and tags `vX.Y.Z`. Uncommitted changes anywhere
+  else (sources) refuse it, in one line naming the files.
 
 ## CI
 
@@ -142,7 +180,9 @@ The list holds the whole brief, built or not:
 `python3-venv`); otherwise it stops with one line naming what is missing and how to get it
 (`magic`, `openroad`/`sta`, Python 3.12, the kit). It pins itself to 2 cores (the time rows of
 the figures list are limits on 2 cores), runs `make setup` and `make test`, writes
-`build/ci.json` (seconds, cores), then `make figures`. It passes with `HOME` empty and with
+`reports/ci.json` (seconds, cores: the record the `ci-time` row reads; commit it with
+`reports/ci.md` after a green run), then `make figures`, which fails CI on a row that the
+committed `reports/figures.md` shows as met and CI does not meet. It passes with `HOME` empty and with
 `PDK` set to another kit. It keeps its log in `build/ci.log` (each flow stage the tests run
 prints its time); `.venv/bin/python -m resize_tspc.cireport build/ci.log` turns it into
 `reports/ci.md`.
