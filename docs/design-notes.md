@@ -404,6 +404,34 @@ in the log) and returns any other failure as it is.
   orientations), so an error there is charged to a cell and each cell has its own array row; the
   library row sums them.
 
+## The daily run
+
+- `make all` used to be the quick path (draw, DRC, LVS, XOR), so a daily user's `make figures`
+  judged a third of the rows as missing and rewrote the committed report. It is now every stage
+  that feeds the list, through make's own rules: a stamp per stage in `build/stamp/`, touched
+  only when the stage ran to its end, with the stage's inputs as prerequisites (the cells'
+  folders, `sim/`, `blocks/`, `spec/targets.toml`, `reports/ci.json`, the upstream stamps). The
+  tool's code is one input for every stage: the package is still one folder, and a finer split
+  (a stage depends on the modules it imports) waits for the package by concern. A stage's
+  inputs outside the project (the kit, the tools' versions) are not tracked: `make clean` after
+  changing them.
+- A finding (kit DRC errors, an LVS mismatch, a bench that differs from its model, failing Monte
+  Carlo samples, a block that does not sign off) is `flow.Finding`; alone a stage still exits 1
+  on it, under `--keep-going` (the daily run) it is printed and the run goes on, since the row
+  it feeds is judged by the list. Whether the run failed is the list's question: a row that the
+  committed `reports/figures.md` (HEAD's, not the file the last run rewrote) shows as met and is
+  not met now is a regression, exit 1. CI's `make figures` applies the same rule.
+- The committed reports are what `make all` writes, so they must not change when nothing did:
+  run times left `reports/cells.md`, `postlayout.md`, `montecarlo.md` (and `montecarlo.json`'s
+  date), `block.md`, `sizing.md`, `faults.md` and `views.md` for `build/times/`; the two rows
+  whose unit is seconds (`sizing-loop-time`, `ci-time`) show only their verdict in
+  `reports/figures.md`, their values are in `build/figures.json` and on the console. The CI time
+  row reads `reports/ci.json`, the record of the last CI run committed with `reports/ci.md`
+  (a daily run cannot measure CI). The tests write their reports into a folder of their own
+  (`RTSPC_REPORTS`), so a test run leaves `reports/` as it was.
+- The daily sizing loop writes its report to `build/sizing/`: `reports/sizing.md` is the record
+  of the sizing studies (`make size`), not a daily product.
+
 ## Noticed and left alone
 
 - `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
