@@ -46,6 +46,13 @@ def test_bad_command_line_is_one_line(args, needles):
     _one_error_line(run_cli(*args), *needles)
 
 
+def test_a_bad_make_variable_is_one_line():
+    proc = subprocess.run(["make", "-s", "mc", "MC_SAMPLES=abc"], cwd=ROOT, capture_output=True, text=True)
+    ours = [ln for ln in proc.stderr.splitlines() if ln.startswith("resize-tspc")]
+    assert proc.returncode != 0 and ours == ["resize-tspc: error: --samples: 'abc' is not a whole number"], proc.stderr
+    assert "usage:" not in proc.stdout + proc.stderr
+
+
 def test_every_stage_has_its_own_page():
     pages = {}
     for stage in cli.STAGE_LIST:

@@ -45,7 +45,8 @@ The run ends with the list (`== Figures not yet met ==`) and its exit code says:
 - **0**: every stage ran, and no row that the committed `reports/figures.md` shows as met is
   unmet now. Rows already in the list are printed, not failed on.
 - **1**: a regression: the last line names each row that was met in the committed report
-  (`git show HEAD:reports/figures.md`) and is not met now, with its reason. A stage that finds
+  (`git show HEAD:reports/figures.md`) and is not met now, with its reason. (A stage that
+  crashed, with a Python traceback, also exits 1.) A stage that finds
   the design wrong (DRC errors, a bench that mismatches) does not stop the daily run: its row
   goes to the list, and fails the run only if it was met before.
 - **2** (`make: *** ... Error 2`): a stage could not run; one line `resize-tspc: error: ...`
@@ -83,7 +84,7 @@ tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-
 | `make views` (`lef`, `liberty`) | `lef`, `liberty` | `lib/rtspc.lef`, `lib/*.lib` (tt, ss, ff), `reports/views.md` |
 | `make block` | `block [--block NAME]` | `build/block/...`, `reports/block.md`, `reports/block.png` |
 | `make faults` | `faults` | `reports/faults.md`: each planted fault and the check that caught it |
-| `make figures` | `figures` | `reports/figures.md`; prints the rows not met |
+| `make figures` | `figures [--baseline FILE]` | `reports/figures.md`, `build/figures.json`; prints the rows not met; exit 1 on a regression |
 | `make release VERSION=X.Y.Z` | `release --version X.Y.Z` | `CHANGELOG.md`, a commit and the tag `vX.Y.Z` |
 
 `make pex sim` is the post-layout part (the report is written even when a bench mismatches,
@@ -163,7 +164,10 @@ The list holds the whole brief, built or not:
 - `make figures` judges every row on the latest results, writes `reports/figures.md` (every row
   with its measured value, margin and release, and a count by reason and by release) and prints
   the rows not met, each with its reason: `outside the limit`, `missing`, `stale`, `other
-  conditions`, or `not built` (listed last).
+  conditions`, or `not built` (listed last). Rows whose unit is seconds (run times) show only
+  their verdict in the report; their values are in `build/figures.json`. Then it compares with
+  the committed report (`git show HEAD:reports/figures.md`, or `--baseline FILE`): a row met
+  there and not met now is a regression, named in one line, exit 1.
 - CI prints the list at the end of every run under the heading `== Figures not yet met ==`. It
   is the only place a shortfall may live: no test is skipped or marked xfail.
 - `make release VERSION=X.Y.Z` refuses with one line while **any** row, of any release, is not
