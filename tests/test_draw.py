@@ -85,7 +85,7 @@ def test_same_layout_from_a_clone_at_another_path(built, tmp_path, monkeypatch):
     """lclayout's layout followed the length of its venv's path: a clone with a 28-character
     venv path drew another rtspc_cbit_1 than the 25-character one the library was drawn from,
     and failed the LEF and Liberty tests. Reached from a 28-character path, the venv must give the library's bytes."""
-    other = Path(tempfile.mkdtemp(prefix="", dir="/tmp"))   # /tmp/XXXXXXXX/venvs/lclayout: 28 characters
+    other = Path(tempfile.mkdtemp(prefix="", dir="/tmp"))   # the root temp folder, 8 random letters, venvs/lclayout: 28 characters
     try:
         (other / "venvs").mkdir()
         (other / "venvs" / "lclayout").symlink_to(draw.lclayout_venv())
@@ -93,6 +93,7 @@ def test_same_layout_from_a_clone_at_another_path(built, tmp_path, monkeypatch):
         assert len(str(draw.lclayout_venv())) == 28
         draw.draw_library(["rtspc_cbit_1"], flow.CELLS_DIR, tmp_path, log=lambda *_: None)
     finally:
+        draw.lclayout_link().unlink(missing_ok=True)      # this path's own link: leave nothing behind
         shutil.rmtree(other)
     assert (tmp_path / "rtspc_cbit_1.gds").read_bytes() == (flow.GDS_DIR / "rtspc_cbit_1.gds").read_bytes()
 
