@@ -193,7 +193,8 @@ def test_daily_run_exit_code_from_the_command_line(scratch_project, tmp_path):
     proc = run_cli("figures", "--baseline", str(nothing_met), cwd=scratch_project)
     assert proc.returncode == 0, proc.stderr
     assert figures.HEADING in proc.stdout and "[missing]" in proc.stdout
-    committed = ROOT / figures.REPORT
+    committed = tmp_path / "committed.md"          # in pytest's folder: the CI report names no clone path
+    committed.write_text((ROOT / figures.REPORT).read_text())
     was_met = figures.met_rows(committed.read_text())
     assert len(was_met) > 100
     proc = run_cli("figures", "--baseline", str(committed), cwd=scratch_project)
