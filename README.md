@@ -17,8 +17,8 @@ Both run `make setup` first. It makes the project's own virtual environment `.ve
 editable install of this project with its pinned packages; the project never installs into
 your Python, and two clones side by side each keep their own) and the tool environments in
 `venvs/`: `venvs/lclayout` (lclayout with klayout 0.29.12) and `venvs/kpex` (klayout-pex on the
-pyenv Python 3.12). Set-up installs about 1.2 GB (`.venv` 0.36 GB, `venvs/` 0.85 GB) and takes
-about 4 minutes. `.venv`, `venvs/` and `build/` are never committed. `make setup
+pyenv Python 3.12). Set-up installs about 1.2 GB (`.venv` 0.36 GB, `venvs/` 0.85 GB); it took
+87 s in the last CI run (`reports/ci.md`), more on a slow network. `.venv`, `venvs/` and `build/` are never committed. `make setup
 BASE_PYTHON=... PY312=...` picks other interpreters.
 
 What it needs:
