@@ -140,9 +140,13 @@ def _run_times(pex: dict, function: dict, measured: dict) -> list[str]:
     lines += [f"| {cell} | {r['seconds']} |" for cell, r in sorted(pex.items())]
     lines += ["", "Function benches (ngspice on the extracted netlists plus Icarus):", "",
               "| bench | tt | ss |", "|---|---|---|"]
-    for bench in sorted({r["bench"] for r in function.values()}):
+    for bench in sorted({r["bench"] for r in function.values() if "bench" in r}):
         cols = [str(function.get(f"{bench}_{c}", {}).get("seconds", "-")) for c in ("tt", "ss")]
         lines.append(f"| {bench} | {' | '.join(cols)} |")
+    lines += ["", "DC benches (every input state of the cells with no clock):", "",
+              "| cell | corner | seconds |", "|---|---|---|"]
+    lines += [f"| {r['cell']} | {r['corner']} | {r['seconds']} |"
+              for _, r in sorted(function.items()) if "mismatched_states" in r]
     lines += ["", "Metric benches per cell and corner (- where the bench does not apply; magic = Magic "
               "extraction and its delay bench, tt only):", "",
               "| cell | corner | " + " | ".join(MEASURE_BENCHES) + " | total |",

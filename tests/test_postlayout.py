@@ -70,3 +70,17 @@ def test_metrics_of_every_cell_and_the_reference(measured):
     hold = {cell: measured[f"{cell}_ss"]["min_hold_mhz"] for cell in measure.HOOKUPS}
     assert hold.pop(flow.REFERENCE) == measure.HOLD_FLOOR_MHZ
     assert all(measure.HOLD_FLOOR_MHZ < mhz < 1e3 for mhz in hold.values()), hold
+
+
+def test_the_report_of_the_post_layout_run(simulated, measured):
+    """The stage a daily run ends its post-layout part with: function, DC and metric tables from
+    this run's results, its run times in build/times/ (not in the committed report)."""
+    from conftest import run_cli
+    from resize_tspc import files
+    proc = run_cli("postlayout")
+    assert proc.returncode == 0, proc.stderr[-2000:]
+    text = (files.reports_dir() / "postlayout.md").read_text()
+    assert "| cbit_ripple4 | tt |" in text and "| rtspc_nand2_1 | tt |" in text      # a bench, a DC state table
+    assert "seconds" not in text and "| time (s) |" not in text
+    times = (files.times_dir() / "postlayout.md").read_text()
+    assert "DC benches" in times and "| rtspc_nand2_1 | tt |" in times
