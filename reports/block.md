@@ -629,26 +629,6 @@ Path Type: max
                               4.493   slack (MET)
 ```
 
-## Run time per step (s)
-
-One run on 8 cores of a machine shared with other jobs (times are pessimistic).
-
-| step | s |
-|---|---|
-| openroad: read | 0.0 |
-| openroad: floorplan | 0.0 |
-| openroad: tapcell | 0.0 |
-| openroad: pdn | 0.0 |
-| openroad: place | 0.0 |
-| openroad: cts | 5.3 |
-| openroad: fill | 0.0 |
-| openroad: global_route | 0.0 |
-| openroad: detailed_route | 6.7 |
-| openroad: write | 0.0 |
-| openroad | 12.6 |
-| merge | 0.0 |
-| sta | 0.4 |
-| drc | 36.8 |
-| lvs | 4.2 |
+Run time per step: build/times/block.md (not committed: it changes from run to run).
 
 ![routed block](block.png)

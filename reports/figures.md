@@ -1,6 +1,6 @@
 # Figures: every target against the latest results
 
-Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.toml` and the results files each row names. A row whose result is missing, stale or measured under other conditions is not met, and a row of a cell not built yet is never met. Margin: how far inside the limit (negative: outside), in the row's unit. No release is cut while any row, of any release, is not met.
+Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.toml` and the results files each row names. A row whose result is missing, stale or measured under other conditions is not met, and a row of a cell not built yet is never met. Margin: how far inside the limit (negative: outside), in the row's unit. Run times (unit s) show only their verdict here: a rerun with the same inputs leaves this file as it was; their values are in build/figures.json. No release is cut while any row, of any release, is not met.
 
 **234 of 359 rows met; 125 not met (3 missing, 113 not built, 9 outside the limit).** By release: 0.1.0: 234 of 266 met; 0.2.0: 0 of 93 met.
 
@@ -378,8 +378,8 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | liberty-rtspc_tielo-ss | rtspc_tielo | ss | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | liberty-rtspc_tielo-ff | rtspc_tielo | ff | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | sizing-top-choice | rtspc_dff9n_1 | tt | screen's top choice below the best confirmed candidate of the same screen (max clock rate) | <= 10 % | 6.1 | 3.9 | yes | 0.1.0 | `python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
-| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | 175.6 | 124.4 | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
-| ci-time | tool | - | CI (set-up and every test) on 2 cores | <= 3600 s | 1499 | 2101 | yes | 0.1.0 | `bash .ci/run` |
+| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | (run time) | - | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
+| ci-time | tool | - | CI (set-up and every test) on 2 cores (the record of the last CI run, reports/ci.json) | <= 3600 s | (run time) | - | yes | 0.1.0 | `bash .ci/run` |
 | block-route-violations | tspc_demo | - | detailed-route violations | == 0 violations | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-drc | tspc_demo | - | kit DRC errors of the merged GDS | == 0 errors | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-lvs | tspc_demo | - | kit LVS of the merged GDS | == PASS | PASS | - | yes | 0.1.0 | `make block` |

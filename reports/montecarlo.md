@@ -19,22 +19,7 @@ clk-to-Q: CLK 50% to output 50%, mean over the sample's output edges at 50 ps cl
 | rtspc_div2s_1 | ss | 250 | 200 | 1000 | 1000 | 0 | 0 | 304.2 | 307.5 | 24.13 | 244.0 | 412.1 | 724.8 | 3175 (79%) | 11.0 |
 | rtspc_div2s_1 | tt | 500 | 200 | 1000 | 1000 | 0 | 0 | 173.7 | 175.0 | 11.14 | 145.0 | 221.7 | 397.8 | 1502 (75%) | 12.0 |
 
-## Speed
-
-1.528 samples per second per core (all runs, nominal included, over the summed wall time of the batches); 1.538 samples per CPU-second of ngspice (6510 s CPU: the cost on idle cores); 1639 s wall on 4 processes. Transient step 50 ps; many samples per ngspice process (`setseed`, `mc_source`, `tran`, `wrdata` per sample; `mc_source` re-reads the netlist, about 0.1 s). The machine was shared with other jobs: the wall-time figures are pessimistic.
-
-| cell | corner | ngspice CPU s | per sample s |
-|---|---|---|---|
-| rtspc_cbit_1 | ss | 2302 | 2.30 |
-| rtspc_cbit_1 | tt | 1702 | 1.70 |
-| rtspc_dff9_1 | ss | 486 | 0.49 |
-| rtspc_dff9_1 | tt | 319 | 0.32 |
-| rtspc_dff9n_1 | ss | 211 | 0.21 |
-| rtspc_dff9n_1 | tt | 183 | 0.18 |
-| rtspc_div2_1 | ss | 360 | 0.36 |
-| rtspc_div2_1 | tt | 271 | 0.27 |
-| rtspc_div2s_1 | ss | 418 | 0.42 |
-| rtspc_div2s_1 | tt | 257 | 0.26 |
+Run time: build/times/montecarlo.md (not committed: it changes from run to run).
 
 ![rtspc_cbit_1](mc_rtspc_cbit_1.png)
 ![rtspc_dff9_1](mc_rtspc_dff9_1.png)

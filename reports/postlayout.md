@@ -4,22 +4,69 @@ Regenerate: `make pex sim` (or `python3 -m resize_tspc pex sim measure postlayou
 
 ## Function against the Verilog models
 
-| bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) | time (s) |
-|---|---|---|---|---|---|---|
-| cbit_ripple4 | ss | 500 | 20 | match | 1.05 | 5.9 |
-| cbit_ripple4 | tt | 1000 | 20 | match | 1.05 | 3.6 |
-| dff9_data | ss | 500 | 16 | match | 1.07 | 1.2 |
-| dff9_data | tt | 1000 | 16 | match | 1.07 | 0.8 |
-| dff9n_data | ss | 500 | 16 | match | 1.29 | 1.0 |
-| dff9n_data | tt | 1000 | 16 | match | 1.28 | 0.6 |
-| dff9n_toggle | ss | 500 | 16 | match | 1.26 | 1.0 |
-| dff9n_toggle | tt | 1000 | 16 | match | 1.25 | 0.6 |
-| div2_toggle | ss | 2000 | 16 | match | 1.34 | 0.9 |
-| div2_toggle | tt | 3000 | 16 | match | 1.32 | 0.7 |
-| div2s_ripple4 | ss | 250 | 20 | match | 1.12 | 10.7 |
-| div2s_ripple4 | tt | 500 | 20 | match | 1.12 | 6.0 |
-| div2s_toggle | ss | 250 | 16 | match | 1.16 | 2.0 |
-| div2s_toggle | tt | 500 | 16 | match | 1.15 | 1.2 |
+| bench | corner | clock (MHz) | cycles | result | output swing / VDD (smallest output) |
+|---|---|---|---|---|---|
+| cbit_ripple4 | ff | 1000 | 20 | match | 1.04 |
+| cbit_ripple4 | ss | 500 | 20 | match | 1.05 |
+| cbit_ripple4 | tt | 1000 | 20 | match | 1.05 |
+| dff9_data | ff | 1000 | 16 | match | 1.06 |
+| dff9_data | ss | 500 | 16 | match | 1.07 |
+| dff9_data | tt | 1000 | 16 | match | 1.07 |
+| dff9n_data | ff | 1000 | 16 | match | 1.27 |
+| dff9n_data | ss | 500 | 16 | match | 1.29 |
+| dff9n_data | tt | 1000 | 16 | match | 1.28 |
+| dff9n_toggle | ff | 1000 | 16 | match | 1.23 |
+| dff9n_toggle | ss | 500 | 16 | match | 1.26 |
+| dff9n_toggle | tt | 1000 | 16 | match | 1.25 |
+| div2_toggle | ff | 3000 | 16 | match | 1.28 |
+| div2_toggle | ss | 2000 | 16 | match | 1.34 |
+| div2_toggle | tt | 3000 | 16 | match | 1.32 |
+| div2s_ripple4 | ff | 500 | 20 | **MISMATCH** at cycles [13] | 1.12 |
+| div2s_ripple4 | ss | 250 | 20 | match | 1.12 |
+| div2s_ripple4 | tt | 500 | 20 | match | 1.12 |
+| div2s_toggle | ff | 500 | 16 | match | 1.16 |
+| div2s_toggle | ss | 250 | 16 | match | 1.16 |
+| div2s_toggle | tt | 500 | 16 | match | 1.15 |
+
+## Cells with no clock: every input state (DC operating point)
+
+Each output against the Verilog model and within 10% of VDD of its rail; the current the supply gives in each state (fill and tap cells: the whole test).
+
+| cell | corner | states | result | output levels (V) | supply current (nA) |
+|---|---|---|---|---|---|
+| rtspc_buf_1 | tt | A=0, A=1 | match | X 0.000; X 1.200 | 0.081, 0.0596 |
+| rtspc_buf_1 | ss | A=0, A=1 | match | X 0.000; X 1.080 | 0.488, 0.337 |
+| rtspc_buf_1 | ff | A=0, A=1 | match | X 0.000; X 1.320 | 0.143, 0.0727 |
+| rtspc_buf_4 | tt | A=0, A=1 | match | X 0.000; X 1.200 | 0.299, 0.181 |
+| rtspc_buf_4 | ss | A=0, A=1 | match | X 0.000; X 1.080 | 1.88, 0.928 |
+| rtspc_buf_4 | ff | A=0, A=1 | match | X 0.000; X 1.320 | 0.525, 0.251 |
+| rtspc_fill_1 | tt | - | match | - | -0 |
+| rtspc_fill_1 | ss | - | match | - | -0 |
+| rtspc_fill_1 | ff | - | match | - | -0 |
+| rtspc_fill_2 | tt | - | match | - | -0 |
+| rtspc_fill_2 | ss | - | match | - | -0 |
+| rtspc_fill_2 | ff | - | match | - | -0 |
+| rtspc_inv_1 | tt | A=0, A=1 | match | Y 1.200; Y 0.000 | 0.0339, 0.0451 |
+| rtspc_inv_1 | ss | A=0, A=1 | match | Y 1.080; Y 0.000 | 0.123, 0.436 |
+| rtspc_inv_1 | ff | A=0, A=1 | match | Y 1.320; Y 0.000 | 0.0573, 0.022 |
+| rtspc_inv_4 | tt | A=0, A=1 | match | Y 1.200; Y 0.000 | 0.136, 0.18 |
+| rtspc_inv_4 | ss | A=0, A=1 | match | Y 1.080; Y 0.000 | 0.492, 1.74 |
+| rtspc_inv_4 | ff | A=0, A=1 | match | Y 1.320; Y 0.000 | 0.229, 0.088 |
+| rtspc_nand2_1 | tt | A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1 | match | Y 1.200; Y 1.200; Y 1.200; Y 0.000 | 0.0393, 0.0339, 0.0319, 0.0902 |
+| rtspc_nand2_1 | ss | A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1 | match | Y 1.080; Y 1.080; Y 1.080; Y 0.000 | 0.0407, 0.123, 0.112, 0.872 |
+| rtspc_nand2_1 | ff | A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1 | match | Y 1.320; Y 1.320; Y 1.320; Y 0.000 | 0.106, 0.0572, 0.0559, 0.044 |
+| rtspc_nor2_1 | tt | A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1 | match | Y 1.200; Y 0.000; Y 0.000; Y 0.000 | 0.0678, 0.0627, 0.0377, 0.0117 |
+| rtspc_nor2_1 | ss | A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1 | match | Y 1.080; Y 0.000; Y 0.000; Y 0.000 | 0.246, 0.442, 0.576, 0.223 |
+| rtspc_nor2_1 | ff | A=0 B=0, A=0 B=1, A=1 B=0, A=1 B=1 | match | Y 1.320; Y 0.000; Y 0.000; Y 0.000 | 0.115, 0.0734, 0.0175, 0.0048 |
+| rtspc_tap | tt | - | match | - | -0 |
+| rtspc_tap | ss | - | match | - | -0 |
+| rtspc_tap | ff | - | match | - | -0 |
+| rtspc_tiehi | tt | - | match | HI 1.200 | 0.0031 |
+| rtspc_tiehi | ss | - | match | HI 1.080 | 0.0012 |
+| rtspc_tiehi | ff | - | match | HI 1.320 | 0.0075 |
+| rtspc_tielo | tt | - | match | LO 0.000 | 0.0046 |
+| rtspc_tielo | ss | - | match | LO 0.000 | 0.001 |
+| rtspc_tielo | ff | - | match | LO 0.000 | 0.0155 |
 
 ## Metrics at tt (ratios to sg13g2_dfrbp_1)
 
@@ -37,7 +84,7 @@ Regenerate: `make pex sim` (or `python3 -m resize_tspc pex sim measure postlayou
 | cell | area (um2) | clk-to-out rise / fall (ps), 20 ps clock, inv_1 load | same, 100 ps clock | same, inv_1 + 10 fF | setup / hold of D (ps), pass/fail | setup / hold of D (ps), clk-to-out +10% | fmax (MHz) | energy (fJ/cycle) | CLK pin (fF) | leakage (nW) | lowest clock holding state |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | rtspc_cbit_1 | 27.22 (0.52x) | 192.2 / 298.8 (0.78x) | 217.2 / 324.6 | 292.1 / 394.9 | - | - | 2188 (1.21x) | 10.0 (0.19x) | 2.82 (0.70x) | 1.08 | 17.8 kHz |
-| rtspc_dff9_1 | 27.22 (0.52x) | 156.3 / 267.8 (0.68x) | 179.9 / 294.2 | 212.8 / 320.2 | 78 / 29 | 140 / 77 | - | 10.5 (0.20x) | 2.80 (0.70x) | 1.18 | - |
+| rtspc_dff9_1 | 27.22 (0.52x) | 156.3 / 267.8 (0.68x) | 179.9 / 294.2 | 212.8 / 320.2 | 78 / 29 | 140 / 77 | - | 10.5 (0.20x) | 2.80 (0.70x) | 1.18 | 10.8 kHz |
 | rtspc_dff9n_1 | 19.05 (0.36x) | 137.6 / 54.7 (0.31x) | 164.1 / 76.3 | 217.1 / 151.1 | 85 / 23 | 167 / 62 | 2527 (1.39x) | 8.8 (0.17x) | 3.59 (0.89x) | 1.44 | 45.7 kHz |
 | rtspc_div2_1 | 29.94 (0.57x) | 94.8 / 62.5 (0.25x) | 122.0 / 84.1 | 116.2 / 99.7 | - | - | 5331 (2.94x) | 24.2 (0.47x) | 13.22 (3.28x) | 5.66 | 201.7 kHz |
 | rtspc_div2s_1 | 19.05 (0.36x) | 155.7 / 473.8 (1.00x) | 177.7 / 499.4 | 324.0 / 784.0 | - | - | 524 (0.29x) | 11.0 (0.21x) | 2.23 (0.55x) | 1.61 | 10090.4 kHz |
@@ -67,63 +114,7 @@ Benches: delay with D alternating every cycle (latches) or toggling (dividers) a
 | rtspc_div2s_1 | 99.5 / 253.4 | 106.6 / 245.2 | 7.2% |
 | sg13g2_dfrbp_1 | 206.7 / 192.4 | 206.3 / 190.8 | 0.9% |
 
-## Run time
-
-Wall seconds as this run measured them (parallel jobs share the machine's cores, so a loaded machine shows longer times).
-
-Extraction (klayout-pex 2.5D RC, pins and open-node check included):
-
-| cell | seconds |
-|---|---|
-| rtspc_buf_1 | 5.9 |
-| rtspc_buf_4 | 6.4 |
-| rtspc_cbit_1 | 7.0 |
-| rtspc_dff9_1 | 7.0 |
-| rtspc_dff9n_1 | 6.2 |
-| rtspc_div2_1 | 7.2 |
-| rtspc_div2s_1 | 6.5 |
-| rtspc_inv_1 | 5.4 |
-| rtspc_inv_4 | 6.0 |
-| rtspc_nand2_1 | 5.7 |
-| rtspc_nor2_1 | 5.7 |
-| rtspc_tiehi | 5.6 |
-| rtspc_tielo | 5.6 |
-| sg13g2_dfrbp_1 | 14.1 |
-
-Function benches (ngspice on the extracted netlists plus Icarus):
-
-| bench | tt | ss |
-|---|---|---|
-| cbit_ripple4 | 3.6 | 5.9 |
-| dff9_data | 0.8 | 1.2 |
-| dff9n_data | 0.6 | 1.0 |
-| dff9n_toggle | 0.6 | 1.0 |
-| div2_toggle | 0.7 | 0.9 |
-| div2s_ripple4 | 6.0 | 10.7 |
-| div2s_toggle | 1.2 | 2.0 |
-
-Metric benches per cell and corner (- where the bench does not apply; magic = Magic extraction and its delay bench, tt only):
-
-| cell | corner | delay | energy | leakage | setup_hold | setup_hold_pushout | fmax | min_hold | magic | total |
-|---|---|---|---|---|---|---|---|---|---|---|
-| rtspc_cbit_1 | ff | 8.7 | 1.3 | 3.6 | - | - | 14.9 | - | - | 28.5 |
-| rtspc_cbit_1 | ss | 15.1 | 1.9 | 3.3 | - | - | 13.4 | 9.8 | - | 43.5 |
-| rtspc_cbit_1 | tt | 8.7 | 1.4 | 3.7 | - | - | 14.8 | - | 1.8 | 30.4 |
-| rtspc_dff9_1 | ff | 9.3 | 1.6 | 4.3 | 23.7 | 34.2 | - | - | - | 73.1 |
-| rtspc_dff9_1 | ss | 16.6 | 2.4 | 4.3 | 35.1 | 55.9 | - | - | - | 114.4 |
-| rtspc_dff9_1 | tt | 9.3 | 1.6 | 4.3 | 23.6 | 34.2 | - | - | 1.9 | 74.9 |
-| rtspc_dff9n_1 | ff | 7.6 | 1.4 | 3.6 | 20.2 | 30.2 | 13.5 | - | - | 76.5 |
-| rtspc_dff9n_1 | ss | 13.4 | 2.0 | 3.5 | 31.0 | 49.0 | 10.9 | 7.7 | - | 117.6 |
-| rtspc_dff9n_1 | tt | 7.6 | 1.4 | 3.6 | 20.2 | 30.1 | 12.9 | - | 2.1 | 77.8 |
-| rtspc_div2_1 | ff | 14.2 | 2.1 | 5.6 | - | - | 27.0 | - | - | 48.9 |
-| rtspc_div2_1 | ss | 24.4 | 3.4 | 5.7 | - | - | 22.7 | 15.6 | - | 71.7 |
-| rtspc_div2_1 | tt | 13.3 | 2.2 | 5.7 | - | - | 29.1 | - | 2.3 | 52.6 |
-| rtspc_div2s_1 | ff | 9.4 | 1.2 | 3.3 | - | - | 13.8 | - | - | 27.7 |
-| rtspc_div2s_1 | ss | 16.8 | 2.5 | 4.4 | - | - | 22.0 | 10.7 | - | 56.3 |
-| rtspc_div2s_1 | tt | 9.5 | 1.5 | 4.2 | - | - | 17.0 | - | 2.2 | 34.4 |
-| sg13g2_dfrbp_1 | ff | 23.2 | 3.7 | 10.3 | 48.8 | 87.3 | 45.4 | - | - | 218.7 |
-| sg13g2_dfrbp_1 | ss | 41.4 | 6.1 | 10.4 | 90.2 | 151.4 | 35.0 | 2.2 | - | 336.7 |
-| sg13g2_dfrbp_1 | tt | 23.4 | 3.8 | 10.3 | 49.2 | 87.3 | 43.8 | - | 4.2 | 222.0 |
+Run times of the steps: build/times/postlayout.md (not committed: they change from run to run).
 
 ![4-bit ripple counter](counter_tt.png)
 
