@@ -6,7 +6,7 @@ from dataclasses import asdict
 import pytest
 
 from conftest import CASES, run_cli
-from resize_tspc import flow, montecarlo as mc
+from resize_tspc import files, flow, montecarlo as mc
 
 CI_SAMPLES = 100
 CORNERS = ("tt", "ss")
@@ -44,7 +44,8 @@ def test_report_and_histograms(mc_ci):
         assert (out / f"mc_{cell}.png").stat().st_size > 1000
         for corner in CORNERS:
             assert f"| {cell} | {corner} |" in text
-    assert "samples per second per core" in text
+    assert "samples per second per core" not in text                  # a run time: build/times/ only
+    assert "samples per second per core" in (files.times_dir() / "montecarlo.md").read_text()
     record = json.loads((out / "montecarlo.json").read_text())["groups"]     # what the figures list reads
     for key, g in data["groups"].items():
         assert record[key]["samples"] == g["samples"] and record[key]["not_passed"] == g["failed"] + g["errors"]

@@ -72,7 +72,7 @@ def test_screen_is_quick_and_proposes_distinct_grid_widths():
 @pytest.mark.parametrize("args, words", [
     (["--cell", "rtspc_nope_1"], "unknown cell 'rtspc_nope_1'"),
     (["--cell", "rtspc_inv_1"], "not a TSPC cell"),
-    (["--cell", "rtspc_dff9n_1", "--mode", "cheapest"], "unknown mode 'cheapest'"),
+    (["--cell", "rtspc_dff9n_1", "--mode", "cheapest"], "--mode: invalid choice: 'cheapest'"),
     (["--cell", "rtspc_dff9n_1", "--max-width", "0.2"], "maximum width 0.2 um is below the minimum"),
     (["--cell", "rtspc_dff9n_1", "--min-width", "0.1"], "minimum width 0.1 um is below"),
     (["--cell", "rtspc_dff9n_1", "--max-width", "6"], "maximum width 6 um is above 4.8 um"),

@@ -89,17 +89,6 @@ Devices in order: MP1, MP2, MN1, MP3, MN2, MN3, MP4, MN4, MN5. Widths 0.30 to 2.
 
 Slowest predicted state transition (what limits the clock in the model): unsized: CLK rise, Q=1 (74 ps); c01: CLK rise, Q=0 (62 ps); c02: CLK rise, Q=0 (63 ps); c03: CLK rise, Q=0 (63 ps); c04: CLK rise, Q=1 (63 ps); c05: CLK rise, Q=1 (63 ps); c06: CLK rise, Q=1 (63 ps); r2c01: CLK rise, Q=0 (64 ps); r2c02: CLK rise, Q=1 (71 ps); r2c03: CLK rise, Q=1 (72 ps); r2c04: CLK rise, Q=1 (72 ps); r2c05: CLK rise, Q=1 (74 ps); r2c06: CLK rise, Q=1 (74 ps).
 
-## Run time
-
-| cell | run | cores | screen (s) | candidates, in parallel (s) | then unsized + dfrbp_1 (s) | whole loop (s) | per candidate: draw / DRC / LVS / pex / sim (s) |
-|---|---|---|---|---|---|---|---|
-| rtspc_dff9n_1 | energy_tt_3000MHz_k4_r2 | 2 | 1.8 | 365.3 | 0.1 | 367.2 | c01 19 / 16 / 5 / 8 / 20; c02 21 / 16 / 5 / 8 / 21; c03 42 / 15 / 4 / 7 / 17; c04 21 / 16 / 4 / 6 / 19; r2c01 72 / 15 / 4 / 7 / 19; r2c02 44 / 17 / 4 / 7 / 18; r2c03 24 / 15 / 4 / 7 / 21; r2c04 45 / 15 / 5 / 7 / 21 |
-| rtspc_dff9n_1 | fastest_tt_k4 | 2 | 2.4 | 175.6 | 43.8 | 221.8 | c01 10 / 13 / 3 / 6 / 17; c02 22 / 12 / 3 / 6 / 19; c03 33 / 17 / 5 / 8 / 22; c04 61 / 15 / 5 / 8 / 25 |
-| rtspc_dff9n_1 | smallest_ss_2000MHz_k4_r2_clk4.2 | 4 | 16.7 | 223.9 | 0.0 | 240.6 | c01 62 / 16 / 5 / 7 / 20; c02 36 / 16 / 5 / 6 / 20; c03 23 / 16 / 4 / 6 / 21; c04 38 / 16 / 5 / 6 / 20; r2c01 25 / 18 / 5 / 7 / 18; r2c02 - / - / - / - / -; r2c03 74 / 12 / 4 / 6 / 15; r2c04 25 / 12 / 4 / 6 / 16 |
-| rtspc_div2_1 | fastest_tt_k6_w2.4_r2 | 4 | 5.5 | 298.8 | 0.0 | 304.3 | c01 - / - / - / - / -; c02 - / - / - / - / -; c03 - / - / - / - / -; c04 - / - / - / - / -; c05 19 / 17 / 4 / 7 / 41; c06 - / - / - / - / -; r2c01 80 / 17 / 4 / 8 / 53; r2c02 23 / 17 / 5 / 8 / 49; r2c03 13 / 15 / 4 / 8 / 42; r2c04 16 / 16 / 5 / 8 / 43; r2c05 23 / 14 / 4 / 7 / 44; r2c06 29 / 14 / 4 / 8 / 41 |
-
-Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp_1 are measured on the same benches and the same pool, after the candidates, once per build (kept by a hash of their extracted netlist, the benches, the measuring code and the kit models; a run that found them kept spent no time on them) (the target modes measure the unsized cell first: the screen's frequency is calibrated on it, so their screen time includes it). The machine was shared with other jobs, so the times are pessimistic.
-
 ## Sizing runs against the library's targets (limits from spec/targets.toml; measured after extraction, beside sg13g2_dfrbp_1 in the same run)
 
 | target | measured | result | run |
@@ -117,7 +106,6 @@ Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp
 | screen's top choice within 10% of the best confirmed | screen: top choice c01 is the best it proposed | met | rtspc_dff9n_1 smallest_ss_2000MHz_k4_r2_clk4.2 |
 | screen's top choice within 10% of the best confirmed | recalibrated screen of round 2: top choice r2c01 is the best it proposed | met | rtspc_dff9n_1 smallest_ss_2000MHz_k4_r2_clk4.2 |
 | screen's top choice within 10% of the best confirmed | screen: top choice c05 (c01, c02, c03, c04 ranked above it, not confirmed) is the best it proposed | met | rtspc_div2_1 fastest_tt_k6_w2.4_r2 |
-| one loop (screen + K=4) <= 300 s on 2 cores | 222 s | met | rtspc_dff9n_1 fastest_tt_k4 |
 
 ## Notes on the runs (every target above is met)
 
@@ -126,5 +114,6 @@ Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp
 - **Divider speed.** The fastest confirmed 9T latch in the toggle connection (fastest_tt_k4 c04) runs 1.55x the library latch's max clock rate at tt, on 21.77 um2 and 7.16 fF of CLK pin. Its speed comes from wide devices, so it is a cell of its own (rtspc_div2_1), not the small latch. Devices at the stated maximum width: MN2, MN3, MP4.
 - **Area.** The confirmed latches without folded devices are 7, 8 sites wide; 0.40x of dfrbp_1 is 7.7 sites of 0.54 um in the 5.04 um row, so the 7-site placements meet it and the wider ones do not.
 - **CLK pin.** Widening the clocked devices for speed raises the CLK pin: the confirmed latches span 3.23 to 7.16 fF against 4.21 fF for dfrbp_1. The screen takes a limit (`--max-clk-ff`) to trade speed for clock load. The split-output divider, which would halve it, divides only with ratioed widths and only at low clock rates (reports/postlayout.md); the fast divider rtspc_div2_1 pays for its speed with 3.3x dfrbp_1's clock load.
-- **Loop time.** Per confirmed candidate (median over 26): draw 25 s, kit DRC 16 s, LVS 4 s, kpex 7 s, ngspice 21 s; K = 4 on 2 cores is two waves of these plus the unsized cell and dfrbp_1, on a machine shared with other jobs (one-minute load average at the end of each run: 4.0, 6.4, 5.7, 7.0 on 8 cores).
+
+Run times (screen, candidates, the whole loop, and the one-loop time limit): build/times/sizing.md, not committed (they change from run to run).
 
