@@ -431,8 +431,22 @@ in the log) and returns any other failure as it is.
   (`RTSPC_REPORTS`), so a test run leaves `reports/` as it was.
 - The daily sizing loop writes its report to `build/sizing/`: `reports/sizing.md` is the record
   of the sizing studies (`make size`), not a daily product.
+- Measured on fresh clones: the regenerated Liberty files, LEF and GDS were byte-identical to
+  the committed ones, and so were the Monte Carlo counts and plots; only the reports whose run
+  times moved out changed. kpex's device order in `rtspc_cbit_1`'s extracted netlist differed
+  between two clones (one ran it on 2 cores, one on 6), and the measured figures still agreed to
+  the digit the reports show.
+- In a fresh build the daily sizing loop also measures the unsized cell and `sg13g2_dfrbp_1`
+  (about 60 s on 2 cores, kept for later runs of the same build), which CI's loop finds already
+  measured; its `sizing-loop-time` is therefore the higher of the two. One daily run measured
+  297.3 s against the 300 s limit with another job busy on two other cores.
 
 ## Noticed and left alone
+
+- The tests and the daily run share `build/`: after `make test`, `build/` holds CI-size results
+  (100 Monte Carlo samples) while `make all`'s stamps still call the daily stages up to date, so
+  a `make figures` then judges the test run's results (the mc-daily rows read the committed
+  `reports/montecarlo.json` and are not affected). A build folder of the tests' own was not made.
 
 - `rtspc_cbit_1` with its clock stopped high and Q = 1 draws about 4 µA at tt (its Liberty
   leakage for `CLK&Q` is 4.5 µW, which dominates its `cell_leakage_power`; the other states are
