@@ -443,6 +443,16 @@ in the log) and returns any other failure as it is.
 
 ## Noticed and left alone
 
+- kpex names `rtspc_cbit_1`'s internal nets in one order almost always (the same netlist in 16
+  separate runs and in every run of the flow since), but one clone's first extraction came out
+  in another order (its `$3` and `$4` swapped, devices listed otherwise). ngspice's numerics
+  follow the order: that clone's Liberty differed from the committed one in the fifth digit of
+  some `rtspc_cbit_1` entries (0.17353 vs 0.17352 ns; leakage `!CLK&!Q` 46.459 vs 46.269 pW), well
+  inside the 1% the tests allow, and its `reports/mc_rtspc_cbit_1.png` changed, so its daily run
+  would have left `lib/` and that plot changed in `git status`. Rerunning the extraction there
+  gave the usual order. A canonical order (nets named by their connections, elements sorted)
+  written by `pex.py` would make the bytes repeat; it was not built here.
+
 - The tests and the daily run share `build/`: after `make test`, `build/` holds CI-size results
   (100 Monte Carlo samples) while `make all`'s stamps still call the daily stages up to date, so
   a `make figures` then judges the test run's results (the mc-daily rows read the committed
