@@ -38,7 +38,10 @@ prints a line `== make all: STAGE (stage N of 15)` and its own progress. A stage
 when its inputs changed (`build/stamp/` holds one stamp per stage): a cell's folder reruns
 everything, `sim/` the simulation stages on, `blocks/` the block, `spec/targets.toml` the list
 alone; any change to the tool's code (`resize_tspc/`) reruns every stage. A second `make all`
-with nothing changed runs nothing and prints the list again. It takes DAILY_TIME.
+with nothing changed runs nothing and prints the list again. Measured on fresh clones: 45 minutes
+on 8 cores (2707 s, set-up included; Monte Carlo 1058 s, the metrics 473 s, Liberty 463 s, the
+sizing loop 299 s) and about 2 hours on 2 cores (7082 s for the same stages; Monte Carlo alone
+3909 s). The sizing loop always runs on two cores, whatever the machine has.
 
 The run ends with the list (`== Figures not yet met ==`) and its exit code says:
 
