@@ -438,8 +438,15 @@ in the log) and returns any other failure as it is.
   the digit the reports show.
 - In a fresh build the daily sizing loop also measures the unsized cell and `sg13g2_dfrbp_1`
   (about 60 s on 2 cores, kept for later runs of the same build), which CI's loop finds already
-  measured; its `sizing-loop-time` is therefore the higher of the two. One daily run measured
-  297.3 s against the 300 s limit with another job busy on two other cores.
+  measured; its `sizing-loop-time` is therefore the higher of the two. On this machine the loop
+  measured 298.5 s on an otherwise idle 8-core machine, 297.3 s with another job on two other
+  cores and 283.4 s in CI (limit 300 s; 221.8 s when the row was set): per candidate every step
+  (lclayout, kit DRC, LVS, kpex, ngspice) ran 40 to 60% slower than the recorded medians. It is
+  met, barely, so a slower or busier day fails the daily run and CI on it as a regression. The
+  loop's work on two workers (four candidates, 82 to 131 s each, then the unsized cell and
+  dfrbp_1, 70 s each) cannot finish under 269 s in any order; whether the once-per-build
+  reference measurement belongs to "one loop" (the row's text lists the screen and the
+  candidates only) is the lab's call, not changed here.
 
 ## Noticed and left alone
 
