@@ -22,68 +22,62 @@ export PDK := ihp-sg13g2
 # the list instead of stopping the run. Exit 0 unless a stage crashed or a row that the
 # committed reports/figures.md shows as met is not met now (the rows are named).
 STAMP       := build/stamp
-CODE        := pyproject.toml $(wildcard resize_tspc/*.py resize_tspc/data/*)   # a change to the tool reruns every stage
+# a change to the tool reruns every stage
+CODE        := pyproject.toml $(wildcard resize_tspc/*.py resize_tspc/data/*)
 CELL_SRC    := $(wildcard cells/*/*)
 BENCHES     := $(wildcard sim/*)
 BLOCK_SRC   := $(wildcard blocks/*.tcl blocks/*/*)
 DAILY_RUN   := $(RTSPC) --keep-going
-MC_DAILY    := 1000                                  # samples per cell and corner: the daily rows ask >= 1000
-SIZE_CELL   := rtspc_dff9n_1                         # the sizing loop whose time and top choice are rows
+# samples per cell and corner: the daily rows ask >= 1000
+MC_DAILY    := 1000
+# the sizing loop whose time and top choice are rows
+SIZE_CELL   := rtspc_dff9n_1
 # the loop-time row is a limit on 2 cores: the daily run gives the loop the first two it may use
 TWO_CORES   := $(shell python3 -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0))[:2])))')
 DAILY       := cells drc lvs xor report pex sim measure postlayout mc lef liberty size block figures
-step         = @echo "== make all: $(1) (stage $(2) of $(words $(DAILY)))"
+
+# one stage of the daily run: its progress line, the stage with --keep-going, then its stamp
+# ($(1) the stage, $(2) its place in DAILY, $(3) its options, $(4) a command prefix)
+define daily_stage
+@mkdir -p $(STAMP); echo "== make all: $(1) (stage $(2) of $(words $(DAILY)))"
+$(4) $(DAILY_RUN) $(1) $(3) && touch $@
+endef
 
 all: setup $(STAMP)/figures
 	@cat build/figures.txt
 
 $(STAMP)/cells: $(CODE) $(CELL_SRC) $(LCLAYOUT_PY)
-	$(call step,cells,1)
-	$(DAILY_RUN) cells
-	@mkdir -p $(@D) && touch $@
+	$(call daily_stage,cells,1)
 $(STAMP)/drc: $(STAMP)/cells
-	$(call step,drc,2)
-	$(DAILY_RUN) drc && touch $@
+	$(call daily_stage,drc,2)
 $(STAMP)/lvs: $(STAMP)/cells
-	$(call step,lvs,3)
-	$(DAILY_RUN) lvs && touch $@
+	$(call daily_stage,lvs,3)
 $(STAMP)/xor: $(STAMP)/cells
-	$(call step,xor,4)
-	$(DAILY_RUN) xor && touch $@
+	$(call daily_stage,xor,4)
 $(STAMP)/report: $(STAMP)/drc $(STAMP)/lvs
-	$(call step,report,5)
-	$(DAILY_RUN) report && touch $@
+	$(call daily_stage,report,5)
 $(STAMP)/pex: $(STAMP)/cells $(KPEX)
-	$(call step,pex,6)
-	$(DAILY_RUN) pex && touch $@
+	$(call daily_stage,pex,6)
 $(STAMP)/sim: $(STAMP)/pex $(BENCHES)
-	$(call step,sim,7)
-	$(DAILY_RUN) sim && touch $@
+	$(call daily_stage,sim,7)
 $(STAMP)/measure: $(STAMP)/pex $(BENCHES)
-	$(call step,measure,8)
-	$(DAILY_RUN) measure && touch $@
+	$(call daily_stage,measure,8)
 $(STAMP)/postlayout: $(STAMP)/sim $(STAMP)/measure
-	$(call step,postlayout,9)
-	$(DAILY_RUN) postlayout && touch $@
+	$(call daily_stage,postlayout,9)
 $(STAMP)/mc: $(STAMP)/pex $(BENCHES)
-	$(call step,mc,10)
-	$(DAILY_RUN) mc --samples $(MC_DAILY) && touch $@
+	$(call daily_stage,mc,10,--samples $(MC_DAILY))
 $(STAMP)/lef: $(STAMP)/cells
-	$(call step,lef,11)
-	$(DAILY_RUN) lef && touch $@
+	$(call daily_stage,lef,11)
 $(STAMP)/liberty: $(STAMP)/pex $(BENCHES)
-	$(call step,liberty,12)
-	$(DAILY_RUN) liberty && touch $@
+	$(call daily_stage,liberty,12)
 # its report goes to build/: reports/sizing.md is the record of the sizing studies (make size)
 $(STAMP)/size: $(STAMP)/pex $(BENCHES)
-	$(call step,size,13)
-	taskset -c $(TWO_CORES) $(DAILY_RUN) size --cell $(SIZE_CELL) --k 4 --report-dir build/sizing && touch $@
+	$(call daily_stage,size,13,--cell $(SIZE_CELL) --k 4 --report-dir build/sizing,taskset -c $(TWO_CORES))
 $(STAMP)/block: $(STAMP)/lef $(STAMP)/liberty $(BLOCK_SRC)
-	$(call step,block,14)
-	$(DAILY_RUN) block && touch $@
+	$(call daily_stage,block,14)
 # the list: judged against the committed reports/figures.md; printed at the end of every `make all`
 $(STAMP)/figures: $(foreach s,$(filter-out figures,$(DAILY)),$(STAMP)/$(s)) spec/targets.toml $(wildcard reports/ci.json)
-	$(call step,figures,15)
+	@echo "== make all: figures (stage 15 of $(words $(DAILY)))"
 	@$(DAILY_RUN) figures > build/figures.txt || { cat build/figures.txt; exit 1; }
 	@touch $@
 

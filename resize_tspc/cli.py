@@ -84,7 +84,6 @@ STAGE_LIST = (
           "spec/targets.toml, the results files", "CHANGELOG.md, a commit and the tag vX.Y.Z", ("release_version",)),
 )
 STAGES = {s.name: s for s in STAGE_LIST}
-QUICK = ("cells", "drc", "lvs", "xor", "report")       # `make check`: today's quick path
 KEEP_GOING_HELP = ("a stage that finds the design wrong (DRC errors, a bench that mismatches) records it in its "
                    "results and the run goes on; the figures list judges it (the daily run, `make all`)")
 
