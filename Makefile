@@ -36,48 +36,53 @@ SIZE_CELL   := rtspc_dff9n_1
 TWO_CORES   := $(shell python3 -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0))[:2])))')
 DAILY       := cells drc lvs xor report pex sim measure postlayout mc lef liberty size block figures
 
+# a stage's place in DAILY, so the progress lines follow the list
+DAILY_NUMBERS := $(shell seq $(words $(DAILY)))
+stage_number  = $(strip $(foreach i,$(DAILY_NUMBERS),$(if $(filter $(1),$(word $(i),$(DAILY))),$(i))))
+progress      = @mkdir -p $(STAMP); echo "== make all: $(1) (stage $(call stage_number,$(1)) of $(words $(DAILY)))"
+
 # one stage of the daily run: its progress line, the stage with --keep-going, then its stamp
-# ($(1) the stage, $(2) its place in DAILY, $(3) its options, $(4) a command prefix)
+# ($(1) the stage, $(2) its options, $(3) a command prefix)
 define daily_stage
-@mkdir -p $(STAMP); echo "== make all: $(1) (stage $(2) of $(words $(DAILY)))"
-$(4) $(DAILY_RUN) $(1) $(3) && touch $@
+$(call progress,$(1))
+$(3) $(DAILY_RUN) $(1) $(2) && touch $@
 endef
 
 all: setup $(STAMP)/figures
 	@cat build/figures.txt
 
 $(STAMP)/cells: $(CODE) $(CELL_SRC) $(LCLAYOUT_PY)
-	$(call daily_stage,cells,1)
+	$(call daily_stage,cells)
 $(STAMP)/drc: $(STAMP)/cells
-	$(call daily_stage,drc,2)
+	$(call daily_stage,drc)
 $(STAMP)/lvs: $(STAMP)/cells
-	$(call daily_stage,lvs,3)
+	$(call daily_stage,lvs)
 $(STAMP)/xor: $(STAMP)/cells
-	$(call daily_stage,xor,4)
+	$(call daily_stage,xor)
 $(STAMP)/report: $(STAMP)/drc $(STAMP)/lvs
-	$(call daily_stage,report,5)
+	$(call daily_stage,report)
 $(STAMP)/pex: $(STAMP)/cells $(KPEX)
-	$(call daily_stage,pex,6)
+	$(call daily_stage,pex)
 $(STAMP)/sim: $(STAMP)/pex $(BENCHES)
-	$(call daily_stage,sim,7)
+	$(call daily_stage,sim)
 $(STAMP)/measure: $(STAMP)/pex $(BENCHES)
-	$(call daily_stage,measure,8)
+	$(call daily_stage,measure)
 $(STAMP)/postlayout: $(STAMP)/sim $(STAMP)/measure
-	$(call daily_stage,postlayout,9)
+	$(call daily_stage,postlayout)
 $(STAMP)/mc: $(STAMP)/pex $(BENCHES)
-	$(call daily_stage,mc,10,--samples $(MC_DAILY))
+	$(call daily_stage,mc,--samples $(MC_DAILY))
 $(STAMP)/lef: $(STAMP)/cells
-	$(call daily_stage,lef,11)
+	$(call daily_stage,lef)
 $(STAMP)/liberty: $(STAMP)/pex $(BENCHES)
-	$(call daily_stage,liberty,12)
+	$(call daily_stage,liberty)
 # its report goes to build/: reports/sizing.md is the record of the sizing studies (make size)
 $(STAMP)/size: $(STAMP)/pex $(BENCHES)
-	$(call daily_stage,size,13,--cell $(SIZE_CELL) --k 4 --report-dir build/sizing,taskset -c $(TWO_CORES))
+	$(call daily_stage,size,--cell $(SIZE_CELL) --k 4 --report-dir build/sizing,taskset -c $(TWO_CORES))
 $(STAMP)/block: $(STAMP)/lef $(STAMP)/liberty $(BLOCK_SRC)
-	$(call daily_stage,block,14)
+	$(call daily_stage,block)
 # the list: judged against the committed reports/figures.md; printed at the end of every `make all`
 $(STAMP)/figures: $(foreach s,$(filter-out figures,$(DAILY)),$(STAMP)/$(s)) spec/targets.toml $(wildcard reports/ci.json)
-	@echo "== make all: figures (stage 15 of $(words $(DAILY)))"
+	$(call progress,figures)
 	@$(DAILY_RUN) figures > build/figures.txt || { cat build/figures.txt; exit 1; }
 	@touch $@
 
