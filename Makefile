@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # committed reports/figures.md shows as met is not met now (the rows are named).
 STAMP       := build/stamp
 # a change to the tool reruns every stage
-CODE        := pyproject.toml $(wildcard resize_tspc/*.py resize_tspc/data/*)
+CODE        := pyproject.toml $(wildcard resize_tspc/*.py resize_tspc/*/*.py)
 CELL_SRC    := $(wildcard cells/*/*)
 BENCHES     := $(wildcard sim/*)
 BLOCK_SRC   := $(wildcard blocks/*.tcl blocks/*/*)
@@ -154,7 +154,7 @@ CELL ?= rtspc_dff9n_1
 size: setup
 	$(RTSPC) size --cell $(CELL) $(SIZE_ARGS)
 devicefit: setup
-	$(PYTHON) -m resize_tspc.devicefit
+	$(PYTHON) -m resize_tspc.sizing.devicefit
 
 # Library views: LEF from the drawn layouts, Liberty from the extracted netlists.
 # `make views` regenerates both (all three corners); after re-sizing a cell run

@@ -1,8 +1,7 @@
 """Command line: resize-tspc STAGE [STAGE ...] [options]; resize-tspc STAGE --help.
 
-The stage list (STAGES) is the spine of the tool: each entry says what the stage does, the
-options it takes, the tools it calls, what it reads and what it writes. Stages run in the
-order given. Exit codes: 0 done; 1 the figures list holds a row the committed
+The stage list is flow.STAGE_LIST; this module parses the command line against it, checks
+what every run needs, runs the stages in the order given and turns errors into exit codes. Exit codes: 0 done; 1 the figures list holds a row the committed
 reports/figures.md shows as met (a regression), or, without --keep-going, a stage found the
 design wrong; 2 bad input (one line `resize-tspc: error: ...`).
 """
@@ -14,76 +13,15 @@ import os
 import shutil
 import sys
 import time
-from dataclasses import dataclass
-from pathlib import Path
 
-from . import checks, flow, netlist, pex, spice, tech
+from resize_tspc.common import errors, netlist, paths, tech
+from resize_tspc.flow import Stage, STAGE_LIST, STAGES
+from resize_tspc.signoff import checks, pex
+from resize_tspc.sim import spice
 
 PROG = "resize-tspc"
 
 
-@dataclass(frozen=True)
-class Stage:
-    name: str
-    summary: str
-    reads: str
-    writes: str
-    options: tuple[str, ...] = ()
-    tools: tuple[str, ...] = ()       # programs on PATH it calls
-
-
-STAGE_LIST = (
-    Stage("cells", "draw every cell: lclayout places and routes, klayout.db adds the row, tap and fill",
-          "cells/<cell>/<cell>.sp, cells/<cell>/spec.toml", "build/gds/<cell>.gds, build/gds/rtspc.gds, build/gds/draw.json",
-          ("cell",)),
-    Stage("drc", "kit DRC of each cell alone, between taps and in the abutment array",
-          "build/gds/rtspc.gds", "build/drc/results.json"),
-    Stage("lvs", "kit LVS of each cell against its schematic", "build/gds/<cell>.gds, cells/<cell>/<cell>.sp",
-          "build/lvs/results.json", ("cell",)),
-    Stage("xor", "Activ/GatPoly/Metal1 XOR of each cell against every kit cell", "build/gds/rtspc.gds",
-          "build/xor/results.json"),
-    Stage("report", "the cells report and the abutment picture",
-          "build/gds/draw.json, build/drc/results.json, build/lvs/results.json",
-          "reports/cells.md, reports/abutment.png"),
-    Stage("pex", "klayout-pex RC extraction of every cell and of sg13g2_dfrbp_1", "build/gds/<cell>.gds",
-          "build/pex/<cell>.pex.spice, build/pex/results.json", ("cell",)),
-    Stage("sim", "extracted cells against their Verilog models at tt, ss and ff (function and DC benches)",
-          "build/pex/*.pex.spice, cells/<cell>/<cell>.v, sim/*.sp", "build/sim/function.json",
-          tools=("ngspice", "iverilog")),
-    Stage("measure", "post-layout delays, fmax, energy, CLK pin, leakage, holding clock beside sg13g2_dfrbp_1",
-          "build/pex/*.pex.spice, sim/*.sp", "build/sim/measure.json", ("corner", "no_setup_hold"),
-          tools=("ngspice", "magic")),
-    Stage("postlayout", "the post-layout report and its plots", "build/sim/function.json, build/sim/measure.json",
-          "reports/postlayout.md, reports/counter_tt.png, reports/delay_vs_load.png"),
-    Stage("size", "the sizing loop of one cell: Elmore screen, then K candidates drawn, checked, extracted, simulated",
-          "cells/<cell>/<cell>.sp, build/pex/sg13g2_dfrbp_1 (the reference)",
-          "build/sizing/<cell>/<run>/result.json, reports/sizing.md",
-          ("cell", "corner", "mode", "k", "rounds", "min_width", "max_width", "target_mhz", "max_clk_ff", "write",
-           "report_dir"),
-          tools=("ngspice",)),
-    Stage("sizing-report", "the sizing report alone", "build/sizing/*/*/result.json", "reports/sizing.md"),
-    Stage("mc", "mismatch Monte Carlo of the clocked cells on their extracted netlists",
-          "build/pex/*.pex.spice, sim/montecarlo.sp",
-          "build/mc/results.json, reports/montecarlo.md, reports/montecarlo.json, reports/mc_<cell>.png",
-          ("cell", "corner", "samples", "seed", "spread", "scheduler", "batch", "report_dir", "ngspice_seed"),
-          tools=("ngspice",)),
-    Stage("lef", "the LEF of every cell from its drawn layout", "build/gds/<cell>.gds", "lib/rtspc.lef"),
-    Stage("liberty", "the Liberty of every cell at each corner from its extracted netlist",
-          "build/pex/*.pex.spice, cells/<cell>/spec.toml", "lib/*.lib, build/char/<corner>/<cell>.json, reports/views.md",
-          ("corner", "cell"), tools=("ngspice",)),
-    Stage("block", "OpenROAD places and routes a block of the cells; merged GDS through kit DRC and LVS; STA",
-          "blocks/<block>/, lib/rtspc.lef, lib/*.lib, build/gds/rtspc.gds",
-          "build/block/<block>/results.json, reports/block.md, reports/block.png", ("block",),
-          tools=("openroad", "yosys", "sta")),
-    Stage("faults", "planted faults, each caught by a named check", "build/gds, build/pex, lib/",
-          "build/faults/results.json, reports/faults.md", tools=("ngspice", "iverilog")),
-    Stage("figures", "every row of spec/targets.toml judged on the latest results; the list of rows not met",
-          "spec/targets.toml, the results files the rows name, the committed reports/figures.md (the baseline)",
-          "reports/figures.md, build/figures.json", ("baseline",)),
-    Stage("release", "cut a release: refused while any row of the list is not met",
-          "spec/targets.toml, the results files", "CHANGELOG.md, a commit and the tag vX.Y.Z", ("release_version",)),
-)
-STAGES = {s.name: s for s in STAGE_LIST}
 KEEP_GOING_HELP = ("a stage that finds the design wrong (DRC errors, a bench that mismatches) records it in its "
                    "results and the run goes on; the figures list judges it (the daily run, `make all`)")
 
@@ -229,7 +167,7 @@ def preflight(stages: list[str]) -> None:
         for tool in STAGES[stage].tools:
             if shutil.which(tool) is None:
                 raise UsageError(f"{tool} not found on PATH (stage {stage} calls it; see README, What it needs)")
-    build = flow.BUILD
+    build = paths.BUILD
     if build.exists() and not build.is_dir():
         raise UsageError(f"{build} is not a folder: the flow writes its results there")
     probe = build / f".write-probe.{os.getpid()}"
@@ -255,18 +193,18 @@ def main(argv: list[str] | None = None) -> int:
             print(f"== {stage}", flush=True)
             try:
                 run_stage(stage, args)
-            except flow.Finding as finding:
+            except errors.Finding as finding:
                 if not args.keep_going:
                     raise
                 print(f"[{stage}] finding (for the figures list): {finding}", flush=True)
             print(f"== {stage} done in {time.monotonic() - start:.1f} s", flush=True)
-    except flow.Finding as finding:
+    except errors.Finding as finding:
         print(f"{PROG}: {finding}", file=sys.stderr)
         return 1
     except _regression() as regression:
         print(f"{PROG}: regression: {regression}", file=sys.stderr)
         return 1
-    except (UsageError, *errors()) as err:
+    except (UsageError, *user_errors()) as err:
         print(f"{PROG}: error: {err}", file=sys.stderr)
         return 2
     except OSError as err:
@@ -278,69 +216,24 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def run_stage(stage: str, args: argparse.Namespace) -> None:
-    if stage == "cells":
-        flow.stage_cells(args.cell)
-    elif stage == "drc":
-        flow.stage_drc()
-    elif stage == "lvs":
-        flow.stage_lvs(args.cell)
-    elif stage == "xor":
-        flow.stage_xor()
-    elif stage == "report":
-        from . import report
-        print(report.write_cells_report())
-        print(report.write_abutment_png())
-    elif stage == "pex":
-        flow.stage_pex(args.cell)
-    elif stage == "sim":
-        flow.stage_sim()
-    elif stage == "measure":
-        flow.stage_measure(args.corner, setup_hold=not args.no_setup_hold)
-    elif stage == "postlayout":
-        from . import postlayout
-        print(postlayout.write_report())
-    elif stage == "size":
-        from . import sizing, sizing_report
-        if not args.cell or len(args.cell) != 1:
-            raise sizing.SizingError("size needs exactly one --cell")
-        sizing.run(sizing.Goal(args.cell[0], args.mode, (args.corner or ["tt"])[0], args.k, args.min_width,
-                               args.max_width, args.target_mhz, args.max_clk_ff, args.rounds), write=args.write)
-        print(sizing_report.write_report(Path(args.report_dir) / "sizing.md" if args.report_dir else None))
-    elif stage == "sizing-report":
-        from . import sizing_report
-        print(sizing_report.write_report())
-    elif stage == "mc":
-        from . import montecarlo
-        montecarlo.stage_mc(args.cell, args.corner, args.samples, args.seed, args.spread, args.scheduler,
-                            Path(args.report_dir) if args.report_dir else None, args.ngspice_seed, args.batch)
-    elif stage == "lef":
-        flow.stage_lef()
-    elif stage == "liberty":
-        flow.stage_liberty(args.corner, selected=args.cell)
-    elif stage == "block":
-        from . import block
-        block.stage_block(args.block)
-    elif stage == "faults":
-        from . import faults
-        faults.stage_faults()
-    elif stage == "figures":
-        from . import figures
-        figures.stage_figures(baseline=Path(args.baseline) if args.baseline else None)
-    elif stage == "release":
-        from . import figures
-        print(f"[release] tagged {figures.release(args.release_version)}")
+    STAGES[stage].run(args)
 
 
 def _regression() -> type:
-    from . import figures
+    from resize_tspc.reports import figures
     return figures.Regression
 
 
-def errors() -> tuple:
+def user_errors() -> tuple:
     """The project's errors: each is one line for the user and exit code 2."""
-    from . import block, characterise, draw, elmore, figures, lef, sizing
-    return (figures.FiguresError, characterise.CharError, tech.KitError, netlist.NetlistError, checks.CheckError, flow.StageError, pex.PexError,
-            spice.SimError, draw.DrawError, lef.LefError, block.BlockError, sizing.SizingError, elmore.ModelError)
+    from resize_tspc.block import build
+    from resize_tspc.layout import draw
+    from resize_tspc.reports import figures
+    from resize_tspc.sizing import elmore, loop
+    from resize_tspc.views import characterise, lef
+    return (figures.FiguresError, characterise.CharError, tech.KitError, netlist.NetlistError, checks.CheckError,
+            errors.StageError, pex.PexError, spice.SimError, draw.DrawError, lef.LefError, build.BlockError,
+            loop.SizingError, elmore.ModelError)
 
 
 if __name__ == "__main__":

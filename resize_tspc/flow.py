@@ -1,404 +1,205 @@
-"""The flow's stages. Each reads the files of the stage before and writes its own.
+"""The stage list: the spine of the tool. Each stage says what it does, what it reads and
+writes, the options it takes, the tools it calls, and which concern package runs it:
 
-  cells -> build/gds/<cell>.gds, build/gds/rtspc.gds, build/gds/draw.json
-  drc   -> build/drc/ (check layout, kit report), build/drc/results.json
-  lvs   -> build/lvs/<cell>/ (CDL, kit log), build/lvs/results.json
-  xor   -> build/xor/results.json
-  report-> reports/cells.md, reports/abutment.png
+  layout/   cells                      signoff/  drc lvs xor pex, kit reference
+  sim/      sim measure mc             views/    lef liberty
+  sizing/   size                       block/    block
+  faults/   faults                     reports/  report postlayout sizing-report figures release
+
+Stages pass files under build/; a stage's package is imported only when it runs. Nothing below
+this module imports it.
 """
 from __future__ import annotations
 
-import json
-import math
-import os
-import time
-from concurrent.futures import ProcessPoolExecutor
+import argparse
+from dataclasses import dataclass
 from pathlib import Path
-
-from . import arrays, checks, files, netlist, tech
-
-ROOT = Path(__file__).resolve().parent.parent
-CELLS_DIR = ROOT / "cells"
-BUILD = ROOT / "build"
-GDS_DIR = BUILD / "gds"
-LIBRARY_GDS = GDS_DIR / "rtspc.gds"
+from typing import Callable
 
 
-class StageError(RuntimeError):
-    """A stage that cannot run: an input missing, a name unknown."""
+def _report_dir(args: argparse.Namespace) -> Path | None:
+    return Path(args.report_dir) if args.report_dir else None
 
 
-class Finding(StageError):
-    """A stage that ran to its end, wrote its results and found the design wrong (DRC errors,
-    an LVS mismatch, a bench that differs). With --keep-going the run goes on and the figures
-    list judges it."""
+def _cells(args):
+    from resize_tspc.layout import stages
+    stages.stage_cells(args.cell)
 
 
-def cores() -> int:
-    """Cores this process may run on (taskset and CI limits included)."""
-    return len(os.sched_getaffinity(0))
+def _drc(args):
+    from resize_tspc.signoff import stages
+    stages.stage_drc()
 
 
-def jobs() -> int:
-    """Parallel kit-tool runs: KLayout's DRC/LVS and kpex keep about two threads busy each."""
-    return int(os.environ.get("RTSPC_JOBS", max(1, cores() // 2)))
+def _lvs(args):
+    from resize_tspc.signoff import stages
+    stages.stage_lvs(args.cell)
 
 
-def sim_jobs() -> int:
-    """Parallel ngspice runs: one thread each (spice.run), so one per core."""
-    return int(os.environ.get("RTSPC_JOBS", cores()))
+def _xor(args):
+    from resize_tspc.signoff import stages
+    stages.stage_xor()
 
 
-def cell_names(selected: list[str] | None = None) -> list[str]:
-    names = sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.sp").is_file())
-    if not selected:
-        return names
-    unknown = sorted(set(selected) - set(names))
-    if unknown:
-        raise StageError(f"unknown cell(s): {', '.join(unknown)} (have: {', '.join(names)})")
-    return [n for n in names if n in selected]
+def _report(args):
+    from resize_tspc.reports import cells
+    print(cells.write_cells_report())
+    print(cells.write_abutment_png())
 
 
-def schematic(name: str) -> netlist.Cell:
-    return netlist.parse(CELLS_DIR / name / f"{name}.sp")
+def _pex(args):
+    from resize_tspc.signoff import stages
+    stages.stage_pex(args.cell)
 
 
-def _need(path: Path, stage: str) -> Path:
-    if not path.exists():
-        raise StageError(f"{path} is missing: run '{stage}' first")
-    return path
+def _sim(args):
+    from resize_tspc.sim import stages
+    stages.stage_sim()
 
 
-def stage_cells(selected: list[str] | None = None) -> dict:
-    from . import draw
-    names = cell_names(selected)
-    for name in names:          # every schematic must read before any layout is touched
-        schematic(name)
-    start = time.monotonic()
-    drawn = draw.draw_library(names, CELLS_DIR, GDS_DIR, jobs=cores(), library=cell_names())
-    summary = {"seconds": round(time.monotonic() - start, 1), "cells": {
-        n: {"width": round(d.width, 3), "height": tech.ROW.height, "sites": round(d.width / tech.ROW.site_width),
-            "devices": len(schematic(n).devices), "generator": d.method, "seconds": round(d.seconds, 1)}
-        for n, d in drawn.items()}}
-    old = GDS_DIR / "draw.json"
-    if selected and old.exists():     # keep the other cells' figures from their last drawing
-        kept = json.loads(old.read_text())["cells"]
-        summary["cells"] = {**kept, **summary["cells"]}
-    files.write_json(old, summary)
-    return summary
+def _measure(args):
+    from resize_tspc.sim import stages
+    stages.stage_measure(args.corner, setup_hold=not args.no_setup_hold)
 
 
-def stage_drc() -> dict:
-    run_dir = BUILD / "drc"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    check_gds = run_dir / "RTSPC_CHECK.gds"
-    structures = arrays.build_check_layout(_need(LIBRARY_GDS, "cells"), check_gds)
-    start = time.monotonic()
-    print(f"[drc] kit DRC on {len(structures)} structures (cells alone, between taps, abutment array)", flush=True)
-    result = checks.run_drc(check_gds, "RTSPC_CHECK", run_dir / "kit", jobs=jobs())
-    charged = arrays.charge_errors(result.report, structures)
-    names = cell_names()
-    by_cell = {n: sum(sum(charged.get(f"{n} {where}", {}).values()) for where in ("alone", "between taps"))
-               for n in names}
-    in_array = {n: sum(charged.get(f"{n} {arrays.ARRAY_ROW}", {}).values()) for n in names}
-    summary = {"errors": result.errors, "by_rule": result.by_rule, "by_structure": charged,
-               "errors_by_cell": by_cell, "array_errors_by_cell": in_array,
-               "seconds": round(time.monotonic() - start, 1)}
-    files.write_json(run_dir / "results.json", summary)
-    for label, rules in charged.items():
-        if rules:
-            print(f"[drc] {label}: {rules}")
-    print(f"[drc] {result.errors} errors in {summary['seconds']} s")
-    if result.errors:
-        raise Finding(f"kit DRC: {result.errors} errors {result.by_rule}")
-    return summary
+def _postlayout(args):
+    from resize_tspc.reports import postlayout
+    print(postlayout.write_report())
 
 
-def _lvs_one(name: str) -> dict:
-    cell = schematic(name)
-    run_dir = BUILD / "lvs" / name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    cdl = run_dir / f"{name}.cdl"
-    cdl.write_text(netlist.to_cdl(cell))
-    gds = _need(GDS_DIR / f"{name}.gds", "cells")
-    start = time.monotonic()
-    deviceless = None if cell.devices else cell.pins
-    result = checks.run_lvs(gds, cdl, name, run_dir / "kit", pins=deviceless)
-    return {"status": result.status, "seconds": round(time.monotonic() - start, 1),
-            "compared": "netlists" if cell.devices else "rails only (no devices)"}
+def _size(args):
+    from resize_tspc.reports import sizing as sizing_report
+    from resize_tspc.sizing import loop
+    if not args.cell or len(args.cell) != 1:
+        raise loop.SizingError("size needs exactly one --cell")
+    loop.run(loop.Goal(args.cell[0], args.mode, (args.corner or [None])[0], args.k, args.min_width,
+                       args.max_width, args.target_mhz, args.max_clk_ff, args.rounds), write=args.write)
+    report_dir = _report_dir(args)
+    print(sizing_report.write_report(report_dir / "sizing.md" if report_dir else None))
 
 
-def stage_lvs(selected: list[str] | None = None) -> dict:
-    names = cell_names(selected)
-    results = {}
-    with ProcessPoolExecutor(jobs()) as pool:
-        for name, res in zip(names, pool.map(_lvs_one, names)):
-            print(f"[lvs] {name}: {res['status']} ({res['seconds']} s)", flush=True)
-            results[name] = res
-    path = BUILD / "lvs" / "results.json"
-    if selected and path.exists():   # keep the other cells' verdicts from their last run
-        results = {**json.loads(path.read_text()), **results}
-    files.write_json(path, results)
-    failed = [n for n in names if results[n]["status"] != "PASS"]
-    if failed:
-        raise Finding(f"kit LVS failed for {', '.join(failed)}")
-    return results
+def _sizing_report(args):
+    from resize_tspc.reports import sizing as sizing_report
+    print(sizing_report.write_report())
 
 
-def stage_xor() -> dict:
-    from . import xor
-    pairs = xor.equal_pairs(_need(LIBRARY_GDS, "cells"))
-    files.write_json(BUILD / "xor" / "results.json", {"equal_pairs": pairs})
-    print(f"[xor] Activ/GatPoly/Metal1 equal to a kit cell: {pairs or 'none'}")
-    if pairs:
-        raise Finding(f"cells equal to kit cells: {pairs}")
-    return {"equal_pairs": pairs}
+def _mc(args):
+    from resize_tspc.reports import montecarlo as mc_report
+    from resize_tspc.sim import montecarlo
+    data = montecarlo.stage_mc(args.cell, args.corner, args.samples, args.seed, args.spread, args.scheduler,
+                               args.ngspice_seed, args.batch, report=lambda d: mc_report.write_all(d, _report_dir(args)))
+    return data
 
 
-PEX_DIR = BUILD / "pex"
-REFERENCE = "sg13g2_dfrbp_1"     # the kit's flip-flop every cell is measured beside
+def _lef(args):
+    from resize_tspc.views import stages
+    stages.stage_lef()
 
 
-def _reference_sources() -> tuple[Path, Path]:
-    """The kit's dfrbp_1 layout and CDL, written to the build folder (never into git)."""
-    import klayout.db as db
-    ref_dir = PEX_DIR / "ref"
-    ref_dir.mkdir(parents=True, exist_ok=True)
-    gds, cdl = ref_dir / f"{REFERENCE}.gds", ref_dir / f"{REFERENCE}.cdl"
-    kit = db.Layout()
-    kit.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
-    one = db.Layout()
-    one.dbu = kit.dbu
-    one.create_cell(REFERENCE).copy_tree(kit.cell(REFERENCE))
-    one.write(str(gds))
-    text = tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
-    start = text.index(f".SUBCKT {REFERENCE} ")
-    cdl.write_text(text[start:text.index(".ENDS", start) + len(".ENDS")] + "\n")
-    return gds, cdl
+def _liberty(args):
+    from resize_tspc.views import stages
+    stages.stage_liberty(args.corner, selected=args.cell)
 
 
-def reference_area() -> float:
-    """um2 of the kit reference cell inside its prBoundary, from the kit's layout."""
-    import klayout.db as db
-    gds = PEX_DIR / "ref" / f"{REFERENCE}.gds"
-    if not gds.exists():
-        _reference_sources()
-    layout = db.Layout()
-    layout.read(str(gds))
-    box = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
-    return round(box.width() * box.height(), 4)
+def _block(args):
+    from resize_tspc.block import build
+    from resize_tspc.reports import block as block_report
+    build.stage_block(args.block, report=block_report.write)
 
 
-def _pex_one(name: str) -> dict:
-    from . import pex
-    start = time.monotonic()
-    if name == REFERENCE:
-        gds, cdl = _reference_sources()
-        pins = None
-    else:
-        cell = schematic(name)
-        gds = _need(GDS_DIR / f"{name}.gds", "cells")
-        cdl = PEX_DIR / f"{name}.cdl"
-        cdl.parent.mkdir(parents=True, exist_ok=True)
-        cdl.write_text(netlist.to_cdl(cell))
-        pins = cell.pins
-    result = pex.extract(name, gds, cdl, PEX_DIR / f"{name}.pex.spice", tie_butted=name == REFERENCE, pins=pins)
-    return {"devices": result.devices, "resistors": result.resistors, "capacitors": result.capacitors,
-            "seconds": round(time.monotonic() - start, 1)}
+def _faults(args):
+    from resize_tspc.faults import planted
+    planted.stage_faults()
 
 
-def stage_pex(selected: list[str] | None = None) -> dict:
-    """klayout-pex RC extraction of every cell (fill and tap too: their DC bench reads it), and
-    of the kit reference."""
-    names = cell_names(selected) + [REFERENCE]
-    results = {}
-    with ProcessPoolExecutor(jobs()) as pool:
-        for name, res in zip(names, pool.map(_pex_one, names)):
-            print(f"[pex] {name}: {res['devices']} devices, {res['resistors']} R, "
-                  f"{res['capacitors']} C ({res['seconds']} s)", flush=True)
-            results[name] = res
-    path = PEX_DIR / "results.json"
-    if selected and path.exists():   # keep the other cells' figures from their last extraction
-        results = {**json.loads(path.read_text()), **results}
-    files.write_json(path, results)
-    return results
+def _figures(args):
+    from resize_tspc.reports import figures
+    figures.stage_figures(baseline=Path(args.baseline) if args.baseline else None)
 
 
-def _function_one(job: tuple[str, str]) -> dict:
-    from . import function
-    bench_name, corner = job
-    bench = function.benches()[bench_name]
-    cell = bench.cells[0]
-    freq = function.spec(cell)["rated"][corner]
-    netlists = {c: _need(PEX_DIR / f"{c}.pex.spice", "pex") for c in bench.cells}
-    run_dir = BUILD / "sim" / "function" / f"{bench_name}_{corner}"
-    start = time.monotonic()
-    spice_bits, model_bits, mismatches, swing = function.compare(bench, corner, netlists, run_dir, freq)
-    return {"bench": bench_name, "corner": corner, "mhz": freq, "cycles": len(spice_bits),
-            "mismatched_cycles": mismatches, "swing": round(swing, 3),
-            "spice": ["".join(map(str, r)) for r in spice_bits],
-            "model": ["".join("x" if v < 0 else str(v) for v in r) for r in model_bits],
-            "seconds": round(time.monotonic() - start, 1)}
+def _release(args):
+    from resize_tspc.reports import figures
+    print(f"[release] tagged {figures.release(args.release_version)}")
 
 
-def _dc_one(job: tuple[str, str]) -> dict:
-    from . import function
-    cell, corner = job
-    start = time.monotonic()
-    result = function.compare_dc(cell, corner, _need(PEX_DIR / f"{cell}.pex.spice", "pex"),
-                                 BUILD / "sim" / "function" / f"dc_{cell}_{corner}")
-    return {"cell": cell, "corner": corner, **result, "seconds": round(time.monotonic() - start, 1)}
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    summary: str
+    reads: str
+    writes: str
+    options: tuple[str, ...] = ()
+    tools: tuple[str, ...] = ()       # programs on PATH it calls
+    run: Callable[[argparse.Namespace], object] | None = None    # the stage, given the parsed options
 
 
-def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
-    """Post-layout function: every TSPC bench against its Verilog model at each corner
-    (the fast corner too: a cell that stops dividing there is a figure not met), and the DC
-    bench of every cell with no clock."""
-    from . import function
-    dc_cells = [n for n in cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
-    jobs_list = [(b, c) for b in function.benches() for c in corners]
-    results = {}
-    with ProcessPoolExecutor(sim_jobs()) as pool:
-        for res in pool.map(_function_one, jobs_list):
-            verdict = "match" if not res["mismatched_cycles"] else f"MISMATCH at cycles {res['mismatched_cycles']}"
-            print(f"[sim] {res['bench']} {res['corner']} {res['mhz']} MHz: {verdict} ({res['seconds']} s)", flush=True)
-            results[f"{res['bench']}_{res['corner']}"] = res
-        for res in pool.map(_dc_one, [(n, c) for n in dc_cells for c in corners]):
-            verdict = "match" if not res["mismatched_states"] else f"WRONG in states {res['mismatched_states']}"
-            print(f"[sim] dc {res['cell']} {res['corner']}: {verdict}, supply up to {res['supply_na_max']:.3g} nA "
-                  f"({res['seconds']} s)", flush=True)
-            results[f"dc_{res['cell']}_{res['corner']}"] = res
-    files.write_json(BUILD / "sim" / "function.json", results)
-    bad = [k for k, r in results.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
-    if bad:
-        raise Finding(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
-    return results
-
-
-def _measure_one(job: tuple[str, str, bool]) -> dict:
-    from . import measure
-    cell, corner, setup_hold = job
-    netlist_path = _need(PEX_DIR / f"{cell}.pex.spice", "pex")
-    run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}"
-    hook = measure.HOOKUPS[cell]
-    mode = "data" if hook.data else "toggle"
-    start = time.monotonic()
-    result: dict = {"cell": cell, "corner": corner, "delay_bench": mode, "delays": {}, "bench_seconds": {}}
-    clock = [time.monotonic()]
-
-    def timed(bench: str) -> None:     # seconds since the previous bench ended
-        now = time.monotonic()
-        result["bench_seconds"][bench] = round(now - clock[0], 1)
-        clock[0] = now
-    for slew in measure.SLEWS:
-        for cload in measure.LOADS:
-            w = measure.simulate(cell, netlist_path, corner, mode, measure.DELAY_MHZ[corner], run_dir,
-                                 slew=slew, cload=cload)
-            key = f"slew{slew * 1e12:.0f}ps_load{'inv1' if cload == 0 else f'inv1+{cload * 1e15:.0f}fF'}"
-            result["delays"][key] = measure.delays(w)
-    timed("delay")
-    power_mode = "toggle" if hook.toggle else "data"
-    w = measure.simulate(cell, netlist_path, corner, power_mode, measure.ENERGY_MHZ[corner], run_dir)
-    result.update(energy_fj=measure.energy_per_cycle(w), energy_mhz=measure.ENERGY_MHZ[corner],
-                  energy_bench=power_mode, clk_cap_ff=measure.clock_pin_cap(w))
-    timed("energy")
-    result["leakage_nw"] = measure.leakage_nw(cell, netlist_path, corner, run_dir)
-    timed("leakage")
-    result["setup_hold_ps"] = result["setup_hold_pushout_ps"] = None
-    if hook.data and setup_hold:
-        result["setup_hold_ps"] = measure.setup_hold_ps(cell, netlist_path, corner, run_dir)
-        timed("setup_hold")
-        result["setup_hold_pushout_ps"] = measure.setup_hold_pushout_ps(cell, netlist_path, corner, run_dir)
-        timed("setup_hold_pushout")
-    result["fmax_mhz"] = result["min_hold_mhz"] = None
-    if hook.toggle:
-        result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir)
-        timed("fmax")
-    if corner == "ss":      # every clocked cell: the dynamic nodes leak fastest at the slow, hot corner
-        result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir)
-        timed("min_hold")
-    first = result["delays"][measure.HEADLINE_DELAY]
-    edges = (first["rise"], first["fall"])               # NaN for an edge that was never seen
-    result["tcq_worst_ps"] = None if any(math.isnan(e) for e in edges) else round(max(edges), 2)
-    result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
-    if corner == "tt":    # second opinion: the same delay bench on Magic's RC extraction
-        from . import pex
-        gds = PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds"
-        magic = pex.extract_magic(cell, gds, PEX_DIR / "magic" / f"{cell}.magic.spice")
-        w = measure.simulate(cell, magic, corner, mode, measure.DELAY_MHZ[corner], run_dir / "magic")
-        result["magic_delays"] = measure.delays(w)
-        timed("magic")
-    result["seconds"] = round(time.monotonic() - start, 1)
-    return result
-
-
-def stage_measure(corners: tuple[str, ...] | list[str] | None = None, setup_hold: bool = True) -> dict:
-    """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches, at each
-    corner (default tt, ss, ff). Without setup_hold the D setup/hold bisections (over half of
-    the stage's time, read by the post-layout report only) are left out."""
-    from . import measure, spice
-    corners = list(corners or ("tt", "ss", "ff"))
-    for k in corners:
-        spice.corner(k)                 # an unknown corner is one error line before any run
-    jobs_list = [(c, k, setup_hold) for c in measure.HOOKUPS for k in corners]
-    results = {}
-    with ProcessPoolExecutor(sim_jobs()) as pool:
-        for res in pool.map(_measure_one, jobs_list):
-            print(f"[measure] {res['cell']} {res['corner']}: fmax {res['fmax_mhz']} MHz, "
-                  f"{res['energy_fj']:.1f} fJ/cycle, CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s)", flush=True)
-            results[f"{res['cell']}_{res['corner']}"] = res
-    files.write_json(BUILD / "sim" / "measure.json", results)
-    return results
-
-
-LIB_DIR = ROOT / "lib"
-
-
-def stage_lef() -> Path:
-    """lib/rtspc.lef from the drawn layouts: pins and obstructions from the layout's nets."""
-    from . import lef
-    for name in cell_names():
-        _need(GDS_DIR / f"{name}.gds", "cells")
-    path = lef.write_lef(cell_names(), GDS_DIR, CELLS_DIR, LIB_DIR / lef.LEF_NAME)
-    print(f"[lef] {path.relative_to(ROOT)}: site {tech.ROW.site_name}, {len(cell_names())} macros", flush=True)
-    return path
-
-
-def cell_area(name: str) -> float:
-    """um2 inside the drawn prBoundary."""
-    from . import lef
-    dbu, box, *_ = lef.net_shapes(_need(GDS_DIR / f"{name}.gds", "cells"))
-    return round(box.width() * dbu * box.height() * dbu, 4)
-
-
-def stage_liberty(corners: list[str] | None = None, out_dir: Path | None = None,
-                  selected: list[str] | None = None) -> list[Path]:
-    """lib/<library>_<corner>.lib for each corner: every cell characterised from its
-    extracted netlist (characterise.py), one ngspice per core, a line per finished cell.
-    With `selected`, only those cells are simulated; the others come from their last
-    results in build/char."""
-    from . import characterise, liberty
-    names = cell_names()
-    chosen = cell_names(selected)
-    specs = {n: characterise.cell_spec(CELLS_DIR, n) for n in names}
-    areas = {n: cell_area(n) for n in names}
-    written = []
-    for corner in corners or list(liberty.LIB_NAMES):
-        if corner not in liberty.LIB_NAMES:
-            raise StageError(f"unknown corner '{corner}' (have: {', '.join(liberty.LIB_NAMES)})")
-        start = time.monotonic()
-        results = liberty.characterise(chosen, corner, CELLS_DIR, PEX_DIR, BUILD, sim_jobs(),
-                                       log=lambda m: print(m, flush=True))
-        liberty.save_results(BUILD, corner, results)
-        for n in set(names) - set(chosen):
-            kept = BUILD / "char" / corner / f"{n}.json"
-            if not kept.is_file():
-                raise StageError(f"{n}: no earlier {corner} characterisation in {kept}: run 'liberty' without --cell")
-            results[n] = json.loads(kept.read_text())
-        path = (out_dir or LIB_DIR) / f"{liberty.LIB_NAMES[corner]}.lib"
-        liberty.write_liberty(path, corner, names, specs, areas, results)
-        print(f"[liberty] {path.name}: {len(names)} cells in {time.monotonic() - start:.0f} s", flush=True)
-        written.append(path)
-    if out_dir is None:
-        print(liberty.write_report(BUILD, names, files.reports_dir() / "views.md"), flush=True)
-    return written
+STAGE_LIST = (
+    Stage("cells", "draw every cell: lclayout places and routes, klayout.db adds the row, tap and fill",
+          "cells/<cell>/<cell>.sp, cells/<cell>/spec.toml", "build/gds/<cell>.gds, build/gds/rtspc.gds, build/gds/draw.json",
+          ("cell",),
+          run=_cells),
+    Stage("drc", "kit DRC of each cell alone, between taps and in the abutment array",
+          "build/gds/rtspc.gds", "build/drc/results.json",
+          run=_drc),
+    Stage("lvs", "kit LVS of each cell against its schematic", "build/gds/<cell>.gds, cells/<cell>/<cell>.sp",
+          "build/lvs/results.json", ("cell",),
+          run=_lvs),
+    Stage("xor", "Activ/GatPoly/Metal1 XOR of each cell against every kit cell", "build/gds/rtspc.gds",
+          "build/xor/results.json",
+          run=_xor),
+    Stage("report", "the cells report and the abutment picture",
+          "build/gds/draw.json, build/drc/results.json, build/lvs/results.json",
+          "reports/cells.md, reports/abutment.png",
+          run=_report),
+    Stage("pex", "klayout-pex RC extraction of every cell and of sg13g2_dfrbp_1", "build/gds/<cell>.gds",
+          "build/pex/<cell>.pex.spice, build/pex/results.json", ("cell",),
+          run=_pex),
+    Stage("sim", "extracted cells against their Verilog models at tt, ss and ff (function and DC benches)",
+          "build/pex/*.pex.spice, cells/<cell>/<cell>.v, sim/*.sp", "build/sim/function.json",
+          tools=("ngspice", "iverilog"),
+          run=_sim),
+    Stage("measure", "post-layout delays, fmax, energy, CLK pin, leakage, holding clock beside sg13g2_dfrbp_1",
+          "build/pex/*.pex.spice, sim/*.sp", "build/sim/measure.json", ("corner", "no_setup_hold"),
+          tools=("ngspice", "magic"),
+          run=_measure),
+    Stage("postlayout", "the post-layout report and its plots", "build/sim/function.json, build/sim/measure.json",
+          "reports/postlayout.md, reports/counter_tt.png, reports/delay_vs_load.png",
+          run=_postlayout),
+    Stage("size", "the sizing loop of one cell: Elmore screen, then K candidates drawn, checked, extracted, simulated",
+          "cells/<cell>/<cell>.sp, build/pex/sg13g2_dfrbp_1 (the reference)",
+          "build/sizing/<cell>/<run>/result.json, reports/sizing.md",
+          ("cell", "corner", "mode", "k", "rounds", "min_width", "max_width", "target_mhz", "max_clk_ff", "write",
+           "report_dir"),
+          tools=("ngspice",),
+          run=_size),
+    Stage("sizing-report", "the sizing report alone", "build/sizing/*/*/result.json", "reports/sizing.md",
+          run=_sizing_report),
+    Stage("mc", "mismatch Monte Carlo of the clocked cells on their extracted netlists",
+          "build/pex/*.pex.spice, sim/montecarlo.sp",
+          "build/mc/results.json, reports/montecarlo.md, reports/montecarlo.json, reports/mc_<cell>.png",
+          ("cell", "corner", "samples", "seed", "spread", "scheduler", "batch", "report_dir", "ngspice_seed"),
+          tools=("ngspice",),
+          run=_mc),
+    Stage("lef", "the LEF of every cell from its drawn layout", "build/gds/<cell>.gds", "lib/rtspc.lef",
+          run=_lef),
+    Stage("liberty", "the Liberty of every cell at each corner from its extracted netlist",
+          "build/pex/*.pex.spice, cells/<cell>/spec.toml", "lib/*.lib, build/char/<corner>/<cell>.json, reports/views.md",
+          ("corner", "cell"), tools=("ngspice",),
+          run=_liberty),
+    Stage("block", "OpenROAD places and routes a block of the cells; merged GDS through kit DRC and LVS; STA",
+          "blocks/<block>/, lib/rtspc.lef, lib/*.lib, build/gds/rtspc.gds",
+          "build/block/<block>/results.json, reports/block.md, reports/block.png", ("block",),
+          tools=("openroad", "yosys", "sta"),
+          run=_block),
+    Stage("faults", "planted faults, each caught by a named check", "build/gds, build/pex, lib/",
+          "build/faults/results.json, reports/faults.md", tools=("ngspice", "iverilog"),
+          run=_faults),
+    Stage("figures", "every row of spec/targets.toml judged on the latest results; the list of rows not met",
+          "spec/targets.toml, the results files the rows name, the committed reports/figures.md (the baseline)",
+          "reports/figures.md, build/figures.json", ("baseline",),
+          run=_figures),
+    Stage("release", "cut a release: refused while any row of the list is not met",
+          "spec/targets.toml, the results files", "CHANGELOG.md, a commit and the tag vX.Y.Z", ("release_version",),
+          run=_release),
+)
+STAGES = {s.name: s for s in STAGE_LIST}

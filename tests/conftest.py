@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import pytest
+from resize_tspc.common import paths
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -57,7 +58,7 @@ def extracted(built):
     from resize_tspc import flow
     proc = run_cli("pex")
     assert proc.returncode == 0, proc.stderr[-3000:]
-    return json.loads((flow.PEX_DIR / "results.json").read_text())
+    return json.loads((paths.PEX_DIR / "results.json").read_text())
 
 
 @pytest.fixture
@@ -76,7 +77,7 @@ def simulated(extracted):
     from resize_tspc import flow
     proc = run_cli("sim")      # exits non-zero while a bench mismatches; the JSON says which
     print(proc.stdout[-3000:], proc.stderr[-2000:])
-    return json.loads((flow.BUILD / "sim" / "function.json").read_text())
+    return json.loads((paths.BUILD / "sim" / "function.json").read_text())
 
 
 @pytest.fixture(scope="session")
@@ -87,4 +88,4 @@ def measured(extracted):
     from resize_tspc import flow
     proc = run_cli("measure", "--corner", "tt", "--corner", "ss", "--no-setup-hold")
     assert proc.returncode == 0, proc.stderr[-3000:]
-    return json.loads((flow.BUILD / "sim" / "measure.json").read_text())
+    return json.loads((paths.BUILD / "sim" / "measure.json").read_text())

@@ -27,12 +27,13 @@ FMA_OFF = "glibc.cpu.hwcaps=-AVX2,-FMA,-AVX,-FMA4"
 _CHILD = """\
 import sys
 from pathlib import Path
-from resize_tspc import characterise as ch, flow, liberty
+from resize_tspc.common import library, paths
+from resize_tspc.views import characterise as ch, liberty
 cell, run_dir = sys.argv[1], Path(sys.argv[2])
-results = liberty.characterise([cell], "tt", flow.CELLS_DIR, flow.PEX_DIR, run_dir, flow.sim_jobs(),
+results = liberty.characterise([cell], "tt", paths.CELLS_DIR, paths.PEX_DIR, run_dir, library.sim_jobs(),
                                log=lambda line: print(line, file=sys.stderr))
-spec = ch.cell_spec(flow.CELLS_DIR, cell)
-sys.stdout.write("\\n".join(liberty.cell_text(spec, flow.cell_area(cell), results[cell], "tt")) + "\\n")
+spec = ch.cell_spec(paths.CELLS_DIR, cell)
+sys.stdout.write("\\n".join(liberty.cell_text(spec, library.cell_area(cell), results[cell], "tt")) + "\\n")
 """
 
 

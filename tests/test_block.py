@@ -4,7 +4,9 @@ import re
 
 import pytest
 
-from resize_tspc import block, checks, flow
+from resize_tspc.block import build as block
+from resize_tspc.common import library
+from resize_tspc.signoff import checks
 
 from conftest import run_cli
 
@@ -36,7 +38,7 @@ def test_block_flow_is_clean(block_built):
 
 def test_block_uses_every_cell_of_the_library(block_built):
     """Every rtspc cell is placed, the logic ones from the Verilog, tap and fill by the flow."""
-    assert set(_results()["cells"]) == set(flow.cell_names())
+    assert set(_results()["cells"]) == set(library.cell_names())
 
 
 def test_block_lvs_fails_on_a_swapped_connection(block_built, tmp_path):

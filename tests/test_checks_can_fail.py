@@ -4,8 +4,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from resize_tspc import checks, netlist, tech, xor
-from resize_tspc.flow import GDS_DIR
+from resize_tspc.common import netlist, tech
+from resize_tspc.common.paths import GDS_DIR
+from resize_tspc.signoff import checks, xor
 
 
 def _kit_cell(tmp_path, name="sg13g2_inv_1"):

@@ -4,7 +4,7 @@ import os
 import shutil
 import subprocess
 
-from resize_tspc import figures
+from resize_tspc.reports import figures
 
 BASH = shutil.which("bash")
 
@@ -43,7 +43,7 @@ def test_a_missing_kit_stops_with_one_line(tmp_path):
 def test_the_ci_report_names_no_temporary_folder(tmp_path):
     """A stage run in pytest's folder is reported with that folder named, not the machine's path."""
     import tempfile
-    from resize_tspc import cireport
+    from resize_tspc.reports import ci as cireport
     log = tmp_path / "ci.log"
     run_folder = f"{tempfile.gettempdir()}/pytest-of-root/pytest-14"     # where pytest puts its folders
     log.write_text("[ci] set-up done in 60 s\n"

@@ -13,7 +13,10 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT, run_cli
-from resize_tspc import cli, figures, files, flow, netlist, tech
+from resize_tspc import cli
+from resize_tspc.common import errors, files, netlist, paths, tech
+from resize_tspc.reports import figures
+from resize_tspc.signoff import stages as signoff_stages
 
 
 def _one_error_line(proc, *needles):
@@ -127,8 +130,8 @@ def test_schematic_breaking_a_kit_rule_is_refused_before_drawing(scratch_project
 
 def test_a_finding_stops_a_stage_run_but_not_the_daily_run(monkeypatch, capsys):
     def finds(*_):
-        raise flow.Finding("cells equal to kit cells: [('rtspc_inv_1', 'sg13g2_inv_1')]")
-    monkeypatch.setattr(flow, "stage_xor", finds)
+        raise errors.Finding("cells equal to kit cells: [('rtspc_inv_1', 'sg13g2_inv_1')]")
+    monkeypatch.setattr(signoff_stages, "stage_xor", finds)
     assert cli.main(["xor"]) == 1
     assert "cells equal to kit cells" in capsys.readouterr().err
     assert cli.main(["--keep-going", "xor"]) == 0
@@ -226,10 +229,10 @@ def test_a_run_time_row_keeps_its_value_out_of_the_report(tmp_path):
 
 
 def test_the_cells_report_is_the_same_whatever_the_run_took(built, tmp_path, monkeypatch):
-    from resize_tspc import report
+    from resize_tspc.reports import cells as report
     monkeypatch.setenv("RTSPC_REPORTS", str(tmp_path / "a"))
     first = report.write_cells_report().read_text()
-    draw_json = flow.GDS_DIR / "draw.json"
+    draw_json = paths.GDS_DIR / "draw.json"
     kept = draw_json.read_text()
     try:
         data = json.loads(kept)
@@ -315,7 +318,7 @@ def test_make_all_reruns_only_what_changed(tmp_path):
 
 def test_a_run_leaves_nothing_in_the_temporary_folder_and_clean_removes_the_link(built, scratch_project, tmp_path):
     import shutil
-    shutil.copytree(flow.GDS_DIR, scratch_project / "build" / "gds")     # the other cells, drawn by the build
+    shutil.copytree(paths.GDS_DIR, scratch_project / "build" / "gds")     # the other cells, drawn by the build
     tmp = tmp_path / "tmp"
     tmp.mkdir()
     proc = run_cli("cells", "--cell", "rtspc_inv_1", env=dict(os.environ, TMPDIR=str(tmp)), cwd=scratch_project)

@@ -8,7 +8,10 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from resize_tspc import figures, flow, function, netlist, pex, tech
+from resize_tspc.common import library, netlist, paths, tech
+from resize_tspc.reports import figures
+from resize_tspc.signoff import pex
+from resize_tspc.sim import function
 
 BENCH = CASES / "dc_bench"
 
@@ -49,13 +52,13 @@ def test_a_current_between_the_rails_either_side_of_its_row(tmp_path, case, nano
 
 def test_a_metal1_bridge_across_a_fill_cell_fails_its_rails_row(built, tmp_path):
     layout = db.Layout()
-    layout.read(str(flow.GDS_DIR / "rtspc_fill_2.gds"))
+    layout.read(str(paths.GDS_DIR / "rtspc_fill_2.gds"))
     cell = layout.top_cell()
     cell.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(db.DBox(0.4, 0, 0.6, tech.ROW.height))
     broken = tmp_path / "rtspc_fill_2.gds"
     layout.write(str(broken))
     cdl = tmp_path / "rtspc_fill_2.cdl"
-    cdl.write_text(netlist.to_cdl(flow.schematic("rtspc_fill_2")))
+    cdl.write_text(netlist.to_cdl(library.schematic("rtspc_fill_2")))
     extracted = pex.extract("rtspc_fill_2", broken, cdl, tmp_path / "rtspc_fill_2.pex.spice", pins=["VDD", "VSS"])
     result = function.compare_dc("rtspc_fill_2", "tt", extracted.path, tmp_path / "run")
     assert result["supply_na_max"] > 1e6           # ohms of Metal1 between the rails

@@ -8,14 +8,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from resize_tspc import draw, flow, tech
+from resize_tspc.common import paths, tech
+from resize_tspc.layout import draw
 
 SAMPLE = ["rtspc_dff9n_1", "rtspc_nand2_1", "rtspc_tap"]   # lclayout, lclayout, generator
 
 
 def test_same_bytes_twice(tmp_path):
     for run in ("a", "b"):
-        draw.draw_library(SAMPLE, flow.CELLS_DIR, tmp_path / run, log=lambda *_: None, jobs=3)
+        draw.draw_library(SAMPLE, paths.CELLS_DIR, tmp_path / run, log=lambda *_: None, jobs=3)
     for name in SAMPLE + ["rtspc"]:
         first = (tmp_path / "a" / f"{name}.gds").read_bytes()
         assert first == (tmp_path / "b" / f"{name}.gds").read_bytes(), name
@@ -66,7 +67,7 @@ def test_spec_naming_an_unknown_placer_is_an_error(tmp_path):
     (tmp_path / "rtspc_x" / "spec.toml").write_text('[layout]\nplacer = "annealing"\n')
     with pytest.raises(draw.DrawError, match="rtspc_x: spec.toml names placer 'annealing'"):
         draw.first_placer("rtspc_x", tmp_path)
-    assert draw.first_placer("rtspc_dff9n_1", flow.CELLS_DIR) == "smt"
+    assert draw.first_placer("rtspc_dff9n_1", paths.CELLS_DIR) == "smt"
 
 
 
@@ -74,9 +75,9 @@ def test_same_bytes_alone_or_beside_other_cells(tmp_path, monkeypatch):
     """rtspc_dff9_1 drawn alone (`cells --cell`) and within the library, whatever the caller's
     environment: before lclayout ran in a fixed environment with relative paths, the two gave
     two different layouts on this machine, and the committed LEF depended on which ran last."""
-    draw.draw_library(["rtspc_dff9_1"], flow.CELLS_DIR, tmp_path / "a", log=lambda *_: None)
+    draw.draw_library(["rtspc_dff9_1"], paths.CELLS_DIR, tmp_path / "a", log=lambda *_: None)
     monkeypatch.setenv("RTSPC_PADDING", "x" * 5000)
-    draw.draw_library(["rtspc_dff9_1", "rtspc_cbit_1", "rtspc_inv_1"], flow.CELLS_DIR, tmp_path / "b",
+    draw.draw_library(["rtspc_dff9_1", "rtspc_cbit_1", "rtspc_inv_1"], paths.CELLS_DIR, tmp_path / "b",
                       log=lambda *_: None, jobs=3)
     assert (tmp_path / "a" / "rtspc_dff9_1.gds").read_bytes() == (tmp_path / "b" / "rtspc_dff9_1.gds").read_bytes()
 
@@ -91,11 +92,11 @@ def test_same_layout_from_a_clone_at_another_path(built, tmp_path, monkeypatch):
         (other / "venvs" / "lclayout").symlink_to(draw.lclayout_venv())
         monkeypatch.setattr(draw, "lclayout_venv", lambda: other / "venvs" / "lclayout")
         assert len(str(draw.lclayout_venv())) == 28
-        draw.draw_library(["rtspc_cbit_1"], flow.CELLS_DIR, tmp_path, log=lambda *_: None)
+        draw.draw_library(["rtspc_cbit_1"], paths.CELLS_DIR, tmp_path, log=lambda *_: None)
     finally:
         draw.lclayout_link().unlink(missing_ok=True)      # this path's own link: leave nothing behind
         shutil.rmtree(other)
-    assert (tmp_path / "rtspc_cbit_1.gds").read_bytes() == (flow.GDS_DIR / "rtspc_cbit_1.gds").read_bytes()
+    assert (tmp_path / "rtspc_cbit_1.gds").read_bytes() == (paths.GDS_DIR / "rtspc_cbit_1.gds").read_bytes()
 
 
 # --- lclayout is bounded by counts; the time guard only catches a hang, and loudly ---------
@@ -122,7 +123,7 @@ def test_a_hung_lclayout_fails_the_draw_with_no_further_attempt(tmp_path, monkey
     start = time.monotonic()
     with pytest.raises(draw.DrawError, match=r"^rtspc_inv_1: lclayout attempt hierarchical/seed0 hung "
                                              r"past the 2 s hang guard .*no further attempt was tried"):
-        draw.draw_library(["rtspc_inv_1"], flow.CELLS_DIR, tmp_path / "gds", log=lambda *_: None)
+        draw.draw_library(["rtspc_inv_1"], paths.CELLS_DIR, tmp_path / "gds", log=lambda *_: None)
     assert time.monotonic() - start < 20
     attempts = calls.read_text().splitlines()
     assert len(attempts) == 1, attempts

@@ -4,7 +4,7 @@ import json
 import pytest
 
 from conftest import run_cli
-from resize_tspc import faults, flow
+from resize_tspc.faults import planted as faults
 
 # fault -> checks that must each catch it (substrings of the check names in the report)
 MUST_CATCH = {

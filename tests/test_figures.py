@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from conftest import run_cli
-from resize_tspc import figures
+from resize_tspc.reports import figures
 
 
 def _project(tmp_path, rows: str, results: dict | None = None):

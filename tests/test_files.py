@@ -1,7 +1,7 @@
-"""Result files are written whole or not at all (resize_tspc/files.py)."""
+"""Result files are written whole or not at all (resize_tspc/common/files.py)."""
 import pytest
 
-from resize_tspc import files
+from resize_tspc.common import files
 
 
 def test_a_failed_write_keeps_the_old_file_and_leaves_no_temporary(tmp_path):

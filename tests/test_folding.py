@@ -4,7 +4,9 @@ import shutil
 import pytest
 
 from conftest import CASES
-from resize_tspc import checks, draw, netlist, tech
+from resize_tspc.common import netlist, tech
+from resize_tspc.layout import draw
+from resize_tspc.signoff import checks
 
 
 @pytest.mark.parametrize("w, fingers", [(0.3, [0.3]), (1.2, [1.2]), (1.25, [0.625, 0.625]),

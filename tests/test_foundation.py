@@ -3,9 +3,9 @@ import json
 
 import klayout.db as db
 
-from resize_tspc import flow, tech
+from resize_tspc.common import library, paths, tech
 
-CELLS = flow.cell_names()
+CELLS = library.cell_names()
 
 
 def test_flow_passes(built):
@@ -15,7 +15,7 @@ def test_flow_passes(built):
 def test_every_cell_drawn_on_the_row(built):
     for name in CELLS:
         layout = db.Layout()
-        layout.read(str(flow.GDS_DIR / f"{name}.gds"))
+        layout.read(str(paths.GDS_DIR / f"{name}.gds"))
         boundary = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
         assert boundary.bottom == 0 and abs(boundary.top - tech.ROW.height) < 1e-9, name
         sites = boundary.width() / tech.ROW.site_width
@@ -23,7 +23,7 @@ def test_every_cell_drawn_on_the_row(built):
 
 
 def test_kit_drc_zero_everywhere(built):
-    drc = json.loads((flow.BUILD / "drc" / "results.json").read_text())
+    drc = json.loads((paths.BUILD / "drc" / "results.json").read_text())
     assert drc["errors"] == 0, drc["by_rule"]
     labels = drc["by_structure"]
     for name in CELLS:   # every cell was really in the checked layout, alone, between taps, in the array
@@ -32,13 +32,13 @@ def test_kit_drc_zero_everywhere(built):
 
 
 def test_kit_lvs_every_cell(built):
-    lvs = json.loads((flow.BUILD / "lvs" / "results.json").read_text())
+    lvs = json.loads((paths.BUILD / "lvs" / "results.json").read_text())
     assert sorted(lvs) == CELLS
     assert {n: r["status"] for n, r in lvs.items()} == {n: "PASS" for n in CELLS}
 
 
 def test_no_cell_equals_a_kit_cell(built):
-    assert json.loads((flow.BUILD / "xor" / "results.json").read_text())["equal_pairs"] == []
+    assert json.loads((paths.BUILD / "xor" / "results.json").read_text())["equal_pairs"] == []
 
 
 def test_pins_on_the_routing_grid(built):
@@ -48,13 +48,13 @@ def test_pins_on_the_routing_grid(built):
     b = tech.rule("V1_a") / 2 + tech.rule("V1_c1")
     for name in CELLS:
         layout = db.Layout()
-        layout.read(str(flow.GDS_DIR / f"{name}.gds"))
+        layout.read(str(paths.GDS_DIR / f"{name}.gds"))
         top = layout.top_cell()
         pins = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal1.pin"])))
         texts = {s.text.string: s.text for s in top.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).each()
                  if s.is_text()}
         assert {"VDD", "VSS"} <= set(texts), name
-        for pin in flow.schematic(name).signal_pins:
+        for pin in library.schematic(name).signal_pins:
             assert pin in texts, (name, pin)
             x, y = texts[pin].x * layout.dbu, texts[pin].y * layout.dbu
             track = (x - tech.ROW.site_width / 2) / tech.ROW.site_width
@@ -68,7 +68,7 @@ def test_pins_on_the_routing_grid(built):
 def test_an_array_error_is_charged_to_the_cell_of_its_row(tmp_path):
     """The abutment array is one structure per row (cell A beside every B): a DRC marker counts
     against the cell of the row it lies in, and one outside every structure is 'outside'."""
-    from resize_tspc import arrays
+    from resize_tspc.layout import arrays
     rows = [arrays.Structure(f"{a} {arrays.ARRAY_ROW}", db.DBox(0, y, 20, y + 5)) for a, y in (("a", 0), ("b", 5))]
     items = "".join(f"<item><category>'{rule}'</category><cell>TOP</cell><values><value>edge-pair: ({x},{y};{x},{y + 0.1})"
                     f"|({x + 0.1},{y};{x + 0.1},{y + 0.1})</value></values></item>"

@@ -5,8 +5,9 @@ import os
 import pytest
 
 from conftest import CASES
-from resize_tspc import characterise as ch
-from resize_tspc import flow, spice
+from resize_tspc.common import paths
+from resize_tspc.sim import spice
+from resize_tspc.views import characterise as ch
 
 
 def test_ngspice_giving_up_is_told_apart(tmp_path, monkeypatch):
@@ -24,7 +25,7 @@ def _holds_up_to(limit, error):
 
 
 def test_max_period_counts_a_given_up_run_as_not_holding(tmp_path, monkeypatch):
-    spec = ch.cell_spec(flow.CELLS_DIR, "rtspc_cbit_1")
+    spec = ch.cell_spec(paths.CELLS_DIR, "rtspc_cbit_1")
     monkeypatch.setattr(ch, "_runs_right", _holds_up_to(400e-6, spice.TimestepTooSmall))
     got = ch.max_period(spec, tmp_path / "n.spice", "tt", tmp_path)
     assert 0.96 * 400e3 <= got <= 400e3          # ns: the bisection's 4% step below the limit

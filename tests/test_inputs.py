@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from conftest import CASES, run_cli
-from resize_tspc import netlist, tech
+from resize_tspc.common import netlist, tech
 
 
 @pytest.mark.parametrize("case, cause", [("bad_syntax", "MOS line needs"),
@@ -75,7 +75,7 @@ def test_kit_tools_get_our_kit_whatever_the_shell_carries(monkeypatch, tmp_path)
     """The shell may carry PDK for another kit: the kit's .spiceinit builds its model paths
     from $PDK, so ngspice run as the shell would fails, and through the project it works."""
     import subprocess
-    from resize_tspc import spice
+    from resize_tspc.sim import spice
     monkeypatch.setenv("PDK", "nokit")
     assert tech.kit_env()["PDK"] == "ihp-sg13g2"
     models = tech.kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")

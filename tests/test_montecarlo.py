@@ -6,7 +6,8 @@ from dataclasses import asdict
 import pytest
 
 from conftest import CASES, run_cli
-from resize_tspc import files, flow, montecarlo as mc
+from resize_tspc.common import files, paths
+from resize_tspc.sim import montecarlo as mc
 
 CI_SAMPLES = 100
 CORNERS = ("tt", "ss")
@@ -16,7 +17,7 @@ CORNERS = ("tt", "ss")
 def mc_ci(extracted, tmp_path_factory):
     """The CI-size Monte Carlo: every cell at tt and ss, CI_SAMPLES mismatch samples each."""
     out = tmp_path_factory.mktemp("mc_report")
-    results = flow.BUILD / "mc" / "results.json"
+    results = paths.BUILD / "mc" / "results.json"
     results.unlink(missing_ok=True)
     proc = run_cli("mc", "--samples", str(CI_SAMPLES), "--seed", "1", "--report-dir", str(out))
     print(proc.stdout[-3000:], proc.stderr[-2000:])   # exits 2 while a cell fails; the JSON says which
@@ -55,7 +56,7 @@ def test_report_and_histograms(mc_ci):
 
 
 def _job(tmp_path, cell="rtspc_dff9n_1", corner="tt", netlist=None):
-    netlist = netlist or flow.PEX_DIR / f"{cell}.pex.spice"
+    netlist = netlist or paths.PEX_DIR / f"{cell}.pex.spice"
     return mc.make_job(cell, corner, "mismatch", netlist, tmp_path / f"{cell}_{corner}")
 
 

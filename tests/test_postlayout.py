@@ -3,17 +3,20 @@ Verilog models at the typical and the slow corner, and every cell with no clock 
 function (and its rails apart) in every input state."""
 import pytest
 
-from resize_tspc import figures, flow, function, netlist, pex
+from resize_tspc.common import library, netlist, paths
+from resize_tspc.reports import figures
+from resize_tspc.signoff import pex
+from resize_tspc.sim import function
 
 
 def test_every_cell_extracted_with_its_pins(extracted):
-    for name in flow.cell_names():
-        cell = flow.schematic(name)
+    for name in library.cell_names():
+        cell = library.schematic(name)
         if not cell.devices:
             continue
-        result = pex.check_netlist(name, flow.PEX_DIR / f"{name}.pex.spice", cell.pins)
+        result = pex.check_netlist(name, paths.PEX_DIR / f"{name}.pex.spice", cell.pins)
         assert result.devices == len(netlist.folded(cell).devices), name   # wide devices are fingers
-    assert flow.REFERENCE in extracted
+    assert library.REFERENCE in extracted
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -27,7 +30,7 @@ def test_extracted_cell_matches_verilog(simulated, bench, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_cells_with_no_clock_in_every_input_state(simulated, corner):
     rows = {r.id: r for r in figures.load_rows(figures.ROOT / figures.SPEC)}
-    dc_cells = [n for n in flow.cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
+    dc_cells = [n for n in library.cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
     assert len(dc_cells) == 11
     for name in dc_cells:
         inputs, outputs, _ = function.dc_states(name)
@@ -42,8 +45,8 @@ def test_cells_with_no_clock_in_every_input_state(simulated, corner):
 def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
     """The clk-to-output push-out criterion (+10%) asks for D earlier and longer than
     bare capture does, and its reference delay is the delay bench's own figure."""
-    from resize_tspc import measure
-    netlist_path = flow.PEX_DIR / "rtspc_dff9n_1.pex.spice"
+    from resize_tspc.sim import measure
+    netlist_path = paths.PEX_DIR / "rtspc_dff9n_1.pex.spice"
     passfail = measure.setup_hold_ps("rtspc_dff9n_1", netlist_path, "tt", tmp_path / "pf")
     pushout = measure.setup_hold_pushout_ps("rtspc_dff9n_1", netlist_path, "tt", tmp_path / "po")
     assert pushout["setup"] > passfail["setup"]
@@ -56,7 +59,7 @@ def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
 
 
 def test_metrics_of_every_cell_and_the_reference(measured):
-    from resize_tspc import measure
+    from resize_tspc.sim import measure
     for cell in measure.HOOKUPS:
         for corner in ("tt", "ss"):
             r = measured[f"{cell}_{corner}"]
@@ -64,11 +67,11 @@ def test_metrics_of_every_cell_and_the_reference(measured):
             assert r["tcq_worst_ps"] == pytest.approx(max(first["rise"], first["fall"]), abs=0.01), (cell, corner)
             assert r["energy_fj"] > 0 and r["clk_cap_ff"] > 0, (cell, corner)
             assert r["area_um2"] == measured[f"{cell}_tt"]["area_um2"] > 0
-        assert r["area_um2"] == pytest.approx(flow.cell_area(cell) if cell != flow.REFERENCE else 52.6176, abs=1e-3)
+        assert r["area_um2"] == pytest.approx(library.cell_area(cell) if cell != library.REFERENCE else 52.6176, abs=1e-3)
     # the lowest holding clock at ss: the kit's static flip-flop holds at the bench's floor,
     # every dynamic TSPC cell loses its state above it
     hold = {cell: measured[f"{cell}_ss"]["min_hold_mhz"] for cell in measure.HOOKUPS}
-    assert hold.pop(flow.REFERENCE) == measure.HOLD_FLOOR_MHZ
+    assert hold.pop(library.REFERENCE) == measure.HOLD_FLOOR_MHZ
     assert all(measure.HOLD_FLOOR_MHZ < mhz < 1e3 for mhz in hold.values()), hold
 
 
@@ -76,7 +79,7 @@ def test_the_report_of_the_post_layout_run(simulated, measured):
     """The stage a daily run ends its post-layout part with: function, DC and metric tables from
     this run's results, its run times in build/times/ (not in the committed report)."""
     from conftest import run_cli
-    from resize_tspc import files
+    from resize_tspc.common import files
     proc = run_cli("postlayout")
     assert proc.returncode == 0, proc.stderr[-2000:]
     text = (files.reports_dir() / "postlayout.md").read_text()

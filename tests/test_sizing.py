@@ -5,11 +5,13 @@ import shutil
 import pytest
 
 from conftest import run_cli
-from resize_tspc import elmore, files, flow, measure, netlist, sizing
+from resize_tspc.common import files, library, netlist, paths
+from resize_tspc.sim import measure
+from resize_tspc.sizing import elmore, loop as sizing
 
 
 def _model(name, corner="tt"):
-    cell = flow.schematic(name)
+    cell = library.schematic(name)
     return cell, elmore.for_cell(cell, corner, measure.HOOKUPS[name])
 
 
@@ -39,7 +41,7 @@ def test_model_ranks_a_wider_precharge_device_faster():
     # Measured after extraction (run fastest_tt_k6, candidates c01 and c05): the same latch with the
     # precharge device MP3 at 1.10 instead of 0.50 um toggles at 6046 instead of 5006 MHz at tt.
     # Plain Elmore ranked them the other way (a wider MP3 loads Y); the 90% precharge level
-    # of resize_tspc.elmore must see it.
+    # of resize_tspc.sizing.elmore must see it.
     _, model = _model("rtspc_dff9n_1")
     narrow = model.evaluate([0.95, 0.95, 1.10, 0.50, 1.85, 1.85, 1.80, 0.90, 0.90])
     wide = model.evaluate([0.95, 0.95, 1.10, 1.10, 1.85, 1.85, 1.80, 0.90, 0.90])
@@ -80,17 +82,17 @@ def test_screen_is_quick_and_proposes_distinct_grid_widths():
     ([], "size needs exactly one --cell"),
 ])
 def test_bad_input_gives_one_error_line(args, words):
-    before = sorted(p.name for p in (flow.BUILD / "sizing").glob("*")) if (flow.BUILD / "sizing").exists() else []
+    before = sorted(p.name for p in (paths.BUILD / "sizing").glob("*")) if (paths.BUILD / "sizing").exists() else []
     proc = run_cli("size", *args)
     assert proc.returncode == 2, proc.stderr
     errors = [l for l in proc.stderr.splitlines() if l.strip()]
     assert len(errors) == 1 and words in errors[0], proc.stderr
-    after = sorted(p.name for p in (flow.BUILD / "sizing").glob("*")) if (flow.BUILD / "sizing").exists() else []
+    after = sorted(p.name for p in (paths.BUILD / "sizing").glob("*")) if (paths.BUILD / "sizing").exists() else []
     assert after == before        # nothing half-written
 
 
 def test_write_back_keeps_comments_and_reads_back(tmp_path):
-    src = flow.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp"
+    src = paths.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp"
     path = tmp_path / src.name
     shutil.copyfile(src, path)
     widths = [0.35, 0.35, 0.4, 0.3, 0.8, 0.8, 1.0, 0.5, 0.5]
@@ -130,17 +132,17 @@ def test_one_loop_run_confirms_or_reports_every_candidate(extracted):
     """The loop as a user runs it by default: screen + K=4 candidates of the 9T latch, drawn,
     checked, extracted and simulated in build/sizing; the library's build/gds is not touched
     and nothing is written back. Its time and its top choice are rows of the figures list."""
-    gds = flow.GDS_DIR / "rtspc_dff9n_1.gds"
+    gds = paths.GDS_DIR / "rtspc_dff9n_1.gds"
     stamp = gds.stat().st_mtime_ns
-    sp = (flow.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp").read_text()
+    sp = (paths.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp").read_text()
     proc = run_cli("size", "--cell", "rtspc_dff9n_1", "--k", "4")
     print(proc.stdout[-3000:], proc.stderr[-2000:])
     assert proc.returncode == 0, proc.stderr[-2000:]
     assert gds.stat().st_mtime_ns == stamp
-    assert (flow.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp").read_text() == sp
-    result = json.loads((flow.BUILD / "sizing" / "rtspc_dff9n_1" / "fastest_tt_k4" / "result.json").read_text())
+    assert (paths.CELLS_DIR / "rtspc_dff9n_1" / "rtspc_dff9n_1.sp").read_text() == sp
+    result = json.loads((paths.BUILD / "sizing" / "rtspc_dff9n_1" / "fastest_tt_k4" / "result.json").read_text())
     assert len(result["candidates"]) == 4
-    assert result["cpus"] == flow.cores() and result["times_s"]["loop"] > 0
+    assert result["cpus"] == library.cores() and result["times_s"]["loop"] > 0
     for c in result["candidates"]:
         assert f"{c['label']} (screen rank {c['rank']})" in proc.stdout     # one progress line each
         if c["ok"]:

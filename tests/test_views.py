@@ -8,7 +8,9 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from resize_tspc import flow, function, lef, tech, viewcheck
+from resize_tspc.common import library, paths, tech
+from resize_tspc.sim import function
+from resize_tspc.views import characterise as ch, lef, liberty, stages as views_stages, viewcheck
 
 
 def tool_on_path(name: str, product: str) -> str:
@@ -24,11 +26,11 @@ def tool_on_path(name: str, product: str) -> str:
 def lef_built(built, tmp_path_factory):
     """The LEF written from this run's layouts (into a scratch folder, not over lib/)."""
     out = tmp_path_factory.mktemp("lef") / lef.LEF_NAME
-    return lef.write_lef(flow.cell_names(), flow.GDS_DIR, flow.CELLS_DIR, out)
+    return lef.write_lef(library.cell_names(), paths.GDS_DIR, paths.CELLS_DIR, out)
 
 
 def test_lef_regenerates_to_the_committed_file(lef_built):
-    committed = flow.LIB_DIR / lef.LEF_NAME
+    committed = paths.LIB_DIR / lef.LEF_NAME
     assert lef_built.read_bytes() == committed.read_bytes(), \
         "lib/rtspc.lef is stale: run 'python -m resize_tspc lef' and commit it"
 
@@ -36,10 +38,10 @@ def test_lef_regenerates_to_the_committed_file(lef_built):
 def test_every_lef_pin_shape_lies_on_its_net_in_the_layout(lef_built):
     text = lef_built.read_text()
     macros = viewcheck.parse_lef_pins(text)
-    assert sorted(macros) == flow.cell_names()
+    assert sorted(macros) == library.cell_names()
     for name, pins in macros.items():
-        assert sorted(pins) == sorted(flow.schematic(name).pins), name
-    assert viewcheck.lef_pin_problems(text, flow.GDS_DIR) == []
+        assert sorted(pins) == sorted(library.schematic(name).pins), name
+    assert viewcheck.lef_pin_problems(text, paths.GDS_DIR) == []
 
 
 def test_lef_names_site_classes_and_uses(lef_built):
@@ -63,12 +65,12 @@ def test_openroad_reads_kit_tech_lef_and_ours(lef_built, tmp_path):
     log = proc.stdout + proc.stderr
     assert proc.returncode == 0, log
     assert not re.search(r"\[(WARNING|ERROR)", log), log
-    assert f"MASTERS {len(flow.cell_names())}" in log, log
+    assert f"MASTERS {len(library.cell_names())}" in log, log
 
 
 def test_lef_of_a_layout_without_a_pin_label_is_a_clear_error(built, tmp_path):
     ly = db.Layout()
-    ly.read(str(flow.GDS_DIR / "rtspc_inv_1.gds"))
+    ly.read(str(paths.GDS_DIR / "rtspc_inv_1.gds"))
     top = ly.top_cell()
     texts = top.shapes(ly.layer(*tech.LAYERS["Metal1.text"]))
     for s in list(texts.each()):
@@ -79,7 +81,7 @@ def test_lef_of_a_layout_without_a_pin_label_is_a_clear_error(built, tmp_path):
     ly.write(str(gds_dir / "rtspc_inv_1.gds"))
     out = tmp_path / "lib" / "rtspc.lef"
     with pytest.raises(lef.LefError, match="rtspc_inv_1: pin Y"):
-        lef.write_lef(["rtspc_inv_1"], gds_dir, flow.CELLS_DIR, out)
+        lef.write_lef(["rtspc_inv_1"], gds_dir, paths.CELLS_DIR, out)
     assert not out.exists() and list(out.parent.glob("*.tmp")) == []
 
 
@@ -87,25 +89,23 @@ def test_lef_of_a_layout_without_a_pin_label_is_a_clear_error(built, tmp_path):
 
 
 from conftest import CASES
-from resize_tspc import characterise as ch
-from resize_tspc import liberty
 
 import liberty_fma_off
 
 CORNERS = ("tt", "ss", "ff")
-TIMED = [n for n in flow.cell_names()
-         if ch.cell_spec(flow.CELLS_DIR, n).kind in ("comb", "latch", "divider") and not liberty.broken(n, "tt")]
+TIMED = [n for n in library.cell_names()
+         if ch.cell_spec(paths.CELLS_DIR, n).kind in ("comb", "latch", "divider") and not liberty.broken(n, "tt")]
 
 
 @pytest.fixture(scope="session")
 def typ_regenerated(extracted, tmp_path_factory):
     """The whole library characterised at the typical corner, into a scratch folder."""
     out = tmp_path_factory.mktemp("lib")
-    return flow.stage_liberty(["tt"], out_dir=out)[0]
+    return views_stages.stage_liberty(["tt"], out_dir=out)[0]
 
 
 def test_typical_liberty_regenerates_to_the_committed_file(typ_regenerated):
-    committed = flow.LIB_DIR / typ_regenerated.name
+    committed = paths.LIB_DIR / typ_regenerated.name
     diffs = viewcheck.liberty_differences(typ_regenerated.read_text(), committed.read_text())
     assert diffs == [], (f"{committed.name} is stale: run 'python -m resize_tspc liberty' and commit it\n"
                          + "\n".join(diffs[:20]))
@@ -121,7 +121,7 @@ def test_liberty_tolerance_is_needed_and_catches_real_changes(extracted, tmp_pat
     changed word are all differences. Both sides are files, so this holds on any CPU; the
     case is characterised again here, to show it is today's cell."""
     cell = "rtspc_inv_1"
-    committed = viewcheck.cell_block((flow.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text(), cell)
+    committed = viewcheck.cell_block((paths.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text(), cell)
     fma_off = LIBERTY_FMA_OFF_CASE.read_text()
     assert viewcheck.cell_block(fma_off, cell) == fma_off, f"{LIBERTY_FMA_OFF_CASE} is not one {cell} block"
 
@@ -130,7 +130,7 @@ def test_liberty_tolerance_is_needed_and_catches_real_changes(extracted, tmp_pat
     beyond_tolerance = viewcheck.liberty_differences(fma_off, committed)
     assert beyond_tolerance == [], "\n".join(beyond_tolerance)
 
-    again = liberty_fma_off.characterise(cell, tmp_path, flow.ROOT)
+    again = liberty_fma_off.characterise(cell, tmp_path, paths.ROOT)
     stale = viewcheck.liberty_differences(again, fma_off)
     assert stale == [], f"{LIBERTY_FMA_OFF_CASE} is stale: remake it as its README says\n" + "\n".join(stale)
 
@@ -148,11 +148,11 @@ def test_liberty_tolerance_is_needed_and_catches_real_changes(extracted, tmp_pat
 def test_other_corners_regenerate_for_a_subset(extracted, corner):
     """A combinational and a clocked cell re-characterised: their blocks equal the committed ones."""
     cells = ["rtspc_inv_1", "rtspc_cbit_1"]
-    results = liberty.characterise(cells, corner, flow.CELLS_DIR, flow.PEX_DIR, flow.BUILD, flow.sim_jobs())
-    committed = (flow.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib").read_text()
+    results = liberty.characterise(cells, corner, paths.CELLS_DIR, paths.PEX_DIR, paths.BUILD, library.sim_jobs())
+    committed = (paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib").read_text()
     for cell in cells:
-        spec = ch.cell_spec(flow.CELLS_DIR, cell)
-        block = "\n".join(liberty.cell_text(spec, flow.cell_area(cell), results[cell], corner)) + "\n"
+        spec = ch.cell_spec(paths.CELLS_DIR, cell)
+        block = "\n".join(liberty.cell_text(spec, library.cell_area(cell), results[cell], corner)) + "\n"
         assert viewcheck.liberty_differences(block, viewcheck.cell_block(committed, cell)) == [], \
             f"{cell} at {corner} differs from the committed Liberty"
 
@@ -160,24 +160,24 @@ def test_other_corners_regenerate_for_a_subset(extracted, corner):
 @pytest.mark.parametrize("cell", TIMED)
 def test_one_arc_off_the_grid_within_ten_percent(extracted, cell, tmp_path):
     """ngspice at a slew and load between index points agrees with the table interpolation."""
-    committed = (flow.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text()
-    results = viewcheck.off_grid_arc(cell, committed, flow.CELLS_DIR, flow.PEX_DIR, tmp_path)
+    committed = (paths.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text()
+    results = viewcheck.off_grid_arc(cell, committed, paths.CELLS_DIR, paths.PEX_DIR, tmp_path)
     assert len(results) == 4
     assert viewcheck.arc_disagreements(results) == []
 
 
 def _every_lib():
-    return [flow.LIB_DIR / f"{liberty.LIB_NAMES[c]}.lib" for c in CORNERS]
+    return [paths.LIB_DIR / f"{liberty.LIB_NAMES[c]}.lib" for c in CORNERS]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_openroad_sta_reads_liberty_with_lef_and_times_every_cell(lef_built, corner, tmp_path):
     openroad = tool_on_path("openroad", "OpenROAD")
-    lib = flow.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
+    lib = paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
     tech_lef = tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
     script = tmp_path / "sta.tcl"
     script.write_text(f"""read_lef {tech_lef}
-read_lef {flow.LIB_DIR / lef.LEF_NAME}
+read_lef {paths.LIB_DIR / lef.LEF_NAME}
 read_liberty {lib}
 read_verilog {CASES / 'every_cell.v'}
 link_design every_cell
@@ -195,7 +195,7 @@ report_power
     assert proc.returncode == 0, log[-3000:]
     assert not re.search(r"\[(WARNING|ERROR)|^Warning|^Error", log, re.M), log[-3000:]
     used = set(re.findall(r"^CELL (\S+)", log, re.M))
-    assert used == set(flow.cell_names()), set(flow.cell_names()) - used
+    assert used == set(library.cell_names()), set(library.cell_names()) - used
     assert "slack (MET)" in log, log[-3000:]
     for cell in ("rtspc_dff9_1", "rtspc_dff9n_1", "rtspc_nand2_1", "rtspc_buf_1"):
         assert f"({cell})" in log, f"{cell} on no reported path"
@@ -204,19 +204,19 @@ report_power
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads_liberty_without_warnings(corner):
     yosys = tool_on_path("yosys", "Yosys")
-    lib = flow.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
+    lib = paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
     proc = subprocess.run([yosys, "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=120)
     assert proc.returncode == 0, proc.stderr
     assert "warning" not in (proc.stdout + proc.stderr).lower(), proc.stdout[-3000:]
-    assert f"Imported {len(flow.cell_names())} cell types" in proc.stdout
+    assert f"Imported {len(library.cell_names())} cell types" in proc.stdout
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_dynamic_cells_state_their_clock_limits(corner):
-    text = (flow.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib").read_text()
+    text = (paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib").read_text()
     assert "define (max_clock_period, pin, float);" in text
     for cell in TIMED:
-        if ch.cell_spec(flow.CELLS_DIR, cell).kind == "comb" or liberty.broken(cell, corner):
+        if ch.cell_spec(paths.CELLS_DIR, cell).kind == "comb" or liberty.broken(cell, corner):
             continue
         block = viewcheck.cell_block(text, cell)
         pin = re.search(r"pin \(CLK\) \{(.*?)\n    \}", block, re.S).group(1)

@@ -1,0 +1,95 @@
+"""The library's cells (cells/<name>/), the kit reference they are measured beside, and the
+cores the stages share out."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+from resize_tspc.common import netlist, tech
+from resize_tspc.common.errors import StageError
+from resize_tspc.common.paths import CELLS_DIR, GDS_DIR, PEX_DIR
+
+REFERENCE = "sg13g2_dfrbp_1"     # the kit's flip-flop every cell is measured beside
+
+
+def cores() -> int:
+    """Cores this process may run on (taskset and CI limits included)."""
+    return len(os.sched_getaffinity(0))
+
+
+def jobs() -> int:
+    """Parallel kit-tool runs: KLayout's DRC/LVS and kpex keep about two threads busy each."""
+    return int(os.environ.get("RTSPC_JOBS", max(1, cores() // 2)))
+
+
+def sim_jobs() -> int:
+    """Parallel ngspice runs: one thread each (spice.run), so one per core."""
+    return int(os.environ.get("RTSPC_JOBS", cores()))
+
+
+def cell_names(selected: list[str] | None = None) -> list[str]:
+    names = sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.sp").is_file())
+    if not selected:
+        return names
+    unknown = sorted(set(selected) - set(names))
+    if unknown:
+        raise StageError(f"unknown cell(s): {', '.join(unknown)} (have: {', '.join(names)})")
+    return [n for n in names if n in selected]
+
+
+def schematic(name: str) -> netlist.Cell:
+    return netlist.parse(CELLS_DIR / name / f"{name}.sp")
+
+
+def need(path: Path, stage: str) -> Path:
+    """An input of a stage, or one line naming the stage that makes it."""
+    if not path.exists():
+        raise StageError(f"{path} is missing: run '{stage}' first")
+    return path
+
+
+def reference_sources() -> tuple[Path, Path]:
+    """The kit's dfrbp_1 layout and CDL, written to the build folder (never into git)."""
+    import klayout.db as db
+    ref_dir = PEX_DIR / "ref"
+    ref_dir.mkdir(parents=True, exist_ok=True)
+    gds, cdl = ref_dir / f"{REFERENCE}.gds", ref_dir / f"{REFERENCE}.cdl"
+    kit = db.Layout()
+    kit.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
+    one = db.Layout()
+    one.dbu = kit.dbu
+    one.create_cell(REFERENCE).copy_tree(kit.cell(REFERENCE))
+    one.write(str(gds))
+    text = tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
+    start = text.index(f".SUBCKT {REFERENCE} ")
+    cdl.write_text(text[start:text.index(".ENDS", start) + len(".ENDS")] + "\n")
+    return gds, cdl
+
+
+def _boundary_area(gds: Path) -> float:
+    """um2 inside the one prBoundary of a cell's layout."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    boxes = [s.bbox() for s in top.shapes(layout.layer(*tech.LAYERS["prBoundary"])).each()]
+    if len(boxes) != 1:
+        raise StageError(f"{gds}: expected one prBoundary, found {len(boxes)}")
+    return round(boxes[0].width() * layout.dbu * boxes[0].height() * layout.dbu, 4)
+
+
+def reference_area() -> float:
+    """um2 of the kit reference cell inside its prBoundary, from the kit's layout."""
+    import klayout.db as db
+    gds = PEX_DIR / "ref" / f"{REFERENCE}.gds"
+    if not gds.exists():
+        reference_sources()
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
+    return round(box.width() * box.height(), 4)
+
+
+def cell_area(name: str) -> float:
+    """um2 inside the drawn prBoundary."""
+    return _boundary_area(need(GDS_DIR / f"{name}.gds", "cells"))

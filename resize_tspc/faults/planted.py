@@ -1,0 +1,298 @@
+"""Planted faults: each check proves it can fail.
+
+Every fault is planted on a copy (build/faults/<fault>/), never on the sources,
+and the named checks are run on it. A fault counts as caught when at least one
+of its checks fails; the report lists every check's verdict and the time taken.
+
+  stage faults -> build/faults/results.json, reports/faults.md
+"""
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+import klayout.db as db
+
+from resize_tspc.common import errors, files, library, netlist, paths, tech
+from resize_tspc.signoff import checks, pex
+from resize_tspc.sim import function
+
+FAULT_DIR = paths.BUILD / "faults"
+
+
+@dataclass
+class Verdict:
+    check: str
+    caught: bool
+    detail: str
+
+
+def _read(cell: str) -> tuple[db.Layout, db.Cell]:
+    layout = db.Layout()
+    layout.read(str(library.need(paths.GDS_DIR / f"{cell}.gds", "cells")))
+    return layout, layout.top_cell()
+
+
+def _write(layout: db.Layout, work: Path, cell: str) -> Path:
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / f"{cell}.gds"
+    layout.write(str(path))
+    return path
+
+
+def _cdl(cell: str, work: Path, text: str | None = None) -> Path:
+    path = work / f"{cell}.cdl"
+    path.write_text(text if text is not None else netlist.to_cdl(library.schematic(cell)))
+    return path
+
+
+def _lvs(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
+    result = checks.run_lvs(gds, cdl, cell, work / "lvs")
+    return Verdict("kit LVS (run_lvs.py)", not result.clean, f"Status {result.status}")
+
+
+def _extraction(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
+    try:
+        pex.extract(cell, gds, cdl, work / "pex" / f"{cell}.pex.spice", pins=library.schematic(cell).pins)
+    except pex.PexError as err:
+        return Verdict("extraction open-node check (kpex)", True, str(err).split(": ", 1)[-1][:120])
+    return Verdict("extraction open-node check (kpex)", False, "netlist accepted")
+
+
+def _function(bench_name: str, extracted: Path, cell: str, work: Path, how: str) -> Verdict:
+    """The bench at the typical corner on a faulted netlist, against the Verilog model."""
+    bench = function.benches()[bench_name]
+    freq = function.spec(cell)["rated"]["tt"]
+    label = f"function bench {bench_name} tt ({how})"
+    try:
+        _, _, mismatches, _ = function.compare(bench, "tt", {cell: extracted}, work / "function", freq)
+    except Exception as err:      # a bench that cannot even connect the cell is a caught fault
+        return Verdict(label, True, f"bench failed: {str(err)[:100]}")
+    return Verdict(label, bool(mismatches), f"{len(mismatches)} of {bench.cycles} cycles differ")
+
+
+# ---------------------------------------------------------------- the faults
+
+def metal1_spacing(work: Path) -> list[Verdict]:
+    """The closest pair of side-by-side Metal1 shapes of rtspc_dff9n_1 moved to 10 nm below M1.b."""
+    cell = "rtspc_dff9n_1"
+    layout, top = _read(cell)
+    m1 = layout.layer(*tech.LAYERS["Metal1"])
+    polys = list(db.Region(top.shapes(m1)).merged().each())
+    target = tech.rule("M1_b") - 0.01
+    best = None
+    reach = round(1.0 / layout.dbu)
+    for a in polys:
+        for b in polys:
+            ba, bb = a.bbox(), b.bbox()
+            if ba.right <= bb.left and min(ba.top, bb.top) - max(ba.bottom, bb.bottom) > 0:
+                # the facing distance of the shapes themselves (bounding boxes of L-shaped
+                # wires can be 10 nm apart where the metal is not): moving b left closes it
+                facing = db.Region(a).separation_check(db.Region(b), reach, False, db.Metrics.Projection)
+                if facing.is_empty():
+                    continue
+                gap = min(ep.distance() for ep in facing.each()) * layout.dbu
+                if gap > target and (best is None or gap < best[0]):
+                    best = (gap, b)
+    if best is None:
+        raise errors.StageError(f"{cell}: no side-by-side Metal1 pair to move")
+    gap, moved = best
+    shift = round((gap - target) / layout.dbu)
+    region = db.Region(top.shapes(m1))
+    top.shapes(m1).clear()
+    top.shapes(m1).insert((region - db.Region(moved)) + db.Region(moved.moved(-shift, 0)))
+    gds = _write(layout, work, cell)
+    result = checks.run_drc(gds, cell, work / "drc")
+    return [Verdict("kit DRC (run_drc.py) M1.b", result.by_rule.get("M1.b", 0) > 0,
+                    f"M1.b items: {result.by_rule.get('M1.b', 0)} (gap {gap:.3f} -> {target:.3f} um)")]
+
+
+def only_contact_removed(work: Path) -> list[Verdict]:
+    """rtspc_inv_1 with the contacts of its NMOS source removed: the source hangs open."""
+    cell = "rtspc_inv_1"
+    layout, top = _read(cell)
+    m1 = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal1"]))).merged()
+    rail = m1.interacting(db.Region(db.Box(0, -10, 10, 10)))     # the VSS rail at y = 0
+    cont = layout.layer(*tech.LAYERS["Cont"])
+    band = tech.ROW.band_height
+    removed = 0
+    for shape in list(top.shapes(cont).each()):
+        box = shape.dbbox()
+        if band < box.center().y < tech.ROW.height / 2 and \
+                not rail.interacting(db.Region(shape.bbox())).is_empty():
+            top.shapes(cont).erase(shape)
+            removed += 1
+    if not removed:
+        raise errors.StageError(f"{cell}: found no NMOS source contact to remove")
+    gds = _write(layout, work, cell)
+    cdl = _cdl(cell, work)
+    return [_lvs(gds, cdl, cell, work), _extraction(gds, cdl, cell, work)]
+
+
+def _swap_labels(cell: str, a: str, b: str, work: Path) -> Path:
+    layout, top = _read(cell)
+    for name in ("Metal1.text",):
+        layer = layout.layer(*tech.LAYERS[name])
+        for shape in top.shapes(layer).each():
+            if shape.text_string in (a, b):
+                shape.text_string = b if shape.text_string == a else a
+    return _write(layout, work, cell)
+
+
+def _magic_function(gds: Path, cell: str, bench: str, work: Path, how: str) -> Verdict:
+    extracted = pex.extract_magic(cell, gds, work / "magic" / f"{cell}.spice")
+    return _function(bench, extracted, cell, work, how)
+
+
+def inputs_swapped(work: Path) -> list[Verdict]:
+    """The D and CLK pin labels of rtspc_dff9_1 swapped in its layout (not interchangeable inputs)."""
+    cell = "rtspc_dff9_1"
+    gds = _swap_labels(cell, "D", "CLK", work)
+    return [_lvs(gds, _cdl(cell, work), cell, work),
+            _magic_function(gds, cell, "dff9_data", work, "Magic RC of the faulted layout")]
+
+
+def inner_node_cut(work: Path) -> list[Verdict]:
+    """The widest inner Metal1 node of rtspc_dff9n_1 (no pin, no rail) cut in two by a slit."""
+    cell = "rtspc_dff9n_1"
+    layout, top = _read(cell)
+    m1 = layout.layer(*tech.LAYERS["Metal1"])
+    pins = db.Region(top.shapes(layout.layer(*tech.LAYERS["Metal1.pin"])))
+    inner = [p for p in db.Region(top.shapes(m1)).merged().each()
+             if pins.interacting(db.Region(p)).is_empty()]
+    if not inner:
+        raise errors.StageError(f"{cell}: no inner Metal1 node")
+    node = max(inner, key=lambda p: p.bbox().height())
+    box = node.bbox()
+    slit = db.Box(box.left - 10, box.center().y - 100, box.right + 10, box.center().y + 100)
+    region = db.Region(top.shapes(m1)) - db.Region(slit)
+    top.shapes(m1).clear()
+    top.shapes(m1).insert(region)
+    gds = _write(layout, work, cell)
+    cdl = _cdl(cell, work)
+    return [_lvs(gds, cdl, cell, work), _extraction(gds, cdl, cell, work),
+            _magic_function(gds, cell, "dff9n_data", work, "Magic RC of the faulted layout")]
+
+
+def d_clk_swapped(work: Path) -> list[Verdict]:
+    """D and CLK of the 9T latch swapped: in the layout labels, and separately in the schematic."""
+    cell = "rtspc_dff9n_1"
+    gds = _swap_labels(cell, "D", "CLK", work / "layout")
+    verdicts = [_lvs(gds, _cdl(cell, work / "layout"), cell, work / "layout"),
+                _magic_function(gds, cell, "dff9n_data", work / "layout", "Magic RC of the faulted layout")]
+    verdicts = [Verdict(f"layout labels: {v.check}", v.caught, v.detail) for v in verdicts]
+    header, body = netlist.to_cdl(library.schematic(cell)).split("\n", 1)
+    body = re.sub(r"\b(D|CLK)\b", lambda m: {"D": "CLK", "CLK": "D"}[m.group(1)], body)
+    (work / "schematic").mkdir(parents=True, exist_ok=True)
+    cdl = _cdl(cell, work / "schematic", header + "\n" + body)
+    lvs = _lvs(paths.GDS_DIR / f"{cell}.gds", cdl, cell, work / "schematic")
+    return verdicts + [Verdict(f"schematic: {lvs.check}", lvs.caught, lvs.detail)]
+
+
+def lef_pin_moved(work: Path) -> list[Verdict]:
+    """The A pin rectangle(s) of rtspc_inv_1 in a copy of lib/rtspc.lef moved 1 um to the right."""
+    from resize_tspc.views import viewcheck
+    text = (paths.LIB_DIR / "rtspc.lef").read_text()
+    macro = re.search(r"^MACRO rtspc_inv_1\n.*?^END rtspc_inv_1$", text, re.S | re.M)
+    pin = re.search(r"^  PIN A\n.*?^  END A$", macro.group(0), re.S | re.M)
+    moved = re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;",
+                   lambda m: f"RECT {float(m.group(1)) + 1:.3f} {m.group(2)} {float(m.group(3)) + 1:.3f} {m.group(4)} ;",
+                   pin.group(0))
+    broken = text.replace(macro.group(0), macro.group(0).replace(pin.group(0), moved))
+    if broken == text:
+        raise errors.StageError("rtspc_inv_1: no pin A rectangle in lib/rtspc.lef to move")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "rtspc.lef").write_text(broken)
+    problems = viewcheck.lef_pin_problems(broken, paths.GDS_DIR)
+    return [Verdict("LEF-vs-layout pin check", bool(problems), "; ".join(problems)[:120] or "no problem found")]
+
+
+def liberty_delay_halved(work: Path) -> list[Verdict]:
+    """Every cell_rise value of rtspc_inv_1 in a copy of the typical Liberty halved."""
+    from resize_tspc.views import liberty
+    from resize_tspc.views import viewcheck
+    text = (paths.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text()
+    block = viewcheck.cell_block(text, "rtspc_inv_1")
+    def halve(m):
+        rows = re.sub(r"[-0-9.e]+", lambda v: f"{float(v.group(0)) / 2:.6g}", m.group(2))
+        return m.group(1) + rows
+    halved = re.sub(r"(cell_rise \(\w+\) \{.*?values \()(.*?\))", halve, block, flags=re.S)
+    if halved == block:
+        raise errors.StageError("rtspc_inv_1: no cell_rise table to halve")
+    broken = text.replace(block, halved)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "halved.lib").write_text(broken)
+    results = viewcheck.off_grid_arc("rtspc_inv_1", broken, paths.CELLS_DIR, paths.PEX_DIR, work / "arc")
+    bad = viewcheck.arc_disagreements(results)
+    return [Verdict("off-grid arc re-simulation (10%)", bool(bad), "; ".join(bad)[:120] or "all within 10%")]
+
+
+FAULTS: dict[str, tuple[str, Callable[[Path], list[Verdict]]]] = {
+    "1_metal1_spacing": ("Metal1 spacing cut 10 nm below M1.b (rtspc_dff9n_1)", metal1_spacing),
+    "2_only_contact_removed": ("only contacts of the NMOS source removed (rtspc_inv_1)", only_contact_removed),
+    "3_inputs_swapped": ("D and CLK labels swapped in the layout (rtspc_dff9_1)", inputs_swapped),
+    "4_inner_node_cut": ("inner node cut in Metal1 (rtspc_dff9n_1)", inner_node_cut),
+    "5_d_clk_swapped": ("D and CLK swapped, layout labels and schematic (rtspc_dff9n_1)", d_clk_swapped),
+    "6_lef_pin_moved": ("LEF pin A moved 1 um off its shape (rtspc_inv_1)", lef_pin_moved),
+    "7_liberty_delay_halved": ("Liberty cell_rise halved (rtspc_inv_1, typical)", liberty_delay_halved),
+}
+
+
+def control(work: Path) -> list[Verdict]:
+    """No fault: the unbroken layouts must pass the same Magic-extracted function benches,
+    or a 'caught' verdict above could come from the bench rather than the fault."""
+    verdicts = []
+    for cell, bench in (("rtspc_dff9_1", "dff9_data"), ("rtspc_dff9n_1", "dff9n_data")):
+        v = _magic_function(paths.GDS_DIR / f"{cell}.gds", cell, bench, work / cell, "Magic RC, unbroken layout")
+        verdicts.append(Verdict(v.check, v.caught, v.detail))
+    return verdicts
+
+
+def _run_one(key: str) -> dict:
+    title, plant = FAULTS[key]
+    start = time.monotonic()
+    verdicts = plant(FAULT_DIR / key)
+    return {"fault": key, "title": title, "seconds": round(time.monotonic() - start, 1),
+            "caught": any(v.caught for v in verdicts),
+            "checks": [v.__dict__ for v in verdicts]}
+
+
+def stage_faults() -> dict:
+    from concurrent.futures import ProcessPoolExecutor
+    clean = control(FAULT_DIR / "0_control")
+    false_alarms = [v.check for v in clean if v.caught]
+    if false_alarms:
+        raise errors.StageError(f"function bench fails on unbroken layouts: {false_alarms}")
+    print(f"[faults] control: unbroken layouts pass {len(clean)} Magic-extracted function benches", flush=True)
+    results = {}
+    with ProcessPoolExecutor(library.jobs()) as pool:
+        for res in pool.map(_run_one, FAULTS):
+            caught = [c["check"] for c in res["checks"] if c["caught"]]
+            print(f"[faults] {res['fault']}: {'caught by ' + '; '.join(caught) if caught else 'SLIPPED THROUGH'}"
+                  f" ({res['seconds']} s)", flush=True)
+            results[res["fault"]] = res
+    files.write_json(FAULT_DIR / "results.json", results)
+    _write_report(results)
+    slipped = [k for k, r in results.items() if not r["caught"]]
+    if slipped:
+        raise errors.StageError(f"planted fault(s) not caught: {', '.join(slipped)}")
+    return results
+
+
+def _write_report(results: dict) -> None:
+    lines = ["# Planted faults", "",
+             "Each fault is planted on a copy (build/faults/) and the named checks run on it "
+             "(`python -m resize_tspc faults`). Regenerated by the flow; figures from its last run.", "",
+             "| fault | check | verdict | detail |", "|---|---|---|---|"]
+    for key, res in results.items():
+        for k, c in enumerate(res["checks"]):
+            lines.append(f"| {res['title'] if k == 0 else ''} | {c['check']} | "
+                         f"{'caught' if c['caught'] else 'passed'} | {c['detail'].replace('|', '/')} |")
+    files.write_text(report_path(), "\n".join(lines) + "\n")
+
+
+def report_path() -> Path:
+    return files.reports_dir() / "faults.md"

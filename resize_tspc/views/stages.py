@@ -1,0 +1,56 @@
+"""Stages `lef` and `liberty`: lib/rtspc.lef from the drawn layouts, lib/<library>_<corner>.lib
+from the extracted netlists."""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+from resize_tspc.common import files, netlist, tech
+from resize_tspc.common.errors import StageError
+from resize_tspc.common.library import cell_area, cell_names, need, sim_jobs
+from resize_tspc.common.paths import BUILD, CELLS_DIR, GDS_DIR, LIB_DIR, PEX_DIR, ROOT
+
+
+def stage_lef() -> Path:
+    """lib/rtspc.lef from the drawn layouts: pins and obstructions from the layout's nets."""
+    from resize_tspc.views import lef
+    for name in cell_names():
+        need(GDS_DIR / f"{name}.gds", "cells")
+    path = lef.write_lef(cell_names(), GDS_DIR, CELLS_DIR, LIB_DIR / lef.LEF_NAME)
+    print(f"[lef] {path.relative_to(ROOT)}: site {tech.ROW.site_name}, {len(cell_names())} macros", flush=True)
+    return path
+
+
+def stage_liberty(corners: list[str] | None = None, out_dir: Path | None = None,
+                  selected: list[str] | None = None) -> list[Path]:
+    """lib/<library>_<corner>.lib for each corner: every cell characterised from its
+    extracted netlist (characterise.py), one ngspice per core, a line per finished cell.
+    With `selected`, only those cells are simulated; the others come from their last
+    results in build/char."""
+    from resize_tspc.views import characterise
+    from resize_tspc.views import liberty
+    names = cell_names()
+    chosen = cell_names(selected)
+    specs = {n: characterise.cell_spec(CELLS_DIR, n) for n in names}
+    areas = {n: cell_area(n) for n in names}
+    written = []
+    for corner in corners or list(liberty.LIB_NAMES):
+        if corner not in liberty.LIB_NAMES:
+            raise StageError(f"unknown corner '{corner}' (have: {', '.join(liberty.LIB_NAMES)})")
+        start = time.monotonic()
+        results = liberty.characterise(chosen, corner, CELLS_DIR, PEX_DIR, BUILD, sim_jobs(),
+                                       log=lambda m: print(m, flush=True))
+        liberty.save_results(BUILD, corner, results)
+        for n in set(names) - set(chosen):
+            kept = BUILD / "char" / corner / f"{n}.json"
+            if not kept.is_file():
+                raise StageError(f"{n}: no earlier {corner} characterisation in {kept}: run 'liberty' without --cell")
+            results[n] = json.loads(kept.read_text())
+        path = (out_dir or LIB_DIR) / f"{liberty.LIB_NAMES[corner]}.lib"
+        liberty.write_liberty(path, corner, names, specs, areas, results)
+        print(f"[liberty] {path.name}: {len(names)} cells in {time.monotonic() - start:.0f} s", flush=True)
+        written.append(path)
+    if out_dir is None:
+        print(liberty.write_report(BUILD, names, files.reports_dir() / "views.md"), flush=True)
+    return written
