@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # committed reports/figures.md shows as met is not met now (the rows are named).
 STAMP       := build/stamp
 # a change to the tool reruns every stage
-CODE        := pyproject.toml $(wildcard resize_tspc/*.py resize_tspc/*/*.py)
+CODE        := pyproject.toml spec/corners.toml $(wildcard resize_tspc/*.py resize_tspc/*/*.py)
 CELL_SRC    := $(wildcard cells/*/*)
 BENCHES     := $(wildcard sim/*)
 BLOCK_SRC   := $(wildcard blocks/*.tcl blocks/*/*)

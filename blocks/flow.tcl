@@ -1,6 +1,8 @@
 # Place and route one rtspc block with plain OpenROAD Tcl.
 # Inputs come from the environment (set by resize_tspc/block.py):
-#   BLOCK, VERILOG, TECH_LEF (the kit's), LEF (ours), LIB and LIB_SS (ours, typical and slow),
+#   BLOCK, VERILOG, TECH_LEF (the kit's), LEF (ours), CORNERS and LIBS (the corners the block is
+#   timed at and our Liberty of each, from spec/corners.toml), SIGNAL_LAYER and CLOCK_LAYER (the
+#   first corner's wire-RC set),
 #   SDC (constraints), OUT (output folder), UTILIZATION, DENSITY
 # Each step prints "@@step NAME SECONDS" so that the Python side can report run time per step.
 
@@ -16,10 +18,11 @@ proc step {name} {
 # --- read ---------------------------------------------------------------------------------
 read_lef $::env(TECH_LEF)
 read_lef $::env(LEF)
-# both corners: CTS and hold repair see the slow corner too
-define_corners tt ss
-read_liberty -corner tt $::env(LIB)
-read_liberty -corner ss $::env(LIB_SS)
+# every timed corner: CTS and hold repair see the slow corner too
+define_corners {*}$::env(CORNERS)
+foreach corner $::env(CORNERS) lib $::env(LIBS) {
+  read_liberty -corner $corner $lib
+}
 read_verilog $::env(VERILOG)
 link_design $block
 step read
@@ -79,8 +82,8 @@ step place
 # --- clock tree: TritonCTS on clk only. The ripple counter's and divider's generated clocks
 # (SDC) each drive one flip-flop and need no tree; TritonCTS also crashes walking them. ------
 read_sdc $::env(SDC)
-set_wire_rc -signal -layer Metal2
-set_wire_rc -clock -layer Metal3
+set_wire_rc -signal -layer $::env(SIGNAL_LAYER)
+set_wire_rc -clock -layer $::env(CLOCK_LAYER)
 clock_tree_synthesis -clk_nets clk -root_buf rtspc_buf_4 -buf_list {rtspc_buf_4 rtspc_buf_1} -sink_clustering_enable
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement

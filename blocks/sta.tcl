@@ -1,13 +1,13 @@
 # Static timing of a routed rtspc block at one corner (OpenSTA inside OpenROAD).
-# Environment: BLOCK, ODB (from flow.tcl), LIB (our Liberty for the corner), SDC, CORNER.
-# Wires: RC per unit length of the kit's Metal2/Metal3 (tech LEF values) on the global-route
-# estimate; there is no OpenRCX rule file for SG13G2 in the kit.
+# Environment: BLOCK, ODB (from flow.tcl), LIB (our Liberty for the corner), SDC, CORNER,
+# SIGNAL_LAYER and CLOCK_LAYER: the corner's wire-RC set (spec/corners.toml), RC per unit length
+# of those layers (tech LEF values) on the placement estimate; the kit has no OpenRCX rule file.
 read_db $::env(ODB)
 read_liberty $::env(LIB)
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
-set_wire_rc -signal -layer Metal2
-set_wire_rc -clock -layer Metal3
+set_wire_rc -signal -layer $::env(SIGNAL_LAYER)
+set_wire_rc -clock -layer $::env(CLOCK_LAYER)
 estimate_parasitics -placement
 puts "== corner $::env(CORNER): [file tail $::env(LIB)]"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks

@@ -14,7 +14,7 @@ import shutil
 import sys
 import time
 
-from resize_tspc.common import errors, netlist, paths, tech
+from resize_tspc.common import corners, errors, netlist, paths, tech
 from resize_tspc.flow import Stage, STAGE_LIST, STAGES
 from resize_tspc.signoff import checks, pex
 from resize_tspc.sim import spice
@@ -54,8 +54,8 @@ def _seed(text: str) -> str:
 
 def _corner(text: str) -> str:
     try:
-        spice.corner(text)       # one line naming the corners there are
-    except spice.SimError as err:
+        corners.get(text)       # one line naming the corners there are
+    except corners.CornerError as err:
         raise argparse.ArgumentTypeError(str(err)) from None
     return text
 
@@ -64,15 +64,16 @@ def _corner(text: str) -> str:
 OPTIONS: dict[str, tuple[tuple[str, ...], dict]] = {
     "cell": (("--cell",), dict(action="append", metavar="NAME", help="only these cells (repeatable)")),
     "corner": (("--corner",), dict(action="append", type=_corner, metavar="C",
-                                   help="corner(s) tt, ss, ff: mc runs each (default tt and ss), measure and liberty "
-                                        "only these (default all), size screens at the first (default tt)")),
+                                   help="a corner of spec/corners.toml (repeatable): sim, measure and liberty run "
+                                        "only these (default every row), mc each (default the rows with montecarlo "
+                                        "= true), size screens at the first (default the table's first row)")),
     "no_setup_hold": (("--no-setup-hold",), dict(action="store_true",
                                                  help="leave out the D setup/hold bisections (the figures list does not read them)")),
     "samples": (("--samples",), dict(type=_positive_int, default=1000, metavar="N",
                                      help="samples per cell and corner (default 1000)")),
     "seed": (("--seed",), dict(type=_seed, default="1", metavar="K", help="run seed: fixes every sample's draw (default 1)")),
     "spread": (("--spread",), dict(default="mismatch", choices=("mismatch", "global"),
-                                   help="mismatch (default) or global (mos_tt_stat)")),
+                                   help="mismatch (default) or global (the corner's statistical section)")),
     "scheduler": (("--scheduler",), dict(metavar="ADDR", help="Dask scheduler address (tcp://host:port) instead of local processes")),
     "batch": (("--batch",), dict(type=_positive_int, default=20, metavar="N", help="samples per ngspice process (default 20)")),
     "report_dir": (("--report-dir",), dict(metavar="DIR", help="where the stage's report goes (default reports/): "
@@ -231,7 +232,7 @@ def user_errors() -> tuple:
     from resize_tspc.reports import figures
     from resize_tspc.sizing import elmore, loop
     from resize_tspc.views import characterise, lef
-    return (figures.FiguresError, characterise.CharError, tech.KitError, netlist.NetlistError, checks.CheckError,
+    return (figures.FiguresError, characterise.CharError, tech.KitError, corners.CornerError, netlist.NetlistError, checks.CheckError,
             errors.StageError, pex.PexError, spice.SimError, draw.DrawError, lef.LefError, build.BlockError,
             loop.SizingError, elmore.ModelError)
 

@@ -54,7 +54,7 @@ def _pex(args):
 
 def _sim(args):
     from resize_tspc.sim import stages
-    stages.stage_sim()
+    stages.stage_sim(args.corner, selected=args.cell)
 
 
 def _measure(args):
@@ -154,8 +154,9 @@ STAGE_LIST = (
     Stage("pex", "klayout-pex RC extraction of every cell and of sg13g2_dfrbp_1", "build/gds/<cell>.gds",
           "build/pex/<cell>.pex.spice, build/pex/results.json", ("cell",),
           run=_pex),
-    Stage("sim", "extracted cells against their Verilog models at tt, ss and ff (function and DC benches)",
-          "build/pex/*.pex.spice, cells/<cell>/<cell>.v, sim/*.sp", "build/sim/function.json",
+    Stage("sim", "extracted cells against their Verilog models at every corner (function and DC benches)",
+          "build/pex/*.pex.spice, cells/<cell>/<cell>.v, sim/*.sp, spec/corners.toml", "build/sim/function.json",
+          ("corner", "cell"),
           tools=("ngspice", "iverilog"),
           run=_sim),
     Stage("measure", "post-layout delays, fmax, energy, CLK pin, leakage, holding clock beside sg13g2_dfrbp_1",

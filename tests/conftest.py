@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 import pytest
-from resize_tspc.common import paths
+from resize_tspc.common import corners, paths
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -55,7 +55,6 @@ def built():
 @pytest.fixture(scope="session")
 def extracted(built):
     """klayout-pex of every cell and of the kit reference (post-layout, Monte Carlo and sizing tests)."""
-    from resize_tspc import flow
     proc = run_cli("pex")
     assert proc.returncode == 0, proc.stderr[-3000:]
     return json.loads((paths.PEX_DIR / "results.json").read_text())
@@ -74,18 +73,19 @@ def scratch_project(tmp_path):
 
 @pytest.fixture(scope="session")
 def simulated(extracted):
-    from resize_tspc import flow
-    proc = run_cli("sim")      # exits non-zero while a bench mismatches; the JSON says which
+    # the corners the table has CI run the function benches at
+    proc = run_cli("sim", *(a for c in corners.ci("function") for a in ("--corner", c)))
+    # exits non-zero while a bench mismatches; the JSON says which
     print(proc.stdout[-3000:], proc.stderr[-2000:])
     return json.loads((paths.BUILD / "sim" / "function.json").read_text())
 
 
 @pytest.fixture(scope="session")
 def measured(extracted):
-    """Post-layout metrics of every TSPC cell and of sg13g2_dfrbp_1 at tt and ss, the corners
-    the figures list reads its speed, area, energy, clock-load and holding rows at (the D
-    setup/hold bisections, read by the post-layout report only, are left out for time)."""
-    from resize_tspc import flow
-    proc = run_cli("measure", "--corner", "tt", "--corner", "ss", "--no-setup-hold")
+    """Post-layout metrics of every TSPC cell and of sg13g2_dfrbp_1 at the corners the table has
+    CI measure at (ci "metrics": those the figures list reads its speed, area, energy, clock-load
+    and holding rows at; the D setup/hold bisections, read by the post-layout report only, are
+    left out for time)."""
+    proc = run_cli("measure", *(a for c in corners.ci("metrics") for a in ("--corner", c)), "--no-setup-hold")
     assert proc.returncode == 0, proc.stderr[-3000:]
     return json.loads((paths.BUILD / "sim" / "measure.json").read_text())

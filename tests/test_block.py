@@ -5,7 +5,7 @@ import re
 import pytest
 
 from resize_tspc.block import build as block
-from resize_tspc.common import library
+from resize_tspc.common import corners, library
 from resize_tspc.signoff import checks
 
 from conftest import run_cli
@@ -72,5 +72,6 @@ def test_block_timing_counts_an_unconstrained_output(block_built, tmp_path):
     sdc = (block.BLOCKS_DIR / NAME / f"{NAME}.sdc").read_text()
     cut = tmp_path / "cut.sdc"
     cut.write_text("\n".join(ln for ln in sdc.splitlines() if "div16" not in ln) + "\n")
-    r = block.timing(NAME, OUT, block.LEF, "tt", block.LIBERTY["tt"], sdc=cut)
+    typ = corners.typical().name
+    r = block.timing(NAME, OUT, block.LEF, typ, block.liberty_files()[typ], sdc=cut)
     assert r["unconstrained_endpoints"] == 1

@@ -3,7 +3,7 @@ Verilog models at the typical and the slow corner, and every cell with no clock 
 function (and its rails apart) in every input state."""
 import pytest
 
-from resize_tspc.common import library, netlist, paths
+from resize_tspc.common import corners, library, netlist, paths
 from resize_tspc.reports import figures
 from resize_tspc.signoff import pex
 from resize_tspc.sim import function
@@ -51,7 +51,7 @@ def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
     pushout = measure.setup_hold_pushout_ps("rtspc_dff9n_1", netlist_path, "tt", tmp_path / "po")
     assert pushout["setup"] > passfail["setup"]
     assert pushout["hold"] > passfail["hold"]
-    w = measure.simulate("rtspc_dff9n_1", netlist_path, "tt", "data", measure.DELAY_MHZ["tt"], tmp_path / "d")
+    w = measure.simulate("rtspc_dff9n_1", netlist_path, "tt", "data", corners.get("tt").delay_mhz, tmp_path / "d")
     d = measure.delays(w)
     # QN: D rising gives a falling output
     assert abs(pushout["reference_delay_rise"] - d["fall"]) < 0.05 * d["fall"]

@@ -8,7 +8,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from resize_tspc.common import library, paths, tech
+from resize_tspc.common import corners, library, paths, tech
 from resize_tspc.sim import function
 from resize_tspc.views import characterise as ch, lef, liberty, stages as views_stages, viewcheck
 
@@ -92,23 +92,27 @@ from conftest import CASES
 
 import liberty_fma_off
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS = corners.names()
+TYPICAL = corners.typical().name
 TIMED = [n for n in library.cell_names()
-         if ch.cell_spec(paths.CELLS_DIR, n).kind in ("comb", "latch", "divider") and not liberty.broken(n, "tt")]
+         if ch.cell_spec(paths.CELLS_DIR, n).kind in ("comb", "latch", "divider") and not liberty.broken(n, TYPICAL)]
 
 
 @pytest.fixture(scope="session")
-def typ_regenerated(extracted, tmp_path_factory):
-    """The whole library characterised at the typical corner, into a scratch folder."""
+def libraries_regenerated(extracted, tmp_path_factory):
+    """The whole library characterised at the corners the table has CI do so (ci "liberty"),
+    into a scratch folder."""
     out = tmp_path_factory.mktemp("lib")
-    return views_stages.stage_liberty(["tt"], out_dir=out)[0]
+    return views_stages.stage_liberty(corners.ci("liberty"), out_dir=out)
 
 
-def test_typical_liberty_regenerates_to_the_committed_file(typ_regenerated):
-    committed = paths.LIB_DIR / typ_regenerated.name
-    diffs = viewcheck.liberty_differences(typ_regenerated.read_text(), committed.read_text())
-    assert diffs == [], (f"{committed.name} is stale: run 'python -m resize_tspc liberty' and commit it\n"
-                         + "\n".join(diffs[:20]))
+def test_whole_library_liberty_regenerates_to_the_committed_file(libraries_regenerated):
+    assert libraries_regenerated, "the corner table has CI characterise the whole library nowhere"
+    for regenerated in libraries_regenerated:
+        committed = paths.LIB_DIR / regenerated.name
+        diffs = viewcheck.liberty_differences(regenerated.read_text(), committed.read_text())
+        assert diffs == [], (f"{committed.name} is stale: run 'python -m resize_tspc liberty' and commit it\n"
+                             + "\n".join(diffs[:20]))
 
 
 LIBERTY_FMA_OFF_CASE = CASES / "liberty_fma_off" / "rtspc_inv_1.lib"
@@ -121,7 +125,7 @@ def test_liberty_tolerance_is_needed_and_catches_real_changes(extracted, tmp_pat
     changed word are all differences. Both sides are files, so this holds on any CPU; the
     case is characterised again here, to show it is today's cell."""
     cell = "rtspc_inv_1"
-    committed = viewcheck.cell_block((paths.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text(), cell)
+    committed = viewcheck.cell_block((paths.LIB_DIR / f"{liberty.file_name(TYPICAL)}.lib").read_text(), cell)
     fma_off = LIBERTY_FMA_OFF_CASE.read_text()
     assert viewcheck.cell_block(fma_off, cell) == fma_off, f"{LIBERTY_FMA_OFF_CASE} is not one {cell} block"
 
@@ -144,12 +148,12 @@ def test_liberty_tolerance_is_needed_and_catches_real_changes(extracted, tmp_pat
         assert viewcheck.liberty_differences(changed, committed), changed
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", corners.ci("liberty-subset"))
 def test_other_corners_regenerate_for_a_subset(extracted, corner):
     """A combinational and a clocked cell re-characterised: their blocks equal the committed ones."""
     cells = ["rtspc_inv_1", "rtspc_cbit_1"]
     results = liberty.characterise(cells, corner, paths.CELLS_DIR, paths.PEX_DIR, paths.BUILD, library.sim_jobs())
-    committed = (paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib").read_text()
+    committed = (paths.LIB_DIR / f"{liberty.file_name(corner)}.lib").read_text()
     for cell in cells:
         spec = ch.cell_spec(paths.CELLS_DIR, cell)
         block = "\n".join(liberty.cell_text(spec, library.cell_area(cell), results[cell], corner)) + "\n"
@@ -160,20 +164,20 @@ def test_other_corners_regenerate_for_a_subset(extracted, corner):
 @pytest.mark.parametrize("cell", TIMED)
 def test_one_arc_off_the_grid_within_ten_percent(extracted, cell, tmp_path):
     """ngspice at a slew and load between index points agrees with the table interpolation."""
-    committed = (paths.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text()
+    committed = (paths.LIB_DIR / f"{liberty.file_name(TYPICAL)}.lib").read_text()
     results = viewcheck.off_grid_arc(cell, committed, paths.CELLS_DIR, paths.PEX_DIR, tmp_path)
     assert len(results) == 4
     assert viewcheck.arc_disagreements(results) == []
 
 
 def _every_lib():
-    return [paths.LIB_DIR / f"{liberty.LIB_NAMES[c]}.lib" for c in CORNERS]
+    return [paths.LIB_DIR / f"{liberty.file_name(c)}.lib" for c in CORNERS]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_openroad_sta_reads_liberty_with_lef_and_times_every_cell(lef_built, corner, tmp_path):
     openroad = tool_on_path("openroad", "OpenROAD")
-    lib = paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
+    lib = paths.LIB_DIR / f"{liberty.file_name(corner)}.lib"
     tech_lef = tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
     script = tmp_path / "sta.tcl"
     script.write_text(f"""read_lef {tech_lef}
@@ -204,7 +208,7 @@ report_power
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads_liberty_without_warnings(corner):
     yosys = tool_on_path("yosys", "Yosys")
-    lib = paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib"
+    lib = paths.LIB_DIR / f"{liberty.file_name(corner)}.lib"
     proc = subprocess.run([yosys, "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=120)
     assert proc.returncode == 0, proc.stderr
     assert "warning" not in (proc.stdout + proc.stderr).lower(), proc.stdout[-3000:]
@@ -213,7 +217,7 @@ def test_yosys_reads_liberty_without_warnings(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_dynamic_cells_state_their_clock_limits(corner):
-    text = (paths.LIB_DIR / f"{liberty.LIB_NAMES[corner]}.lib").read_text()
+    text = (paths.LIB_DIR / f"{liberty.file_name(corner)}.lib").read_text()
     assert "define (max_clock_period, pin, float);" in text
     for cell in TIMED:
         if ch.cell_spec(paths.CELLS_DIR, cell).kind == "comb" or liberty.broken(cell, corner):

@@ -17,7 +17,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from resize_tspc.common import errors, files, library, netlist, paths, tech
+from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
 from resize_tspc.signoff import checks
 
 BLOCKS_DIR = paths.ROOT / "blocks"
@@ -25,7 +25,6 @@ FLOW_TCL = BLOCKS_DIR / "flow.tcl"
 STA_TCL = BLOCKS_DIR / "sta.tcl"
 LIB_DIR = paths.ROOT / "lib"
 LEF = LIB_DIR / "rtspc.lef"
-LIBERTY = {"tt": LIB_DIR / "rtspc_typ_1p20V_25C.lib", "ss": LIB_DIR / "rtspc_slow_1p08V_125C.lib"}
 BLOCK_BUILD = paths.BUILD / "block"
 DEFAULT_BLOCK = "tspc_demo"
 TECH_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
@@ -53,6 +52,17 @@ def _sources(name: str) -> tuple[Path, Path]:
         if not path.exists():
             raise BlockError(f"block {name}: {path} is missing")
     return verilog, sdc
+
+
+def liberty_files() -> dict[str, Path]:
+    """Our Liberty of every corner the block is timed at (a wire-RC set in spec/corners.toml)."""
+    return {name: LIB_DIR / f"{c.liberty}.lib" for name, c in corners.timed_in_block().items()}
+
+
+def _wire_env(corner: str) -> dict[str, str]:
+    """The wire-RC set of a corner for OpenROAD's set_wire_rc: SIGNAL_LAYER, CLOCK_LAYER."""
+    rc = corners.wire_rc(corners.get(corner).wire_rc)
+    return {"SIGNAL_LAYER": rc["signal_layer"], "CLOCK_LAYER": rc["clock_layer"]}
 
 
 def _need_views(lef: Path, libs: dict[str, Path]) -> None:
@@ -87,7 +97,9 @@ def place_and_route(name: str, out: Path, lef: Path, libs: dict[str, Path]) -> d
     out.mkdir(parents=True, exist_ok=True)
     env = {"BLOCK": name, "OUT": str(out.resolve()), "VERILOG": str(verilog), "SDC": str(sdc),
            "TECH_LEF": str(tech.kit_path(*TECH_LEF)), "LEF": str(lef.resolve()),
-           "LIB": str(libs["tt"].resolve()), "LIB_SS": str(libs["ss"].resolve()),
+           # every timed corner's Liberty; CTS and repair see them all, wires as at the first
+           "CORNERS": " ".join(libs), "LIBS": " ".join(str(p.resolve()) for p in libs.values()),
+           **_wire_env(next(iter(libs))),
            "UTILIZATION": str(s.utilization), "DENSITY": str(s.density)}
     text = _openroad(FLOW_TCL, env, out / "openroad.log")
     steps = {m.group(1): float(m.group(2)) for m in _STEP.finditer(text)}
@@ -219,7 +231,7 @@ def verilog_to_cdl(verilog: Path, top: str, out: Path) -> dict[str, int]:
 def timing(name: str, out: Path, lef: Path, corner: str, lib: Path, sdc: Path | None = None) -> dict:
     sdc = sdc or _sources(name)[1]
     env = {"BLOCK": name, "ODB": str((out / f"{name}.odb").resolve()), "LIB": str(lib.resolve()),
-           "SDC": str(sdc), "CORNER": corner}
+           "SDC": str(sdc), "CORNER": corner, **_wire_env(corner)}
     text = _openroad(STA_TCL, env, out / f"sta_{corner}{'' if sdc == _sources(name)[1] else '_' + sdc.stem}.log")
     wns = re.search(r"^@@wns (\S+)", text, re.M)
     tns = re.search(r"^@@tns (\S+)", text, re.M)
@@ -242,7 +254,7 @@ def timing(name: str, out: Path, lef: Path, corner: str, lib: Path, sdc: Path | 
 
 def stage_block(name: str = DEFAULT_BLOCK, lef: Path = LEF, libs: dict[str, Path] | None = None,
                 report: Callable[[str, dict, Path], Path] | None = None) -> dict:
-    libs = libs or LIBERTY
+    libs = libs or liberty_files()
     _need_views(lef, libs)
     cells_gds = library.need(paths.LIBRARY_GDS, "cells")
     out = BLOCK_BUILD / name

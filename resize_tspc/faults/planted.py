@@ -16,7 +16,7 @@ from typing import Callable
 
 import klayout.db as db
 
-from resize_tspc.common import errors, files, library, netlist, paths, tech
+from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
 from resize_tspc.signoff import checks, pex
 from resize_tspc.sim import function
 
@@ -65,10 +65,11 @@ def _extraction(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
 def _function(bench_name: str, extracted: Path, cell: str, work: Path, how: str) -> Verdict:
     """The bench at the typical corner on a faulted netlist, against the Verilog model."""
     bench = function.benches()[bench_name]
-    freq = function.spec(cell)["rated"]["tt"]
-    label = f"function bench {bench_name} tt ({how})"
+    typ = corners.typical().name
+    freq = function.rated_mhz(cell, typ)
+    label = f"function bench {bench_name} {typ} ({how})"
     try:
-        _, _, mismatches, _ = function.compare(bench, "tt", {cell: extracted}, work / "function", freq)
+        _, _, mismatches, _ = function.compare(bench, typ, {cell: extracted}, work / "function", freq)
     except Exception as err:      # a bench that cannot even connect the cell is a caught fault
         return Verdict(label, True, f"bench failed: {str(err)[:100]}")
     return Verdict(label, bool(mismatches), f"{len(mismatches)} of {bench.cycles} cycles differ")
@@ -212,9 +213,8 @@ def lef_pin_moved(work: Path) -> list[Verdict]:
 
 def liberty_delay_halved(work: Path) -> list[Verdict]:
     """Every cell_rise value of rtspc_inv_1 in a copy of the typical Liberty halved."""
-    from resize_tspc.views import liberty
-    from resize_tspc.views import viewcheck
-    text = (paths.LIB_DIR / f"{liberty.LIB_NAMES['tt']}.lib").read_text()
+    from resize_tspc.views import liberty, viewcheck
+    text = (paths.LIB_DIR / f"{liberty.file_name(corners.typical().name)}.lib").read_text()
     block = viewcheck.cell_block(text, "rtspc_inv_1")
     def halve(m):
         rows = re.sub(r"[-0-9.e]+", lambda v: f"{float(v.group(0)) / 2:.6g}", m.group(2))

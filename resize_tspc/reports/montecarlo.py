@@ -4,7 +4,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from resize_tspc.common import files
+from resize_tspc.common import corners, files
 from resize_tspc.common.paths import ROOT
 SHOWN_SEEDS = 20          # failing seeds listed per cell and corner (all are in build/mc/results.json)
 
@@ -25,7 +25,7 @@ def histogram(groups: list[dict], path: Path) -> None:
     for ax, g in zip(axes[0], groups):      # one panel per corner: their spreads differ 2x
         values = g["tcq_fast_all_ps"]
         if values:
-            ax.hist(values, bins=25, color="tab:blue" if g["corner"] == "tt" else "tab:red")
+            ax.hist(values, bins=25, color="tab:blue" if g["corner"] == corners.typical().name else "tab:red")
         ax.set_title(f"{g['corner']} {g['mhz']:.0f} MHz, {len(values)} samples", fontsize=9)
         ax.set_xlabel("clk-to-Q, 50 ps clock edges (ps)", fontsize=8)
         ax.set_ylabel("samples", fontsize=8)

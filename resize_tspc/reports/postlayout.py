@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import files, library, paths
+from resize_tspc.common import corners, files, library, paths
 from resize_tspc.common.errors import StageError
 from resize_tspc.common.library import REFERENCE
 from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
@@ -42,6 +42,15 @@ def _hold(mhz) -> str:
     return f"static (holds at {HOLD_FLOOR_MHZ * 1e3:g} kHz)" if mhz <= HOLD_FLOOR_MHZ else f"{mhz * 1e3:.1f} kHz"
 
 
+def _clock(mhz: float) -> str:
+    return f"{mhz / 1000:g} GHz" if mhz >= 1000 else f"{mhz:g} MHz"
+
+
+def _per_corner(names: list[str], column: str) -> str:
+    """'500 MHz (tt) / 250 MHz (ss)': a bench clock of the corner table at each corner."""
+    return " / ".join(f"{_clock(getattr(corners.get(k), column))} ({k})" for k in names)
+
+
 def write_report() -> Path:
     function = _load(BUILD / "sim" / "function.json")
     measured = _load(BUILD / "sim" / "measure.json")
@@ -64,12 +73,14 @@ def write_report() -> Path:
               "Each output against the Verilog model and within 10% of VDD of its rail; the current the supply "
               "gives in each state (fill and tap cells: the whole test).", "",
               "| cell | corner | states | result | output levels (V) | supply current (nA) |", "|---|---|---|---|---|---|"]
-    for key, r in sorted(dc.items(), key=lambda kv: (kv[1]["cell"], ["tt", "ss", "ff"].index(kv[1]["corner"]))):
+    order = corners.names()
+    for key, r in sorted(dc.items(), key=lambda kv: (kv[1]["cell"], order.index(kv[1]["corner"]))):
         verdict = "match" if not r["mismatched_states"] else f"**WRONG** in states {r['mismatched_states']}"
         levels = "; ".join(" ".join(f"{p} {v:.3f}" for p, v in lv.items()) for lv in r["levels"] if lv) or "-"
         lines.append(f"| {r['cell']} | {r['corner']} | {', '.join(r['states'])} | {verdict} | {levels} | "
                      f"{', '.join(f'{i:.3g}' for i in r['supply_na'])} |")
-    for corner in sorted({r["corner"] for r in measured.values()}, key=["tt", "ss", "ff"].index):
+    measured_at = sorted({r["corner"] for r in measured.values()}, key=order.index)
+    for corner in measured_at:
         ref = measured.get(f"{REFERENCE}_{corner}")
         lines += ["", f"## Metrics at {corner} (ratios to {REFERENCE})", "",
                   "| cell | area (um2) | clk-to-out rise / fall (ps), 20 ps clock, inv_1 load | "
@@ -97,7 +108,7 @@ def write_report() -> Path:
                 f"| {_fmt(r['clk_cap_ff'], 2)}{_ratio(r['clk_cap_ff'], ref['clk_cap_ff'] if ref else None)} "
                 f"| {_fmt(r['leakage_nw'], 2)} | {_hold(r['min_hold_mhz'])} |")
     lines += ["", "Benches: delay with D alternating every cycle (latches) or toggling (dividers) at "
-              "500 MHz (tt) / 250 MHz (ss); 50%-to-50% from the CLK rising edge, mean over 10 cycles "
+              f"{_per_corner(measured_at, 'delay_mhz')}; 50%-to-50% from the CLK rising edge, mean over 10 cycles "
               "after 2 warm-up cycles. fmax: bisection on the toggle connection (latch QN to D, dfrbp_1 "
               "Q_N to D, dividers as they are), pass = one output edge per clock edge and full swing "
               "(10% of the rails) for 8 cycles, load inv_1 + 2 fF. Setup / hold: one D step bisected "
@@ -106,10 +117,12 @@ def write_report() -> Path:
               "offset at which clk-to-out grows by 10% over its value with D half a period from the edge (setup: D "
               "steps in before the edge; hold: D steps back after it; a glitch or lost capture counts as too slow), "
               "bisected to 1 ps, worst of D rising and falling. Energy: from the cell's supply only "
-              "(the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss); dff9_1 with D "
+              f"(the load inverter has its own), toggle bench at {_per_corner(measured_at, 'energy_mhz')}; dff9_1 with D "
               "alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, "
-              "mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).",
-              "", "## Second opinion: Magic RC extraction (tt, 20 ps clock, inv_1 load)", "",
+              "mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench "
+              f"({', '.join(corners.where('holding'))} only).",
+              "", f"## Second opinion: Magic RC extraction ({', '.join(corners.where('magic'))}, 20 ps clock, "
+              "inv_1 load)", "",
               "| cell | kpex rise / fall (ps) | Magic rise / fall (ps) | largest difference |", "|---|---|---|---|"]
     for key, r in sorted(measured.items()):
         if "magic_delays" not in r:
@@ -121,7 +134,8 @@ def write_report() -> Path:
                      f"| {diff * 100:.1f}%{flag} |")
     lines += ["", f"Run times of the steps: {files.times_dir().relative_to(paths.ROOT)}/postlayout.md "
               "(not committed: they change from run to run).",
-              "", "![4-bit ripple counter](counter_tt.png)", "", "![delay vs load](delay_vs_load.png)", ""]
+              "", f"![4-bit ripple counter](counter_{corners.typical().name}.png)", "",
+              "![delay vs load](delay_vs_load.png)", ""]
     files.write_text(files.times_dir() / "postlayout.md", "\n".join(_run_times(pex, function, measured)) + "\n")
     files.reports_dir().mkdir(parents=True, exist_ok=True)
     _plot_counter()
@@ -141,16 +155,16 @@ def _run_times(pex: dict, function: dict, measured: dict) -> list[str]:
              "| cell | seconds |", "|---|---|"]
     lines += [f"| {cell} | {r['seconds']} |" for cell, r in sorted(pex.items())]
     lines += ["", "Function benches (ngspice on the extracted netlists plus Icarus):", "",
-              "| bench | tt | ss |", "|---|---|---|"]
+              "| bench | " + " | ".join(corners.names()) + " |", "|---|" + "---|" * len(corners.names())]
     for bench in sorted({r["bench"] for r in function.values() if "bench" in r}):
-        cols = [str(function.get(f"{bench}_{c}", {}).get("seconds", "-")) for c in ("tt", "ss")]
+        cols = [str(function.get(f"{bench}_{c}", {}).get("seconds", "-")) for c in corners.names()]
         lines.append(f"| {bench} | {' | '.join(cols)} |")
     lines += ["", "DC benches (every input state of the cells with no clock):", "",
               "| cell | corner | seconds |", "|---|---|---|"]
     lines += [f"| {r['cell']} | {r['corner']} | {r['seconds']} |"
               for _, r in sorted(function.items()) if "mismatched_states" in r]
     lines += ["", "Metric benches per cell and corner (- where the bench does not apply; magic = Magic "
-              "extraction and its delay bench, tt only):", "",
+              f"extraction and its delay bench, {', '.join(corners.where('magic'))} only):", "",
               "| cell | corner | " + " | ".join(MEASURE_BENCHES) + " | total |",
               "|---|---|" + "---|" * (len(MEASURE_BENCHES) + 1)]
     for key, r in sorted(measured.items()):
@@ -164,7 +178,8 @@ def _plot_counter() -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    data = BUILD / "sim" / "function" / "cbit_ripple4_tt" / "samples.txt"
+    typ = corners.typical()
+    data = BUILD / "sim" / "function" / f"cbit_ripple4_{typ.name}" / "samples.txt"
     if not data.exists():
         raise StageError(f"{data} is missing: run 'sim' first")
     d = np.loadtxt(data, ndmin=2)
@@ -173,9 +188,9 @@ def _plot_counter() -> None:
         ax.plot(d[:, 0] * 1e9, d[:, 2 * k + 1], lw=1)
         ax.set_ylabel(f"Q{k} (V)")
     axes[-1].set_xlabel("time (ns)")
-    fig.suptitle("4-bit ripple counter of extracted rtspc_cbit_1, tt, 1.2 V, 25 C")
+    fig.suptitle(f"4-bit ripple counter of extracted rtspc_cbit_1, {typ.name}, {typ.vdd:g} V, {typ.temp:g} C")
     fig.tight_layout()
-    fig.savefig(files.reports_dir() / "counter_tt.png", dpi=90)
+    fig.savefig(files.reports_dir() / f"counter_{typ.name}.png", dpi=90)
     plt.close(fig)
 
 
@@ -184,15 +199,16 @@ def _plot_delay(measured: dict) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7, 4))
+    typ = corners.typical().name
     for key, r in sorted(measured.items()):
-        if r["corner"] != "tt":
+        if r["corner"] != typ:
             continue
         loads = [0, 10]
         means = [np.nanmean(list(r["delays"][k].values())) for k in ("slew20ps_loadinv1", "slew20ps_loadinv1+10fF")]
         ax.plot(loads, means, marker="o", label=r["cell"])
     ax.set_xlabel("extra load beside the kit inv_1 input (fF)")
     ax.set_ylabel("mean clk-to-out (ps)")
-    ax.set_title("Delay vs load, tt, 20 ps clock edges")
+    ax.set_title(f"Delay vs load, {typ}, 20 ps clock edges")
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(files.reports_dir() / "delay_vs_load.png", dpi=90)

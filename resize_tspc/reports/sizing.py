@@ -10,7 +10,7 @@ import math
 import os
 from pathlib import Path
 
-from resize_tspc.common import files, library, paths, tech
+from resize_tspc.common import corners, files, library, paths, tech
 
 TSPC = ("rtspc_dff9n_1", "rtspc_dff9_1", "rtspc_cbit_1", "rtspc_div2_1", "rtspc_div2s_1")
 
@@ -104,13 +104,19 @@ def _miss(value, target, higher_is_better: bool) -> str:
     return f"missed: {100 * (value / target - 1):.0f}% over"
 
 
+def _sizing_corners() -> list[str]:
+    """The corners every candidate is measured at (sizing = true), the faster first."""
+    return corners.where("sizing")
+
+
 def write_report(path: Path | None = None) -> Path:
     path = path or files.reports_dir() / "sizing.md"
     runs = load_runs()
+    at = _sizing_corners()
     ref_area = reference_area()
     lines = ["# Sizing loop (Elmore screen, lclayout, kit DRC/LVS, klayout-pex, ngspice)", "",
              "Regenerate: `python3 -m resize_tspc size --cell CELL [--mode fastest|smallest|energy] "
-             "[--corner tt|ss] [--target-mhz F] [--k 4]`, then `python3 -m resize_tspc sizing-report`. "
+             f"[--corner {'|'.join(at)}] [--target-mhz F] [--k 4]`, then `python3 -m resize_tspc sizing-report`. "
              "Every figure comes from `build/sizing/<cell>/<run>/result.json`, written by the run.", "",
              "The screen is the switch-level Elmore model of `resize_tspc/sizing/elmore.py` with the device data "
              "of `sim/devicefit.json` (made by `python3 -m resize_tspc.sizing.devicefit`). Unsized = "
@@ -121,16 +127,16 @@ def write_report(path: Path | None = None) -> Path:
         lines += ["No sizing run found.", ""]
     # --------------------------------------------------------------- Table II --
     lines += ["## Unsized vs sized (like Table II of the first reference)", "",
-              "| cell | run | max clock rate tt (MHz) U / S | ss (MHz) U / S | sum of widths (um) U / S | "
+              "| cell | run | " + " | ".join(("max clock rate " if i == 0 else "") + f"{k} (MHz) U / S"
+                                             for i, k in enumerate(at)) + " | sum of widths (um) U / S | "
               "D input load, model (fF) U / S | CLK pin, measured (fF) U / S | area (um2) U / S | "
-              "sized widths in the schematic |", "|---|---|---|---|---|---|---|---|---|"]
+              "sized widths in the schematic |", "|---" * (7 + len(at)) + "|"]
     for run in runs:
         g, b, s = run["goal"], run["baseline"], _best(run)
         sz = s or {}
         lines.append(
             f"| {g['cell']} | {_run_name(run)} | "
-            f"{_f(b['fmax_mhz'].get('tt'))} / {_f(sz.get('fmax_mhz', {}).get('tt'))} | "
-            f"{_f(b['fmax_mhz'].get('ss'))} / {_f(sz.get('fmax_mhz', {}).get('ss'))} | "
+            + "".join(f"{_f(b['fmax_mhz'].get(k))} / {_f(sz.get('fmax_mhz', {}).get(k))} | " for k in at) +
             f"{_f(b['sum_w'], '{:.2f}')} / {_f(sz.get('sum_w'), '{:.2f}')} | "
             f"{_d_load(g['cell'], b['widths'])} / {_d_load(g['cell'], sz.get('widths'))} | "
             f"{_f(b['clk_cap_ff'], '{:.2f}')} / {_f(sz.get('clk_cap_ff'), '{:.2f}')} | "
@@ -155,12 +161,12 @@ def write_report(path: Path | None = None) -> Path:
                   + (" (fewer than 3 confirmed: not defined)" if rho is None else "") + ". "
                   + "".join(f"{_capital(_top_text(run, rnd, t))}. " for rnd, t in run["top_choice"].items()) +
                   f"Model calibration factor (measured / predicted, target modes only): {run['scale']:.2f}.", "",
-                  f"| candidate | widths (um) | predicted fmax {c0} (MHz) | measured tt / ss (MHz) | "
+                  f"| candidate | widths (um) | predicted fmax {c0} (MHz) | measured {' / '.join(at)} (MHz) | "
                   f"clk-to-out rise / fall (ps) | energy (fJ/cycle) predicted / measured | CLK pin (fF) | "
                   f"area (um2) | result |", "|---|---|---|---|---|---|---|---|---|"]
         b = run["baseline"]
         lines.append(f"| unsized | {' '.join(f'{w:.2f}' for w in b['widths'])} | {_f(b['predicted_mhz'])} | "
-                     f"{_f(b['fmax_mhz'].get('tt'))} / {_f(b['fmax_mhz'].get('ss'))} | "
+                     f"{' / '.join(_f(b['fmax_mhz'].get(k)) for k in at)} | "
                      f"{_f(b['delay_ps'].get('rise'), '{:.1f}')} / {_f(b['delay_ps'].get('fall'), '{:.1f}')} | "
                      f"- / {_f(b['energy_fj'], '{:.1f}')} | {_f(b['clk_cap_ff'], '{:.2f}')} | "
                      f"{_f(b['area_um2'], '{:.2f}')} | library build |")
@@ -169,7 +175,7 @@ def write_report(path: Path | None = None) -> Path:
             fm = c.get("fmax_mhz", {})
             dl = c.get("delay_ps", {})
             lines.append(f"| {c['label']} (rank {c['rank']}) | {' '.join(f'{w:.2f}' for w in c['widths'])} | "
-                         f"{_f(c['predicted_mhz'])} | {_f(fm.get('tt'))} / {_f(fm.get('ss'))} | "
+                         f"{_f(c['predicted_mhz'])} | {' / '.join(_f(fm.get(k)) for k in at)} | "
                          f"{_f(dl.get('rise'), '{:.1f}')} / {_f(dl.get('fall'), '{:.1f}')} | "
                          f"{_f(c['predicted_energy_fj'], '{:.1f}')} / {_f(c.get('energy_fj'), '{:.1f}')} | "
                          f"{_f(c.get('clk_cap_ff'), '{:.2f}')} | {_f(c.get('area_um2'), '{:.2f}')} | {res} |")
@@ -261,7 +267,11 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     out = ["## Sizing runs against the library's targets (limits from spec/targets.toml; measured after "
            "extraction, beside sg13g2_dfrbp_1 in the same run)", "",
            "| target | measured | result | run |", "|---|---|---|---|"]
-    div_tt, div_ss, top_gap = target("div2-fmax-tt"), target("div2-fmax-ss"), target("sizing-top-choice")
+    at = _sizing_corners()
+    typ = at[0]
+    # the divide-by-two rows of spec/targets.toml, one per sizing corner that has one
+    div_limits = {k: _limits()[f"div2-fmax-{k}"] for k in at if f"div2-fmax-{k}" in _limits()}
+    top_gap = target("sizing-top-choice")
     lt = latch_targets()
 
     def best_of(cell, mode=None):
@@ -272,22 +282,22 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
     # divide-by-two: the better of the 9T (dff9n toggle) and the split-output divider
     div = [(r, c) for cell in ("rtspc_dff9n_1", "rtspc_div2_1", "rtspc_div2s_1") for r, c in best_of(cell)]
     if div:
-        r, c = max(div, key=lambda rc: rc[1]["fmax_mhz"]["tt"])
+        r, c = max(div, key=lambda rc: rc[1]["fmax_mhz"][typ])
         ref = r["reference"]["fmax_mhz"]
-        tt, ss = c["fmax_mhz"]["tt"], c["fmax_mhz"]["ss"]
-        out.append(f"| divide-by-two fmax tt >= {div_tt:g} MHz (dfrbp_1 here {ref['tt']:.0f}) | {tt:.0f} MHz "
-                   f"({tt / ref['tt']:.2f}x) | {_miss(tt, div_tt, True)} | {r['goal']['cell']} {c['label']} |")
-        out.append(f"| divide-by-two fmax ss >= {div_ss:g} MHz (dfrbp_1 here {ref['ss']:.0f}) | {ss:.0f} MHz "
-                   f"({ss / ref['ss']:.2f}x) | {_miss(ss, div_ss, True)} | {r['goal']['cell']} {c['label']} |")
+        for k, limit in div_limits.items():
+            f = c["fmax_mhz"][k]
+            out.append(f"| divide-by-two fmax {k} >= {limit:g} MHz (dfrbp_1 here {ref[k]:.0f}) | {f:.0f} MHz "
+                       f"({f / ref[k]:.2f}x) | {_miss(f, limit, True)} | {r['goal']['cell']} {c['label']} |")
     else:
-        out.append(f"| divide-by-two fmax tt >= {div_tt:g} / ss >= {div_ss:g} MHz | - | not run | - |")
+        out.append(f"| divide-by-two fmax {' / '.join(f'{k} >= {v:g}' for k, v in div_limits.items())} MHz "
+                   f"| - | not run | - |")
     # the latch targets: runs whose devices fit one finger (a folded latch is the fast divider,
     # not the small latch), in any mode: the targets ask for one sizing, not for a mode
     latch = [(r, c) for r, c in best_of("rtspc_dff9n_1") if _unfolded(r)]
     if latch:
         # one sizing must meet them together: the fastest that meets the most of them
         r, c = max(latch, key=lambda rc: (sum(_latch_ratios(*rc, ref_area)[k] <= lt[k]
-                                              for k in lt), rc[1]["fmax_mhz"]["tt"]))
+                                              for k in lt), rc[1]["fmax_mhz"][typ]))
         ref = r["reference"]
         a_ratio = c["area_um2"] / ref_area if ref_area else None
         d_ratio = max(c["delay_ps"].values()) / max(ref["delay_ps"].values())
@@ -304,16 +314,17 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
                 f"{_miss(k_ratio, lt['clk'], False)} | rtspc_dff9n_1 {c['label']} |"]
     else:
         out.append("| sized 9T latch area / clk-to-Q / energy / CLK pin | - | not run | - |")
-    small = [(r, c) for r in runs if r["goal"]["mode"] == "smallest" and r["goal"]["corner"] == "ss"
+    slow = at[-1]           # the sizing corners run faster first: the last is the slowest
+    small = [(r, c) for r in runs if r["goal"]["mode"] == "smallest" and r["goal"]["corner"] == slow
              and (r["goal"]["target_mhz"] or 0) >= 2000 for c in [_best(r)] if c]
     if small:
         r, c = min(small, key=lambda rc: rc[1]["area_um2"])
-        f = c["fmax_mhz"]["ss"]
-        out.append(f"| smallest mode meets 2000 MHz at ss with the least area | {f:.0f} MHz at ss, "
+        f = c["fmax_mhz"][slow]
+        out.append(f"| smallest mode meets 2000 MHz at {slow} with the least area | {f:.0f} MHz at {slow}, "
                    f"{c['area_um2']:.2f} um2 (unsized {_f(r['baseline']['area_um2'], '{:.2f}')}) | "
                    f"{_miss(f, 2000, True)} | {r['goal']['cell']} {c['label']} |")
     else:
-        out.append("| smallest mode meets 2000 MHz at ss | - | not run | - |")
+        out.append(f"| smallest mode meets 2000 MHz at {slow} | - | not run | - |")
     for r in runs:
         if not r["top_choice"]:
             out.append(f"| screen's top choice within {top_gap:g}% of the best confirmed | nothing confirmed | not measured | "
@@ -356,12 +367,13 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
     div = [(r, _best(r)) for r in runs if r["goal"]["cell"] == "rtspc_dff9n_1" and r["goal"]["mode"] == "fastest"]
     div = [(r, c) for r, c in div if c]
     if div:
-        r, c = max(div, key=lambda rc: rc[1]["fmax_mhz"]["tt"])
+        typ = _sizing_corners()[0]
+        r, c = max(div, key=lambda rc: rc[1]["fmax_mhz"][typ])
         at_max = [n for n, w in zip(r["devices"], c["widths"]) if w >= r["goal"]["max_w"] - 1e-9]
-        gain = c["fmax_mhz"]["tt"] / r["baseline"]["fmax_mhz"]["tt"]
+        gain = c["fmax_mhz"][typ] / r["baseline"]["fmax_mhz"][typ]
         folded = [f"{n} {w:.2f}" for n, w in zip(r["devices"], c["widths"]) if w > tech.ROW.finger_w_max + 1e-9]
         out.append(f"- **Divider speed.** The fastest confirmed 9T latch in the toggle connection "
-                   f"({_run_name(r)} {c['label']}) runs {gain:.2f}x the library latch's max clock rate at tt, "
+                   f"({_run_name(r)} {c['label']}) runs {gain:.2f}x the library latch's max clock rate at {typ}, "
                    f"on {c['area_um2']:.2f} um2 and {c['clk_cap_ff']:.2f} fF of CLK pin"
                    + (f", with {', '.join(folded)} um drawn as fingers of at most {tech.ROW.finger_w_max} um"
                       if folded else "")

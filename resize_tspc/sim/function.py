@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import paths
+from resize_tspc.common import corners, paths
 from resize_tspc.sim import spice
 
 ROOT = paths.ROOT
@@ -80,6 +80,16 @@ def spec(cell: str) -> dict:
     return tomllib.loads((CELLS_DIR / cell / "spec.toml").read_text())
 
 
+def rated_mhz(cell: str, corner: str) -> float:
+    """The clock (MHz) a cell's function and Monte Carlo benches run at, from its spec's [rated]."""
+    rated = spec(cell).get("rated", {})
+    if corner not in rated:
+        have = [k for k in rated if k in corners.table()]
+        raise spice.SimError(f"{cell}: spec.toml [rated] has no clock for corner '{corner}' "
+                             f"(rated at: {', '.join(have) or 'none'})")
+    return rated[corner]
+
+
 def subckt_pins(netlist: Path, cell: str) -> list[str]:
     for line in netlist.read_text().splitlines():
         words = line.split()
@@ -116,12 +126,12 @@ def _data_pwl(bits: list[int], edges: list[float], period: float, vdd: float) ->
 def run_spice(bench: Bench, corner_name: str, netlists: dict[str, Path], run_dir: Path,
               freq_mhz: float) -> tuple[list[int], list[list[int]], float]:
     """ngspice samples: (state before the first edge, per-cycle output bits, min/max swing)."""
-    corner = spice.corner(corner_name)
+    corner = corners.get(corner_name)
     period = 1e-6 / freq_mhz
     edges, before_first, samples = _times(bench, period, WARMUP)
     loads = [f"CL{n} {n} 0 2f" for n in bench.outputs]
     sources = [_data_pwl(bench.data_bits, edges, period, corner.vdd)] if bench.data_bits else []
-    deck = spice.fill("function.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("function.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
                       includes="\n".join(f".include {netlists[c].resolve()}" for c in bench.cells),
                       period=f"{period:.6g}", slew=f"{SLEW:.3g}", high=f"{period / 2 - SLEW:.6g}",
                       t_first=f"{T_FIRST:.3g}", t_first_start=f"{T_FIRST - SLEW / 2:.6g}",
@@ -230,13 +240,13 @@ def dc_states(cell: str) -> tuple[list[str], list[str], list[dict[str, int]]]:
 def run_dc_spice(cell: str, corner_name: str, netlist: Path, run_dir: Path) -> dict:
     """ngspice on the extracted cell: per state, the operating point's output voltages and the
     current the supply gives (nA; ngspice's i(VDD) flows into the source, hence the sign)."""
-    corner = spice.corner(corner_name)
+    corner = corners.get(corner_name)
     inputs, outputs, states = dc_states(cell)
     steps = []
     for k, state in enumerate(states):
         steps += [f"alter V{p} = {v * corner.vdd:g}" for p, v in state.items()]
         steps += ["op", f"echo @@state {k} " + " ".join(f"$&v({p})" for p in outputs) + " $&i(VDD)"]
-    deck = spice.fill("dc.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("dc.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
                       includes=f".include {netlist.resolve()}",
                       sources="\n".join(f"V{p} {p} 0 0" for p in inputs),
                       instances=_instance_line("X1", cell, {p: p for p in inputs + outputs}, netlist),

@@ -13,15 +13,15 @@ from pathlib import Path
 
 import numpy as np
 
+from resize_tspc.common import corners
 from resize_tspc.sim import spice
 
 T_FIRST = 1e-9
 WARMUP = 2          # clock cycles after power-up that are not measured
 SLEWS = (20e-12, 100e-12)          # clock 0-100% edge times
 LOADS = (0.0, 10e-15)              # extra load beside the kit inv_1 input
-DELAY_MHZ = {"tt": 500.0, "ss": 250.0, "ff": 500.0}   # well below every cell's fmax
+# the delay and energy benches' clocks are the corner's (delay_mhz, energy_mhz in spec/corners.toml)
 HOLD_FLOOR_MHZ = 1e-3    # 1 kHz: the slowest clock the holding bisection tries
-ENERGY_MHZ = {"tt": 1000.0, "ss": 500.0, "ff": 1000.0}
 HEADLINE_DELAY = "slew20ps_loadinv1"      # the delays entry the figures compare: 20 ps clock, inv_1 load
 
 
@@ -70,7 +70,7 @@ def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, 
              data_pwl: str | None = None) -> Wave:
     """One bench run; mode 'data' (D alternates every cycle, or rests at data_level) or 'toggle'."""
     from resize_tspc.sim.function import subckt_pins
-    corner = spice.corner(corner_name)
+    corner = corners.get(corner_name)
     hook = HOOKUPS[cell]
     nets = hook.data if mode == "data" else hook.toggle
     if nets is None:
@@ -90,7 +90,7 @@ def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, 
     clock = clock or (f"PULSE(0 {corner.vdd} {T_FIRST - slew / 2:.6g} {slew:.3g} {slew:.3g} "
                       f"{period / 2 - slew:.6g} {period:.6g})")
     tstop = tstop or T_FIRST + (WARMUP + cycles + 0.5) * period
-    deck = spice.fill("measure.sp", load_netlist=kit_inverter(run_dir), corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("measure.sp", load_netlist=kit_inverter(run_dir), corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
                       includes=f".include {netlist.resolve()}", clock=clock, sources=sources,
                       instances=instance, out=hook.out, cload=f"{cload:.4g}",
                       tstep=f"{tstep or min(period / 200, 5e-12):.3g}", tstop=f"{tstop:.6g}", datafile="wave.txt")
@@ -186,7 +186,7 @@ def fmax(cell: str, netlist: Path, corner: str, run_dir: Path, lo: float = 200.0
 def leakage_nw(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
     """nW from the cell's supply with the clock stopped, mean of clock low and high."""
     mode = "toggle" if HOOKUPS[cell].toggle else "data"
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     powers = []
     for level in (0.0, vdd):
         # three clock pulses (states settle), then the clock rests at `level` for 20 ns
@@ -234,7 +234,7 @@ def _d_response(cell: str, netlist: Path, corner: str, run_dir: Path, steps: lis
     to the measured edge, the third). Returns (the output settles, 0.9 period after the
     edge, at the value of the first step: the edge captured it; clk-to-output delay in
     ps to its last 50% crossing after the edge, inf when it does not get there)."""
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     period = 1e-6 / mhz
     edge = T_FIRST + WARMUP * period
     points, level = [(0.0, d_start * vdd)], d_start
@@ -281,7 +281,7 @@ def setup_hold_pushout_ps(cell: str, netlist: Path, corner: str, run_dir: Path) 
     returns to the old one at t (negative: before the edge, as the kit's flip-flop
     allows); the smallest t with the same bound (a glitch or a lost capture counts as
     infinite delay). Worst of D rising and falling."""
-    mhz = DELAY_MHZ[corner]
+    mhz = corners.get(corner).delay_mhz
     half = 0.5 / mhz * 1e-6
     setup, hold, ref = {}, {}, {}
     for d_from, name in ((0, "rise"), (1, "fall")):
@@ -316,7 +316,7 @@ def setup_hold_ps(cell: str, netlist: Path, corner: str, run_dir: Path) -> dict[
     (-t*: it must arrive that long before the edge) and the hold time of the old
     one (t*: it must stay that long after). Worst of D rising and falling.
     setup_hold_pushout_ps gives the clk-to-output push-out criterion."""
-    mhz = DELAY_MHZ[corner]
+    mhz = corners.get(corner).delay_mhz
     half = 0.5 / mhz * 1e-6
     found = {}
     for d_from, name in ((0, "rise"), (1, "fall")):

@@ -1,8 +1,8 @@
 """Stage `mc`: mismatch Monte Carlo of the TSPC cells on their extracted netlists.
 
-Each sample is one draw of the kit's statistics (cornerMOSlv.lib mos_<corner>_mismatch:
-every device instance gets its own agauss() of threshold, mobility, W and L; or
-mos_tt_stat for global process spread). One ngspice process runs a batch of
+Each sample is one draw of the kit's statistics (the corner's mismatch section of
+cornerMOSlv.lib: every device instance gets its own agauss() of threshold, mobility, W and
+L; or its statistical section for global process spread, spec/corners.toml). One ngspice process runs a batch of
 samples: per sample `setseed K`, `mc_source` (redraws every agauss), `tran`,
 `wrdata`. The seed K alone fixes the draw, whatever ran before it in the process.
 
@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import errors, files, library, paths, tech
+from resize_tspc.common import corners, errors, files, library, paths, tech
 from resize_tspc.sim import function, spice
 
 CELL_BENCH = {                      # cell -> its counting bench in function.benches()
@@ -57,7 +57,6 @@ T_FIRST = 1e-9
 TSTEP = 50e-12          # 3x faster than 10 ps; clk-to-Q within 4 ps of a 10 ps step (measured)
 RAIL = 0.1              # full swing: within 10% of the rails
 SAMPLE_BEFORE = 0.02    # levels are read this fraction of a period before the next edge
-SPREADS = {"mismatch": "_mismatch", "global": "_stat"}
 DONE = "mc-sample-done"
 NGSPICE = os.environ.get("RTSPC_NGSPICE", "ngspice")   # tests point it at a crashing wrapper
 
@@ -89,10 +88,9 @@ def parse_seed(text: str | int) -> int:
 
 
 def check_corner(name: str, spread: str) -> str:
-    if spread not in SPREADS:
-        raise McInputError(f"unknown spread '{spread}' (have: {', '.join(SPREADS)})")
-    lib = tech.kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib").read_text()
-    have = [c for c, k in spice.CORNERS.items() if f".LIB {k.lib}{SPREADS[spread]}" in lib]
+    if spread not in corners.SPREADS:
+        raise McInputError(f"unknown spread '{spread}' (have: {', '.join(corners.SPREADS)})")
+    have = [c.name for c in corners.table().values() if c.section(spread)]
     if name not in have:
         raise McInputError(f"unknown corner '{name}' for {spread} Monte Carlo (have: {', '.join(have)})")
     return name
@@ -111,7 +109,7 @@ def sample_seeds(base: int, n: int) -> list[int]:
 
 def make_job(cell: str, corner: str, spread: str, netlist: Path, run_dir: Path) -> Job:
     rated = function.spec(cell)["rated"]
-    return Job(cell, corner, spread, float(rated[corner]), float(rated["worst_slew_ps"]) * 1e-12,
+    return Job(cell, corner, spread, float(function.rated_mhz(cell, corner)), float(rated["worst_slew_ps"]) * 1e-12,
                str(netlist.resolve()), str(run_dir.resolve()))
 
 
@@ -163,7 +161,7 @@ def _data(job: Job, tl: Timeline, vdd: float) -> str:
 
 def deck(job: Job, seeds: list[int | None]) -> str:
     """A bench whose control block runs every seed (None: the nominal corner, no draw)."""
-    corner = spice.corner(job.corner)
+    corner = corners.get(job.corner)
     bench = function.benches()[CELL_BENCH[job.cell]]
     tl = timeline(job)
     netlist = Path(job.netlist)
@@ -180,7 +178,7 @@ def deck(job: Job, seeds: list[int | None]) -> str:
         control += [f"tran {TSTEP:.3g} {tl.tstop:.6g} uic",
                     f"wrdata s_{tag}.txt v(CLK) " + " ".join(f"v({n})" for n in bench.outputs),
                     "destroy all", f"echo {DONE} {tag}"]
-    return spice.fill("montecarlo.sp", corner_lib=corner.lib + ("" if nominal else SPREADS[job.spread]),
+    return spice.fill("montecarlo.sp", corner_lib=corner.section(None if nominal else job.spread),
                       temp=corner.temp, vdd=corner.vdd, includes=f".include {netlist}",
                       clock=_clock(tl, corner.vdd), sources="\n".join(sources),
                       instances="\n".join(function._instance_line(i, c, n, netlist) for i, c, n in bench.instances),
@@ -217,7 +215,7 @@ def expected(kind: str, start: list[int], d: list[int]) -> list[list[int]]:
 
 def judge(job: Job, wave: dict[str, np.ndarray], outputs: list[str]) -> dict:
     """Verdict and figures of one sample's waveform."""
-    vdd = spice.corner(job.corner).vdd
+    vdd = corners.get(job.corner).vdd
     tl = timeline(job)
     kind = KIND[CELL_BENCH[job.cell]]
     t = wave["time"]
@@ -340,10 +338,11 @@ def _child_cpu() -> float:
 # --- many batches: local processes or a Dask cluster ------------------------------------
 
 def batches(jobs: list[Job], seeds: list[int], size: int) -> list[tuple[Job, list[int | None]]]:
-    """Every job's nominal run and its seeds in batches; the slowest benches first."""
+    """Every job's nominal run and its seeds in batches; the slowest benches first (by kind,
+    then the lowest clock: the most simulated time)."""
     cost = {"ripple": 0, "data": 1, "toggle": 2}
     out = []
-    for job in sorted(jobs, key=lambda j: (cost[KIND[CELL_BENCH[j.cell]]], j.corner != "ss")):
+    for job in sorted(jobs, key=lambda j: (cost[KIND[CELL_BENCH[j.cell]]], j.mhz)):
         out.append((job, [None]))
         out += [(job, seeds[k:k + size]) for k in range(0, len(seeds), size)]
     return out
@@ -449,7 +448,7 @@ def summarise(results: list[dict]) -> dict:
 
 # --- the stage ---------------------------------------------------------------------------
 
-def stage_mc(cells: list[str] | None = None, corners: list[str] | None = None, samples: int = 1000,
+def stage_mc(cells: list[str] | None = None, names: list[str] | None = None, samples: int = 1000,
              seed: str | int = 1, spread: str = "mismatch", scheduler: str | None = None,
              ngspice_seeds: list[str] | None = None, batch: int = 20, jobs: int | None = None,
              report: Callable[[dict], object] | None = None) -> dict:
@@ -463,20 +462,20 @@ def stage_mc(cells: list[str] | None = None, corners: list[str] | None = None, s
     unknown = [c for c in cells if c not in CELL_BENCH]
     if unknown:
         raise McInputError(f"no Monte Carlo bench for {', '.join(unknown)} (have: {', '.join(CELL_BENCH)})")
-    corners = [check_corner(c, spread) for c in (corners or ["tt", "ss"])]
+    names = [check_corner(c, spread) for c in (names or corners.where("montecarlo"))]
     netlists = {c: library.need(paths.PEX_DIR / f"{c}.pex.spice", "pex") for c in cells}
     for c in cells:
         if "worst_slew_ps" not in function.spec(c).get("rated", {}):
             raise McInputError(f"{c}: spec.toml [rated] has no worst_slew_ps")
     mc_dir = paths.BUILD / "mc"
-    run_jobs = [make_job(c, k, spread, netlists[c], mc_dir / f"{c}_{k}") for c in cells for k in corners]
+    run_jobs = [make_job(c, k, spread, netlists[c], mc_dir / f"{c}_{k}") for c in cells for k in names]
     for j in run_jobs:
         timeline(j)                        # the worst slew must fit the rated period
     seeds = replay or sample_seeds(base, samples)
     jobs = jobs or library.sim_jobs()
     work = batches(run_jobs, seeds, batch)
     where = f"Dask scheduler {scheduler}" if scheduler else f"{jobs} local ngspice processes"
-    print(f"[mc] {len(cells)} cells x {len(corners)} corners x {len(seeds)} samples ({spread}), "
+    print(f"[mc] {len(cells)} cells x {len(names)} corners x {len(seeds)} samples ({spread}), "
           f"seed {base}, {len(work)} batches on {where}", flush=True)
     start = time.monotonic()
     results = run_all(work, jobs, scheduler, keep=replay is not None)

@@ -1,10 +1,9 @@
-"""Running ngspice with the kit's models: corners, run folders, results."""
+"""Running ngspice with the kit's models: run folders, results (corners: common/corners.py)."""
 from __future__ import annotations
 
 import os
 import string
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,21 +14,6 @@ ROOT = paths.ROOT
 SIM_DIR = ROOT / "sim"
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    lib: str        # section of cornerMOSlv.lib
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
-    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
-    "ff": Corner("ff", "mos_ff", 1.32, -40.0),
-}
-
-
 class SimError(RuntimeError):
     """ngspice failed or wrote no data."""
 
@@ -37,12 +21,6 @@ class SimError(RuntimeError):
 class TimestepTooSmall(SimError):
     """ngspice gave up on a transient ("Timestep too small"): seen on dynamic nodes that have
     decayed to mid-rail and fight under a very slow clock."""
-
-
-def corner(name: str) -> Corner:
-    if name not in CORNERS:
-        raise SimError(f"unknown corner '{name}' (have: {', '.join(CORNERS)})")
-    return CORNERS[name]
 
 
 def fill(template: str, **values) -> str:

@@ -6,11 +6,12 @@ post-layout metrics beside the kit's dfrbp_1.
 """
 from __future__ import annotations
 
+import json
 import math
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from resize_tspc.common import files
+from resize_tspc.common import corners, files
 from resize_tspc.common.errors import Finding
 from resize_tspc.common.library import REFERENCE, cell_area, cell_names, need, reference_area, sim_jobs
 from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
@@ -21,7 +22,7 @@ def _function_one(job: tuple[str, str]) -> dict:
     bench_name, corner = job
     bench = function.benches()[bench_name]
     cell = bench.cells[0]
-    freq = function.spec(cell)["rated"][corner]
+    freq = function.rated_mhz(cell, corner)
     netlists = {c: need(PEX_DIR / f"{c}.pex.spice", "pex") for c in bench.cells}
     run_dir = BUILD / "sim" / "function" / f"{bench_name}_{corner}"
     start = time.monotonic()
@@ -42,26 +43,39 @@ def _dc_one(job: tuple[str, str]) -> dict:
     return {"cell": cell, "corner": corner, **result, "seconds": round(time.monotonic() - start, 1)}
 
 
-def stage_sim(corners: tuple[str, ...] = ("tt", "ss", "ff")) -> dict:
-    """Post-layout function: every TSPC bench against its Verilog model at each corner
-    (the fast corner too: a cell that stops dividing there is a figure not met), and the DC
-    bench of every cell with no clock."""
+def stage_sim(names: list[str] | None = None, selected: list[str] | None = None) -> dict:
+    """Post-layout function: every TSPC bench against its Verilog model at each corner (default
+    every row of the corner table: a cell that stops dividing at the fast corner is a figure not
+    met), and the DC bench of every cell with no clock. With `selected`, only those cells'
+    benches run; the others keep their last results."""
     from resize_tspc.sim import function
-    dc_cells = [n for n in cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
-    jobs_list = [(b, c) for b in function.benches() for c in corners]
+    names = list(names or corners.names())
+    cells = cell_names(selected)
+    for k in names:
+        corners.get(k)                  # an unknown corner is one error line before any run
+    benches = [b for b, bench in function.benches().items() if bench.cells[0] in cells]
+    for b in benches:
+        for k in names:
+            function.rated_mhz(function.benches()[b].cells[0], k)     # and so is a cell not rated there
+    dc_cells = [n for n in cells if function.spec(n)["kind"] in function.DC_KINDS]
+    jobs_list = [(b, c) for b in benches for c in names]
     results = {}
     with ProcessPoolExecutor(sim_jobs()) as pool:
         for res in pool.map(_function_one, jobs_list):
             verdict = "match" if not res["mismatched_cycles"] else f"MISMATCH at cycles {res['mismatched_cycles']}"
             print(f"[sim] {res['bench']} {res['corner']} {res['mhz']} MHz: {verdict} ({res['seconds']} s)", flush=True)
             results[f"{res['bench']}_{res['corner']}"] = res
-        for res in pool.map(_dc_one, [(n, c) for n in dc_cells for c in corners]):
+        for res in pool.map(_dc_one, [(n, c) for n in dc_cells for c in names]):
             verdict = "match" if not res["mismatched_states"] else f"WRONG in states {res['mismatched_states']}"
             print(f"[sim] dc {res['cell']} {res['corner']}: {verdict}, supply up to {res['supply_na_max']:.3g} nA "
                   f"({res['seconds']} s)", flush=True)
             results[f"dc_{res['cell']}_{res['corner']}"] = res
-    files.write_json(BUILD / "sim" / "function.json", results)
-    bad = [k for k, r in results.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
+    path = BUILD / "sim" / "function.json"
+    ran = results
+    if selected and path.exists():     # keep the other cells' results from their last run
+        results = {**json.loads(path.read_text()), **results}
+    files.write_json(path, results)
+    bad = [k for k, r in ran.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
     if bad:
         raise Finding(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
     return results
@@ -73,6 +87,7 @@ def _measure_one(job: tuple[str, str, bool]) -> dict:
     netlist_path = need(PEX_DIR / f"{cell}.pex.spice", "pex")
     run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}"
     hook = measure.HOOKUPS[cell]
+    row = corners.get(corner)
     mode = "data" if hook.data else "toggle"
     start = time.monotonic()
     result: dict = {"cell": cell, "corner": corner, "delay_bench": mode, "delays": {}, "bench_seconds": {}}
@@ -84,14 +99,14 @@ def _measure_one(job: tuple[str, str, bool]) -> dict:
         clock[0] = now
     for slew in measure.SLEWS:
         for cload in measure.LOADS:
-            w = measure.simulate(cell, netlist_path, corner, mode, measure.DELAY_MHZ[corner], run_dir,
+            w = measure.simulate(cell, netlist_path, corner, mode, row.delay_mhz, run_dir,
                                  slew=slew, cload=cload)
             key = f"slew{slew * 1e12:.0f}ps_load{'inv1' if cload == 0 else f'inv1+{cload * 1e15:.0f}fF'}"
             result["delays"][key] = measure.delays(w)
     timed("delay")
     power_mode = "toggle" if hook.toggle else "data"
-    w = measure.simulate(cell, netlist_path, corner, power_mode, measure.ENERGY_MHZ[corner], run_dir)
-    result.update(energy_fj=measure.energy_per_cycle(w), energy_mhz=measure.ENERGY_MHZ[corner],
+    w = measure.simulate(cell, netlist_path, corner, power_mode, row.energy_mhz, run_dir)
+    result.update(energy_fj=measure.energy_per_cycle(w), energy_mhz=row.energy_mhz,
                   energy_bench=power_mode, clk_cap_ff=measure.clock_pin_cap(w))
     timed("energy")
     result["leakage_nw"] = measure.leakage_nw(cell, netlist_path, corner, run_dir)
@@ -106,34 +121,33 @@ def _measure_one(job: tuple[str, str, bool]) -> dict:
     if hook.toggle:
         result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir)
         timed("fmax")
-    if corner == "ss":      # every clocked cell: the dynamic nodes leak fastest at the slow, hot corner
+    if row.holding:         # every clocked cell, at the slow, hot corner: the dynamic nodes leak fastest
         result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir)
         timed("min_hold")
     first = result["delays"][measure.HEADLINE_DELAY]
     edges = (first["rise"], first["fall"])               # NaN for an edge that was never seen
     result["tcq_worst_ps"] = None if any(math.isnan(e) for e in edges) else round(max(edges), 2)
     result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
-    if corner == "tt":    # second opinion: the same delay bench on Magic's RC extraction
+    if row.magic:         # second opinion: the same delay bench on Magic's RC extraction
         from resize_tspc.signoff import pex
         gds = PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds"
         magic = pex.extract_magic(cell, gds, PEX_DIR / "magic" / f"{cell}.magic.spice")
-        w = measure.simulate(cell, magic, corner, mode, measure.DELAY_MHZ[corner], run_dir / "magic")
+        w = measure.simulate(cell, magic, corner, mode, row.delay_mhz, run_dir / "magic")
         result["magic_delays"] = measure.delays(w)
         timed("magic")
     result["seconds"] = round(time.monotonic() - start, 1)
     return result
 
 
-def stage_measure(corners: tuple[str, ...] | list[str] | None = None, setup_hold: bool = True) -> dict:
+def stage_measure(names: list[str] | None = None, setup_hold: bool = True) -> dict:
     """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches, at each
-    corner (default tt, ss, ff). Without setup_hold the D setup/hold bisections (over half of
-    the stage's time, read by the post-layout report only) are left out."""
+    corner (default every row of the corner table). Without setup_hold the D setup/hold
+    bisections (over half of the stage's time, read by the post-layout report only) are left out."""
     from resize_tspc.sim import measure
-    from resize_tspc.sim import spice
-    corners = list(corners or ("tt", "ss", "ff"))
-    for k in corners:
-        spice.corner(k)                 # an unknown corner is one error line before any run
-    jobs_list = [(c, k, setup_hold) for c in measure.HOOKUPS for k in corners]
+    names = list(names or corners.names())
+    for k in names:
+        corners.get(k)                 # an unknown corner is one error line before any run
+    jobs_list = [(c, k, setup_hold) for c in measure.HOOKUPS for k in names]
     results = {}
     with ProcessPoolExecutor(sim_jobs()) as pool:
         for res in pool.map(_measure_one, jobs_list):

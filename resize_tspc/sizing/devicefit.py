@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import files, paths, tech
+from resize_tspc.common import corners, files, paths, tech
 from resize_tspc.sim import spice
 
 DATA = paths.SIM_DIR / "devicefit.json"     # beside its bench, sim/devicefit.sp
@@ -29,7 +29,7 @@ T_STEP = 11e-9      # fast steps for the charge experiments start here
 T_END = 12e-9
 
 
-def _deck(corner: spice.Corner, nmos: bool) -> tuple[str, list[str]]:
+def _deck(corner: corners.Corner, nmos: bool) -> tuple[str, list[str]]:
     model = tech.NMOS if nmos else tech.PMOS
     # source rail and the rail the drain is driven to: mirrored for PMOS
     src, far = (0.0, corner.vdd) if nmos else (corner.vdd, 0.0)
@@ -55,9 +55,9 @@ def _deck(corner: spice.Corner, nmos: bool) -> tuple[str, list[str]]:
 
 
 def fit_device(corner_name: str, nmos: bool, run_dir: Path) -> dict:
-    corner = spice.corner(corner_name)
+    corner = corners.get(corner_name)
     devices, probes = _deck(corner, nmos)
-    deck = spice.fill("devicefit.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("devicefit.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
                       devices=devices, probes=" ".join(probes), tstep="2p", tstop=f"{T_END:g}",
                       datafile="fit.txt")
     spice.run(deck, run_dir, "devicefit")
@@ -86,13 +86,14 @@ def fit_device(corner_name: str, nmos: bool, run_dir: Path) -> dict:
     return {"conductance_S": line(g), "gate_cap_F": line(cg), "drain_cap_F": line(cd)}
 
 
-def fit_all(corners=tuple(spice.CORNERS)) -> dict:
+def fit_all(names: list[str] | None = None) -> dict:
+    """Every device's fit at each corner (default every row of the corner table)."""
     out = {"about": "switch-level device data for resize_tspc.sizing.elmore; made by resize_tspc/sizing/devicefit.py "
                     "(bench sim/devicefit.sp); L = %g um" % L,
            "widths_um": list(WIDTHS), "corners": {}}
     with tempfile.TemporaryDirectory(prefix="devicefit_") as tmp:
-        for c in corners:
-            out["corners"][c] = {"vdd": spice.corner(c).vdd}
+        for c in names or corners.names():
+            out["corners"][c] = {"vdd": corners.get(c).vdd}
             for nmos, name in ((True, tech.NMOS), (False, tech.PMOS)):
                 out["corners"][c][name] = fit_device(c, nmos, Path(tmp) / f"{c}_{name}")
                 print(f"[devicefit] {c} {name}: R(1 um) = "

@@ -33,7 +33,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from resize_tspc.common import netlist, tech
+from resize_tspc.common import corners, netlist, tech
 from resize_tspc.sim import spice
 from resize_tspc.sizing import devicefit
 
@@ -105,9 +105,10 @@ def _kit_w(words: list[str]) -> str:
     return w
 
 
-def pin_gate_load_f(cell: netlist.Cell, widths: list[float], pin: str, corner: str = "tt") -> float:
-    """Gate capacitance on one pin of the schematic (e.g. the D input load) at these widths."""
-    dev = devicefit.load()["corners"][corner]
+def pin_gate_load_f(cell: netlist.Cell, widths: list[float], pin: str, corner: str | None = None) -> float:
+    """Gate capacitance on one pin of the schematic (e.g. the D input load) at these widths, at
+    the typical corner unless given."""
+    dev = devicefit.load()["corners"][corner or corners.typical().name]
     return sum(_lin(dev[m.model]["gate_cap_F"], w) for m, w in zip(cell.devices, widths) if m.gate == pin)
 
 
@@ -132,10 +133,11 @@ def wire_per_terminal(pex_netlist: Path | None, cell: netlist.Cell) -> float:
 class Model:
     """The switch network of one cell in its bench connection, at one corner."""
 
-    def __init__(self, cell: netlist.Cell, corner: str = "tt", connection: dict[str, str] | None = None,
+    def __init__(self, cell: netlist.Cell, corner: str | None = None, connection: dict[str, str] | None = None,
                  out: str | None = None, data_pin: str | None = None, wire_f: float = WIRE_PER_TERMINAL,
                  devdata: dict | None = None):
         data = devdata or devicefit.load()
+        corner = corner or corners.typical().name
         if corner not in data["corners"]:
             raise ModelError(f"{cell.name}: no device data for corner '{corner}' (have: {', '.join(data['corners'])})")
         self.cell = cell

@@ -27,7 +27,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from resize_tspc.common import errors, files, library, netlist, paths, tech
+from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
 from resize_tspc.signoff import checks
 from resize_tspc.sim import spice
 from resize_tspc.sizing import elmore
@@ -61,7 +61,7 @@ class SizingError(ValueError):
 class Goal:
     cell: str
     mode: str = "fastest"
-    corner: str = "tt"
+    corner: str | None = None          # the screen's corner; check_goal: the typical one
     k: int = 4
     min_w: float | None = None
     max_w: float = tech.ROW.finger_w_max     # the widest device drawn without folding
@@ -92,8 +92,11 @@ def check_goal(goal: Goal) -> Goal:
     hookup(goal.cell)
     if goal.mode not in MODES:
         raise SizingError(f"unknown mode '{goal.mode}' (have: {', '.join(MODES)})")
-    if goal.corner not in spice.CORNERS:
-        raise SizingError(f"unknown corner '{goal.corner}' (have: {', '.join(spice.CORNERS)})")
+    corner = goal.corner or corners.typical().name
+    corners.get(corner)                 # an unknown corner: one line naming those there are
+    if corner not in corners.where("sizing"):
+        raise SizingError(f"corner '{corner}': the sizing loop measures at {', '.join(corners.where('sizing'))} "
+                          f"(sizing = true in spec/corners.toml)")
     lo = goal.min_w if goal.min_w is not None else contacted_min_width()
     if lo < contacted_min_width() - 1e-9:
         raise SizingError(f"minimum width {lo} um is below {contacted_min_width()} um (a contact in the "
@@ -112,7 +115,7 @@ def check_goal(goal: Goal) -> Goal:
         raise SizingError(f"K = {goal.k}: at least one candidate")
     if goal.rounds < 1:
         raise SizingError(f"{goal.rounds} rounds: at least one")
-    return Goal(goal.cell, goal.mode, goal.corner, goal.k, lo, goal.max_w, goal.target_mhz, goal.max_clk_ff,
+    return Goal(goal.cell, goal.mode, corner, goal.k, lo, goal.max_w, goal.target_mhz, goal.max_clk_ff,
                 goal.rounds)
 
 
@@ -253,23 +256,25 @@ def sized_cell(cell: netlist.Cell, widths) -> netlist.Cell:
     return netlist.Cell(cell.name, list(cell.pins), devices)
 
 
-def measure_netlist(cell: str, pex_netlist: Path, run_dir: Path, corners=("tt", "ss")) -> dict:
-    """ngspice on an extracted netlist: max clock rate at each corner (the toggle bench, or for a
-    latch without one the data bench), and at the first corner clk-to-out, energy, CLK pin."""
+def measure_netlist(cell: str, pex_netlist: Path, run_dir: Path, names: list[str] | None = None) -> dict:
+    """ngspice on an extracted netlist: max clock rate at each corner (default the sizing corners
+    of the table, the faster first: the slower one's bisection starts below it), and at the first
+    corner clk-to-out, energy, CLK pin."""
     from resize_tspc.sim import measure
     hook = measure.HOOKUPS[cell]
+    names = names or corners.where("sizing")
     out: dict = {"fmax_mhz": {}}
     first = None
-    for corner in corners:
+    for corner in names:
         out["fmax_mhz"][corner] = round(max_clock_mhz(cell, pex_netlist, corner, run_dir / f"fmax_{corner}",
                                                       faster=first), 1)
         first = first or out["fmax_mhz"][corner]
-    corner = corners[0]
+    corner = corners.get(names[0])
     mode = "data" if hook.data else "toggle"
-    w = measure.simulate(cell, pex_netlist, corner, mode, measure.DELAY_MHZ[corner], run_dir / "delay")
+    w = measure.simulate(cell, pex_netlist, corner.name, mode, corner.delay_mhz, run_dir / "delay")
     out["delay_ps"] = {k: round(v, 1) for k, v in measure.delays(w).items()}
     power_mode = "toggle" if hook.toggle else "data"
-    w = measure.simulate(cell, pex_netlist, corner, power_mode, measure.ENERGY_MHZ[corner], run_dir / "energy")
+    w = measure.simulate(cell, pex_netlist, corner.name, power_mode, corner.energy_mhz, run_dir / "energy")
     out["energy_fj"] = round(measure.energy_per_cycle(w), 2)
     out["clk_cap_ff"] = round(measure.clock_pin_cap(w), 3)
     return out
@@ -374,7 +379,7 @@ def _measured_once(cell_name: str, pex_netlist: Path, run_dir: Path) -> dict:
     h = hashlib.sha256()
     # the netlist without its comment lines (kpex writes the date there)
     h.update("\n".join(l for l in pex_netlist.read_text().splitlines() if not l.startswith("*")).encode())
-    for path in (spice.SIM_DIR / "measure.sp", Path(measure.__file__), Path(spice.__file__),
+    for path in (spice.SIM_DIR / "measure.sp", Path(measure.__file__), Path(spice.__file__), corners.TABLE,
                  Path(__file__), tech.kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")):
         h.update(path.read_bytes())
     cache = SIZING_DIR / "measured" / f"{cell_name}_{h.hexdigest()[:16]}.json"

@@ -19,21 +19,22 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import tech
+from resize_tspc.common import corners, tech
 from resize_tspc.sim import spice
 from resize_tspc.views import charz
 from resize_tspc.views.charz import Probe, pwl, ramp
 
-KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
-            "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-# time allowed after the slowest input ramp for the slowest output edge (0.3 pF) to settle
-SETTLE = {"tt": 5e-9, "ss": 8e-9, "ff": 4e-9}
 PUSH_OUT = 1.10       # constraint criterion: clk-to-output at most 10% above its unconstrained value
 RESOLUTION = 2e-12    # constraint and pulse-width bisections stop here
 # the constraint tables use three of the kit's four CONSTRAINT_4x4 slews (first, second,
 # last): each point is a bisection of about ten ngspice runs
 CONSTRAINT_POINTS = (0, 1, 3)
 HOLD_PROBE_LOAD = 5e-15   # output load of the constraint, pulse-width and holding benches
+
+
+def settle(corner: str) -> float:
+    """s after the slowest input ramp for the slowest output edge (0.3 pF) to settle."""
+    return corners.get(corner).settle_ns / 1e9
 
 
 class CharError(RuntimeError):
@@ -44,7 +45,7 @@ class CharError(RuntimeError):
 
 def kit_templates(corner: str) -> dict[str, list[list[float]]]:
     """The kit Liberty's lu_table_template / power_lut_template indexes, by template name."""
-    text = tech.kit_path("libs.ref", "sg13g2_stdcell", "lib", KIT_LIBS[corner]).read_text()
+    text = tech.kit_path(*corners.KIT_LIBERTY_DIR, corners.get(corner).kit_liberty).read_text()
     out = {}
     for m in re.finditer(r"(?:lu_table_template|power_lut_template)\s*\((\w+)\)\s*\{(.*?)\}", text, re.S):
         out[m.group(1)] = [[float(x) for x in idx.split(",")]
@@ -56,7 +57,7 @@ def indexes(corner: str) -> tuple[list[float], list[float], list[float]]:
     """(slews ns, loads pF, constraint slews ns) of the kit's 7x7 delay and 4x4 constraint tables."""
     t = kit_templates(corner)
     if "TIMING_DELAY_7x7ds1" not in t or "CONSTRAINT_4x4" not in t:
-        raise CharError(f"kit Liberty {KIT_LIBS[corner]} lacks the 7x7 delay or 4x4 constraint template")
+        raise CharError(f"kit Liberty {corners.get(corner).kit_liberty} lacks the 7x7 delay or 4x4 constraint template")
     return t["TIMING_DELAY_7x7ds1"][0], t["TIMING_DELAY_7x7ds1"][1], t["CONSTRAINT_4x4"][0]
 
 
@@ -140,9 +141,9 @@ def comb_arc(spec: CellSpec, pin: str, netlist: Path, corner: str, run_dir: Path
     (at the kit's indexes, or at the given slews x loads: the off-grid check)."""
     kit_slews, kit_loads, _ = indexes(corner)
     slews, loads = slews or kit_slews, loads or kit_loads
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     side, sense = sensitising(spec, pin)
-    hold = ramp(kit_slews[-1] * 1e-9) + SETTLE[corner]
+    hold = ramp(kit_slews[-1] * 1e-9) + settle(corner)
     t1, t2 = hold, 2 * hold
     probes = []
     for s, c in itertools.product(slews, loads):
@@ -190,7 +191,7 @@ def comb_leakage(spec: CellSpec, netlist: Path, corner: str, run_dir: Path) -> l
     for vals in itertools.product((0, 1), repeat=len(pins)):
         probes.append(Probe({p: "VHI" if v else "0" for p, v in zip(pins, vals)}, spec.output, 0.0, vals))
     res = charz.run(spec.name, netlist, corner, probes, run_dir, 1e-6, 2e-9, name="leak")
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     out = []
     for k, p in enumerate(probes):
         when = "&".join(f"{'' if v else '!'}{pin}" for pin, v in zip(pins, p.tag))
@@ -238,8 +239,8 @@ def clk_to_q(spec: CellSpec, netlist: Path, corner: str, run_dir: Path,
     charge and internal energy, from two measured rising edges per probe."""
     kit_slews, kit_loads, _ = indexes(corner)
     slews, loads = slews or kit_slews, loads or kit_loads
-    vdd = spice.corner(corner).vdd
-    high = ramp(kit_slews[-1] * 1e-9) + SETTLE[corner]
+    vdd = corners.get(corner).vdd
+    high = ramp(kit_slews[-1] * 1e-9) + settle(corner)
     period = 2 * high
     edges = [T0 + k * period for k in range(3)]
     r_d = ramp(kit_slews[D_SLEW_INDEX] * 1e-9)
@@ -316,7 +317,7 @@ def clk_to_q(spec: CellSpec, netlist: Path, corner: str, run_dir: Path,
                     d_energy[word].append(_energy(res, k, a, b, vdd))
                     d_caps.append(abs(_charge(res, k, "D", a, b)) / vdd)
     # Where the cell fails, the table is cut and the pin limits say so: either loads the
-    # output cannot swing within the high phase (ramp + SETTLE; it drives only while CLK
+    # output cannot swing within the high phase (ramp + settle time; it drives only while CLK
     # is high: max_capacitance), or clock slews at which it misbehaves (max_transition),
     # loads first (a table of at least two loads), else clock slews.
     bad = [(slews.index(f[0]), loads.index(f[1])) for f in failed if f[1] != "held"]
@@ -381,7 +382,7 @@ def _capture_probe(spec, vdd, r_c, r_d, kind, d_dir, x):
 def _probe_delay(spec, netlist, corner, run_dir, probe, want, tc, end, name) -> float | None:
     """clk-to-output delay of the edge to `want` after tc, None if it is not there or
     the output does not stay there to the end of the high phase."""
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     res = charz.run(spec.name, netlist, corner, [probe], run_dir, end, name=name)
     t, q = res.t[0], res.v[(0, spec.output)]
     direction = 1 if want else -1
@@ -405,7 +406,7 @@ def constraint(spec: CellSpec, netlist: Path, corner: str, run_dir: Path, kind: 
     """Setup or hold time (ns) of one D transition at D slew sd, CLK slew sc (ns): the
     smallest x for which clk-to-output is at most PUSH_OUT times its unconstrained
     value (bisection to RESOLUTION)."""
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     r_c, r_d = ramp(sc * 1e-9), ramp(sd * 1e-9)
     tag = f"{kind}_{'r' if d_dir > 0 else 'f'}_{sd:g}_{sc:g}"
 
@@ -481,7 +482,7 @@ def _pulse_probe(spec, vdd, r_c, which, w, new):
 def min_pulse(spec: CellSpec, netlist: Path, corner: str, run_dir: Path, which: str, sc: float) -> float:
     """Narrowest clock high (or low) pulse (ns, 50%-50%) after which the output is right,
     worst of both captured values. No narrower than the clock ramp itself (a triangle)."""
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     r_c = ramp(sc * 1e-9)
     tag = f"mpw_{which}_{sc:g}"
 
@@ -525,7 +526,7 @@ def _runs_right(spec: CellSpec, netlist: Path, corner: str, run_dir: Path, perio
     """Five edges of a 50%-duty clock of `period` (smallest kit slew, 5 fF): after edges
     1 to 4 the output is at a rail by the end of each phase, keeps its level through the
     low phase, and follows the function (latch: D alternating; divider: toggling)."""
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     r = ramp(indexes(corner)[0][0] * 1e-9)
     edges = [(T0 + k * period, T0 + k * period + period / 2) for k in range(5)]
     src = {"CLK": clock_pwl(edges, r, vdd)}
@@ -585,7 +586,7 @@ def min_toggle_period(spec: CellSpec, netlist: Path, corner: str, run_dir: Path,
 
 def seq_leakage(spec: CellSpec, netlist: Path, corner: str, run_dir: Path) -> list[tuple[str, float]]:
     """pW in each (CLK, D, output) state: captured by real edges, then the clock rests."""
-    vdd = spice.corner(corner).vdd
+    vdd = corners.get(corner).vdd
     r = ramp(indexes(corner)[0][0] * 1e-9)
     # dynamic nodes drift for a long time after the last edge: the mean over 0.5 us to
     # 1 us after it (a clock stopped longer than the cell's max_clock_period loses state)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from resize_tspc.common import corners
 from resize_tspc.sim import spice
 from resize_tspc.sim.function import subckt_pins
 
@@ -64,7 +65,7 @@ def run(cell: str, netlist: Path, corner_name: str, probes: list[Probe], run_dir
 
 
 def _run_one(cell, netlist, corner_name, p: Probe, k: int, run_dir: Path, tstop, tstep, name, options, res):
-    corner = spice.corner(corner_name)
+    corner = corners.get(corner_name)
     order = subckt_pins(netlist, cell)
     body, vecs, keys = [], [], []
     nets = {"VDD": "vdd", "VSS": "0"}
@@ -89,7 +90,7 @@ def _run_one(cell, netlist, corner_name, p: Probe, k: int, run_dir: Path, tstop,
         if pin not in nets:           # an output nobody looks at still gets a net
             nets[pin] = f"out_{pin.lower()}"
     body.append(f"XDUT {' '.join(nets[pin] for pin in order)} {cell}")
-    deck = spice.fill("char.sp", corner_lib=corner.lib, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("char.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
                       includes=f".include {netlist.resolve()}", body="\n".join(body),
                       tstep=f"{tstep:.3g}", tstop=f"{tstop:.6g}", datafile=f"{name}.txt",
                       probes=" ".join(vecs), options=options)

@@ -11,21 +11,26 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from resize_tspc.common import files
-from resize_tspc.sim import spice
+from resize_tspc.common import corners, files
+from resize_tspc.sim import function, spice
 from resize_tspc.views import characterise as ch
 
-LIB_NAMES = {"tt": "rtspc_typ_1p20V_25C", "ss": "rtspc_slow_1p08V_125C", "ff": "rtspc_fast_1p32V_m40C"}
-# Cells whose extracted netlist does not work at a corner (measured): written there with
-# area and function but no timing, and marked dont_use, so that no tool picks them.
-KNOWN_BROKEN: dict[str, dict[str, str]] = {
-    "rtspc_div2s_1": {"ff": "split-output divider: does not divide at 1.32 V -40 C even at a 10 ns clock "
-                            "(measured by this characteriser); no timing at this corner, dont_use"},
-}
+
+
+def broken_at(cell: str) -> dict[str, str]:
+    """Corners at which the cell's extracted netlist does not work (measured), with why: its
+    spec's [liberty.broken]. It is written there with area and function but no timing, and
+    marked dont_use, so that no tool picks it."""
+    return function.spec(cell).get("liberty", {}).get("broken", {})
 
 
 def broken(cell: str, corner: str) -> str | None:
-    return KNOWN_BROKEN.get(cell, {}).get(corner)
+    return broken_at(cell).get(corner)
+
+
+def file_name(corner: str) -> str:
+    """lib/<name>.lib of a corner (the corner table's liberty column)."""
+    return corners.get(corner).liberty
 MPW_POINTS = ch.CONSTRAINT_POINTS
 
 
@@ -132,10 +137,10 @@ def _table(name: str, template: str, values, indent: str, index_1=None, index_2=
 
 
 def header(corner: str) -> list[str]:
-    c = spice.corner(corner)
+    c = corners.get(corner)
     slews, loads, cslews = ch.indexes(corner)
     con = [cslews[k] for k in ch.CONSTRAINT_POINTS]
-    name = LIB_NAMES[corner]
+    name = file_name(corner)
     lines = [f"library ({name}) {{",
              '  comment : "resize-tspc: characterised with ngspice on klayout-pex RC netlists; '
              'regenerate with python -m resize_tspc liberty";',
@@ -311,11 +316,11 @@ def write_report(build: Path, cells: list[str], path: Path) -> Path:
              "the kit's second slew and load index (0.0966 ns, 0.0234 pF), rise / fall. Setup / hold of D at "
              "the smallest slews, worst of D rising and falling. Clock limits: `min_period` and "
              "`max_clock_period` (the dynamic nodes' holding limit) of the CLK pin.", ""]
-    for corner in LIB_NAMES:
+    for corner in corners.names():
         folder = build / "char" / corner
         if not folder.is_dir():
             continue
-        lines += [f"## {LIB_NAMES[corner]}", "",
+        lines += [f"## {file_name(corner)}", "",
                   "| cell | arc | delay (ps) | transition (ps) | setup / hold (ps) | min period (ns) | "
                   "max clock period (us) | leakage (pW) |", "|---|---|---|---|---|---|---|---|"]
         for cell in cells:
@@ -351,6 +356,6 @@ def write_report(build: Path, cells: list[str], path: Path) -> Path:
                 lim = (f"{max(mp, t.get('min_period', 0.0)):.3f}", f"{t['max_period'] / 1e3:.0f}")
             lines.append(f"| {cell} | {name} | {d} | {tr} | {sh} | {lim[0]} | {lim[1]} | {mean_leak:.1f} |")
         lines.append("")
-    gaps = "".join(f"; `{c}` at {k} ({why})" for c, ks in KNOWN_BROKEN.items() for k, why in ks.items())
+    gaps = "".join(f"; `{c}` at {k} ({why})" for c in cells for k, why in broken_at(c).items())
     lines += [f"Not characterised: fill and tap cells (no devices){gaps}.", ""]
     return files.write_text(path, "\n".join(lines))

@@ -6,7 +6,7 @@ import json
 import time
 from pathlib import Path
 
-from resize_tspc.common import files, netlist, tech
+from resize_tspc.common import corners, files, netlist, tech
 from resize_tspc.common.errors import StageError
 from resize_tspc.common.library import cell_area, cell_names, need, sim_jobs
 from resize_tspc.common.paths import BUILD, CELLS_DIR, GDS_DIR, LIB_DIR, PEX_DIR, ROOT
@@ -22,22 +22,22 @@ def stage_lef() -> Path:
     return path
 
 
-def stage_liberty(corners: list[str] | None = None, out_dir: Path | None = None,
+def stage_liberty(corner_names: list[str] | None = None, out_dir: Path | None = None,
                   selected: list[str] | None = None) -> list[Path]:
     """lib/<library>_<corner>.lib for each corner: every cell characterised from its
     extracted netlist (characterise.py), one ngspice per core, a line per finished cell.
     With `selected`, only those cells are simulated; the others come from their last
     results in build/char."""
-    from resize_tspc.views import characterise
-    from resize_tspc.views import liberty
+    from resize_tspc.views import characterise, liberty
     names = cell_names()
     chosen = cell_names(selected)
     specs = {n: characterise.cell_spec(CELLS_DIR, n) for n in names}
     areas = {n: cell_area(n) for n in names}
     written = []
-    for corner in corners or list(liberty.LIB_NAMES):
-        if corner not in liberty.LIB_NAMES:
-            raise StageError(f"unknown corner '{corner}' (have: {', '.join(liberty.LIB_NAMES)})")
+    corner_names = list(corner_names or corners.names())
+    for corner in corner_names:
+        corners.get(corner)             # an unknown corner is one error line before any run
+    for corner in corner_names:
         start = time.monotonic()
         results = liberty.characterise(chosen, corner, CELLS_DIR, PEX_DIR, BUILD, sim_jobs(),
                                        log=lambda m: print(m, flush=True))
@@ -47,7 +47,7 @@ def stage_liberty(corners: list[str] | None = None, out_dir: Path | None = None,
             if not kept.is_file():
                 raise StageError(f"{n}: no earlier {corner} characterisation in {kept}: run 'liberty' without --cell")
             results[n] = json.loads(kept.read_text())
-        path = (out_dir or LIB_DIR) / f"{liberty.LIB_NAMES[corner]}.lib"
+        path = (out_dir or LIB_DIR) / f"{liberty.file_name(corner)}.lib"
         liberty.write_liberty(path, corner, names, specs, areas, results)
         print(f"[liberty] {path.name}: {len(names)} cells in {time.monotonic() - start:.0f} s", flush=True)
         written.append(path)

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from resize_tspc.common import tech
+from resize_tspc.common import corners, tech
 from resize_tspc.views import characterise as ch
 
 ARC_TOLERANCE = 0.10      # re-simulated arc vs table interpolation
@@ -108,9 +108,10 @@ def bilinear(xs, ys, table, x, y) -> float:
 
 
 def off_grid_arc(cell: str, lib_text: str, cells_dir: Path, pex_dir: Path, run_dir: Path,
-                 corner: str = "tt") -> list[tuple[str, float, float]]:
+                 corner: str | None = None) -> list[tuple[str, float, float]]:
     """(table name, simulated ns, interpolated ns) of one arc at a slew and load between
-    index points (inside, off every index)."""
+    index points (inside, off every index), at the typical corner unless given."""
+    corner = corner or corners.typical().name
     slews, loads, _ = ch.indexes(corner)
     slew, load = (slews[2] * slews[3]) ** 0.5, (loads[2] + loads[3]) / 2
     spec = ch.cell_spec(cells_dir, cell)
