@@ -232,9 +232,10 @@ def user_errors() -> tuple:
     from resize_tspc.reports import figures
     from resize_tspc.sizing import elmore, loop
     from resize_tspc.views import characterise, lef
-    return (figures.FiguresError, characterise.CharError, tech.KitError, corners.CornerError, netlist.NetlistError, checks.CheckError,
-            errors.StageError, pex.PexError, spice.SimError, draw.DrawError, lef.LefError, build.BlockError,
-            loop.SizingError, elmore.ModelError)
+    return (errors.StageError, corners.CornerError, tech.KitError, netlist.NetlistError,
+            draw.DrawError, checks.CheckError, pex.PexError, spice.SimError,
+            characterise.CharError, lef.LefError, loop.SizingError, elmore.ModelError,
+            build.BlockError, figures.FiguresError)
 
 
 if __name__ == "__main__":

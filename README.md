@@ -79,12 +79,12 @@ tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-
 | `make drc` / `lvs` / `xor` | `drc`, `lvs`, `xor` | `build/<stage>/results.json` (kit DRC: each cell alone, between taps, and its row of the abutment array; kit LVS; XOR against kit cells) |
 | `make report` | `report` | `reports/cells.md`, `reports/abutment.png` |
 | `make pex` | `pex` | `build/pex/` (every cell, fill and tap too, and `sg13g2_dfrbp_1`) |
-| `make sim` | `sim`, then `measure postlayout` | `build/sim/function.json`: extracted cells against their Verilog models, tt, ss and ff (clocked cells: the function benches; cells with no clock: every input state at its DC operating point, outputs within 10% of their rail, and the supply current) |
-| `make measure` | `measure [--corner C] [--no-setup-hold]` | `build/sim/measure.json`: tt, ss and ff (or the corners given), beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, setup/hold of D (unless `--no-setup-hold`, as the tests run it), and the lowest holding clock at ss for every clocked cell |
+| `make sim` | `sim`, then `measure postlayout` | `build/sim/function.json`: extracted cells against their Verilog models at each corner whose row in `spec/corners.toml` lists `function` (clocked cells: the function benches; cells with no clock: every input state at its DC operating point, outputs within 10% of their rail, and the supply current) |
+| `make measure` | `measure [--corner C] [--no-setup-hold]` | `build/sim/measure.json`: each corner whose row lists `metrics` (or the corners given), beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, setup/hold of D (unless `--no-setup-hold`, as the tests run it), and the lowest holding clock at ss for every clocked cell |
 | `make postlayout` | `postlayout` | `reports/postlayout.md` and its plots |
 | `make mc [MC_SAMPLES=N]` | `mc` | `build/mc/results.json`, `reports/montecarlo.md`, `reports/mc_<cell>.png`, and `reports/montecarlo.json` |
 | `make size CELL=C [SIZE_ARGS="..."]` | `size --cell C` | `build/sizing/<cell>/<run>/result.json`, `reports/sizing.md` |
-| `make views` (`lef`, `liberty`) | `lef`, `liberty` | `lib/rtspc.lef`, `lib/*.lib` (tt, ss, ff), `reports/views.md` |
+| `make views` (`lef`, `liberty`) | `lef`, `liberty` | `lib/rtspc.lef`, `lib/*.lib` (one per corner row), `reports/views.md` |
 | `make block` | `block [--block NAME]` | `build/block/...`, `reports/block.md`, `reports/block.png` |
 | `make faults` | `faults` | `reports/faults.md`: each planted fault and the check that caught it |
 | `make figures` | `figures [--baseline FILE]` | `reports/figures.md`, `build/figures.json`; prints the rows not met; exit 1 on a regression |
@@ -96,6 +96,13 @@ and make then fails; `make all` records it for the list instead). `make devicefi
 `liberty --corner tt --cell rtspc_dff9_1` re-characterises one cell and rewrites the file with
 the others' last results (`build/char/<corner>/<cell>.json`). After re-sizing a cell, run
 `make cells pex views` and commit `lib/`.
+
+A corner is a row of `spec/corners.toml` (its comments say what each field means). A new row
+is characterised into its own Liberty file by `liberty`, simulated by `sim --corner NAME`
+(the clocked cells need a rated clock at it: `[rated] NAME = MHz` in their `spec.toml`), and
+run by Monte Carlo, the holding-clock bench, the sizing loop and CI where its flags say so. A
+wrong row (an unknown model section, a VDD or temperature out of range, a missing kit Liberty
+file) stops any stage that reads the table, with one line naming the row and the field.
 
 `reports/montecarlo.json` is the daily Monte Carlo record the figures list reads: each group's
 counts, seed and the hashes of its inputs, so a changed schematic makes it stale.
@@ -150,7 +157,7 @@ family expanded over `cells`, `corners` and `each`; `reduce` (max, min, sum, cou
 value from a list or table; `per_source` + `per_key` make it a ratio to a reference (for example
 `sg13g2_dfrbp_1`); `when` states the conditions the measurement must have been made under
 (samples, cores); a results file that lists the hashes of its inputs is stale once one changes
-(rules: `resize_tspc/figures.py`).
+(rules: `resize_tspc/reports/figures.py`).
 
 The list holds the whole brief, built or not:
 
@@ -191,7 +198,7 @@ the figures list are limits on 2 cores), runs `make setup` and `make test`, writ
 `reports/ci.md` after a green run), then `make figures`, which fails CI on a row that the
 committed `reports/figures.md` shows as met and CI does not meet. It passes with `HOME` empty and with
 `PDK` set to another kit. It keeps its log in `build/ci.log` (each flow stage the tests run
-prints its time); `.venv/bin/python -m resize_tspc.cireport build/ci.log` turns it into
+prints its time); `.venv/bin/python -m resize_tspc.reports.ci build/ci.log` turns it into
 `reports/ci.md`.
 
 ## The cells
@@ -248,28 +255,28 @@ The stories are in [docs/design-notes.md](docs/design-notes.md).
 - `rtspc_cbit_1`'s leakage depends on its state (clock stopped high with Q = 1 is far above the
   others); see its leakage row in the figures list.
 
-## Layout of the repository
+## Where things are
+
+One concern, one folder. The package's folders are floors: each imports only from the floors
+below it (`tests/test_package_layers.py` holds it so), and `flow.py` lists the stages over them.
 
 | where | what |
 |---|---|
-| `cells/<name>/` | `<name>.sp` schematic (hand-written, `sg13_lv_nmos`/`sg13_lv_pmos`, W/L in um), `<name>.v` behavioural model, `spec.toml` (pins, function, rated clock) |
+| `cells/<name>/` | `<name>.sp` schematic (hand-written, `sg13_lv_nmos`/`sg13_lv_pmos`, W/L in um), `<name>.v` behavioural model, `spec.toml` (pins, function, rated clocks by corner, how each stage treats it) |
+| `spec/corners.toml` | the corners, one row each: kit model sections, VDD, temperature, the kit Liberty it mirrors, wire-RC corner, settle time, what CI runs there. Add a row to add a corner |
 | `spec/targets.toml` | the figures list: every target, its limit, where its result is read and its release |
-| `resize_tspc/tech.py`, `lctech.py` | the kit's rule values (by rule name from its `sg13g2_tech_default.json`), layers, the row; lclayout's technology file |
-| `resize_tspc/draw.py` | stage `cells`: lclayout draws each cell; klayout.db adds the row (rails, guard bands, wells, implants, pins), tap and fill |
-| `resize_tspc/arrays.py`, `checks.py`, `xor.py` | stages `drc`, `lvs`, `xor`: check layouts (alone, between taps, abutment array), the kit's `run_drc.py`/`run_lvs.py`, the XOR |
-| `resize_tspc/pex.py` | stage `pex`: klayout-pex 2.5D RC extraction; fails on a lost pin or an open node |
-| `resize_tspc/spice.py`, `sim/*.sp` | ngspice with the kit's models and corners (tt 1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C); the benches |
-| `resize_tspc/function.py`, `measure.py`, `postlayout.py` | stages `sim`, `measure`, `postlayout` |
-| `resize_tspc/montecarlo.py`, `mc_report.py`, `sim/montecarlo.sp` | stage `mc`: mismatch Monte Carlo on the extracted netlists, local processes or Dask |
-| `resize_tspc/elmore.py`, `sizing.py`, `sizing_report.py`, `devicefit.py` | stage `size`: the sizing loop (Elmore screen, then confirmation) |
-| `resize_tspc/lef.py`, `characterise.py`, `charz.py`, `liberty.py`, `viewcheck.py` | stages `lef`, `liberty`: the library views |
-| `resize_tspc/block.py`, `blockreport.py`, `blocks/` | stage `block`: OpenROAD place and route, merged GDS, kit DRC/LVS, STA |
-| `resize_tspc/faults.py` | stage `faults`: planted faults, each caught by a named check |
-| `resize_tspc/figures.py` | stages `figures` and `release`: the figures list and the release gate |
-| `resize_tspc/cireport.py` | `reports/ci.md` from a CI log |
+| `resize_tspc/common/` | what every floor reads: paths, the corner table's reader (`corners.py`), the kit's rule values (`tech.py`), netlists, the cell list |
+| `resize_tspc/layout/` | stage `cells`: lclayout's technology file, lclayout draws each cell, klayout.db adds the row (rails, guard bands, wells, implants, pins), tap, fill and the check arrays |
+| `resize_tspc/signoff/` | stages `drc`, `lvs`, `xor`, `pex`: the kit's `run_drc.py`/`run_lvs.py` (alone, between taps, abutment array), the XOR, klayout-pex |
+| `resize_tspc/sim/`, `sim/*.sp` | stages `sim`, `measure`, `mc`: the ngspice runner and the benches, function, metrics, mismatch Monte Carlo |
+| `resize_tspc/views/` | stages `lef`, `liberty`: LEF, characterisation, Liberty, the view checks |
+| `resize_tspc/sizing/` | stage `size`: the Elmore model, its device fit (`sim/devicefit.json`), the loop |
+| `resize_tspc/block/`, `blocks/` | stage `block`: OpenROAD place and route, merged GDS, kit DRC/LVS, STA |
+| `resize_tspc/faults/` | stage `faults`: planted faults, each caught by a named check |
+| `resize_tspc/reports/` | every report: cells, post-layout, Monte Carlo, sizing, block, the figures list and release gate, `reports/ci.md` |
+| `resize_tspc/flow.py`, `cli.py` | the stage list, and the command line over it |
 | `.ci/run` | CI |
-| `.venv/` | the project's own virtual environment (made by `make setup`, not committed) |
-| `venvs/` | the pinned tool environments (lclayout, klayout-pex; not committed) |
+| `.venv/`, `venvs/` | the project's environment and the pinned tool environments (lclayout, klayout-pex), made by `make setup`, not committed |
 | `docs/row.md` | the row: height, site, rails, guard bands, tap policy, with numbers |
 | `docs/design-notes.md` | design history and investigations |
 | `docs/references/` | the papers, copied by `make refs` |

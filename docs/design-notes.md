@@ -24,7 +24,7 @@ state by DC operating points or long settling, and search setup/hold with the cl
 alone. Our latches are dynamic TSPC stages whose nodes float for half of each clock cycle: they
 need a supply ramp and running clock edges to reach a state, their output settles only while
 CLK is high, and they lose state below a clock frequency that neither tool can express. The
-divider cells (`cbit`, `div2s`) have no data input at all. So `resize_tspc/characterise.py`
+divider cells (`cbit`, `div2s`) have no data input at all. So `resize_tspc/views/characterise.py`
 drives every table point as its own short transient (power-up, capture edges, measured edges);
 neither tool was installed.
 
@@ -113,9 +113,9 @@ How it works:
 1. **screen** (`resize_tspc/elmore.py`, `resize_tspc/sizing.py`): a switch-level Elmore model of
    the cell from its schematic, run through every critical state transition (both clock edges
    with each data/output value: Fig. 2 of the second reference), with device data per corner
-   fitted by `python -m resize_tspc.devicefit` from small ngspice runs on
+   fitted by `python -m resize_tspc.sizing.devicefit` from small ngspice runs on
    `sg13_lv_nmos`/`sg13_lv_pmos` (on-resistance, gate and drain capacitance per um; stored in
-   `resize_tspc/data/devices.json`, bench `sim/devicefit.sp`). Coordinate descent over the
+   `sim/devicefit.json`, bench `sim/devicefit.sp`). Coordinate descent over the
    widths on a 0.05 um grid from several starts proposes the K best distinct sizings in
    seconds. Series stacks get one width (lclayout puts a width step on their shared diffusion
    closer than Gat.d to the next gate).
@@ -142,7 +142,7 @@ the halves of the row.
 
 ### Rounds
 
-Before its input-slope, settling and carry refinements (`resize_tspc/elmore.py`) the Elmore
+Before its input-slope, settling and carry refinements (`resize_tspc/sizing/elmore.py`) the Elmore
 model was about 2x optimistic and ranked wide sizings poorly (it kept the precharge device MP3
 small, which measurement punishes); with them, measured / predicted max clock rate is 0.79 to
 1.17 over the 11 confirmed candidates of the uncalibrated runs in reports/sizing.md, and the
@@ -231,7 +231,7 @@ all Metal2 as `OBS`.
 
 ### Liberty
 
-NLDM Liberty from ngspice on the klayout-pex netlists (`resize_tspc/characterise.py`,
+NLDM Liberty from ngspice on the klayout-pex netlists (`resize_tspc/views/characterise.py`,
 `liberty.py`). Liberty conventions follow the kit's own files (ns, pF, pJ, pW; 50% delay,
 20-80% transition); the 7x7 slew and load indexes are read at run time from the kit's Liberty of
 the same corner (0.0186 to 2.5074 ns, 0.001 to 0.3 pF). Per cell: `cell_rise/fall`,

@@ -2,7 +2,7 @@
 
 Our choice for cells that sit beside entropy sources: a taller row than the kit's (3.78 um)
 with wide, contacted guard bands under both rails. Every number below is computed from the
-kit's rule values in `resize_tspc/tech.py` (read by rule name from the kit's
+kit's rule values in `resize_tspc/common/tech.py` (read by rule name from the kit's
 `sg13g2_tech_default.json`); `tech.check_row()` and `tests/test_inputs.py` re-check them.
 
 | item | value | why |
@@ -25,7 +25,7 @@ kit's rule values in `resize_tspc/tech.py` (read by rule name from the kit's
 - `rtspc_tap` starts and ends every row: it closes both bands with vertical contacted bars at
   its sides (p+ rising from the VSS band, n+ hanging from the VDD band).
 - No other tap spacing is needed; the block flow places `rtspc_tap` as the end cap of each row
-  of the block, and the check layout (`resize_tspc/arrays.py`) checks every cell between two taps.
+  of the block, and the check layout (`resize_tspc/layout/arrays.py`) checks every cell between two taps.
 
 ## Checked
 

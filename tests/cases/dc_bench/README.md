@@ -1,7 +1,7 @@
 # DC bench cases
 
 Hand-written netlists that stand in for an extracted cell (each holds `.SUBCKT <cell>` with the
-cell's pins), so that the DC bench (`resize_tspc.function.compare_dc`) can be shown to fail just
+cell's pins), so that the DC bench (`resize_tspc.sim.function.compare_dc`) can be shown to fail just
 past each of its limits:
 
 - `tiehi_at_0p89.spice`, `tiehi_at_0p91.spice`: the tie-high output through a resistor divider at
