@@ -57,3 +57,31 @@ def test_the_check_catches_an_import_from_above(tmp_path):
     assert max(floor(m) for _, m in imports(bad)) > floor("sim.measure")
     bad.write_text("from resize_tspc import flow\n")
     assert max(floor(m) for _, m in imports(bad)) > floor("reports.figures")
+
+
+def shadowed_modules(source: str) -> list[str]:
+    """'function: name' for every function that binds the name of a module its file imports at
+    the top: the module is then unreachable in that function (a move of names between modules
+    turned `library = library.cell_names()` into an UnboundLocalError only the block ran into)."""
+    tree = ast.parse(source)
+    modules = {(a.asname or a.name).split(".")[0] for node in tree.body
+               if isinstance(node, (ast.Import, ast.ImportFrom)) for a in node.names}
+    found = []
+    for fn in ast.walk(tree):
+        if isinstance(fn, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            bound = {n.id for n in ast.walk(fn) if isinstance(n, ast.Name) and isinstance(n.ctx, ast.Store)}
+            bound |= {a.arg for a in ast.walk(fn.args) if isinstance(a, ast.arg)}
+            found += [f"{fn.name}: {name}" for name in sorted(bound & modules)]
+    return found
+
+
+@pytest.mark.parametrize("path", MODULES, ids=lambda p: str(p.relative_to(PACKAGE)))
+def test_no_function_hides_a_module_it_imports(path):
+    assert not shadowed_modules(path.read_text()), f"{path.relative_to(PACKAGE)}: {shadowed_modules(path.read_text())}"
+
+
+def test_the_check_catches_a_hidden_module():
+    assert shadowed_modules("from resize_tspc.common import library\n"
+                            "def f():\n    library = library.cell_names()\n") == ["f: library"]
+    assert shadowed_modules("from resize_tspc.common import paths\ndef f(paths):\n    pass\n") == ["f: paths"]
+    assert shadowed_modules("from resize_tspc.common import paths\ndef f(p):\n    q = paths.ROOT\n") == []

@@ -199,11 +199,11 @@ def verilog_to_cdl(verilog: Path, top: str, out: Path) -> dict[str, int]:
                 ports += [f"{port}[{i}]" for i in range(min(hi, lo), max(hi, lo) + 1)]
             else:
                 ports.append(port)
-    library = library.cell_names()
+    ours = set(library.cell_names())
     used: dict[str, int] = {}
     lines = []
     for master, inst, conns in _INST.findall(body):
-        if master not in library:
+        if master not in ours:
             if master in ("input", "output", "inout", "wire", "assign"):
                 continue
             raise BlockError(f"{verilog}: instance {inst} of {master}, which is not an rtspc cell")

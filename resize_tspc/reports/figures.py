@@ -339,9 +339,9 @@ def lookup(root: Path, data, key: str):
     return path[-1]
 
 
-def file_inputs(root: Path, paths: list[Path]) -> dict[str, str]:
+def file_inputs(root: Path, sources: list[Path]) -> dict[str, str]:
     """The `inputs` a committed record lists, so that a later change makes it stale."""
-    return {str(p.relative_to(root)): hashlib.sha256(p.read_bytes()).hexdigest() for p in paths}
+    return {str(p.relative_to(root)): hashlib.sha256(p.read_bytes()).hexdigest() for p in sources}
 
 
 def _number(value) -> float | None:
