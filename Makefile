@@ -121,7 +121,7 @@ test: setup
 # build/, and the one file runs leave outside the project: the link to lclayout's venv in /tmp
 clean:
 	rm -rf build
-	test ! -x $(PYTHON) || $(PYTHON) -c 'from resize_tspc import draw; draw.lclayout_link().unlink(missing_ok=True)'
+	test ! -x $(PYTHON) || $(PYTHON) -c 'from resize_tspc.layout import draw; draw.lclayout_link().unlink(missing_ok=True)'
 
 # Post-layout: extraction, function against the Verilog models, metrics, report.
 .PHONY: kpex pex sim measure postlayout

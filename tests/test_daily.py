@@ -308,10 +308,11 @@ def test_make_all_reruns_only_what_changed(tmp_path):
     every = ["cells", "drc", "lvs", "xor", "report", "pex", "sim", "measure", "postlayout", "mc", "lef", "liberty",
              "size", "block", "figures"]
     assert _would_run(root) == every
-    _make_project(tmp_path / "again")
-    root = tmp_path / "again" / "proj"
-    os.utime(root / "resize_tspc" / "measure.py", (soon, soon))    # the tool changed: every stage
-    assert _would_run(root) == every
+    for k, tool in enumerate(("resize_tspc/sim/measure.py", "resize_tspc/flow.py", "spec/corners.toml")):
+        _make_project(tmp_path / f"again{k}")
+        root = tmp_path / f"again{k}" / "proj"
+        os.utime(root / tool, (soon, soon))         # the tool or the corner table changed: every stage
+        assert _would_run(root) == every, tool
 
 
 # --- nothing left outside the project ---------------------------------------------------------
@@ -325,7 +326,7 @@ def test_a_run_leaves_nothing_in_the_temporary_folder_and_clean_removes_the_link
     assert proc.returncode == 0, proc.stderr
     assert list(tmp.iterdir()) == []
     link = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-c",
-                           "from resize_tspc import draw; print(draw.lclayout_link())"],
+                           "from resize_tspc.layout import draw; print(draw.lclayout_link())"],
                           cwd=scratch_project, capture_output=True, text=True, check=True).stdout.strip()
     assert Path(link).is_symlink()            # the one thing a run leaves outside: lclayout's fixed-length link
     proc = subprocess.run(["make", "clean"], cwd=scratch_project, capture_output=True, text=True)
