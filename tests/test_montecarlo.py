@@ -53,6 +53,7 @@ def test_report_and_histograms(mc_ci):
     for key, g in data["groups"].items():
         assert record[key]["samples"] == g["samples"] and record[key]["not_passed"] == g["failed"] + g["errors"]
         assert f"cells/{g['cell']}/{g['cell']}.sp" in record[key]["inputs"]
+        assert "spec/corners.toml" in record[key]["inputs"]          # a changed corner row: stale too
     assert data["meta"]["samples_per_core_second"] > 0
     assert "ETA" in proc.stdout
 

@@ -45,7 +45,7 @@ def record_inputs(cell: str) -> dict[str, str]:
     """The files a group's verdict depends on: a later change to one makes the record stale."""
     from resize_tspc.reports import figures
     return figures.file_inputs(ROOT, [ROOT / "cells" / cell / f"{cell}.sp", ROOT / "cells" / cell / "spec.toml",
-                                      ROOT / "sim" / "montecarlo.sp"])
+                                      ROOT / "sim" / "montecarlo.sp", corners.TABLE])
 
 
 def write_record(data: dict, report_dir: Path | None = None) -> Path:
