@@ -448,6 +448,31 @@ in the log) and returns any other failure as it is.
   reference measurement belongs to "one loop" (the row's text lists the screen and the
   candidates only) is the lab's call, not changed here.
 
+## The package by concern and the corner table (issue 23)
+
+The 33 flat modules became folders by concern (`common`, `layout`, `signoff`, `sim`, `views`,
+`sizing`, `block`, `faults`, `reports`) under the stage list (`flow.py`); a test holds each
+module to its floor, and another holds every function from binding the name of a module its
+file imports (the move turned `library = library.cell_names()` in the block's CDL writer into
+an error the block stage alone met). The corners became rows of `spec/corners.toml`, read by
+`common/corners.py` only; the one corner-specific fact that was not a corner's (the split-output
+divider's Liberty cell has no arcs at ff) went to that cell's `spec.toml` as `[liberty.broken]`.
+
+Results before and after, compared on one machine:
+- GDS: the old code (013d435) and the new one drew all 17 cell GDS and the library GDS
+  byte for byte the same (`cmp`; `draw.json` differs in its run times only).
+- Simulation and Liberty: the old code's `sim`, `measure` and `liberty` run on the new code's
+  extracted netlists (the same `build/pex/` copied in) gave the same three Liberty files byte for
+  byte and the same `function.json` and `measure.json` values (their run times apart; the Magic
+  second-opinion delays of `rtspc_cbit_1` differ in the ninth digit, 177.59511960 against
+  177.59511979 ps, Magic's own extraction being rerun). Against the committed `lib/` both differ
+  in `rtspc_dff9_1` only, by kpex's net order ("Noticed and left alone"): the committed
+  files are kept.
+- LEF: the new code's `lib/rtspc.lef` is the committed one byte for byte.
+- `reports/figures.md`: every row's measured value and verdict the same as before the split
+  (a script compared the measured column row by row, 359 rows); the Monte Carlo record was
+  rewritten because its inputs now list `spec/corners.toml` and the divider's spec changed.
+
 ## Noticed and left alone
 
 - kpex names `rtspc_cbit_1`'s internal nets in one order almost always (the same netlist in 16
@@ -459,6 +484,16 @@ in the log) and returns any other failure as it is.
   would have left `lib/` and that plot changed in `git status`. Rerunning the extraction there
   gave the usual order. A canonical order (nets named by their connections, elements sorted)
   written by `pex.py` would make the bytes repeat; it was not built here.
+  `rtspc_dff9_1` does it more often: 20 kpex runs of the same GDS on one machine (issue 23) gave
+  two netlists with the same elements and values, 12 of one order and 8 of the other, whether
+  `PYTHONHASHSEED` was fixed or not and with `--threads 1` or kpex's default: the order is not
+  Python's hash seed nor kpex's threads. The other order moves `rtspc_dff9_1`'s Liberty entries
+  in all three files, mostly in the fourth or fifth digit (`cell_leakage_power` 58.955 against
+  58.948 pW at tt), but two beyond the tests' tolerance, in one row of the CLK `rise_power` at
+  ff: 8.67 against 9.13 fJ and 17.45 against 17.92 fJ (0.47 fJ apart, where 0.1 fJ is allowed). CI does not see
+  it (it re-characterises the whole library at tt only, and `rtspc_inv_1` and `rtspc_cbit_1` at
+  ss and ff), but a daily run leaves `lib/` changed in `git status` when kpex takes the other
+  order. The canonical netlist order above is the mend; it changes the committed `lib/` once.
 
 - The tests and the daily run share `build/`: after `make test`, `build/` holds CI-size results
   (100 Monte Carlo samples) while `make all`'s stamps still call the daily stages up to date, so

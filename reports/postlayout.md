@@ -101,7 +101,7 @@ Each output against the Verilog model and within 10% of VDD of its rail; the cur
 | rtspc_div2s_1 | 19.05 (0.36x) | 63.8 / 125.8 (0.71x) | 79.1 / 153.9 | 129.1 / 200.7 | - | - | 2130 (0.46x) | 17.6 (0.22x) | 2.34 (0.53x) | 47.12 | - |
 | sg13g2_dfrbp_1 | 52.62 (1.00x) | 137.0 / 130.8 (1.00x) | 156.7 / 150.7 | 157.0 / 148.6 | 80 / -76 | 106 / -20 | 4616 (1.00x) | 80.4 (1.00x) | 4.41 (1.00x) | 2.17 | - |
 
-Benches: delay with D alternating every cycle (latches) or toggling (dividers) at 500 MHz (tt) / 250 MHz (ss); 50%-to-50% from the CLK rising edge, mean over 10 cycles after 2 warm-up cycles. fmax: bisection on the toggle connection (latch QN to D, dfrbp_1 Q_N to D, dividers as they are), pass = one output edge per clock edge and full swing (10% of the rails) for 8 cycles, load inv_1 + 2 fF. Setup / hold: one D step bisected to 1 ps around the measured edge; the boundary where the new value stops being captured (pass/fail criterion, worst of D rising and falling). Setup / hold by clk-to-out push-out: the D-to-CLK offset at which clk-to-out grows by 10% over its value with D half a period from the edge (setup: D steps in before the edge; hold: D steps back after it; a glitch or lost capture counts as too slow), bisected to 1 ps, worst of D rising and falling. Energy: from the cell's supply only (the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss); dff9_1 with D alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).
+Benches: delay with D alternating every cycle (latches) or toggling (dividers) at 500 MHz (tt) / 250 MHz (ss) / 500 MHz (ff); 50%-to-50% from the CLK rising edge, mean over 10 cycles after 2 warm-up cycles. fmax: bisection on the toggle connection (latch QN to D, dfrbp_1 Q_N to D, dividers as they are), pass = one output edge per clock edge and full swing (10% of the rails) for 8 cycles, load inv_1 + 2 fF. Setup / hold: one D step bisected to 1 ps around the measured edge; the boundary where the new value stops being captured (pass/fail criterion, worst of D rising and falling). Setup / hold by clk-to-out push-out: the D-to-CLK offset at which clk-to-out grows by 10% over its value with D half a period from the edge (setup: D steps in before the edge; hold: D steps back after it; a glitch or lost capture counts as too slow), bisected to 1 ps, worst of D rising and falling. Energy: from the cell's supply only (the load inverter has its own), toggle bench at 1 GHz (tt) / 500 MHz (ss) / 1 GHz (ff); dff9_1 with D alternating. CLK pin: charge drawn on a rising edge / VDD. Leakage: clock stopped 20 ns, mean of CLK low and high. Lowest holding frequency: bisection on the toggle bench (ss only).
 
 ## Second opinion: Magic RC extraction (tt, 20 ps clock, inv_1 load)
 
