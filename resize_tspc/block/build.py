@@ -14,16 +14,17 @@ import re
 import shutil
 import subprocess
 import time
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
 from resize_tspc.signoff import checks
 
-BLOCKS_DIR = paths.ROOT / "blocks"
+BLOCKS_DIR = paths.BLOCKS_DIR
 FLOW_TCL = BLOCKS_DIR / "flow.tcl"
 STA_TCL = BLOCKS_DIR / "sta.tcl"
-LIB_DIR = paths.ROOT / "lib"
+LIB_DIR = paths.LIB_DIR
 LEF = LIB_DIR / "rtspc.lef"
 BLOCK_BUILD = paths.BUILD / "block"
 DEFAULT_BLOCK = "tspc_demo"

@@ -21,7 +21,7 @@ def reports_dir() -> Path:
 def times_dir() -> Path:
     """build/times/: the run times of the last run of each stage. They are per-run noise, so
     they stay out of the committed reports (CI's own report, reports/ci.md, shows its times)."""
-    return ROOT / "build" / "times"
+    return paths.BUILD / "times"
 
 
 def write_text(path: Path, text: str) -> Path:

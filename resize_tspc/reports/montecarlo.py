@@ -4,7 +4,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from resize_tspc.common import corners, files
+from resize_tspc.common import corners, files, paths
 from resize_tspc.common.paths import ROOT
 SHOWN_SEEDS = 20          # failing seeds listed per cell and corner (all are in build/mc/results.json)
 
@@ -44,8 +44,8 @@ RECORD_FIELDS = ("cell", "corner", "mhz", "worst_slew_ps", "samples", "passed", 
 def record_inputs(cell: str) -> dict[str, str]:
     """The files a group's verdict depends on: a later change to one makes the record stale."""
     from resize_tspc.reports import figures
-    return figures.file_inputs(ROOT, [ROOT / "cells" / cell / f"{cell}.sp", ROOT / "cells" / cell / "spec.toml",
-                                      ROOT / "sim" / "montecarlo.sp", corners.TABLE])
+    return figures.file_inputs(ROOT, [paths.CELLS_DIR / cell / f"{cell}.sp", paths.CELLS_DIR / cell / "spec.toml",
+                                      paths.SIM_DIR / "montecarlo.sp", corners.TABLE])
 
 
 def write_record(data: dict, report_dir: Path | None = None) -> Path:

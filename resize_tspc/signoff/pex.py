@@ -165,7 +165,7 @@ def check_netlist(cell: str, path: Path, pins: list[str] | None = None) -> Extra
 def extract_magic(cell: str, gds: Path, out: Path) -> Path:
     """Magic's RC extraction (kit magicrc, extresist) into `out`: the second opinion."""
     import string
-    script = string.Template((ROOT / "sim" / "magic_rc.tcl").read_text())
+    script = string.Template((paths.SIM_DIR / "magic_rc.tcl").read_text())
     rc = tech.kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
     with tempfile.TemporaryDirectory(prefix=f"magic_{cell}_") as tmp:
         target = Path(tmp) / out.name

@@ -25,7 +25,7 @@ from resize_tspc.common import corners, paths
 from resize_tspc.sim import spice
 
 ROOT = paths.ROOT
-CELLS_DIR = ROOT / "cells"
+CELLS_DIR = paths.CELLS_DIR
 SLEW = 20e-12
 T_FIRST = 1e-9       # first rising clock edge (lets the supply and nodes settle)
 # The cells have no reset: after power-up their dynamic nodes may hold states

@@ -11,7 +11,7 @@ import numpy as np
 from resize_tspc.common import paths, tech
 
 ROOT = paths.ROOT
-SIM_DIR = ROOT / "sim"
+SIM_DIR = paths.SIM_DIR
 
 
 class SimError(RuntimeError):
