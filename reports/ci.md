@@ -6,20 +6,20 @@ Result: **352 passed**
 
 | step | exit | seconds |
 |---|---|---|
-| cells drc lvs xor report | 0 | 227 |
-| block | 0 | 34 |
-| measure --corner ss | 2 | 0 |
-| pex | 0 | 101 |
-| sim --corner tn126 --cell rtspc_cbit_1 | 0 | 4 |
-| nosuch | 2 | 0 |
+| cells drc lvs xor report | 0 | 255 |
+| block | 0 | 53 |
+| measure --corner ss | 2 | 1 |
+| pex | 0 | 137 |
+| sim --corner tn126 --cell rtspc_cbit_1 | 0 | 5 |
+| nosuch | 2 | 1 |
 | cells nosuch | 2 | 0 |
 | mc --samples abc | 2 | 0 |
-| mc --samples 0 | 2 | 0 |
-| mc --batch -3 | 2 | 0 |
+| mc --samples 0 | 2 | 1 |
+| mc --batch -3 | 2 | 1 |
 | mc --spread wide | 2 | 0 |
 | measure --corner nokit | 2 | 0 |
 | size --cell rtspc_dff9n_1 --mode quick | 2 | 0 |
-| size --cell rtspc_dff9n_1 --target-mhz -5 | 2 | 0 |
+| size --cell rtspc_dff9n_1 --target-mhz -5 | 2 | 1 |
 | cells --samples 10 | 2 | 0 |
 | drc --bogus | 2 | 0 |
 | cells --help | 0 | 0 |
@@ -42,62 +42,62 @@ Result: **352 passed**
 | release --help | 0 | 0 |
 | --help | 0 | 0 |
 | xor | 2 | 0 |
-| figures | 2 | 0 |
-| sim | 2 | 0 |
+| figures | 2 | 1 |
+| sim | 2 | 1 |
 | cells --cell rtspc_shortl_1 | 2 | 0 |
 | figures --baseline <pytest tmp>/test_daily_run_exit_code_from_0/none.md | 0 | 0 |
 | figures --baseline <pytest tmp>/test_daily_run_exit_code_from_0/committed.md | 1 | 0 |
-| cells --cell rtspc_inv_1 | 0 | 1 |
-| faults | 0 | 39 |
-| figures | 2 | 0 |
-| release --version 0.1.0 | 2 | 0 |
-| release --version one | 2 | 0 |
+| cells --cell rtspc_inv_1 | 0 | 2 |
+| faults | 0 | 63 |
+| figures | 2 | 1 |
+| release --version 0.1.0 | 2 | 1 |
+| release --version one | 2 | 1 |
 | cells | 2 | 0 |
 | cells | 2 | 0 |
 | cells | 2 | 0 |
 | lvs --cell rtspc_nosuch_1 | 2 | 0 |
 | cells --cell rtspc_toowide_1 | 2 | 0 |
-| mc --samples 100 --seed 1 --report-dir <pytest tmp>/mc_report0 --corner tt --corner ss | 0 | 293 |
+| mc --samples 100 --seed 1 --report-dir <pytest tmp>/mc_report0 --corner tt --corner ss | 0 | 338 |
 | mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_0/r --corner typical | 2 | 1 |
 | mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_1/r --corner ss --spread global | 2 | 1 |
-| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 1 |
-| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 0 |
-| mc --samples 2 --report-dir <pytest tmp>/test_missing_extracted_netlist0/r | 2 | 1 |
+| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 0 |
+| mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 1 |
+| mc --samples 2 --report-dir <pytest tmp>/test_missing_extracted_netlist0/r | 2 | 0 |
 | sim --corner tt --corner ss --corner ff | 1 | 24 |
-| measure --corner tt --corner ss --no-setup-hold | 0 | 220 |
+| measure --corner tt --corner ss --no-setup-hold | 0 | 280 |
 | postlayout | 0 | 2 |
 | size --cell rtspc_nope_1 | 2 | 1 |
 | size --cell rtspc_inv_1 | 2 | 1 |
-| size --cell rtspc_dff9n_1 --mode cheapest | 2 | 0 |
-| size --cell rtspc_dff9n_1 --max-width 0.2 | 2 | 0 |
-| size --cell rtspc_dff9n_1 --min-width 0.1 | 2 | 0 |
+| size --cell rtspc_dff9n_1 --mode cheapest | 2 | 1 |
+| size --cell rtspc_dff9n_1 --max-width 0.2 | 2 | 1 |
+| size --cell rtspc_dff9n_1 --min-width 0.1 | 2 | 1 |
 | size --cell rtspc_dff9n_1 --max-width 6 | 2 | 1 |
-| size --cell rtspc_dff9n_1 --mode smallest | 2 | 0 |
+| size --cell rtspc_dff9n_1 --mode smallest | 2 | 1 |
 | size | 2 | 1 |
-| size --cell rtspc_dff9n_1 --k 4 | 0 | 228 |
+| size --cell rtspc_dff9n_1 --k 4 | 0 | 273 |
 
 | CI phase | seconds since start |
 |---|---|
 | on cores 0,1; tool check and set-up started | 0 |
-| set-up done | 76 |
-| tests (exit 0) done | 1862 |
+| set-up done | 85 |
+| tests (exit 0) done | 2354 |
 
 Slowest tests (pytest --durations, fixtures included in setup):
 
 | seconds | phase | test |
 |---|---|---|
-| 302 | setup | tests/test_views.py::test_whole_library_liberty_regenerates_to_the_committed_file |
-| 293 | setup | tests/test_montecarlo.py::test_every_sample_counts[rtspc_cbit_1-tt] |
-| 261 | setup | tests/test_block.py::test_block_flow_is_clean |
-| 228 | call | tests/test_sizing.py::test_one_loop_run_confirms_or_reports_every_candidate |
-| 220 | setup | tests/test_postlayout.py::test_metrics_of_every_cell_and_the_reference |
-| 101 | setup | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
-| 43 | call | tests/test_postlayout.py::test_pushout_setup_hold_is_stricter_than_pass_fail |
-| 39 | setup | tests/test_faults.py::test_fault_caught_by_named_check[1_metal1_spacing] |
-| 34 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ss] |
-| 34 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ff] |
-| 32 | call | tests/test_draw.py::test_same_bytes_twice |
-| 31 | call | tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells |
-| 28 | call | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
-| 24 | setup | tests/test_postlayout.py::test_extracted_cell_matches_verilog[cbit_ripple4-tt] |
-| 20 | call | tests/test_draw.py::test_same_layout_from_a_clone_at_another_path |
+| 438 | setup | tests/test_views.py::test_whole_library_liberty_regenerates_to_the_committed_file |
+| 338 | setup | tests/test_montecarlo.py::test_every_sample_counts[rtspc_cbit_1-tt] |
+| 308 | setup | tests/test_block.py::test_block_flow_is_clean |
+| 280 | setup | tests/test_postlayout.py::test_metrics_of_every_cell_and_the_reference |
+| 273 | call | tests/test_sizing.py::test_one_loop_run_confirms_or_reports_every_candidate |
+| 137 | setup | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
+| 63 | setup | tests/test_faults.py::test_fault_caught_by_named_check[1_metal1_spacing] |
+| 48 | call | tests/test_draw.py::test_same_bytes_twice |
+| 45 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ff] |
+| 44 | call | tests/test_postlayout.py::test_pushout_setup_hold_is_stricter_than_pass_fail |
+| 44 | call | tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells |
+| 38 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ss] |
+| 36 | call | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
+| 33 | call | tests/test_draw.py::test_same_layout_from_a_clone_at_another_path |
+| 26 | call | tests/test_folding.py::test_folded_inverter_draws_and_passes_kit_drc_and_lvs |
