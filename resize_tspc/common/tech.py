@@ -90,6 +90,9 @@ GRID = 0.005                # um, manufacturing grid ('grid' in the kit data)
 DBU = 0.001                 # um per database unit, as the kit's GDS
 
 
+LIBRARY = "rtspc"     # the library's name: its GDS, LEF and Liberty, and the prefix of its cells
+
+
 @dataclass(frozen=True)
 class Row:
     """The rtspc row (see docs/row.md for the reasons)."""
@@ -101,7 +104,7 @@ class Row:
     # widest finger: lclayout still routes the gate channel between the halves beside it
     # (measured: 1.2 um routes; 1.5 to 1.85 um cut CLK off); wider devices are folded
     finger_w_max: float = 1.2
-    site_name: str = "rtspc_site"
+    site_name: str = f"{LIBRARY}_site"
 
 
 ROW = Row()

@@ -1,0 +1,26 @@
+# A cell's spec.toml
+
+A cell is a folder `cells/<name>/`: its schematic `<name>.sp`, its Verilog model `<name>.v` and
+`spec.toml`, which says how every stage treats it. `resize_tspc/kinds/spec.py` reads and checks
+it (one line naming the cell and the field when it cannot be used); `resize_tspc/kinds/<kind>.py`
+says what a kind needs. No stage names a cell: each asks the specs.
+
+| field | what | who reads it |
+|---|---|---|
+| `name`, `description`, `function` | the folder's name; one line; the model's function (`Y = !A`, `Q <= D on CLK rising`) | every stage, Liberty |
+| `kind` | `comb`, `tie`, `fill`, `tap`, `latch`, `divider`, `counter` (a module of `resize_tspc/kinds/`) | every stage |
+| `[pins]` | pin = role (`input`, `clock`, `output`, `power`, `ground`); the schematic's pins exactly; the kind's roles present | LEF, benches |
+| `[model]` | `state`, `state_is_output`: the Verilog model's state register (clocked kinds) | function, Liberty |
+| `[rated]` | `<corner> = MHz` (function and Monte Carlo clock), `worst_slew_ps`, `holds_ns` | sim, mc, Liberty |
+| `[benches]` | hook-ups `data`/`toggle` = {pin = net} (the benches drive `D` and `CLK`; other nets are the cell's outputs), `chain` = {length, clock, output}; `function` = [hook-ups run against the model], `metrics`, `montecarlo`, `faults` = one hook-up each | sim, measure, mc, sizing, faults |
+| `[layout]` | `metal2`, `placer` (lclayout), `sites` (generated kinds) | cells |
+| `[liberty.broken]` | corner = the measured reason the cell has no timing there (dont_use) | liberty, block report |
+| `[faults]` | `planted` = the planted faults this cell hosts | faults |
+| `[sizing]` | `report` = the parts of reports/sizing.md it stands in (`divide-by-two`, `small-latch`, `fast-divider`, `split-output`) | sizing report |
+| `[[figure]]` | rows of the figures list in spec/targets.toml's format; `cell` is this one, `{cell}` fills in its name | figures |
+
+Bench names: `<stem>_data`, `<stem>_toggle`, `<stem>_ripple<N>`, where the stem is the name
+without the library prefix and a `_1` drive suffix (`rtspc_dff9n_1` -> `dff9n_data`).
+
+The rows every cell of a kind needs come from `spec/targets.toml`: a family row with
+`kinds = [...]` expands over every cell of those kinds (built, or listed in `[not_built]`).
