@@ -1,9 +1,11 @@
 # Place and route one rtspc block with plain OpenROAD Tcl.
-# Inputs come from the environment (set by resize_tspc/block.py):
+# Inputs come from the environment (set by resize_tspc/block/build.py):
 #   BLOCK, VERILOG, TECH_LEF (the kit's), LEF (ours), CORNERS and LIBS (the corners the block is
 #   timed at and our Liberty of each, from spec/corners.toml), SIGNAL_LAYER and CLOCK_LAYER (the
 #   first corner's wire-RC set),
-#   SDC (constraints), OUT (output folder), UTILIZATION, DENSITY
+#   SDC (constraints), OUT (output folder), UTILIZATION, DENSITY,
+#   TAP_CELL, FILL_CELLS (widest first), CTS_ROOT_BUF, CTS_BUF_LIST: the cells the flow places
+#   besides the Verilog's, from blocks/<block>/config.toml
 # Each step prints "@@step NAME SECONDS" so that the Python side can report run time per step.
 
 set block $::env(BLOCK)
@@ -45,15 +47,16 @@ foreach layer {Metal2 Metal4} {
 }
 step floorplan
 
-# --- tap policy (docs/row.md): every cell carries both guard bands, rtspc_tap closes them at
+# --- tap policy (docs/row.md): every cell carries both guard bands, the tap cell closes them at
 # each row end; -distance beyond the row length adds no taps inside the rows.
-tapcell -tapcell_master rtspc_tap -endcap_master rtspc_tap -distance 1000
+tapcell -tapcell_master $::env(TAP_CELL) -endcap_master $::env(TAP_CELL) -distance 1000
 step tapcell
 
 # --- power: Metal1 rails of the rows (followpins, the rails' own width), one Metal4 strap per
 # net that becomes the block's VDD/VSS pin. The straps run over the columns of tap cells at the
 # row ends: their via stacks (Via1-Via3 with Metal2/Metal3 pads on every rail) then land where no
-# cell has Metal2 of its own (rtspc_div2s_1 routes its Q on Metal2 over the VSS rail). -------
+# cell has Metal2 of its own (such a cell, [layout] metal2 in its spec, may route an output on
+# Metal2 over the VSS rail). ------------------------------------------------------------------
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -64,7 +67,7 @@ set row_box [[lindex [[ord::get_db_block] getRows] 0] getBBox]
 set core_box [[ord::get_db_block] getCoreArea]
 set row_x0 [expr {[ord::dbu_to_microns [$row_box xMin]] - [ord::dbu_to_microns [$core_box xMin]]}]
 set row_w [ord::dbu_to_microns [$row_box dx]]
-set tap_w [ord::dbu_to_microns [[[ord::get_db] findMaster rtspc_tap] getWidth]]
+set tap_w [ord::dbu_to_microns [[[ord::get_db] findMaster $::env(TAP_CELL)] getWidth]]
 set strap_w 0.8
 add_pdn_stripe -grid core -layer Metal4 -width $strap_w -starts_with POWER \
   -offset [expr {$row_x0 + ($tap_w - $strap_w) / 2}] \
@@ -84,11 +87,11 @@ step place
 read_sdc $::env(SDC)
 set_wire_rc -signal -layer $::env(SIGNAL_LAYER)
 set_wire_rc -clock -layer $::env(CLOCK_LAYER)
-clock_tree_synthesis -clk_nets clk -root_buf rtspc_buf_4 -buf_list {rtspc_buf_4 rtspc_buf_1} -sink_clustering_enable
+clock_tree_synthesis -clk_nets clk -root_buf $::env(CTS_ROOT_BUF) -buf_list $::env(CTS_BUF_LIST) -sink_clustering_enable
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 # hold: the clock tree's insertion delay lets din race into the first flip-flop at ss;
-# delay buffers (rtspc_buf_1) on such paths, with a 20 ps margin
+# delay buffers (a buffer of the library, the resizer's choice) on such paths, with a 20 ps margin
 repair_timing -hold -hold_margin 0.02
 detailed_placement
 global_connect      ;# the clock buffers' VDD/VSS
@@ -96,7 +99,7 @@ step cts
 check_placement -verbose
 
 # --- fill: the filler cells continue rails, bands and wells through every gap ---------------------
-filler_placement {rtspc_fill_2 rtspc_fill_1}
+filler_placement $::env(FILL_CELLS)
 check_placement -verbose
 step fill
 

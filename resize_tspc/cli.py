@@ -16,6 +16,7 @@ import time
 
 from resize_tspc.common import corners, errors, netlist, paths, tech
 from resize_tspc.flow import Stage, STAGE_LIST, STAGES
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks, pex
 from resize_tspc.sim import spice
 
@@ -162,8 +163,10 @@ def parse(argv: list[str]) -> argparse.Namespace:
 
 
 def preflight(stages: list[str]) -> None:
-    """What every run needs before a stage starts: the kit, the tools, a build folder to write."""
+    """What every run needs before a stage starts: the kit, the tools, a build folder to write,
+    and every cell folder's spec.toml (a bad one is one line naming the cell and the field)."""
     tech.pdk_root()
+    cellspec.every()
     for stage in stages:
         for tool in STAGES[stage].tools:
             if shutil.which(tool) is None:

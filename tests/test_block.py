@@ -75,3 +75,51 @@ def test_block_timing_counts_an_unconstrained_output(block_built, tmp_path):
     typ = corners.typical().name
     r = block.timing(NAME, OUT, block.LEF, typ, block.liberty_files()[typ], sdc=cut)
     assert r["unconstrained_endpoints"] == 1
+
+
+# --- the block's config: the cells the flow places besides the Verilog (no OpenROAD run) ----------
+
+def _config_dir(tmp_path, text):
+    (tmp_path / NAME).mkdir()
+    (tmp_path / NAME / block.CONFIG).write_text(text)
+    return tmp_path
+
+
+def test_block_config_is_read_and_fed_to_the_flow():
+    """blocks/<name>/config.toml names cells of the right kinds, and flow.tcl reads every value
+    from the environment instead of spelling a cell (issue 24: only the site is named)."""
+    from resize_tspc.kinds import spec as cellspec
+    config = block.read_config(NAME)
+    assert cellspec.get(config.tap).kind == "tap"
+    assert [cellspec.get(c).kind for c in config.fill] == ["fill"] * len(config.fill)
+    assert config.cts_root and config.cts_buffers
+    tcl = block.FLOW_TCL.read_text()
+    for var in config.env():
+        assert f"$::env({var})" in tcl, var
+    named = set(re.findall(r"rtspc_[a-z][a-z0-9_]*", tcl))
+    assert named <= {"rtspc_site"}, named
+
+
+def test_block_config_refuses_an_unknown_cell(tmp_path):
+    """A cell that is not in the library is a one-line error naming the file and the key."""
+    good = (block.BLOCKS_DIR / NAME / block.CONFIG).read_text()
+    bad = re.sub(r'^cts_root = "[^"]*"', 'cts_root = "no_such_buf_9"', good, flags=re.M)
+    assert bad != good
+    with pytest.raises(block.BlockError, match=r"config\.toml: cts_root: 'no_such_buf_9' is not a cell of the library") as err:
+        block.read_config(NAME, blocks_dir=_config_dir(tmp_path, bad))
+    assert "\n" not in str(err.value)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t + 'extra = "x"\n', "extra: unknown key"),
+    (lambda t: re.sub(r"^tap = .*\n", "", t, flags=re.M), "tap: missing"),
+    (lambda t: re.sub(r'^fill = \["(\w+)", "(\w+)"\]', r'fill = ["\2", "\1"]', t, flags=re.M), "widest filler first"),
+    (lambda t: re.sub(r'^tap = "[^"]*"', 'tap = "' + block.read_config(NAME).fill[0] + '"', t, flags=re.M), "is not a tap cell"),
+])
+def test_block_config_refuses_a_bad_key(tmp_path, edit, message):
+    good = (block.BLOCKS_DIR / NAME / block.CONFIG).read_text()
+    bad = edit(good)
+    assert bad != good
+    with pytest.raises(block.BlockError, match=message) as err:
+        block.read_config(NAME, blocks_dir=_config_dir(tmp_path, bad))
+    assert "\n" not in str(err.value)

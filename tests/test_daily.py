@@ -120,6 +120,8 @@ def test_schematic_breaking_a_kit_rule_is_refused_before_drawing(scratch_project
     cell_dir = scratch_project / "cells" / "rtspc_shortl_1"
     cell_dir.mkdir()
     (cell_dir / "rtspc_shortl_1.sp").write_text((CASES / "rtspc_shortl_1" / "rtspc_shortl_1.sp").read_text())
+    inv = (scratch_project / "cells" / "rtspc_inv_1" / "spec.toml").read_text()     # an inverter's pins
+    (cell_dir / "spec.toml").write_text(inv.replace('"rtspc_inv_1"', '"rtspc_shortl_1"'))
     proc = run_cli("cells", "--cell", "rtspc_shortl_1", cwd=scratch_project)
     _one_error_line(proc, "rtspc_shortl_1", "MN0", "L=0.1 um", "Gat.a = 0.13 um")
     assert "[cells]" not in proc.stdout                  # nothing was drawn

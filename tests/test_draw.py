@@ -64,7 +64,8 @@ def test_metal2_on_a_rail_track_is_rejected():
 
 def test_spec_naming_an_unknown_placer_is_an_error(tmp_path):
     (tmp_path / "rtspc_x").mkdir()
-    (tmp_path / "rtspc_x" / "spec.toml").write_text('[layout]\nplacer = "annealing"\n')
+    inv = (paths.CELLS_DIR / "rtspc_inv_1" / "spec.toml").read_text().replace('"rtspc_inv_1"', '"rtspc_x"')
+    (tmp_path / "rtspc_x" / "spec.toml").write_text(inv + '\n[layout]\nplacer = "annealing"\n')
     with pytest.raises(draw.DrawError, match="rtspc_x: spec.toml names placer 'annealing'"):
         draw.first_placer("rtspc_x", tmp_path)
     assert draw.first_placer("rtspc_dff9n_1", paths.CELLS_DIR) == "smt"

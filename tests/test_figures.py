@@ -232,6 +232,97 @@ def test_a_malformed_spec_is_one_clear_error(tmp_path, change, words):
         figures.evaluate(root)
 
 
+def _figure(id="own-{cell}", extra=""):
+    return (f'[[figure]]\nid = "{id}"\nrelease = "0.1.0"\ncorner = "tt"\nfigure = "f"\nop = "<="\nlimit = 1\n'
+            f'unit = "u"\nsource = "build/r.json"\nkey = "{{cell}}.x"\ncommand = "make x"\n{extra}')
+
+
+def _cell(root, name, kind, figures_text=""):
+    (root / "cells" / name).mkdir(parents=True, exist_ok=True)
+    (root / "cells" / name / "spec.toml").write_text(f'name = "{name}"\nkind = "{kind}"\n' + figures_text)
+
+
+def test_a_cells_own_figure_rows_come_from_its_spec(tmp_path):
+    """cells/<name>/spec.toml's [[figure]] tables: cell is that cell, {cell} its name; corners and
+    each expand them as in spec/targets.toml."""
+    root = _project(tmp_path, _row("<=", 1), {"x": 0, "c": {"x": 1}, "d": {"x": 2}})
+    _cell(root, "c", "comb", _figure() + '\n' + _figure("own-{n}", 'each = [{ n = "a" }, { n = "b" }]\n'))
+    _cell(root, "d", "comb", _figure())
+    got = {v.row.id: (v.row.cell, v.row.key, v.met) for v in figures.evaluate(root)}
+    assert got == {"r": ("c", "x", True), "own-c": ("c", "c.x", True), "own-a": ("c", "c.x", True),
+                   "own-b": ("c", "c.x", True), "own-d": ("d", "d.x", False)}
+
+
+def test_family_rows_expand_over_the_cells_of_their_kinds(tmp_path):
+    """kinds: every cell folder of those kinds and every not-built cell of them, by name;
+    benches = "function": every not-built cell's benches (built cells: their spec's)."""
+    rows = ('[not_built.b]\nkind = "latch"\nwhat = "to come"\nbenches = ["b_data", "b_ripple8"]\n'
+            '[not_built.z]\nkind = "puf"\nwhat = "to come"\nbenches = ["z_ring"]\n'
+            + _row("<=", 1, "{cell}").replace('id = "r"', 'id = "k-{cell}"').replace('cell = "c"', 'cell = "{cell}"')
+            + 'kinds = ["latch", "comb"]\n'
+            + _row("<=", 1, "{bench}").replace('id = "r"', 'id = "f-{bench}-{corner}"').replace('cell = "c"', 'cell = "{cell}"')
+              .replace('corner = "tt"', 'corner = "{corner}"') + 'benches = "function"\ncorners = ["tt", "ss"]\n'
+            + _row("<=", 1, "{bench}").replace('id = "r"', 'id = "p-{bench}"').replace('cell = "c"', 'cell = "{cell}"')
+            + 'benches = "function"\nkinds = ["puf"]\n')
+    root = _project(tmp_path, rows, {})
+    _cell(root, "c", "comb")
+    _cell(root, "a", "latch")
+    _cell(root, "t", "tap")
+    got = [(r.id, r.cell) for r in figures.load_spec(root).rows]
+    assert got == [("k-a", "a"), ("k-b", "b"), ("k-c", "c"),
+                   ("f-b_data-tt", "b"), ("f-b_data-ss", "b"), ("f-b_ripple8-tt", "b"), ("f-b_ripple8-ss", "b"),
+                   ("f-z_ring-tt", "z"), ("f-z_ring-ss", "z"), ("p-z_ring", "z")]
+
+
+@pytest.mark.parametrize("extra, words", [
+    ('kinds = "latch"\n', "kinds must be a list of kinds, not 'latch'"),
+    ('kinds = []\n', "kinds must be a list of kinds, not []"),
+    ('kinds = ["lach"]\n', "kinds: 'lach' is not a kind (have: "),
+    ('kinds = ["comb"]\ncells = ["c"]\n', "give it or kinds/benches, not both"),
+    ('benches = "every"\n', "benches must be \"function\""),
+])
+def test_a_bad_family_field_is_one_line(tmp_path, extra, words):
+    root = _project(tmp_path, _row("<=", 1).replace('cell = "c"', 'cell = "{cell}"') + extra, {"x": 0})
+    _cell(root, "c", "comb")
+    with pytest.raises(figures.FiguresError) as err:
+        figures.evaluate(root)
+    assert str(err.value).startswith("targets.toml row 1 (r): ") and words in str(err.value), err.value
+    assert "\n" not in str(err.value)
+
+
+@pytest.mark.parametrize("figure_text, words", [
+    (_figure().replace('unit = "u"\n', ""), "cells/c/spec.toml figure 1 (own-{cell}): missing unit"),
+    (_figure() + 'colour = "red"\n', "cells/c/spec.toml figure 1 (own-{cell}): unknown colour"),
+    (_figure().replace('op = "<="', 'op = "<"'), "cells/c/spec.toml figure 1 (own-{cell}): op '<' is not one of"),
+    (_figure() + '\n' + _figure("g").replace('limit = 1', 'limit = "one"'),
+     "cells/c/spec.toml figure 2 (g): a '<=' limit must be a number"),
+    (_figure() + 'kinds = ["comb"]\n', "cells/c/spec.toml figure 1 (own-{cell}): kinds: a cell's [[figure]] rows are its own"),
+    (_figure().replace('key = "{cell}.x"', 'key = "{bench}"'), "cells/c/spec.toml figure 1 (own-{cell}): field {bench} of"),
+    (_figure("r"), "row id(s) used twice: r"),
+    ('figure = 1\n', "cells/c/spec.toml: figure must be [[figure]] tables"),
+])
+def test_a_malformed_figure_in_a_cell_spec_is_one_line(tmp_path, figure_text, words):
+    root = _project(tmp_path, _row("<=", 1), {"x": 0})
+    _cell(root, "c", "comb", figure_text)
+    with pytest.raises(figures.FiguresError) as err:
+        figures.evaluate(root)
+    assert words in str(err.value) and "\n" not in str(err.value), err.value
+
+
+def test_the_library_figure_rows_of_a_cell_live_in_its_spec():
+    """The rows only one cell has come from its spec, not spec/targets.toml; no rows listing
+    built cells by name are left there (the kinds say it)."""
+    import tomllib
+    data = tomllib.loads((figures.ROOT / figures.SPEC).read_text())
+    listed = {t["id"] for t in data["row"]}
+    assert not {"latch-{name}-vs-dfrbp", "div2-fmax-{corner}", "div2s-fmax-{corner}", "div2s-screen-rank"} & listed
+    assert not [t["id"] for t in data["row"] if "cells" in t]
+    rows = {r.id: r for r in figures.load_rows(figures.ROOT / figures.SPEC)}
+    assert rows["div2-fmax-ss"].limit == 4900 and rows["div2-fmax-ss"].cell == "rtspc_div2_1"
+    assert rows["latch-clk-to-q-vs-dfrbp"].per_key == "sg13g2_dfrbp_1_tt.tcq_worst_ps"
+    assert rows["div2s-screen-rank"].command == "python -m resize_tspc size --cell rtspc_div2s_1 --k 4"
+
+
 def test_the_library_spec_reads_and_names_every_figure_of_the_release():
     rows = figures.load_rows(figures.ROOT / figures.SPEC)
     ids = {r.id for r in rows}
@@ -261,7 +352,7 @@ def test_the_library_spec_holds_the_whole_brief():
         for check in ("drc", "lvs", "array", "lef", "liberty", "block"):
             assert (cell, check) in checks, (cell, check)
         assert (cell, "function") in checks or (cell, "dc") in checks, cell
-        if kind in ("latch", "divider"):
+        if kind in ("latch", "divider", "counter"):
             assert (cell, "mc-ci") in checks and (cell, "mc-daily") in checks, cell
     ids = {r.id for r in spec.rows}
     for must in ("function-cbits_ripple4-ff", "function-cbits_ripple8-ss", "mc-daily-rtspc_cbits_1-ss",
@@ -286,15 +377,52 @@ def test_the_library_spec_holds_the_whole_brief():
                         "rtspc_trng_1": "0.2.0", "rtspc_glitch_1": "0.2.0"}
 
 
-def test_a_cell_folder_added_to_the_library_without_rows_stops_figures(scratch_project):
-    """The project as a user has it: a new inverter folder with no rows is one line, exit 2."""
-    import shutil
-    new = scratch_project / "cells" / "rtspc_inv_2"
-    shutil.copytree(scratch_project / "cells" / "rtspc_inv_1", new)
+def _new_cell(project, like: str, name: str):
+    """A new cell folder in a scratch copy: `like`'s files under the new name."""
+    new = project / "cells" / name
+    new.mkdir()
+    for path in (project / "cells" / like).iterdir():
+        (new / path.name.replace(like, name)).write_text(path.read_text().replace(like, name))
+    return new
+
+
+def test_a_cell_folder_added_to_the_library_brings_its_rows(scratch_project):
+    """A new latch folder: the family rows of its kind expand over it (its function benches from
+    its spec), and its own [[figure]] rows come with it; nothing in spec/targets.toml changes."""
+    _new_cell(scratch_project, "rtspc_dff9_1", "rtspc_dffx_1")
+    before = {r.id for r in figures.load_spec(figures.ROOT).rows}
+    rows = {r.id: r for r in figures.load_spec(scratch_project).rows}
+    added = set(rows) - before
+    want = {"drc-rtspc_dffx_1", "lvs-rtspc_dffx_1", "array-rtspc_dffx_1", "lef-rtspc_dffx_1",
+            "block-uses-rtspc_dffx_1", "mc-ci-rtspc_dffx_1-tt", "mc-ci-rtspc_dffx_1-ss", "mc-daily-rtspc_dffx_1-tt",
+            "mc-daily-rtspc_dffx_1-ss", "min-hold-ss-rtspc_dffx_1", "leakage-tt-rtspc_dffx_1",
+            *(f"liberty-rtspc_dffx_1-{c}" for c in ("tt", "ss", "ff")),
+            *(f"function-dffx_data-{c}" for c in ("tt", "ss", "ff"))}
+    assert added == want, added ^ want
+    assert {rows[i].cell for i in added} == {"rtspc_dffx_1"}
+    assert rows["leakage-tt-rtspc_dffx_1"].key == "tasks.leak_seq"
+    assert rows["function-dffx_data-ss"].key == "dffx_data_ss.mismatched_cycles"
+    assert rows["liberty-rtspc_dffx_1-ff"].key == "cells.rtspc_dffx_1.arcs"
+    spec = scratch_project / "cells" / "rtspc_dffx_1" / "spec.toml"      # a row of its own, in its spec
+    spec.write_text(spec.read_text() + '\n[[figure]]\nid = "dffx-area"\nrelease = "0.1.0"\ncorner = "tt"\n'
+                    'figure = "area"\nop = "<="\nlimit = 2.5\nunit = "um2"\nsource = "build/sim/measure.json"\n'
+                    'key = "{cell}_tt.area_um2"\ncommand = "make pex measure"\n')
+    row = {r.id: r for r in figures.load_spec(scratch_project).rows}["dffx-area"]
+    assert (row.cell, row.key, row.limit) == ("rtspc_dffx_1", "rtspc_dffx_1_tt.area_um2", 2.5)
+
+
+def test_a_family_row_that_misses_a_kind_stops_figures(scratch_project):
+    """[coverage] still holds the family rows to every kind: min-hold with the counters left out
+    is one line, exit 2."""
+    path = scratch_project / "spec" / "targets.toml"
+    text = path.read_text()
+    at = text.index('id = "min-hold-ss-{cell}"')
+    end = text.index('kinds = ["latch", "divider", "counter"]', at)
+    path.write_text(text[:end] + 'kinds = ["latch", "divider"]' + text[end + len('kinds = ["latch", "divider", "counter"]'):])
     proc = run_cli("figures", cwd=scratch_project)
     lines = [ln for ln in proc.stderr.splitlines() if ln.strip()]
     assert proc.returncode == 2 and len(lines) == 1, proc.stderr
-    assert "cell rtspc_inv_2 (comb) has no row for check drc, lvs, array, lef, liberty, block, dc, leakage" in lines[0]
+    assert "cell rtspc_cbit_1 (counter) has no row for check min-hold (and 1 more cells)" in lines[0]
 
 
 def test_views_are_read_by_cell(tmp_path):

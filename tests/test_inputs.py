@@ -18,9 +18,12 @@ def test_parser_names_cell_and_cause(case, cause):
 
 
 def _plant(project, case):
+    """A case's schematic as a cell folder, with an inverter's spec (the cases have its pins)."""
     cell_dir = project / "cells" / case
     cell_dir.mkdir()
     shutil.copy(CASES / case / f"{case}.sp", cell_dir)
+    inv = (project / "cells" / "rtspc_inv_1" / "spec.toml").read_text()
+    (cell_dir / "spec.toml").write_text(inv.replace('"rtspc_inv_1"', f'"{case}"'))
 
 
 @pytest.mark.parametrize("case", ["bad_syntax", "bad_device"])

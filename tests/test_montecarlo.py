@@ -28,7 +28,7 @@ def mc_ci(extracted, tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", sorted(mc.CELL_BENCH))
+@pytest.mark.parametrize("cell", mc.bench_cells())
 def test_every_sample_counts(mc_ci, cell, corner):
     data, _, _ = mc_ci
     group = data["groups"][f"{cell}_{corner}"]
@@ -43,7 +43,7 @@ def test_every_sample_counts(mc_ci, cell, corner):
 def test_report_and_histograms(mc_ci):
     data, out, proc = mc_ci
     text = (out / "montecarlo.md").read_text()
-    for cell in mc.CELL_BENCH:
+    for cell in mc.bench_cells():
         assert (out / f"mc_{cell}.png").stat().st_size > 1000
         for corner in CORNERS:
             assert f"| {cell} | {corner} |" in text

@@ -7,7 +7,7 @@ import pytest
 
 PACKAGE = Path(__file__).resolve().parent.parent / "resize_tspc"
 # bottom to top: what a reader finds in each folder is in README.md, "Where things are"
-FLOORS = ["common", "layout", "signoff", "sim", "views", "sizing", "block", "faults", "reports"]
+FLOORS = ["common", "kinds", "layout", "signoff", "sim", "views", "sizing", "block", "faults", "reports"]
 TOP = {"flow": len(FLOORS), "cli": len(FLOORS) + 1, "__main__": len(FLOORS) + 2}
 
 

@@ -30,7 +30,7 @@ def test_extracted_cell_matches_verilog(simulated, bench, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_cells_with_no_clock_in_every_input_state(simulated, corner):
     rows = {r.id: r for r in figures.load_rows(figures.ROOT / figures.SPEC)}
-    dc_cells = [n for n in library.cell_names() if function.spec(n)["kind"] in function.DC_KINDS]
+    dc_cells = [n for n in library.cell_names() if not function.spec(n).clocked]
     assert len(dc_cells) == 11
     for name in dc_cells:
         inputs, outputs, _ = function.dc_states(name)
@@ -60,7 +60,7 @@ def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
 
 def test_metrics_of_every_cell_and_the_reference(measured):
     from resize_tspc.sim import measure
-    for cell in measure.HOOKUPS:
+    for cell in measure.measured_cells():
         for corner in ("tt", "ss"):
             r = measured[f"{cell}_{corner}"]
             first = r["delays"][measure.HEADLINE_DELAY]
@@ -70,7 +70,7 @@ def test_metrics_of_every_cell_and_the_reference(measured):
         assert r["area_um2"] == pytest.approx(library.cell_area(cell) if cell != library.REFERENCE else 52.6176, abs=1e-3)
     # the lowest holding clock at ss: the kit's static flip-flop holds at the bench's floor,
     # every dynamic TSPC cell loses its state above it
-    hold = {cell: measured[f"{cell}_ss"]["min_hold_mhz"] for cell in measure.HOOKUPS}
+    hold = {cell: measured[f"{cell}_ss"]["min_hold_mhz"] for cell in measure.measured_cells()}
     assert hold.pop(library.REFERENCE) == measure.HOLD_FLOOR_MHZ
     assert all(measure.HOLD_FLOOR_MHZ < mhz < 1e3 for mhz in hold.values()), hold
 

@@ -12,7 +12,7 @@ from resize_tspc.sizing import elmore, loop as sizing
 
 def _model(name, corner="tt"):
     cell = library.schematic(name)
-    return cell, elmore.for_cell(cell, corner, measure.HOOKUPS[name])
+    return cell, elmore.for_cell(cell, corner, measure.hookup(name))
 
 
 @pytest.mark.parametrize("name", ["rtspc_dff9n_1", "rtspc_cbit_1"])
@@ -51,7 +51,7 @@ def test_model_ranks_a_wider_precharge_device_faster():
 def test_model_sees_a_cell_that_cannot_toggle():
     cell, _ = _model("rtspc_dff9n_1")
     broken = netlist.Cell(cell.name, cell.pins, [m for m in cell.devices if m.name != "MN3"])  # no evaluate foot
-    model = elmore.for_cell(broken, "tt", measure.HOOKUPS["rtspc_dff9n_1"])
+    model = elmore.for_cell(broken, "tt", measure.hookup("rtspc_dff9n_1"))
     pred = model.evaluate([m.w for m in broken.devices])
     assert not pred.works and pred.fmax_hz == 0
 

@@ -95,7 +95,7 @@ import liberty_fma_off
 CORNERS = corners.names()
 TYPICAL = corners.typical().name
 TIMED = [n for n in library.cell_names()
-         if ch.cell_spec(paths.CELLS_DIR, n).kind in ("comb", "latch", "divider") and not liberty.broken(n, TYPICAL)]
+         if ch.cell_spec(paths.CELLS_DIR, n).module.LIBERTY in ("combinational", "sequential") and not liberty.broken(n, TYPICAL)]
 
 
 @pytest.fixture(scope="session")
@@ -226,7 +226,7 @@ def test_dynamic_cells_state_their_clock_limits(corner):
         pin = re.search(r"pin \(CLK\) \{(.*?)\n    \}", block, re.S).group(1)
         lo = float(re.search(r"min_period : (\S+);", pin).group(1))
         hi = float(re.search(r"max_clock_period : (\S+);", pin).group(1))
-        rated = function.spec(cell)["rated"]
+        rated = function.spec(cell).rated
         period = 1e3 / rated[corner]                     # ns: the Liberty allows the rated clock
         holds = rated.get("holds_ns", 1e3)               # and a period it holds state for (1 us unless stated)
         assert 0 < lo <= period < holds <= hi, (cell, lo, period, holds, hi)

@@ -1,6 +1,7 @@
 """Stage `block`: OpenROAD places and routes a block of our cells; the merged GDS is signed off.
 
-  blocks/<name>/<name>.v, <name>.sdc, blocks/flow.tcl, lib/rtspc.lef, lib/rtspc_*.lib
+  blocks/<name>/<name>.v, <name>.sdc, config.toml (tap, fill and clock-tree cells), blocks/flow.tcl,
+  lib/rtspc.lef, lib/rtspc_*.lib
     -> build/block/<name>/   OpenROAD DEF/ODB/netlist, logs, route DRC report
     -> build/block/<name>.gds   routed DEF + every cell's GDS, merged with KLayout
     -> build/block/<name>/drc, lvs   the kit's run_drc.py --no_density and run_lvs.py
@@ -14,11 +15,13 @@ import re
 import shutil
 import subprocess
 import time
+import tomllib
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks
 
 BLOCKS_DIR = paths.BLOCKS_DIR
@@ -45,6 +48,78 @@ class Settings:
 def _settings(name: str) -> Settings:
     path = BLOCKS_DIR / name / "block.json"
     return Settings(**json.loads(path.read_text())) if path.exists() else Settings()
+
+
+# --- the cells the flow places besides the block's Verilog: blocks/<name>/config.toml ----------
+
+CONFIG = "config.toml"
+
+
+@dataclass(frozen=True)
+class Config:
+    """What the flow instantiates besides the block's Verilog: the tap (also the row end cap), the
+    fillers (widest first), the clock-tree root buffer and the buffers CTS may use."""
+    tap: str
+    fill: tuple[str, ...]
+    cts_root: str
+    cts_buffers: tuple[str, ...]
+
+    def env(self) -> dict[str, str]:
+        """The flow's inputs (blocks/flow.tcl reads them as $::env(...); lists as Tcl lists)."""
+        return {"TAP_CELL": self.tap, "FILL_CELLS": " ".join(self.fill),
+                "CTS_ROOT_BUF": self.cts_root, "CTS_BUF_LIST": " ".join(self.cts_buffers)}
+
+
+# key -> (a list of cells?, what each cell must be)
+_CONFIG_KEYS = {"tap": (False, "tap"), "fill": (True, "fill"),
+                "cts_root": (False, "buffer"), "cts_buffers": (True, "buffer")}
+
+
+def _is_buffer(s: cellspec.CellSpec) -> bool:
+    """A combinational cell whose one output follows its one input (X = A)."""
+    return (s.kind == "comb" and len(s.inputs) == 1 and len(s.outputs) == 1
+            and s.function.replace(" ", "") == f"{s.outputs[0]}={s.inputs[0]}")
+
+
+def read_config(name: str, blocks_dir: Path | None = None, cells_dir: Path | None = None) -> Config:
+    """blocks/<name>/config.toml, checked against the library's cell specs; BlockError (one line
+    naming the file and the key) when a key is missing or unknown or a cell does not fit."""
+    path = (blocks_dir or BLOCKS_DIR) / name / CONFIG
+    where = f"blocks/{name}/{CONFIG}"
+    if not path.is_file():
+        raise BlockError(f"{where} is missing: it names the tap, fill and clock-tree cells of the block")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise BlockError(f"{where}: {err}") from None
+    unknown = sorted(set(data) - set(_CONFIG_KEYS))
+    if unknown:
+        raise BlockError(f"{where}: {unknown[0]}: unknown key (have: {', '.join(_CONFIG_KEYS)})")
+    missing = [k for k in _CONFIG_KEYS if k not in data]
+    if missing:
+        raise BlockError(f"{where}: {missing[0]}: missing (keys: {', '.join(_CONFIG_KEYS)})")
+    library_cells = cellspec.names(cells_dir)
+    values: dict[str, str | tuple[str, ...]] = {}
+    for key, (many, what) in _CONFIG_KEYS.items():
+        value = data[key]
+        cells = value if many else [value]
+        if not isinstance(cells, list) or not all(isinstance(c, str) for c in cells) or not cells:
+            form = "a list of cell names" if many else "a cell name"
+            raise BlockError(f"{where}: {key}: {value!r} is not {form}")
+        if len(set(cells)) != len(cells):
+            raise BlockError(f"{where}: {key}: names a cell twice")
+        for cell in cells:
+            if cell not in library_cells:
+                raise BlockError(f"{where}: {key}: '{cell}' is not a cell of the library")
+            spec = cellspec.get(cell, cells_dir)
+            if not (_is_buffer(spec) if what == "buffer" else spec.kind == what):
+                raise BlockError(f"{where}: {key}: '{cell}' is not a {what} cell (its kind is {spec.kind})")
+        if key == "fill":
+            sites = [cellspec.get(c, cells_dir).layout.get("sites", 0) for c in cells]
+            if sites != sorted(sites, reverse=True):
+                raise BlockError(f"{where}: fill: put the widest filler first (sites {sites})")
+        values[key] = tuple(cells) if many else cells[0]
+    return Config(**values)
 
 
 def _sources(name: str) -> tuple[Path, Path]:
@@ -95,13 +170,15 @@ _STEP = re.compile(r"^@@step (\S+) ([\d.]+)$", re.M)
 def place_and_route(name: str, out: Path, lef: Path, libs: dict[str, Path]) -> dict:
     verilog, sdc = _sources(name)
     s = _settings(name)
+    config = read_config(name)
     out.mkdir(parents=True, exist_ok=True)
     env = {"BLOCK": name, "OUT": str(out.resolve()), "VERILOG": str(verilog), "SDC": str(sdc),
            "TECH_LEF": str(tech.kit_path(*TECH_LEF)), "LEF": str(lef.resolve()),
            # every timed corner's Liberty; CTS and repair see them all, wires as at the first
            "CORNERS": " ".join(libs), "LIBS": " ".join(str(p.resolve()) for p in libs.values()),
            **_wire_env(next(iter(libs))),
-           "UTILIZATION": str(s.utilization), "DENSITY": str(s.density)}
+           "UTILIZATION": str(s.utilization), "DENSITY": str(s.density),
+           **config.env()}
     text = _openroad(FLOW_TCL, env, out / "openroad.log")
     steps = {m.group(1): float(m.group(2)) for m in _STEP.finditer(text)}
     area = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", text)
@@ -176,8 +253,7 @@ _CONN = re.compile(r"\.(\w+)\s*\(\s*(.*?)\s*\)")
 
 
 def _pin_kinds(cell: str) -> dict[str, str]:
-    import tomllib
-    return tomllib.loads((paths.CELLS_DIR / cell / "spec.toml").read_text())["pins"]
+    return cellspec.get(cell).pins
 
 
 def _net(text: str) -> str:
@@ -257,6 +333,7 @@ def stage_block(name: str = DEFAULT_BLOCK, lef: Path = LEF, libs: dict[str, Path
                 report: Callable[[str, dict, Path], Path] | None = None) -> dict:
     libs = libs or liberty_files()
     _need_views(lef, libs)
+    read_config(name)                         # a bad config stops before any tool runs
     cells_gds = library.need(paths.LIBRARY_GDS, "cells")
     out = BLOCK_BUILD / name
     if out.exists():

@@ -4,6 +4,9 @@ Every fault is planted on a copy (build/faults/<fault>/), never on the sources,
 and the named checks are run on it. A fault counts as caught when at least one
 of its checks fails; the report lists every check's verdict and the time taken.
 
+No fault names its cell: each cell's spec.toml says which faults it hosts
+([faults] planted) and which hook-up its Magic function bench takes ([benches] faults).
+
   stage faults -> build/faults/results.json, reports/faults.md
 """
 from __future__ import annotations
@@ -17,6 +20,7 @@ from typing import Callable
 import klayout.db as db
 
 from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks, pex
 from resize_tspc.sim import function
 
@@ -49,6 +53,22 @@ def _cdl(cell: str, work: Path, text: str | None = None) -> Path:
     return path
 
 
+def _pins(cell: str) -> dict[str, str]:
+    """The pins a fault takes by role: the first input and the first clock of the cell's spec
+    (empty where the cell has none), so that a fault and its title name the same pins."""
+    s = cellspec.get(cell)
+    clocks = s.role("clock")
+    return {"input": s.inputs[0] if s.inputs else "", "clock": clocks[0] if clocks else ""}
+
+
+def _data_and_clock(cell: str) -> tuple[str, str]:
+    pins = _pins(cell)
+    if not pins["input"] or not pins["clock"]:
+        raise errors.StageError(f"{cell}: the fault swaps an input and a clock pin; the cell's spec has "
+                                f"input '{pins['input']}', clock '{pins['clock']}'")
+    return pins["input"], pins["clock"]
+
+
 def _lvs(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
     result = checks.run_lvs(gds, cdl, cell, work / "lvs")
     return Verdict("kit LVS (run_lvs.py)", not result.clean, f"Status {result.status}")
@@ -75,11 +95,35 @@ def _function(bench_name: str, extracted: Path, cell: str, work: Path, how: str)
     return Verdict(label, bool(mismatches), f"{len(mismatches)} of {bench.cycles} cycles differ")
 
 
+def faults_bench(cell: str) -> str:
+    """The name of the cell's Magic function bench: its spec's [benches] faults hook-up."""
+    s = cellspec.get(cell)
+    hookup = s.run("faults")
+    if hookup is None:
+        raise errors.StageError(f"cells/{cell}/spec.toml: benches.faults: the cell hosts a fault checked "
+                                f"by a Magic function bench; name the hook-up it runs in")
+    return s.bench_name(hookup)
+
+
+def _magic_function(gds: Path, cell: str, work: Path, how: str) -> Verdict:
+    extracted = pex.extract_magic(cell, gds, work / "magic" / f"{cell}.spice")
+    return _function(faults_bench(cell), extracted, cell, work, how)
+
+
+def _swap_labels(cell: str, a: str, b: str, work: Path) -> Path:
+    layout, top = _read(cell)
+    for name in ("Metal1.text",):
+        layer = layout.layer(*tech.LAYERS[name])
+        for shape in top.shapes(layer).each():
+            if shape.text_string in (a, b):
+                shape.text_string = b if shape.text_string == a else a
+    return _write(layout, work, cell)
+
+
 # ---------------------------------------------------------------- the faults
 
-def metal1_spacing(work: Path) -> list[Verdict]:
-    """The closest pair of side-by-side Metal1 shapes of rtspc_dff9n_1 moved to 10 nm below M1.b."""
-    cell = "rtspc_dff9n_1"
+def metal1_spacing(cell: str, work: Path) -> list[Verdict]:
+    """The closest pair of side-by-side Metal1 shapes of the cell moved to 10 nm below M1.b."""
     layout, top = _read(cell)
     m1 = layout.layer(*tech.LAYERS["Metal1"])
     polys = list(db.Region(top.shapes(m1)).merged().each())
@@ -111,9 +155,9 @@ def metal1_spacing(work: Path) -> list[Verdict]:
                     f"M1.b items: {result.by_rule.get('M1.b', 0)} (gap {gap:.3f} -> {target:.3f} um)")]
 
 
-def only_contact_removed(work: Path) -> list[Verdict]:
-    """rtspc_inv_1 with the contacts of its NMOS source removed: the source hangs open."""
-    cell = "rtspc_inv_1"
+def only_contact_removed(cell: str, work: Path) -> list[Verdict]:
+    """The cell with the contacts of its NMOS source on the VSS rail removed: the source hangs
+    open (in the inverter that is its only NMOS source)."""
     layout, top = _read(cell)
     m1 = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal1"]))).merged()
     rail = m1.interacting(db.Region(db.Box(0, -10, 10, 10)))     # the VSS rail at y = 0
@@ -133,32 +177,16 @@ def only_contact_removed(work: Path) -> list[Verdict]:
     return [_lvs(gds, cdl, cell, work), _extraction(gds, cdl, cell, work)]
 
 
-def _swap_labels(cell: str, a: str, b: str, work: Path) -> Path:
-    layout, top = _read(cell)
-    for name in ("Metal1.text",):
-        layer = layout.layer(*tech.LAYERS[name])
-        for shape in top.shapes(layer).each():
-            if shape.text_string in (a, b):
-                shape.text_string = b if shape.text_string == a else a
-    return _write(layout, work, cell)
-
-
-def _magic_function(gds: Path, cell: str, bench: str, work: Path, how: str) -> Verdict:
-    extracted = pex.extract_magic(cell, gds, work / "magic" / f"{cell}.spice")
-    return _function(bench, extracted, cell, work, how)
-
-
-def inputs_swapped(work: Path) -> list[Verdict]:
-    """The D and CLK pin labels of rtspc_dff9_1 swapped in its layout (not interchangeable inputs)."""
-    cell = "rtspc_dff9_1"
-    gds = _swap_labels(cell, "D", "CLK", work)
+def inputs_swapped(cell: str, work: Path) -> list[Verdict]:
+    """The data input and clock pin labels of the cell swapped in its layout (not
+    interchangeable inputs)."""
+    gds = _swap_labels(cell, *_data_and_clock(cell), work)
     return [_lvs(gds, _cdl(cell, work), cell, work),
-            _magic_function(gds, cell, "dff9_data", work, "Magic RC of the faulted layout")]
+            _magic_function(gds, cell, work, "Magic RC of the faulted layout")]
 
 
-def inner_node_cut(work: Path) -> list[Verdict]:
-    """The widest inner Metal1 node of rtspc_dff9n_1 (no pin, no rail) cut in two by a slit."""
-    cell = "rtspc_dff9n_1"
+def inner_node_cut(cell: str, work: Path) -> list[Verdict]:
+    """The widest inner Metal1 node of the cell (no pin, no rail) cut in two by a slit."""
     layout, top = _read(cell)
     m1 = layout.layer(*tech.LAYERS["Metal1"])
     pins = db.Region(top.shapes(layout.layer(*tech.LAYERS["Metal1.pin"])))
@@ -175,101 +203,156 @@ def inner_node_cut(work: Path) -> list[Verdict]:
     gds = _write(layout, work, cell)
     cdl = _cdl(cell, work)
     return [_lvs(gds, cdl, cell, work), _extraction(gds, cdl, cell, work),
-            _magic_function(gds, cell, "dff9n_data", work, "Magic RC of the faulted layout")]
+            _magic_function(gds, cell, work, "Magic RC of the faulted layout")]
 
 
-def d_clk_swapped(work: Path) -> list[Verdict]:
-    """D and CLK of the 9T latch swapped: in the layout labels, and separately in the schematic."""
-    cell = "rtspc_dff9n_1"
-    gds = _swap_labels(cell, "D", "CLK", work / "layout")
+def d_clk_swapped(cell: str, work: Path) -> list[Verdict]:
+    """The data input and clock of the latch swapped: in the layout labels, and separately in
+    the schematic."""
+    data, clock = _data_and_clock(cell)
+    gds = _swap_labels(cell, data, clock, work / "layout")
     verdicts = [_lvs(gds, _cdl(cell, work / "layout"), cell, work / "layout"),
-                _magic_function(gds, cell, "dff9n_data", work / "layout", "Magic RC of the faulted layout")]
+                _magic_function(gds, cell, work / "layout", "Magic RC of the faulted layout")]
     verdicts = [Verdict(f"layout labels: {v.check}", v.caught, v.detail) for v in verdicts]
     header, body = netlist.to_cdl(library.schematic(cell)).split("\n", 1)
-    body = re.sub(r"\b(D|CLK)\b", lambda m: {"D": "CLK", "CLK": "D"}[m.group(1)], body)
+    swap = {data: clock, clock: data}
+    body = re.sub(rf"\b({re.escape(data)}|{re.escape(clock)})\b", lambda m: swap[m.group(1)], body)
     (work / "schematic").mkdir(parents=True, exist_ok=True)
     cdl = _cdl(cell, work / "schematic", header + "\n" + body)
     lvs = _lvs(paths.GDS_DIR / f"{cell}.gds", cdl, cell, work / "schematic")
     return verdicts + [Verdict(f"schematic: {lvs.check}", lvs.caught, lvs.detail)]
 
 
-def lef_pin_moved(work: Path) -> list[Verdict]:
-    """The A pin rectangle(s) of rtspc_inv_1 in a copy of lib/rtspc.lef moved 1 um to the right."""
-    from resize_tspc.views import viewcheck
-    text = (paths.LIB_DIR / "rtspc.lef").read_text()
-    macro = re.search(r"^MACRO rtspc_inv_1\n.*?^END rtspc_inv_1$", text, re.S | re.M)
-    pin = re.search(r"^  PIN A\n.*?^  END A$", macro.group(0), re.S | re.M)
+def lef_pin_moved(cell: str, work: Path) -> list[Verdict]:
+    """The rectangle(s) of the cell's first input pin in a copy of the library LEF moved 1 um
+    to the right."""
+    from resize_tspc.views import lef, viewcheck
+    pin = _pins(cell)["input"]
+    if not pin:
+        raise errors.StageError(f"{cell}: the fault moves an input pin; the cell's spec has none")
+    text = (paths.LIB_DIR / lef.LEF_NAME).read_text()
+    macro = re.search(rf"^MACRO {re.escape(cell)}\n.*?^END {re.escape(cell)}$", text, re.S | re.M)
+    found = macro and re.search(rf"^  PIN {re.escape(pin)}\n.*?^  END {re.escape(pin)}$", macro.group(0), re.S | re.M)
+    if not found:
+        raise errors.StageError(f"{cell}: no pin {pin} in lib/{lef.LEF_NAME} to move")
     moved = re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;",
                    lambda m: f"RECT {float(m.group(1)) + 1:.3f} {m.group(2)} {float(m.group(3)) + 1:.3f} {m.group(4)} ;",
-                   pin.group(0))
-    broken = text.replace(macro.group(0), macro.group(0).replace(pin.group(0), moved))
+                   found.group(0))
+    broken = text.replace(macro.group(0), macro.group(0).replace(found.group(0), moved))
     if broken == text:
-        raise errors.StageError("rtspc_inv_1: no pin A rectangle in lib/rtspc.lef to move")
+        raise errors.StageError(f"{cell}: no pin {pin} rectangle in lib/{lef.LEF_NAME} to move")
     work.mkdir(parents=True, exist_ok=True)
-    (work / "rtspc.lef").write_text(broken)
+    (work / lef.LEF_NAME).write_text(broken)
     problems = viewcheck.lef_pin_problems(broken, paths.GDS_DIR)
     return [Verdict("LEF-vs-layout pin check", bool(problems), "; ".join(problems)[:120] or "no problem found")]
 
 
-def liberty_delay_halved(work: Path) -> list[Verdict]:
-    """Every cell_rise value of rtspc_inv_1 in a copy of the typical Liberty halved."""
+def liberty_delay_halved(cell: str, work: Path) -> list[Verdict]:
+    """Every cell_rise value of the cell in a copy of the typical Liberty halved."""
     from resize_tspc.views import liberty, viewcheck
     text = (paths.LIB_DIR / f"{liberty.file_name(corners.typical().name)}.lib").read_text()
-    block = viewcheck.cell_block(text, "rtspc_inv_1")
+    block = viewcheck.cell_block(text, cell)
     def halve(m):
         rows = re.sub(r"[-0-9.e]+", lambda v: f"{float(v.group(0)) / 2:.6g}", m.group(2))
         return m.group(1) + rows
     halved = re.sub(r"(cell_rise \(\w+\) \{.*?values \()(.*?\))", halve, block, flags=re.S)
     if halved == block:
-        raise errors.StageError("rtspc_inv_1: no cell_rise table to halve")
+        raise errors.StageError(f"{cell}: no cell_rise table to halve")
     broken = text.replace(block, halved)
     work.mkdir(parents=True, exist_ok=True)
     (work / "halved.lib").write_text(broken)
-    results = viewcheck.off_grid_arc("rtspc_inv_1", broken, paths.CELLS_DIR, paths.PEX_DIR, work / "arc")
+    results = viewcheck.off_grid_arc(cell, broken, paths.CELLS_DIR, paths.PEX_DIR, work / "arc")
     bad = viewcheck.arc_disagreements(results)
     return [Verdict("off-grid arc re-simulation (10%)", bool(bad), "; ".join(bad)[:120] or "all within 10%")]
 
 
-FAULTS: dict[str, tuple[str, Callable[[Path], list[Verdict]]]] = {
-    "1_metal1_spacing": ("Metal1 spacing cut 10 nm below M1.b (rtspc_dff9n_1)", metal1_spacing),
-    "2_only_contact_removed": ("only contacts of the NMOS source removed (rtspc_inv_1)", only_contact_removed),
-    "3_inputs_swapped": ("D and CLK labels swapped in the layout (rtspc_dff9_1)", inputs_swapped),
-    "4_inner_node_cut": ("inner node cut in Metal1 (rtspc_dff9n_1)", inner_node_cut),
-    "5_d_clk_swapped": ("D and CLK swapped, layout labels and schematic (rtspc_dff9n_1)", d_clk_swapped),
-    "6_lef_pin_moved": ("LEF pin A moved 1 um off its shape (rtspc_inv_1)", lef_pin_moved),
-    "7_liberty_delay_halved": ("Liberty cell_rise halved (rtspc_inv_1, typical)", liberty_delay_halved),
-}
+# ---------------------------------------------------------------- the registry
+
+@dataclass(frozen=True)
+class Fault:
+    key: str              # numbered: the order of the report, results.json, build/faults/<key>/, test ids
+    description: str      # {input}, {clock}: the hosting cell's pins of those roles
+    plant: Callable[[str, Path], list[Verdict]]
+    magic_bench: bool = False   # a check is the cell's Magic function bench: the control runs it unbroken
+    where: str = ""             # said after the cell in the title
+
+    @property
+    def name(self) -> str:
+        """The name a cell's spec.toml plants it by (faults.planted)."""
+        return self.key.split("_", 1)[1]
+
+    def title(self, cell: str) -> str:
+        """The report's line: what is broken, and in which cell."""
+        return f"{self.description.format(**_pins(cell))} ({', '.join(filter(None, (cell, self.where)))})"
 
 
-def control(work: Path) -> list[Verdict]:
-    """No fault: the unbroken layouts must pass the same Magic-extracted function benches,
-    or a 'caught' verdict above could come from the bench rather than the fault."""
+FAULTS: dict[str, Fault] = {f.key: f for f in (
+    Fault("1_metal1_spacing", "Metal1 spacing cut 10 nm below M1.b", metal1_spacing),
+    Fault("2_only_contact_removed", "only contacts of the NMOS source removed", only_contact_removed),
+    Fault("3_inputs_swapped", "{input} and {clock} labels swapped in the layout", inputs_swapped, magic_bench=True),
+    Fault("4_inner_node_cut", "inner node cut in Metal1", inner_node_cut, magic_bench=True),
+    Fault("5_d_clk_swapped", "{input} and {clock} swapped, layout labels and schematic", d_clk_swapped,
+          magic_bench=True),
+    Fault("6_lef_pin_moved", "LEF pin {input} moved 1 um off its shape", lef_pin_moved),
+    Fault("7_liberty_delay_halved", "Liberty cell_rise halved", liberty_delay_halved, where="typical"),
+)}
+
+
+def planted(cells_dir: Path | None = None) -> list[tuple[str, str]]:
+    """(fault key, hosting cell) of every fault, in the registry's order, from the cells' specs.
+    One line and no run when a spec names an unknown fault or a fault has not exactly one host
+    (results and build folders are per fault)."""
+    by_name = {f.name: f.key for f in FAULTS.values()}
+    hosts: dict[str, list[str]] = {key: [] for key in FAULTS}
+    for s in cellspec.every(cells_dir):
+        for name in s.faults:
+            if name not in by_name:
+                raise errors.StageError(f"cells/{s.name}/spec.toml: faults.planted: '{name}' is not a planted "
+                                        f"fault (have: {', '.join(by_name)})")
+            hosts[by_name[name]].append(s.name)
+    for key, cells in hosts.items():
+        if len(cells) != 1:
+            where = f"by {', '.join(cells)}" if cells else "by no cell"
+            raise errors.StageError(f"planted fault '{FAULTS[key].name}' is hosted {where}: name it in "
+                                    f"faults.planted of exactly one cell's spec.toml")
+    pairs = [(key, cells[0]) for key, cells in hosts.items()]
+    for key, cell in pairs:
+        if FAULTS[key].magic_bench:
+            faults_bench(cell)       # a missing [benches] faults stops here, before any run
+    return pairs
+
+
+def control(pairs: list[tuple[str, str]], work: Path) -> list[Verdict]:
+    """No fault: the unbroken layouts of every cell hosting a fault checked by a Magic function
+    bench must pass that bench, or a 'caught' verdict could come from the bench rather than the fault."""
     verdicts = []
-    for cell, bench in (("rtspc_dff9_1", "dff9_data"), ("rtspc_dff9n_1", "dff9n_data")):
-        v = _magic_function(paths.GDS_DIR / f"{cell}.gds", cell, bench, work / cell, "Magic RC, unbroken layout")
+    for cell in sorted({cell for key, cell in pairs if FAULTS[key].magic_bench}):
+        v = _magic_function(paths.GDS_DIR / f"{cell}.gds", cell, work / cell, "Magic RC, unbroken layout")
         verdicts.append(Verdict(v.check, v.caught, v.detail))
     return verdicts
 
 
-def _run_one(key: str) -> dict:
-    title, plant = FAULTS[key]
+def _run_one(pair: tuple[str, str]) -> dict:
+    key, cell = pair
+    fault = FAULTS[key]
     start = time.monotonic()
-    verdicts = plant(FAULT_DIR / key)
-    return {"fault": key, "title": title, "seconds": round(time.monotonic() - start, 1),
+    verdicts = fault.plant(cell, FAULT_DIR / key)
+    return {"fault": key, "title": fault.title(cell), "seconds": round(time.monotonic() - start, 1),
             "caught": any(v.caught for v in verdicts),
             "checks": [v.__dict__ for v in verdicts]}
 
 
 def stage_faults() -> dict:
     from concurrent.futures import ProcessPoolExecutor
-    clean = control(FAULT_DIR / "0_control")
+    pairs = planted()
+    clean = control(pairs, FAULT_DIR / "0_control")
     false_alarms = [v.check for v in clean if v.caught]
     if false_alarms:
         raise errors.StageError(f"function bench fails on unbroken layouts: {false_alarms}")
     print(f"[faults] control: unbroken layouts pass {len(clean)} Magic-extracted function benches", flush=True)
     results = {}
     with ProcessPoolExecutor(library.jobs()) as pool:
-        for res in pool.map(_run_one, FAULTS):
+        for res in pool.map(_run_one, pairs):
             caught = [c["check"] for c in res["checks"] if c["caught"]]
             print(f"[faults] {res['fault']}: {'caught by ' + '; '.join(caught) if caught else 'SLIPPED THROUGH'}"
                   f" ({res['seconds']} s)", flush=True)

@@ -96,6 +96,10 @@ class CellSpec:
     def clocked(self) -> bool:
         return self.module.CLOCKED
 
+    @property
+    def state_is_output(self) -> bool | None:
+        return self.model.get("state_is_output")
+
     def role(self, role: str) -> list[str]:
         return [p for p, r in self.pins.items() if r == role]
 

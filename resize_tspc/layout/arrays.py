@@ -12,8 +12,8 @@ from pathlib import Path
 import klayout.db as db
 
 from resize_tspc.common import tech
+from resize_tspc.kinds import spec as cellspec
 
-TAP = "rtspc_tap"
 ARRAY_ROW = "in abutment array"   # label of cell A's row of the abutment array: "<A> in abutment array"
 GAP = 10.0   # um between structures: beyond every interaction distance of the FEOL/BEOL rules
 H = tech.ROW.height
@@ -49,15 +49,18 @@ def _place_row(top: db.Cell, cells: list[tuple[db.Cell, bool]], x0: float, y0: f
     return x
 
 
-def build_check_layout(library_gds: Path, out_gds: Path, topname: str = "RTSPC_CHECK") -> list[Structure]:
+def build_check_layout(library_gds: Path, out_gds: Path, topname: str = "RTSPC_CHECK",
+                       tap_cell: str | None = None) -> list[Structure]:
+    """The check layout; the rows are closed by the library's cell of kind tap."""
+    tap_cell = tap_cell or cellspec.one_of_kind("tap")
     layout = db.Layout()
     layout.read(str(library_gds))
     cells = {c.name: c for c in layout.top_cells()}
-    if TAP not in cells:
-        raise ValueError(f"{library_gds}: no {TAP} cell to close the rows")
+    if tap_cell not in cells:
+        raise ValueError(f"{library_gds}: no {tap_cell} cell to close the rows")
     top = layout.create_cell(topname)
     names = sorted(cells)
-    tap = (cells[TAP], False)
+    tap = (cells[tap_cell], False)
     structures: list[Structure] = []
     y = 0.0
     # 1. each cell alone, and each between two tap cells (the tap policy's unit)

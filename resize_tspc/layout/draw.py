@@ -21,7 +21,6 @@ import subprocess
 import tempfile
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,11 +29,10 @@ import klayout.db as db
 
 from resize_tspc.common import netlist, paths
 from resize_tspc.common.tech import DBU, LAYERS, ROW, rule, snap
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.layout import lctech
 
 LIBRARY = "rtspc"
-# Cells that are the row alone (fill) or the row plus tap bars: no lclayout.
-GENERATED = {"rtspc_fill_1": 1, "rtspc_fill_2": 2, "rtspc_tap": 3}
 # lclayout (Metal2 allowed, placer, hash seed) attempts, tried in this order
 # until one places, routes and passes lclayout's own LVS. Python's hash order
 # drives lclayout's sets, so the seed picks among equally good routes. Metal1
@@ -42,16 +40,16 @@ GENERATED = {"rtspc_fill_1": 1, "rtspc_fill_2": 2, "rtspc_tap": 3}
 # need Metal2 inside the cell.
 # (Metal2 allowed, placer, seed). More hierarchical seeds with Metal2: a placement
 # that routes may still box a pin in by Metal2 (no Via1 landing, measured on
-# rtspc_div2s_1: 2 of 12 seeds usable); the flat placer rarely helps there.
+# the split-output divider: 2 of 12 seeds usable); the flat placer rarely helps there.
 ATTEMPTS = tuple((m2, p, seed) for m2, counts in ((False, {"hierarchical": 3, "flat": 3}),
                                                  (True, {"hierarchical": 8, "flat": 2}))
                  for p, seeds in counts.items() for seed in range(seeds))
 PLACERS = ("hierarchical", "flat", "smt", "meta")    # lclayout's --placer choices
-# The spec's placer: (Metal2 allowed, seeds), tried before ATTEMPTS. Measured on rtspc_dff9n_1
+# The spec's placer: (Metal2 allowed, seeds), tried before ATTEMPTS. Measured on the 9T latch
 # with smt: Metal1-only seed 1 of 0-7 routes; with Metal2, seeds 1 and 4 keep the rails clear.
 FIRST_SEEDS = ((False, 3), (True, 5))
 # Every attempt is bounded by counts, never by seconds, so a slow machine draws the same layouts.
-# PathFinder rounds per placement: the library routes in 0 to 90; rtspc_dff9n_1's smt/seed0
+# PathFinder rounds per placement: the library routes in 0 to 90; the 9T latch's smt/seed0
 # fails at 100, so another value could change which attempt draws a cell.
 ROUTE_MAX_ITER = 100
 # Placements lclayout tries per attempt (its default): ATTEMPTS itself moves to the next placement.
@@ -200,13 +198,25 @@ def read_schematic(cell: str, cells_dir: Path) -> netlist.Cell:
         raise DrawError(str(e)) from e
 
 
+def cell_spec(cell: str, cells_dir: Path) -> cellspec.CellSpec | None:
+    """The cell's spec, or None for a folder with a schematic alone (drawn with the defaults)."""
+    if not (Path(cells_dir) / cell / "spec.toml").is_file():
+        return None
+    return cellspec.read(cell, Path(cells_dir))
+
+
 def wants_metal2(cell: str, cells_dir: Path) -> bool:
     """The cell's spec may say its routing needs Metal2 ([layout] metal2 = true):
     then the Metal1-only attempts, known to fail, are skipped to save minutes."""
-    spec = Path(cells_dir) / cell / "spec.toml"
-    if not spec.is_file():
-        return False
-    return bool(tomllib.loads(spec.read_text()).get("layout", {}).get("metal2", False))
+    spec = cell_spec(cell, cells_dir)
+    return bool(spec and spec.layout.get("metal2", False))
+
+
+def generated_sites(spec: cellspec.CellSpec | None) -> int | None:
+    """Sites of a cell the generator draws (its kind says so: the row alone, or with tap bars)."""
+    if spec is not None and spec.module.DRAWN == "generator":
+        return spec.layout["sites"]
+    return None
 
 
 # ------------------------------------------------------------ lclayout -----
@@ -232,7 +242,7 @@ def lclayout_command() -> list[str]:
 
     With addresses not randomised, lclayout's layouts still follow the length of its venv's
     path (the paths of the modules it loads move where its objects land, and so the order of
-    its address-hashed sets): rtspc_cbit_1 came out in another layout from a clone whose venv
+    its address-hashed sets): the counter bit came out in another layout from a clone whose venv
     path had 28 characters than from one with 25, and in the first layout again when the
     28-character venv was reached through a 25-character link. So every clone reaches its venv
     through /tmp/rtspc-lcl-<10 hex digits of the venv's path>, whatever its own path.
@@ -261,7 +271,7 @@ def no_aslr() -> list[str]:
 
 
 # glibc picks AVX-512 variants of its routines where the CPU has them, and lclayout drew
-# rtspc_cbit_1 otherwise on such a host (same seed, same attempt); with them off the host draws
+# the counter bit otherwise on such a host (same seed, same attempt); with them off the host draws
 # the layout of the hosts without AVX-512 that lib/ was made on.
 NO_AVX512 = "glibc.cpu.hwcaps=-AVX512F,-AVX512DQ,-AVX512VL,-AVX512BW,-AVX512CD"
 
@@ -279,10 +289,8 @@ def first_placer(cell: str, cells_dir: Path) -> str | None:
     """The spec may name a placer to try before ATTEMPTS ([layout] placer = "smt"):
     lclayout's SMT placer searches the narrowest placement, one site less than the
     hierarchical one for the 9T latch, but it fails on some cells after minutes."""
-    spec = Path(cells_dir) / cell / "spec.toml"
-    if not spec.is_file():
-        return None
-    placer = tomllib.loads(spec.read_text()).get("layout", {}).get("placer")
+    spec = cell_spec(cell, cells_dir)
+    placer = spec.layout.get("placer") if spec else None
     if placer is not None and placer not in PLACERS:
         raise DrawError(f"{cell}: spec.toml names placer '{placer}' (have: {', '.join(PLACERS)})")
     return placer
@@ -590,11 +598,14 @@ class Drawn:
 def draw_shapes(cell: str, cells_dir: Path) -> Drawn:
     t0 = time.monotonic()
     s = read_schematic(cell, cells_dir)
-    if cell in GENERATED or not s.devices:
+    spec = cell_spec(cell, cells_dir)
+    sites = generated_sites(spec)
+    if sites or not s.devices:
         sh = Shapes()
-        width = GENERATED.get(cell, 1) * ROW.site_width
-        draw_row(sh, width, pmos_psd=cell != "rtspc_tap")   # tap: n+ bars there
-        if cell == "rtspc_tap":
+        width = (sites or 1) * ROW.site_width
+        bars = bool(spec and getattr(spec.module, "TAP_BARS", False))
+        draw_row(sh, width, pmos_psd=not bars)   # tap: n+ bars there
+        if bars:
             draw_tap_bars(sh, width)
         pins = draw_pins(sh, s, width, [])
         return Drawn(cell, sh, width, "generator", time.monotonic() - t0, pins)

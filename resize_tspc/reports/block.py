@@ -4,6 +4,9 @@ from __future__ import annotations
 from pathlib import Path
 
 from resize_tspc.common import files, library, paths, tech
+from resize_tspc.kinds import spec as cellspec
+
+PLACED_BY_FLOW = ("fill", "tap")    # kinds the flow inserts; every other cell is logic
 
 
 def write_png(gds: Path, out: Path, width_px: int = 1400) -> Path:
@@ -20,9 +23,26 @@ def write_png(gds: Path, out: Path, width_px: int = 1400) -> Path:
     return out
 
 
+def _untimed_note(cells: dict[str, int], timing: dict[str, dict]) -> str:
+    """Why a generated clock has no path from its master: the cells of the block that have no
+    timing arcs in our Liberty at a corner where STA said so (their spec's [liberty.broken])."""
+    warned = [c for c, t in timing.items() if any("missing paths from master clock" in w for w in t.get("warnings", []))]
+    untimed = [(s, corner) for s in cellspec.every() if s.name in cells for corner in warned if corner in s.broken]
+    if not untimed:
+        return (f"A generated clock without a path from its master at {', '.join(warned)}: no cell of the block "
+                "is without timing arcs there (cells/*/spec.toml [liberty.broken]); see the STA log.")
+    which = "; ".join(f"`{s.name}` at {corner} ({s.broken[corner]})" for s, corner in untimed)
+    outputs = sorted({s.output for s, _ in untimed if s.output})
+    return (f"A generated clock without a path from its master is the output of a cell with no timing arcs in "
+            f"our Liberty: {which}, so what it clocks is timed from its {'/'.join(outputs) or 'output'} on.")
+
+
 def write(name: str, r: dict, gds: Path) -> Path:
     cells = r["cells"]
-    logic = {c: n for c, n in cells.items() if c not in ("rtspc_tap", "rtspc_fill_1", "rtspc_fill_2")}
+    kinds = {s.name: s.kind for s in cellspec.every()}
+    logic = {c: n for c, n in cells.items() if kinds.get(c) not in PLACED_BY_FLOW}
+    taps = ", ".join(f"{cells.get(c, 0)} {c}" for c in cellspec.of_kind("tap")) or "0 tap"
+    fill = sum(n for c, n in cells.items() if kinds.get(c) == "fill")
     x0, y0, x1, y1 = r["die_um"]
     cx0, cy0, cx1, cy1 = r["core_um"]
     steps = r["steps_s"]
@@ -31,7 +51,7 @@ def write(name: str, r: dict, gds: Path) -> Path:
              "`lib/rtspc.lef`, `lib/rtspc_*.lib`. Regenerate: `make block`.", "",
              "| item | value |", "|---|---|",
              f"| cells | {sum(cells.values())} ({sum(logic.values())} logic of which {r.get('cts_cells', 0)} from CTS and {r.get('hold_buffers', 0)} hold buffers, "
-             f"{cells.get('rtspc_tap', 0)} rtspc_tap, {cells.get('rtspc_fill_1', 0) + cells.get('rtspc_fill_2', 0)} fill) |",
+             f"{taps}, {fill} fill) |",
              f"| die / core | {x1 - x0:.2f} x {y1 - y0:.2f} um / {cx1 - cx0:.2f} x {cy1 - cy0:.2f} um "
              f"({(cx1 - cx0) * (cy1 - cy0):.0f} um2) |",
              f"| cell area, utilisation | {r['cell_area_um2']:.0f} um2, {r['utilization_pct']:.0f}% of the core "
@@ -53,9 +73,7 @@ def write(name: str, r: dict, gds: Path) -> Path:
     if warnings:
         lines += ["", "OpenSTA warnings:", ""] + [f"- `{w}`" for w in warnings]
         if any("missing paths from master clock" in w for w in warnings):
-            lines += ["", "A generated clock without a path from its master is the divider chain's first bit: "
-                      "`rtspc_div2s_1` has no timing arcs in our Liberty (dont_use; it does not divide after "
-                      "extraction, reports/postlayout.md), so the chain is timed from its Q on."]
+            lines += ["", _untimed_note(cells, r["timing"])]
     for corner, t in r["timing"].items():
         if t["critical_path"]:
             lines += ["", f"Worst setup path at {corner}:", "", "```", t["critical_path"], "```"]

@@ -3,13 +3,18 @@
 A row names one figure of one cell (or of the library, a block, the tool), its limit with a
 direction (<=, >=, ==) and unit, the results file and key its measured value is read from, the
 command that measures it and the release it belongs to. A row may stand for a family: `cells`,
-`corners` and `each` (a list of tables) expand it, their values filling {cell}, {corner} and
-{name} fields of its text. A value may be reduced (max, min, sum, count) from a list or table,
-or divided by another (`per_source`, `per_key`: a ratio to a reference). `when` states the
-conditions the measurement must have been made under (for example `samples = ">= 1000"`), read
-from the same results file; a results file that lists `inputs` (path -> sha256) is stale once
-one of them has changed. A row whose result is missing, stale or made under other conditions
-counts as not met, never as met.
+`kinds`, `benches`, `corners` and `each` (a list of tables) expand it, their values filling
+{cell}, {bench}, {corner} and {name} fields of its text. `kinds = [...]` expands over every cell
+of those kinds, built (its spec's kind) or not ([not_built]), by name; `benches = "function"`
+over every cell's function benches (a built cell's spec, a not-built cell's `benches`), filling
+{bench} and {cell}; with `kinds`, over those of the cells of these kinds. Besides the rows of
+spec/targets.toml, every cell brings its own: the [[figure]] tables of cells/<name>/spec.toml,
+in the same format, whose `cell` is that cell and whose {cell} is its name. A value may be
+reduced (max, min, sum, count) from a list or table, or divided by another (`per_source`,
+`per_key`: a ratio to a reference). `when` states the conditions the measurement must have been
+made under (for example `samples = ">= 1000"`), read from the same results file; a results
+file that lists `inputs` (path -> sha256) is stale once one of them has changed. A row whose
+result is missing, stale or made under other conditions counts as not met, never as met.
 
 The spec also names the cells of the brief that are not built yet (`[not_built.<cell>]`, with
 their kind): their rows are listed as "not built" until cells/<cell>/ exists. Every row names
@@ -36,6 +41,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from resize_tspc.common import files, paths
+from resize_tspc.kinds import spec as cellspec
 
 ROOT = paths.ROOT
 SPEC = Path("spec") / "targets.toml"
@@ -47,7 +53,7 @@ HEADING = "== Figures not yet met =="      # CI prints the list under this line,
 OPS = ("<=", ">=", "==", "within")     # within: limit = [low, high], both ends met
 REDUCERS = {"max": max, "min": min, "sum": sum, "count": len}
 REQUIRED = ("id", "release", "cell", "corner", "figure", "op", "limit", "unit", "source", "key", "command")
-OPTIONAL = ("per_source", "per_key", "reduce", "when", "check", "cells", "corners", "each")
+OPTIONAL = ("per_source", "per_key", "reduce", "when", "check", "cells", "kinds", "benches", "corners", "each")
 SUBJECTS = ("library", "tool")      # rows of no one cell: the library as a whole, the tool itself
 # Why a row is not met; each is its own reason in the list and the report.
 OUTSIDE, MISSING, STALE, CONDITIONS, NOT_BUILT = "outside the limit", "missing", "stale", "other conditions", "not built"
@@ -109,16 +115,64 @@ def _fill(value, subs: dict):
         try:
             return value.format(**subs)
         except (KeyError, IndexError) as err:
-            raise FiguresError(f"field {{{err.args[0]}}} of '{value}' is not set by cells, corners or each")
+            raise FiguresError(f"field {{{err.args[0]}}} of '{value}' is not set by cells, kinds, benches, corners or each")
     if isinstance(value, dict):
         return {_fill(k, subs): _fill(v, subs) for k, v in value.items()}
     return value
 
 
-def _expand(table: dict) -> list[dict]:
-    axes = []
+@dataclass
+class Library:
+    """The cells a family row can expand over: every cell folder with a spec (its kind from the
+    spec) and every cell of [not_built] (its `kind`), by name; their function benches are read
+    from the specs (resize_tspc/kinds/spec.py) when a row first asks for them."""
+    root: Path
+    kinds: dict[str, str]                   # cell -> kind, built or not, sorted by name
+    not_built: dict[str, dict]
+    known: set[str]                          # every kind a `kinds` list may name
+    _benches: list[dict] | None = None
+
+    def of_kinds(self, wanted) -> list[str]:
+        return [c for c, k in self.kinds.items() if k in wanted]
+
+    def benches(self) -> list[dict]:
+        """{bench, cell} of every built cell's function benches (its spec's [benches] function)
+        and of every not-built cell's `benches` list, by cell name."""
+        if self._benches is None:
+            found = []
+            for cell in self.kinds:
+                if cell in self.not_built:
+                    names = list(self.not_built[cell].get("benches", []))
+                else:
+                    names = self._function_benches(cell)
+                found += [{"bench": b, "cell": cell} for b in names]
+            self._benches = found
+        return self._benches
+
+    def _function_benches(self, cell: str) -> list[str]:
+        data = _cell_spec(self.root, cell) or {}
+        benches = data.get("benches", {})
+        if not isinstance(benches, dict) or not benches.get("function"):
+            return []
+        try:
+            spec = cellspec.read(cell, self.root / "cells")
+        except cellspec.CellSpecError as err:
+            raise FiguresError(str(err)) from None
+        return [spec.bench_name(hookup) for hookup in spec.function_benches]
+
+
+FAMILY = ("cells", "kinds", "benches", "corners", "each")     # the fields a family row expands over
+
+
+def _expand(table: dict, cells: Library, where: str, base: dict | None = None) -> list[dict]:
+    axes = [[dict(base)]] if base else []
     if "cells" in table:
         axes.append([{"cell": c} for c in table["cells"]])
+    if "benches" in table:      # the function benches of the cells of `kinds` (of every cell without it)
+        wanted = table.get("kinds")
+        axes.append([b for b in cells.benches() if wanted is None or cells.kinds[b["cell"]] in wanted])
+    elif "kinds" in table:
+        axes.append([{"cell": c} for c in cells.of_kinds(table["kinds"])])
     if "corners" in table:
         axes.append([{"corner": c} for c in table["corners"]])
     if "each" in table:
@@ -128,7 +182,10 @@ def _expand(table: dict) -> list[dict]:
         subs = {}
         for part in combo:
             subs.update(part)
-        out.append({k: _fill(v, subs) for k, v in table.items() if k not in ("cells", "corners", "each")})
+        try:
+            out.append({k: _fill(v, subs) for k, v in table.items() if k not in FAMILY})
+        except FiguresError as err:
+            raise FiguresError(f"{where}: {err}") from None
     return out
 
 
@@ -153,53 +210,127 @@ def _limit_error(item: dict) -> str | None:
     return None
 
 
-def load_rows(spec: Path, data: dict | None = None) -> list[Row]:
-    """Every row of the spec, families expanded; a malformed row is a one-line error."""
-    tables = (data if data is not None else _read_spec(spec)).get("row", [])
+def _family_error(table: dict, cells: Library) -> str | None:
+    """Why a row's `cells`, `kinds` or `benches` cannot be expanded, or None."""
+    if "cells" in table and ("kinds" in table or "benches" in table):
+        return "cells is a list of names: give it or kinds/benches, not both"
+    if "kinds" in table:
+        kinds = table["kinds"]
+        if not isinstance(kinds, list) or not kinds or not all(isinstance(k, str) for k in kinds):
+            return f"kinds must be a list of kinds, not {kinds!r}"
+        unknown = [k for k in kinds if k not in cells.known]
+        if unknown:
+            return f"kinds: '{unknown[0]}' is not a kind (have: {', '.join(sorted(cells.known))})"
+    if "benches" in table and table["benches"] != "function":
+        return f"benches must be \"function\" (every cell's function benches), not {table['benches']!r}"
+    return None
+
+
+def _table_rows(table: dict, where: str, cells: Library, own: str | None = None) -> list[Row]:
+    """The rows of one [[row]] table of spec/targets.toml, or (own = the cell) one [[figure]]
+    table of a cell's spec: its `cell` defaults to that cell, whose name fills {cell}."""
+    if own is not None:
+        table = {"cell": "{cell}", **table}
+        family = sorted(set(table) & {"cells", "kinds", "benches"})
+        if family:
+            raise FiguresError(f"{where}: {', '.join(family)}: a cell's [[figure]] rows are its own "
+                               "(corners and each expand them)")
+    missing = [k for k in REQUIRED if k not in table]
+    unknown = sorted(set(table) - set(REQUIRED) - set(OPTIONAL))
+    if missing or unknown:
+        raise FiguresError(f"{where}: " + "; ".join(
+            ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unknown {', '.join(unknown)}"] if unknown else [])))
+    if table["op"] not in OPS:
+        raise FiguresError(f"{where}: op '{table['op']}' is not one of {', '.join(OPS)}")
+    if table.get("reduce") not in (None, *REDUCERS):
+        raise FiguresError(f"{where}: reduce '{table['reduce']}' is not one of {', '.join(REDUCERS)}")
+    if ("per_source" in table) != ("per_key" in table):
+        raise FiguresError(f"{where}: per_source and per_key go together")
+    if not VERSION.match(str(table["release"])):
+        raise FiguresError(f"{where}: release '{table['release']}' is not X.Y.Z")
+    bad = _family_error(table, cells)
+    if bad:
+        raise FiguresError(f"{where}: {bad}")
+    rows = []
+    for item in _expand(table, cells, where, {"cell": own} if own is not None else None):
+        bad = _limit_error(item)
+        if bad:
+            raise FiguresError(f"{where}: {bad}")
+        if isinstance(item["limit"], list):
+            item["limit"] = tuple(item["limit"])
+        for k, cond in item.get("when", {}).items():
+            _condition(cond, f"{where}: when {k}")
+        rows.append(Row(**{k: item[k] for k in REQUIRED},
+                        **{k: item[k] for k in ("per_source", "per_key", "reduce", "when", "check") if k in item}))
+    return rows
+
+
+def _not_built(spec: Path, data: dict) -> dict[str, dict]:
+    """[not_built.<cell>]: each with its kind and what it is; `benches` (optional) lists the
+    function benches it will have."""
+    not_built = data.get("not_built", {})
+    for name, entry in not_built.items():
+        lacks = [k for k in ("kind", "what") if k not in entry]
+        if lacks:
+            raise FiguresError(f"{spec.name}: [not_built.{name}] lacks {', '.join(lacks)}")
+        benches = entry.get("benches", [])
+        if not isinstance(benches, list) or not all(isinstance(b, str) for b in benches):
+            raise FiguresError(f"{spec.name}: [not_built.{name}] benches must be a list of bench names")
+    return not_built
+
+
+def _library(root: Path, spec: Path, data: dict) -> Library:
+    """The cells family rows expand over: the cell folders with a spec and the spec's [not_built]."""
+    not_built = _not_built(spec, data)
+    built = {c: k for c, k in cell_kinds(root).items() if k and isinstance(k, str)}
+    kinds = dict(sorted({**{n: e["kind"] for n, e in not_built.items()}, **built}.items()))
+    known = (set(cellspec.kinds()) | set(kinds.values()) | set(data.get("coverage", {}))) - {"every", ""}
+    return Library(root, kinds, not_built, known)
+
+
+def load_rows(spec: Path, data: dict | None = None, root: Path | None = None) -> list[Row]:
+    """Every row of the spec and of every cell's own [[figure]] tables (cells/<name>/spec.toml),
+    families expanded over the cells of `root` (the project, by default this one); a malformed
+    row is a one-line error naming its file."""
+    root = root or ROOT
+    data = data if data is not None else _read_spec(spec)
+    tables = data.get("row", [])
     if not tables:
         raise FiguresError(f"{spec}: no [[row]] tables")
+    cells = _library(root, spec, data)
     rows: list[Row] = []
     for n, table in enumerate(tables, 1):
-        where = f"{spec.name} row {n} ({table.get('id', 'no id')})"
-        missing = [k for k in REQUIRED if k not in table]
-        unknown = sorted(set(table) - set(REQUIRED) - set(OPTIONAL))
-        if missing or unknown:
-            raise FiguresError(f"{where}: " + "; ".join(
-                ([f"missing {', '.join(missing)}"] if missing else []) + ([f"unknown {', '.join(unknown)}"] if unknown else [])))
-        if table["op"] not in OPS:
-            raise FiguresError(f"{where}: op '{table['op']}' is not one of {', '.join(OPS)}")
-        if table.get("reduce") not in (None, *REDUCERS):
-            raise FiguresError(f"{where}: reduce '{table['reduce']}' is not one of {', '.join(REDUCERS)}")
-        if ("per_source" in table) != ("per_key" in table):
-            raise FiguresError(f"{where}: per_source and per_key go together")
-        if not VERSION.match(str(table["release"])):
-            raise FiguresError(f"{where}: release '{table['release']}' is not X.Y.Z")
-        for item in _expand(table):
-            bad = _limit_error(item)
-            if bad:
-                raise FiguresError(f"{where}: {bad}")
-            if isinstance(item["limit"], list):
-                item["limit"] = tuple(item["limit"])
-            for k, cond in item.get("when", {}).items():
-                _condition(cond, f"{where}: when {k}")
-            rows.append(Row(**{k: item[k] for k in REQUIRED},
-                            **{k: item[k] for k in ("per_source", "per_key", "reduce", "when", "check") if k in item}))
+        rows += _table_rows(table, f"{spec.name} row {n} ({table.get('id', 'no id')})", cells)
+    for cell in cell_kinds(root):
+        own = (_cell_spec(root, cell) or {}).get("figure", [])
+        path = f"cells/{cell}/spec.toml"
+        if not isinstance(own, list) or not all(isinstance(t, dict) for t in own):
+            raise FiguresError(f"{path}: figure must be [[figure]] tables")
+        for n, table in enumerate(own, 1):
+            rows += _table_rows(table, f"{path} figure {n} ({table.get('id', 'no id')})", cells, own=cell)
     twice = [i for i, c in collections.Counter(r.id for r in rows).items() if c > 1]
     if twice:
         raise FiguresError(f"{spec.name}: row id(s) used twice: {', '.join(twice[:5])}")
     return rows
 
 
+def _cell_spec(root: Path, cell: str) -> dict | None:
+    """cells/<cell>/spec.toml as read (None without one); a spec that is not TOML is one line."""
+    path = root / "cells" / cell / "spec.toml"
+    if not path.is_file():
+        return None
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise FiguresError(f"{path.relative_to(root)}: {err}")
+
+
 def cell_kinds(root: Path) -> dict[str, str]:
-    """The kind of every cell folder (cells/<name>/spec.toml)."""
+    """The kind of every cell folder (cells/<name>/spec.toml; "" for a folder without one)."""
     kinds = {}
-    for path in sorted((root / "cells").glob("*/spec.toml")):
-        try:
-            kinds[path.parent.name] = tomllib.loads(path.read_text()).get("kind", "")
-        except tomllib.TOMLDecodeError as err:
-            raise FiguresError(f"{path.relative_to(root)}: {err}")
     for folder in sorted((root / "cells").glob("*/")):
-        kinds.setdefault(folder.name, "")      # a folder without a spec still exists
+        data = _cell_spec(root, folder.name)
+        kinds[folder.name] = data.get("kind", "") if data is not None else ""    # a folder without a spec still exists
     return kinds
 
 
@@ -208,17 +339,14 @@ def load_spec(root: Path, spec: Path | None = None) -> Spec:
     have no folder yet, and every cell (built or not) has the rows its kind needs."""
     path = root / (spec or SPEC)
     data = _read_spec(path)
-    rows = load_rows(path, data)
-    not_built = data.get("not_built", {})
+    not_built = _not_built(path, data)
     coverage = data.get("coverage", {})
     built = cell_kinds(root)
-    for name, entry in not_built.items():
-        lacks = [k for k in ("kind", "what") if k not in entry]
-        if lacks:
-            raise FiguresError(f"{path.name}: [not_built.{name}] lacks {', '.join(lacks)}")
+    for name in not_built:
         if name in built:
             raise FiguresError(f"{path.name}: {name} is listed as not built but cells/{name}/ exists: "
                                f"remove [not_built.{name}] so that its rows are judged")
+    rows = load_rows(path, data, root)
     blocks = {p.name for p in (root / "blocks").glob("*/")} if (root / "blocks").is_dir() else set()
     for row in rows:
         if row.cell not in built and row.cell not in not_built and row.cell not in blocks and row.cell not in SUBJECTS:

@@ -6,6 +6,8 @@ from pathlib import Path
 
 from resize_tspc.common import corners, files, paths
 from resize_tspc.common.paths import ROOT
+from resize_tspc.kinds import spec as cellspec
+
 SHOWN_SEEDS = 20          # failing seeds listed per cell and corner (all are in build/mc/results.json)
 
 
@@ -35,6 +37,40 @@ def histogram(groups: list[dict], path: Path) -> None:
     fig.savefig(tmp, dpi=90)
     plt.close(fig)
     tmp.replace(path)
+
+
+NUMBERS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
+
+
+def _plural(word: str, n: int) -> str:
+    if n == 1:
+        return word
+    return word + ("es" if word.endswith(("ch", "sh", "s", "x")) else "s")
+
+
+def _and(names: list[str]) -> str:
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def bench_text(specs: list | None = None) -> str:
+    """What each cell's counting bench is, from the specs' montecarlo hook-ups: 'latch A in
+    toggle connection, dividers B and C, D with a 15-bit LFSR sequence on D, four E in a ripple
+    chain'. A cell with a Monte Carlo bench appears here by its spec alone."""
+    specs = [s for s in (cellspec.every() if specs is None else specs) if s.run("montecarlo")]
+    parts = []
+    toggle = [s for s in specs if s.run("montecarlo") == "toggle"]
+    for kind in dict.fromkeys(s.kind for s in toggle):          # kinds in the order of their first cell
+        names = [s.name for s in toggle if s.kind == kind]
+        how = "" if kind == "divider" else " in toggle connection"    # a divider toggles as it is
+        parts.append(f"{_plural(kind, len(names))} {_and(names)}{how}")
+    data = [s.name for s in specs if s.run("montecarlo") == "data"]
+    if data:
+        parts.append(f"{_and(data)} with a 15-bit LFSR sequence on D")
+    for s in specs:
+        if s.run("montecarlo") == "chain":
+            n = s.chain.length
+            parts.append(f"{NUMBERS.get(n, str(n))} {s.name} in a ripple chain")
+    return ", ".join(parts)
 
 
 RECORD = "montecarlo.json"
@@ -76,8 +112,7 @@ def write_report(data: dict, report_dir: Path | None = None) -> Path:
         f"`python3 -m resize_tspc mc --samples {meta['samples']} --seed {meta['seed']}`"
         + (" --spread global`" if meta["spread"] != "mismatch" else "") + ".",
         "",
-        "Bench: the cell's counting bench (latch rtspc_dff9n_1 in toggle connection, dividers rtspc_div2s_1 and rtspc_div2_1, "
-        "rtspc_dff9_1 with a 15-bit LFSR sequence on D, four rtspc_cbit_1 in a ripple chain) at the rated "
+        f"Bench: the cell's counting bench ({bench_text()}) at the rated "
         "frequency of its spec, 2 fF on each output, 2 warm-up cycles, then the measured cycles with 50 ps "
         "clock edges, then as many with the rated worst slew (`worst_slew_ps` in the spec; 16 warm-up cycles for the chain, whose bit 3 is flushed only by rising edges of Q2). Pass: in every "
         "measured cycle each output makes exactly the edges the model asks for, inside the window from the "

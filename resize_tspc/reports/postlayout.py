@@ -11,6 +11,7 @@ from resize_tspc.common import corners, files, library, paths
 from resize_tspc.common.errors import StageError
 from resize_tspc.common.library import REFERENCE
 from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
+from resize_tspc.kinds import spec as cellspec
 
 
 def _load(path: Path) -> dict:
@@ -132,13 +133,16 @@ def write_report() -> Path:
         flag = " **over 10%**" if diff > 0.10 else ""
         lines.append(f"| {r['cell']} | {_fmt(k['rise'])} / {_fmt(k['fall'])} | {_fmt(m['rise'])} / {_fmt(m['fall'])} "
                      f"| {diff * 100:.1f}%{flag} |")
+    counter = _counter()
     lines += ["", f"Run times of the steps: {files.times_dir().relative_to(paths.ROOT)}/postlayout.md "
-              "(not committed: they change from run to run).",
-              "", f"![4-bit ripple counter](counter_{corners.typical().name}.png)", "",
-              "![delay vs load](delay_vs_load.png)", ""]
+              "(not committed: they change from run to run).", ""]
+    if counter:
+        lines += [f"![{counter.chain.length}-bit ripple counter](counter_{corners.typical().name}.png)", ""]
+    lines += ["![delay vs load](delay_vs_load.png)", ""]
     files.write_text(files.times_dir() / "postlayout.md", "\n".join(_run_times(pex, function, measured)) + "\n")
     files.reports_dir().mkdir(parents=True, exist_ok=True)
-    _plot_counter()
+    if counter:
+        _plot_counter(counter)
     _plot_delay(measured)
     return files.write_text(files.reports_dir() / "postlayout.md", "\n".join(lines))
 
@@ -174,21 +178,28 @@ def _run_times(pex: dict, function: dict, measured: dict) -> list[str]:
     return lines
 
 
-def _plot_counter() -> None:
+def _counter() -> cellspec.CellSpec | None:
+    """The counter whose ripple chain the report plots: the first cell of kind counter with a
+    chain bench in its spec, or None (then the report has no counter plot)."""
+    return next((s for s in cellspec.every() if s.kind == "counter" and s.chain), None)
+
+
+def _plot_counter(counter: cellspec.CellSpec) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     typ = corners.typical()
-    data = BUILD / "sim" / "function" / f"cbit_ripple4_{typ.name}" / "samples.txt"
+    bits = counter.chain.length
+    data = BUILD / "sim" / "function" / f"{counter.bench_name('chain')}_{typ.name}" / "samples.txt"
     if not data.exists():
         raise StageError(f"{data} is missing: run 'sim' first")
     d = np.loadtxt(data, ndmin=2)
-    fig, axes = plt.subplots(4, 1, sharex=True, figsize=(9, 5))
-    for k, ax in enumerate(axes):
+    fig, axes = plt.subplots(bits, 1, sharex=True, figsize=(9, 1.25 * bits), squeeze=False)
+    for k, ax in enumerate(axes[:, 0]):
         ax.plot(d[:, 0] * 1e9, d[:, 2 * k + 1], lw=1)
         ax.set_ylabel(f"Q{k} (V)")
-    axes[-1].set_xlabel("time (ns)")
-    fig.suptitle(f"4-bit ripple counter of extracted rtspc_cbit_1, {typ.name}, {typ.vdd:g} V, {typ.temp:g} C")
+    axes[-1, 0].set_xlabel("time (ns)")
+    fig.suptitle(f"{bits}-bit ripple counter of extracted {counter.name}, {typ.name}, {typ.vdd:g} V, {typ.temp:g} C")
     fig.tight_layout()
     fig.savefig(files.reports_dir() / f"counter_{typ.name}.png", dpi=90)
     plt.close(fig)

@@ -11,8 +11,15 @@ import os
 from pathlib import Path
 
 from resize_tspc.common import corners, files, library, paths, tech
+from resize_tspc.kinds import spec as cellspec
 
-TSPC = ("rtspc_dff9n_1", "rtspc_dff9_1", "rtspc_cbit_1", "rtspc_div2_1", "rtspc_div2s_1")
+
+def standing_in(part: str) -> list[str]:
+    """The cells that stand in a part of this report (their spec's sizing.report: divide-by-two,
+    small-latch, fast-divider, split-output), in name order."""
+    if part not in cellspec.SIZING_PARTS:
+        raise ValueError(f"'{part}' is not a part of the sizing report (have: {', '.join(cellspec.SIZING_PARTS)})")
+    return [s.name for s in cellspec.every() if part in s.sizing]
 
 
 def load_runs() -> list[dict]:
@@ -279,8 +286,9 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
         found = [(r, c) for r, c in found if c]
         return found
 
-    # divide-by-two: the better of the 9T (dff9n toggle) and the split-output divider
-    div = [(r, c) for cell in ("rtspc_dff9n_1", "rtspc_div2_1", "rtspc_div2s_1") for r, c in best_of(cell)]
+    # divide-by-two: the fastest of the cells that stand in it (the 9T latch in its toggle
+    # connection, the fast and the split-output divider)
+    div = [(r, c) for cell in standing_in("divide-by-two") for r, c in best_of(cell)]
     if div:
         r, c = max(div, key=lambda rc: rc[1]["fmax_mhz"][typ])
         ref = r["reference"]["fmax_mhz"]
@@ -293,25 +301,26 @@ def _targets(runs: list[dict], ref_area: float | None) -> list[str]:
                    f"| - | not run | - |")
     # the latch targets: runs whose devices fit one finger (a folded latch is the fast divider,
     # not the small latch), in any mode: the targets ask for one sizing, not for a mode
-    latch = [(r, c) for r, c in best_of("rtspc_dff9n_1") if _unfolded(r)]
+    latch = [(r, c) for cell in standing_in("small-latch") for r, c in best_of(cell) if _unfolded(r)]
     if latch:
         # one sizing must meet them together: the fastest that meets the most of them
         r, c = max(latch, key=lambda rc: (sum(_latch_ratios(*rc, ref_area)[k] <= lt[k]
                                               for k in lt), rc[1]["fmax_mhz"][typ]))
         ref = r["reference"]
+        cell = r["goal"]["cell"]
         a_ratio = c["area_um2"] / ref_area if ref_area else None
         d_ratio = max(c["delay_ps"].values()) / max(ref["delay_ps"].values())
         e_ratio = c["energy_fj"] / ref["energy_fj"]
         k_ratio = c["clk_cap_ff"] / ref["clk_cap_ff"]
         out += [f"| sized 9T latch area <= {lt['area']:.2f}x | {c['area_um2']:.2f} um2 ({_f(a_ratio, '{:.2f}')}x) | "
-                f"{_miss(a_ratio, lt['area'], False)} | rtspc_dff9n_1 {c['label']} |",
+                f"{_miss(a_ratio, lt['area'], False)} | {cell} {c['label']} |",
                 f"| sized 9T latch clk-to-Q <= {lt['delay']:g}x (slower edge of each) | "
                 f"{max(c['delay_ps'].values()):.1f} ps ({d_ratio:.2f}x) | {_miss(d_ratio, lt['delay'], False)} | "
-                f"rtspc_dff9n_1 {c['label']} |",
+                f"{cell} {c['label']} |",
                 f"| sized 9T latch energy per cycle <= {lt['energy']:g}x | {c['energy_fj']:.1f} fJ ({e_ratio:.2f}x) | "
-                f"{_miss(e_ratio, lt['energy'], False)} | rtspc_dff9n_1 {c['label']} |",
+                f"{_miss(e_ratio, lt['energy'], False)} | {cell} {c['label']} |",
                 f"| sized 9T latch CLK pin <= {lt['clk']:g}x | {c['clk_cap_ff']:.2f} fF ({k_ratio:.2f}x) | "
-                f"{_miss(k_ratio, lt['clk'], False)} | rtspc_dff9n_1 {c['label']} |"]
+                f"{_miss(k_ratio, lt['clk'], False)} | {cell} {c['label']} |"]
     else:
         out.append("| sized 9T latch area / clk-to-Q / energy / CLK pin | - | not run | - |")
     slow = at[-1]           # the sizing corners run faster first: the last is the slowest
@@ -364,7 +373,8 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
         out.append(f"- **Against the library's widths.** In {len(beat)} of {len(runs)} runs the best confirmed "
                    "candidate has a higher max clock rate at the run's corner than the cell as it is "
                    "(in a target mode a slower, smaller one can be the better).")
-    div = [(r, _best(r)) for r in runs if r["goal"]["cell"] == "rtspc_dff9n_1" and r["goal"]["mode"] == "fastest"]
+    small_latch, fast_divider = standing_in("small-latch"), standing_in("fast-divider")
+    div = [(r, _best(r)) for r in runs if r["goal"]["cell"] in small_latch and r["goal"]["mode"] == "fastest"]
     div = [(r, c) for r, c in div if c]
     if div:
         typ = _sizing_corners()[0]
@@ -377,8 +387,8 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
                    f"on {c['area_um2']:.2f} um2 and {c['clk_cap_ff']:.2f} fF of CLK pin"
                    + (f", with {', '.join(folded)} um drawn as fingers of at most {tech.ROW.finger_w_max} um"
                       if folded else "")
-                   + ". Its speed comes from wide devices, so it is a cell of its own (rtspc_div2_1), not "
-                     "the small latch. "
+                   + ". Its speed comes from wide devices, so it is a cell of its own"
+                   + (f" ({', '.join(fast_divider)})" if fast_divider else "") + ", not the small latch. "
                    + (f"Devices at the stated maximum width: {', '.join(at_max)}." if at_max else
                       "No device is at the stated maximum width."))
     unfolded = [(r, c) for r, c in ok if _unfolded(r)]
@@ -393,19 +403,20 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
                    + (f"the {max(fits)}-site placements meet it and the wider ones do not."
                       if fits and len(fits) < len(sites) else "every one of them meets it." if fits else
                       "none meets it: the latch needs a denser placement (one column less), not other widths."))
-    clk = [(r, c) for r, c in unfolded if r["goal"]["cell"] == "rtspc_dff9n_1"]
+    clk = [(r, c) for r, c in unfolded if r["goal"]["cell"] in small_latch]
     if clk:
         r, c = max(clk, key=lambda rc: rc[1]["clk_cap_ff"])
         _, lo_c = min(clk, key=lambda rc: rc[1]["clk_cap_ff"])
         ref = r["reference"]["clk_cap_ff"]
-        div2 = [(q, _best(q)) for q in runs if q["goal"]["cell"] == "rtspc_div2_1" and _best(q)]
+        div2 = [(q, _best(q)) for q in runs if q["goal"]["cell"] in fast_divider and _best(q)]
+        heavy = max(div2, key=lambda qb: qb[1]["clk_cap_ff"]) if div2 else None
         out.append(f"- **CLK pin.** Widening the clocked devices for speed raises the CLK pin: the confirmed "
                    f"latches span {lo_c['clk_cap_ff']:.2f} to {c['clk_cap_ff']:.2f} fF against {ref:.2f} fF "
                    "for dfrbp_1. The screen takes a limit (`--max-clk-ff`) to trade speed for clock load. "
                    "The split-output divider, which would halve it, divides only with ratioed widths and "
                    "only at low clock rates (reports/postlayout.md)"
-                   + ("; the fast divider rtspc_div2_1 pays for its speed with "
-                      f"{max(q['clk_cap_ff'] for _, q in div2) / ref:.1f}x dfrbp_1's clock load." if div2 else "."))
+                   + (f"; the fast divider {heavy[0]['goal']['cell']} pays for its speed with "
+                      f"{heavy[1]['clk_cap_ff'] / ref:.1f}x dfrbp_1's clock load." if heavy else "."))
     for r in runs:
         best = _best(r)
         if r["written"] and best and _in_schematic(r).startswith("written"):
@@ -415,7 +426,8 @@ def _why(runs: list[dict], ref_area: float | None, missed: list[str]) -> list[st
             out.append(f"- **{r['goal']['cell']}: {_run_name(r)} written, then reverted on review.** Its best "
                        f"sizing had {', '.join(changed) or 'the same widths'}; the cell's schematic keeps its "
                        "own widths (see the README for the reason).")
-    divs = [(r, c) for r in runs if r["goal"]["cell"] == "rtspc_div2s_1" for c in r["candidates"]]
+    split = standing_in("split-output")
+    divs = [(r, c) for r in runs if r["goal"]["cell"] in split for c in r["candidates"]]
     if divs:
         failed = [c for _, c in divs if not c["ok"]]
         out.append(f"- **Split-output divider.** {len(failed)} of {len(divs)} candidates failed "

@@ -15,13 +15,13 @@ from __future__ import annotations
 
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from resize_tspc.common import corners, paths
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.sim import spice
 
 ROOT = paths.ROOT
@@ -54,35 +54,47 @@ def lfsr_bits(n: int, seed: int = 0b1011) -> list[int]:
     return bits
 
 
+def bench(cell: str, hookup: str) -> Bench:
+    """A cell in one of its spec's hook-ups: alone (data: D from the bench's sequence; toggle:
+    divides the clock) or a ripple chain of it (bit k clocked by bit k-1's output)."""
+    s = cellspec.get(cell)
+    name = s.bench_name(hookup)
+    if hookup == "chain":
+        c = s.chain
+        instances = [(f"X{k}", cell, {c.clock: "CLK" if k == 0 else f"{c.output}{k - 1}", c.output: f"{c.output}{k}"})
+                     for k in range(c.length)]
+        # every state of the count once, and four cycles more
+        return Bench(name, [cell], instances, [f"{c.output}{k}" for k in range(c.length)], cycles=2 ** c.length + 4)
+    nets = s.hookups[hookup]
+    outputs = [nets[p] for p in s.outputs]
+    return Bench(name, [cell], [("X1", cell, dict(nets))], outputs, lfsr_bits(16) if hookup == "data" else [])
+
+
 def benches() -> dict[str, Bench]:
-    data = lfsr_bits(16)
-    return {
-        "dff9n_data": Bench("dff9n_data", ["rtspc_dff9n_1"],
-                            [("X1", "rtspc_dff9n_1", {"D": "D", "CLK": "CLK", "QN": "QN"})], ["QN"], data),
-        "dff9_data": Bench("dff9_data", ["rtspc_dff9_1"],
-                           [("X1", "rtspc_dff9_1", {"D": "D", "CLK": "CLK", "Q": "Q"})], ["Q"], data),
-        "dff9n_toggle": Bench("dff9n_toggle", ["rtspc_dff9n_1"],
-                              [("X1", "rtspc_dff9n_1", {"D": "QN", "CLK": "CLK", "QN": "QN"})], ["QN"]),
-        "div2s_toggle": Bench("div2s_toggle", ["rtspc_div2s_1"],
-                              [("X1", "rtspc_div2s_1", {"CLK": "CLK", "Q": "Q"})], ["Q"]),
-        "div2_toggle": Bench("div2_toggle", ["rtspc_div2_1"],
-                             [("X1", "rtspc_div2_1", {"CLK": "CLK", "Q": "Q"})], ["Q"]),
-        "cbit_ripple4": Bench("cbit_ripple4", ["rtspc_cbit_1"],
-                              [(f"X{k}", "rtspc_cbit_1", {"CLK": "CLK" if k == 0 else f"Q{k - 1}", "Q": f"Q{k}"})
-                               for k in range(4)], ["Q0", "Q1", "Q2", "Q3"], cycles=20),
-        "div2s_ripple4": Bench("div2s_ripple4", ["rtspc_div2s_1"],
-                               [(f"X{k}", "rtspc_div2s_1", {"CLK": "CLK" if k == 0 else f"Q{k - 1}", "Q": f"Q{k}"})
-                                for k in range(4)], ["Q0", "Q1", "Q2", "Q3"], cycles=20),
-    }
+    """Every bench some stage runs: each cell's function benches and the hook-ups its Monte Carlo
+    and planted faults take, by name (<stem>_data, <stem>_toggle, <stem>_ripple<N>)."""
+    found: dict[str, Bench] = {}
+    for s in cellspec.every():
+        for hookup in dict.fromkeys([*s.function_benches, *(s.run(b) for b in ("montecarlo", "faults") if s.run(b))]):
+            b = bench(s.name, hookup)
+            if b.name in found:
+                raise spice.SimError(f"{s.name}: bench name {b.name} is taken by {found[b.name].cells[0]}")
+            found[b.name] = b
+    return found
 
 
-def spec(cell: str) -> dict:
-    return tomllib.loads((CELLS_DIR / cell / "spec.toml").read_text())
+def function_benches(cells: list[str]) -> list[str]:
+    """The benches run against the Verilog models for these cells (spec: benches.function)."""
+    return [cellspec.get(c).bench_name(h) for c in cells for h in cellspec.get(c).function_benches]
+
+
+def spec(cell: str) -> cellspec.CellSpec:
+    return cellspec.get(cell)
 
 
 def rated_mhz(cell: str, corner: str) -> float:
     """The clock (MHz) a cell's function and Monte Carlo benches run at, from its spec's [rated]."""
-    rated = spec(cell).get("rated", {})
+    rated = spec(cell).rated
     if corner not in rated:
         have = [k for k in rated if k in corners.table()]
         raise spice.SimError(f"{cell}: spec.toml [rated] has no clock for corner '{corner}' "
@@ -165,7 +177,7 @@ def run_verilog(bench: Bench, initial: list[int], freq_mhz: float, run_dir: Path
     # which must not toggle the next bit.
     forced = []
     for (inst, cell, pins), value in zip(_stateful(bench), initial):
-        model = spec(cell)["model"]
+        model = spec(cell).model
         state = value if model["state_is_output"] else 1 - value
         forced.append((f"{inst}.{model['state']}", state))
     lines.append("  initial begin")
@@ -224,15 +236,12 @@ def _stateful(bench: Bench):
 
 # --- the DC bench: cells with no clock --------------------------------------------------------
 
-DC_KINDS = ("comb", "tie", "fill", "tap")
 RAIL_TOLERANCE = 0.10   # an output must sit within this share of VDD of its rail
 
 
 def dc_states(cell: str) -> tuple[list[str], list[str], list[dict[str, int]]]:
     """Input pins, output pins and every input state (binary count, first input most significant)."""
-    pins = spec(cell)["pins"]
-    inputs = [p for p, role in pins.items() if role == "input"]
-    outputs = [p for p, role in pins.items() if role == "output"]
+    inputs, outputs = spec(cell).inputs, spec(cell).outputs
     states = [{p: (k >> (len(inputs) - 1 - j)) & 1 for j, p in enumerate(inputs)} for k in range(2 ** len(inputs))]
     return inputs, outputs, states
 

@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import corners
+from resize_tspc.common import corners, library
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.sim import spice
 
 T_FIRST = 1e-9
@@ -33,15 +34,26 @@ class Hookup:
     toggle: dict[str, str] | None     # output divides the clock by two
 
 
-HOOKUPS = {
-    "rtspc_dff9n_1": Hookup("QN", {"D": "D", "CLK": "CLK", "QN": "QN"}, {"D": "QN", "CLK": "CLK", "QN": "QN"}),
-    "rtspc_dff9_1": Hookup("Q", {"D": "D", "CLK": "CLK", "Q": "Q"}, None),
-    "rtspc_div2s_1": Hookup("Q", None, {"CLK": "CLK", "Q": "Q"}),
-    "rtspc_div2_1": Hookup("Q", None, {"CLK": "CLK", "Q": "Q"}),
-    "rtspc_cbit_1": Hookup("Q", None, {"CLK": "CLK", "Q": "Q"}),
-    "sg13g2_dfrbp_1": Hookup("Q", {"D": "D", "CLK": "CLK", "Q": "Q", "Q_N": "QNX", "RESET_B": "VDD"},
-                             {"D": "QNX", "CLK": "CLK", "Q": "Q", "Q_N": "QNX", "RESET_B": "VDD"}),
-}
+# the kit's flip-flop, measured beside our cells: Q_N fed back to D divides the clock
+REFERENCE_HOOKUP = Hookup("Q", {"D": "D", "CLK": "CLK", "Q": "Q", "Q_N": "QNX", "RESET_B": "VDD"},
+                          {"D": "QNX", "CLK": "CLK", "Q": "Q", "Q_N": "QNX", "RESET_B": "VDD"})
+
+
+def hookup(cell: str) -> Hookup:
+    """How a cell sits in the metrics benches: its spec's data and toggle hook-ups, the output
+    read on the one its spec names for the metrics (benches.metrics)."""
+    if cell == library.REFERENCE:
+        return REFERENCE_HOOKUP
+    s = cellspec.get(cell)
+    if not s.run("metrics"):
+        raise spice.SimError(f"{cell}: no metrics bench (its spec names no benches.metrics)")
+    nets = s.hookups[s.run("metrics")]
+    return Hookup(nets[s.output], s.hookups.get("data"), s.hookups.get("toggle"))
+
+
+def measured_cells() -> list[str]:
+    """Every cell with a metrics bench, then the kit's reference."""
+    return [*cellspec.with_run("metrics"), library.REFERENCE]
 
 
 @dataclass
@@ -71,7 +83,7 @@ def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, 
     """One bench run; mode 'data' (D alternates every cycle, or rests at data_level) or 'toggle'."""
     from resize_tspc.sim.function import subckt_pins
     corner = corners.get(corner_name)
-    hook = HOOKUPS[cell]
+    hook = hookup(cell)
     nets = hook.data if mode == "data" else hook.toggle
     if nets is None:
         raise spice.SimError(f"{cell}: no {mode} bench")
@@ -185,7 +197,7 @@ def fmax(cell: str, netlist: Path, corner: str, run_dir: Path, lo: float = 200.0
 
 def leakage_nw(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
     """nW from the cell's supply with the clock stopped, mean of clock low and high."""
-    mode = "toggle" if HOOKUPS[cell].toggle else "data"
+    mode = "toggle" if hookup(cell).toggle else "data"
     vdd = corners.get(corner).vdd
     powers = []
     for level in (0.0, vdd):
@@ -206,7 +218,7 @@ def leakage_nw(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
 def min_hold_mhz(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
     """Lowest clock frequency (MHz) at which the toggle bench still divides, or for a cell
     with only a data bench, the output still follows D alternating every cycle (bisection in log f)."""
-    mode = "toggle" if HOOKUPS[cell].toggle else "data"
+    mode = "toggle" if hookup(cell).toggle else "data"
 
     def ok(mhz: float) -> bool:
         # slow clocks: the output step may be coarse; the clock edges are breakpoints
@@ -214,7 +226,7 @@ def min_hold_mhz(cell: str, netlist: Path, corner: str, run_dir: Path) -> float:
             w = simulate(cell, netlist, corner, mode, mhz, run_dir, cycles=4, tstep=1e-6 / mhz / 400)
         except spice.SimError:
             # ngspice gave up (timestep too small) on nodes that have decayed to mid-rail and
-            # fight: not shown to divide at this frequency (measured on rtspc_div2_1 at ss)
+            # fight: not shown to divide at this frequency (measured on the fast divider at ss)
             return False
         return divides_correctly(w, per_edge=mode == "data")
     lo, hi = HOLD_FLOOR_MHZ, 100.0
@@ -244,7 +256,7 @@ def _d_response(cell: str, netlist: Path, corner: str, run_dir: Path, steps: lis
     pwl = "PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
     w = simulate(cell, netlist, corner, "data", mhz, run_dir, cycles=1, data_pwl=pwl)
     captured = steps[0][1]
-    want = 1 - captured if HOOKUPS[cell].out in ("QN",) else captured
+    want = 1 - captured if hookup(cell).out in ("QN",) else captured
     end = edge + 0.9 * period
     settled = (np.interp(end, w.t, w.out) > vdd / 2) == bool(want)
     times, _ = _crossings(w.t, w.out, vdd / 2)

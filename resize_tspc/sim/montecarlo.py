@@ -29,16 +29,29 @@ from pathlib import Path
 import numpy as np
 
 from resize_tspc.common import corners, errors, files, library, paths, tech
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.sim import function, spice
 
-CELL_BENCH = {                      # cell -> its counting bench in function.benches()
-    "rtspc_dff9n_1": "dff9n_toggle",
-    "rtspc_div2s_1": "div2s_toggle",
-    "rtspc_div2_1": "div2_toggle",
-    "rtspc_dff9_1": "dff9_data",
-    "rtspc_cbit_1": "cbit_ripple4",
-}
-KIND = {"dff9n_toggle": "toggle", "div2s_toggle": "toggle", "div2_toggle": "toggle", "dff9_data": "data", "cbit_ripple4": "ripple"}
+# the Monte Carlo judge per hook-up form of the counting bench (spec: benches.montecarlo)
+FORMS = {"data": "data", "toggle": "toggle", "chain": "ripple"}
+
+
+def bench_cells() -> list[str]:
+    """Every cell with a counting bench (its spec names benches.montecarlo)."""
+    return cellspec.with_run("montecarlo")
+
+
+def cell_bench(cell: str) -> str:
+    """The cell's counting bench in function.benches()."""
+    s = cellspec.get(cell)
+    return s.bench_name(s.run("montecarlo"))
+
+
+def form(cell: str) -> str:
+    """toggle, data or ripple: what the judge expects of the counting bench."""
+    return FORMS[cellspec.get(cell).run("montecarlo")]
+
+
 # measured cycles per clock slew; the chain counts through all 16 states once in
 # the whole run (8 with 50 ps edges, 8 with the worst slew): only bit 0 sees the
 # clock's slew, the others are clocked by Q outputs
@@ -50,7 +63,7 @@ FAST_SLEW = 50e-12
 # toggled on a falling edge of Q2); +2 as for the single cells.
 WARMUP = {"toggle": 2, "data": 2, "ripple": 16}
 # ... and at least this long: a divider has no reset, and one whose Q node is large
-# (rtspc_div2_1) can power up with Q at mid-rail and take up to 3 cycles of a 3 GHz clock to
+# (the fast divider) can power up with Q at mid-rail and take up to 3 cycles of a 3 GHz clock to
 # reach full swing (13 of 2000 samples failed their first judged cycles with 2 warm-up
 # cycles; the 9T cells at their 1 GHz rating get 2 ns)
 WARMUP_S = 2e-9
@@ -109,7 +122,7 @@ def sample_seeds(base: int, n: int) -> list[int]:
 
 
 def make_job(cell: str, corner: str, spread: str, netlist: Path, run_dir: Path) -> Job:
-    rated = function.spec(cell)["rated"]
+    rated = function.spec(cell).rated
     return Job(cell, corner, spread, float(function.rated_mhz(cell, corner)), float(rated["worst_slew_ps"]) * 1e-12,
                str(netlist.resolve()), str(run_dir.resolve()))
 
@@ -127,7 +140,7 @@ class Timeline:
 
 def timeline(job: Job) -> Timeline:
     period = 1e-6 / job.mhz
-    kind = KIND[CELL_BENCH[job.cell]]
+    kind = form(job.cell)
     n, warm = CYCLES[kind], max(WARMUP[kind], math.ceil(WARMUP_S / period - 1e-9))
     edges = T_FIRST + period * np.arange(warm + 2 * n)
     slews = np.array([FAST_SLEW] * (warm + n) + [job.worst_slew] * n)
@@ -146,7 +159,7 @@ def _clock(tl: Timeline, vdd: float) -> str:
 
 def data_bits(job: Job) -> list[int]:
     """D for each measured cycle (data bench): the function bench's sequence, once per slew."""
-    bench = function.benches()[CELL_BENCH[job.cell]]
+    bench = function.benches()[cell_bench(job.cell)]
     return list(bench.data_bits) * 2
 
 
@@ -163,7 +176,7 @@ def _data(job: Job, tl: Timeline, vdd: float) -> str:
 def deck(job: Job, seeds: list[int | None]) -> str:
     """A bench whose control block runs every seed (None: the nominal corner, no draw)."""
     corner = corners.get(job.corner)
-    bench = function.benches()[CELL_BENCH[job.cell]]
+    bench = function.benches()[cell_bench(job.cell)]
     tl = timeline(job)
     netlist = Path(job.netlist)
     sources = [_data(job, tl, corner.vdd)] if bench.data_bits else []
@@ -218,7 +231,7 @@ def judge(job: Job, wave: dict[str, np.ndarray], outputs: list[str]) -> dict:
     """Verdict and figures of one sample's waveform."""
     vdd = corners.get(job.corner).vdd
     tl = timeline(job)
-    kind = KIND[CELL_BENCH[job.cell]]
+    kind = form(job.cell)
     t = wave["time"]
     W = tl.warmup
     if t[-1] < tl.tstop * 0.999:
@@ -287,7 +300,7 @@ def _prepare(run_dir: Path) -> dict:
 def run_batch(job: Job, seeds: list[int | None], keep: bool = False) -> dict:
     """Run seeds in as few ngspice processes as possible. A sample whose process dies,
     or whose transient stops short, is an error; the seeds after it get a new process."""
-    bench = function.benches()[CELL_BENCH[job.cell]]
+    bench = function.benches()[cell_bench(job.cell)]
     tag0 = "nominal" if seeds[0] is None else str(seeds[0])
     run_dir = Path(job.run_dir) / f"batch_{tag0}"
     env = _prepare(run_dir)
@@ -343,7 +356,7 @@ def batches(jobs: list[Job], seeds: list[int], size: int) -> list[tuple[Job, lis
     then the lowest clock: the most simulated time)."""
     cost = {"ripple": 0, "data": 1, "toggle": 2}
     out = []
-    for job in sorted(jobs, key=lambda j: (cost[KIND[CELL_BENCH[j.cell]]], j.mhz)):
+    for job in sorted(jobs, key=lambda j: (cost[form(j.cell)], j.mhz)):
         out.append((job, [None]))
         out += [(job, seeds[k:k + size]) for k in range(0, len(seeds), size)]
     return out
@@ -459,14 +472,15 @@ def stage_mc(cells: list[str] | None = None, names: list[str] | None = None, sam
     replay = list(dict.fromkeys(parse_seed(s) for s in ngspice_seeds)) if ngspice_seeds else None
     if samples < 1 or batch < 1:
         raise McInputError("--samples and --batch must be at least 1")
-    cells = cells or list(CELL_BENCH)
-    unknown = [c for c in cells if c not in CELL_BENCH]
+    have = bench_cells()
+    cells = cells or have
+    unknown = [c for c in cells if c not in have]
     if unknown:
-        raise McInputError(f"no Monte Carlo bench for {', '.join(unknown)} (have: {', '.join(CELL_BENCH)})")
+        raise McInputError(f"no Monte Carlo bench for {', '.join(unknown)} (have: {', '.join(have)})")
     names = [check_corner(c, spread) for c in (names or corners.where("montecarlo"))]
     netlists = {c: library.need(paths.PEX_DIR / f"{c}.pex.spice", "pex") for c in cells}
     for c in cells:
-        if "worst_slew_ps" not in function.spec(c).get("rated", {}):
+        if "worst_slew_ps" not in function.spec(c).rated:
             raise McInputError(f"{c}: spec.toml [rated] has no worst_slew_ps")
     mc_dir = paths.BUILD / "mc"
     run_jobs = [make_job(c, k, spread, netlists[c], mc_dir / f"{c}_{k}") for c in cells for k in names]

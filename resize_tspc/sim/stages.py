@@ -53,11 +53,12 @@ def stage_sim(names: list[str] | None = None, selected: list[str] | None = None)
     cells = cell_names(selected)
     for k in names:
         corners.get(k)                  # an unknown corner is one error line before any run
-    benches = [b for b, bench in function.benches().items() if bench.cells[0] in cells]
-    for b in benches:
-        for k in names:
-            function.rated_mhz(function.benches()[b].cells[0], k)     # and so is a cell not rated there
-    dc_cells = [n for n in cells if function.spec(n)["kind"] in function.DC_KINDS]
+    benches = function.function_benches(cells)
+    for c in cells:
+        if function.spec(c).clocked:
+            for k in names:
+                function.rated_mhz(c, k)     # and so is a cell not rated there
+    dc_cells = [n for n in cells if not function.spec(n).clocked]
     jobs_list = [(b, c) for b in benches for c in names]
     results = {}
     with ProcessPoolExecutor(sim_jobs()) as pool:
@@ -86,7 +87,7 @@ def _measure_one(job: tuple[str, str, bool]) -> dict:
     cell, corner, setup_hold = job
     netlist_path = need(PEX_DIR / f"{cell}.pex.spice", "pex")
     run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}"
-    hook = measure.HOOKUPS[cell]
+    hook = measure.hookup(cell)
     row = corners.get(corner)
     mode = "data" if hook.data else "toggle"
     start = time.monotonic()
@@ -147,7 +148,7 @@ def stage_measure(names: list[str] | None = None, setup_hold: bool = True) -> di
     names = list(names or corners.names())
     for k in names:
         corners.get(k)                 # an unknown corner is one error line before any run
-    jobs_list = [(c, k, setup_hold) for c in measure.HOOKUPS for k in names]
+    jobs_list = [(c, k, setup_hold) for c in measure.measured_cells() for k in names]
     results = {}
     with ProcessPoolExecutor(sim_jobs()) as pool:
         for res in pool.map(_measure_one, jobs_list):

@@ -332,7 +332,7 @@ class Model:
 
 
 def for_cell(cell: netlist.Cell, corner: str, hook, pex_netlist: Path | None = None) -> Model:
-    """The model of `cell` in its bench connection (resize_tspc.sim.measure.HOOKUPS)."""
+    """The model of `cell` in its bench connection (resize_tspc.sim.measure.hookup)."""
     if hook.toggle is not None:
         return Model(cell, corner, connection=hook.toggle, out=hook.out,
                      wire_f=wire_per_terminal(pex_netlist, cell))

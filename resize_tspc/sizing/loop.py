@@ -80,10 +80,11 @@ class Goal:
 
 def hookup(cell: str):
     from resize_tspc.sim import measure
-    if cell not in measure.HOOKUPS or cell == library.REFERENCE:
-        tspc = ", ".join(c for c in measure.HOOKUPS if c != library.REFERENCE)
+    sized = [c for c in measure.measured_cells() if c != library.REFERENCE]
+    if cell not in sized:
+        tspc = ", ".join(sized)
         raise SizingError(f"{cell}: not a TSPC cell with a bench (have: {tspc})")
-    return measure.HOOKUPS[cell]
+    return measure.hookup(cell)
 
 
 def check_goal(goal: Goal) -> Goal:
@@ -261,7 +262,7 @@ def measure_netlist(cell: str, pex_netlist: Path, run_dir: Path, names: list[str
     of the table, the faster first: the slower one's bisection starts below it), and at the first
     corner clk-to-out, energy, CLK pin."""
     from resize_tspc.sim import measure
-    hook = measure.HOOKUPS[cell]
+    hook = measure.hookup(cell)
     names = names or corners.where("sizing")
     out: dict = {"fmax_mhz": {}}
     first = None
@@ -291,7 +292,7 @@ def max_clock_mhz(cell: str, pex_netlist: Path, corner: str, run_dir: Path, fast
     a bracket below it with the same resolution (fewer runs), and falls back to the full
     range when the answer is not strictly inside that bracket."""
     from resize_tspc.sim import measure
-    hook = measure.HOOKUPS[cell]
+    hook = measure.hookup(cell)
 
     def bisect(lo, hi, steps):
         return measure.fmax(cell, pex_netlist, corner, run_dir, lo=lo, hi=hi, steps=steps,

@@ -13,13 +13,13 @@ from __future__ import annotations
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from resize_tspc.common import corners, tech
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.sim import spice
 from resize_tspc.views import charz
 from resize_tspc.views.charz import Probe, pwl, ramp
@@ -63,27 +63,11 @@ def indexes(corner: str) -> tuple[list[float], list[float], list[float]]:
 
 # ---------------------------------------------------------------- cell description ---
 
-@dataclass
-class CellSpec:
-    name: str
-    kind: str
-    pins: dict[str, str]
-    function: str
-    state_is_output: bool | None
-
-    @property
-    def inputs(self) -> list[str]:
-        return [p for p, k in self.pins.items() if k == "input"]
-
-    @property
-    def output(self) -> str | None:
-        outs = [p for p, k in self.pins.items() if k == "output"]
-        return outs[0] if outs else None
+CellSpec = cellspec.CellSpec      # name, kind, pins, function, inputs, output, state_is_output
 
 
 def cell_spec(cells_dir: Path, name: str) -> CellSpec:
-    s = tomllib.loads((cells_dir / name / "spec.toml").read_text())
-    return CellSpec(name, s["kind"], s["pins"], s.get("function", ""), s.get("model", {}).get("state_is_output"))
+    return cellspec.get(name, cells_dir)
 
 
 def comb_expr(spec: CellSpec) -> str:
@@ -560,7 +544,7 @@ def max_period(spec: CellSpec, netlist: Path, corner: str, run_dir: Path, lo: fl
         try:
             return _runs_right(spec, netlist, corner, run_dir, period, "max_period")
         except spice.TimestepTooSmall:
-            # ngspice gave up on nodes decayed to mid-rail (seen at 10 ms on rtspc_cbit_1 at tt, for
+            # ngspice gave up on nodes decayed to mid-rail (seen at 10 ms on the counter bit at tt, for
             # one of kpex's device orders): not shown to hold state at this period, as in
             # measure.min_hold_mhz
             return False

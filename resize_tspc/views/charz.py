@@ -16,7 +16,7 @@ from resize_tspc.sim.function import subckt_pins
 
 # Tighter truncation-error control than the defaults, and steps of up to 200 ps where
 # nothing moves: delays and transitions within 1% of a 1 ps fixed-step run on the
-# fastest edges (measured on rtspc_inv_1 at tt, 49 probes), in 1/13 of its time.
+# fastest edges (measured on the drive-1 inverter at tt, 49 probes), in 1/13 of its time.
 OPTIONS = os.environ.get("RTSPC_CHAR_OPTIONS", "trtol=1 reltol=1e-5")
 TSTEP = 200e-12
 RAMP = 0.6          # Liberty slews are 20%-80%: a linear ramp's full time is slew / 0.6
@@ -56,7 +56,7 @@ class Result:
 def run(cell: str, netlist: Path, corner_name: str, probes: list[Probe], run_dir: Path,
         tstop: float, tstep: float = TSTEP, name: str = "char", options: str = OPTIONS) -> Result:
     """Simulate every probe, one ngspice run each: a copy's time steps then follow only its
-    own edges. (Measured on rtspc_dff9_1 at tt: 56 probes in one deck 165 s, 7 probes
+    own edges. (Measured on the 9T latch with output inverter at tt: 56 probes in one deck 165 s, 7 probes
     5.8 s, one probe 0.55 s: the shared time axis and matrix grow faster than the work.)"""
     res = Result()
     for k, p in enumerate(probes):

@@ -6,17 +6,15 @@ shapes are every Metal1 shape of that net, found by klayout.db connectivity
 """
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from resize_tspc.common import files, netlist
 from resize_tspc.common.tech import LAYERS, ROW
+from resize_tspc.kinds import spec as cellspec
 
 LEF_NAME = "rtspc.lef"
-CLASSES = {"fill": "CORE SPACER", "tap": "CORE WELLTAP"}
-TIE_CLASSES = {"HI": "CORE TIEHIGH", "LO": "CORE TIELOW"}
 DIRECTIONS = {"input": ("INPUT", "SIGNAL"), "clock": ("INPUT", "CLOCK"), "output": ("OUTPUT", "SIGNAL"),
               "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
 
@@ -25,8 +23,8 @@ class LefError(RuntimeError):
     """A layout that cannot be turned into a LEF macro."""
 
 
-def spec(cells_dir: Path, name: str) -> dict:
-    return tomllib.loads((cells_dir / name / "spec.toml").read_text())
+def spec(cells_dir: Path, name: str) -> cellspec.CellSpec:
+    return cellspec.get(name, cells_dir)
 
 
 def _fmt(v_dbu: int, dbu: float) -> str:
@@ -87,14 +85,14 @@ def macro(name: str, gds: Path, cells_dir: Path) -> list[str]:
     f = lambda v: _fmt(v, dbu)
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{name}: prBoundary does not start at the origin: {box}")
-    cls = CLASSES.get(s["kind"], "CORE")
-    if s["kind"] == "tie":
-        cls = TIE_CLASSES[next(p for p, k in s["pins"].items() if k == "output")]
+    cls = s.module.LEF_CLASS
+    if isinstance(cls, dict):           # a tie cell: by the level its function gives the output
+        cls = cls[s.function.split("=")[-1].strip()]
     out = [f"MACRO {name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
            f"  SIZE {f(box.width())} BY {f(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {ROW.site_name} ;"]
     used = db.Region()
     for pin in cell.pins:
-        kind = s["pins"].get(pin)
+        kind = s.pins.get(pin)
         if kind not in DIRECTIONS:
             raise LefError(f"{name}: pin {pin} has no known kind in spec.toml")
         if pin not in pins or pins[pin].is_empty():

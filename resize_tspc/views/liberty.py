@@ -21,7 +21,7 @@ def broken_at(cell: str) -> dict[str, str]:
     """Corners at which the cell's extracted netlist does not work (measured), with why: its
     spec's [liberty.broken]. It is written there with area and function but no timing, and
     marked dont_use, so that no tool picks it."""
-    return function.spec(cell).get("liberty", {}).get("broken", {})
+    return function.spec(cell).broken
 
 
 def broken(cell: str, corner: str) -> str | None:
@@ -36,9 +36,9 @@ MPW_POINTS = ch.CONSTRAINT_POINTS
 
 def tasks_of(spec: ch.CellSpec, corner: str) -> list[tuple]:
     """The independent simulation jobs of one cell."""
-    if spec.kind in ("fill", "tap") or broken(spec.name, corner):
+    if spec.module.LIBERTY == "physical" or broken(spec.name, corner):
         return []
-    if spec.kind in ("comb", "tie"):
+    if spec.module.LIBERTY in ("combinational", "tie"):
         return [("arc", pin) for pin in spec.inputs] + [("leak_comb",)]
     cslews = [ch.indexes(corner)[2][k] for k in MPW_POINTS]
     jobs = [("clk_q",), ("max_period",), ("leak_seq",)]
@@ -192,7 +192,7 @@ def cell_text(spec: ch.CellSpec, area: float, res: dict, corner: str) -> list[st
     con = [cslews[k] for k in ch.CONSTRAINT_POINTS]
     tasks = res["tasks"]
     L = [f"  cell ({spec.name}) {{", f"    area : {_num(area)};"]
-    if spec.kind in ("fill", "tap"):
+    if spec.module.LIBERTY == "physical":
         L += ["    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
         if spec.kind == "fill":
             L.append("    is_filler_cell : true;")
@@ -200,13 +200,13 @@ def cell_text(spec: ch.CellSpec, area: float, res: dict, corner: str) -> list[st
     why = broken(spec.name, corner)
     if why:
         L += [f'    comment : "{why}";', "    dont_use : true;"]
-    if spec.kind == "tie":
+    if spec.module.LIBERTY == "tie":
         L += _leakage(tasks["leak_comb"], "    ")
         out = spec.output
         value = "1" if "= 1" in spec.function else "0"
         L += [f"    pin ({out}) {{", '      direction : "output";', f'      function : "{value}";', "    }", "  }"]
         return L
-    if spec.kind == "comb":
+    if spec.module.LIBERTY == "combinational":
         L += _leakage(tasks["leak_comb"], "    ")
         arcs = [tasks[f"arc/{p}"] for p in spec.inputs]
         for pin, arc in zip(spec.inputs, arcs):

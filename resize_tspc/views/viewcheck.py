@@ -116,7 +116,7 @@ def off_grid_arc(cell: str, lib_text: str, cells_dir: Path, pex_dir: Path, run_d
     slew, load = (slews[2] * slews[3]) ** 0.5, (loads[2] + loads[3]) / 2
     spec = ch.cell_spec(cells_dir, cell)
     netlist = pex_dir / f"{cell}.pex.spice"
-    if spec.kind == "comb":
+    if spec.module.LIBERTY == "combinational":
         pin = spec.inputs[0]
         sim = ch.comb_arc(spec, pin, netlist, corner, run_dir, slews=[slew], loads=[load])["tables"]
     else:

@@ -209,7 +209,7 @@ prints its time); `.venv/bin/python -m resize_tspc.reports.ci build/ci.log` turn
 | `rtspc_dff9_1` | latch | The 9T latch with an output inverter (Q = D). |
 | `rtspc_div2_1` | divider | Fast divide-by-two: the nine-transistor latch with QN fed back to D inside the cell, sized for the highest input frequency (folded devices); Q is the fed-back node. |
 | `rtspc_div2s_1` | divider | Divide-by-two from split-output stages (Figs. 5 and 14), eight devices, ratioed against its two threshold-degraded nodes. |
-| `rtspc_cbit_1` | divider | Ripple-counter bit: the nine-transistor divide-by-two with an output inverter, so Q clocks the next bit directly. |
+| `rtspc_cbit_1` | counter | Ripple-counter bit: the nine-transistor divide-by-two with an output inverter, so Q clocks the next bit directly. |
 | `rtspc_inv_1`, `rtspc_inv_4` | comb | Inverter, drive 1 / drive 4 (four fingers). |
 | `rtspc_buf_1`, `rtspc_buf_4` | comb | Buffer, drive 1 / drive 4. |
 | `rtspc_nand2_1` | comb | Two-input NAND, drive 1; A drives the device next to the output. |
@@ -223,6 +223,18 @@ Not built yet (each is in the figures list as "not built", with every row the br
 0.2.0 `rtspc_ropuf_1` (ring-oscillator PUF stage with enable), `rtspc_arb_1` (arbiter latch),
 `rtspc_trng_1` (metastable-latch random-bit cell) and `rtspc_glitch_1` (supply-glitch tamper
 sensor), with the PUF, arbiter-PUF, entropy and glitch-detection figures.
+
+### Add a cell
+
+1. Make `cells/<name>/` with `<name>.sp` (schematic), `<name>.v` (Verilog model) and `spec.toml`;
+   start from a cell of the same kind (`cp -r cells/rtspc_dff9_1 cells/rtspc_mylatch_1`, rename inside).
+2. In `spec.toml` (fields: `docs/cell-spec.md`): `kind`, `[pins]` roles, and for a clocked kind
+   `[model]`, `[rated]` clocks per corner and `[benches]` (how it is wired in each bench).
+3. `make check` draws it and runs the kit's DRC and LVS; `make all` runs every stage on it.
+4. Its rows join the figures list by its kind; its own targets go in `[[figure]]` of its spec.
+5. A new kind is one module in `resize_tspc/kinds/` and a `[coverage]` entry in `spec/targets.toml`.
+
+A bad spec stops every stage with one line naming the cell and the field.
 
 Figures: `reports/figures.md` (the rows not met come first); post-layout tables: `reports/postlayout.md`; Monte Carlo:
 `reports/montecarlo.md`; sizing: `reports/sizing.md`; Liberty headlines: `reports/views.md`.
@@ -266,12 +278,13 @@ below it (`tests/test_package_layers.py` holds it so), and `flow.py` lists the s
 | `spec/corners.toml` | the corners, one row each: kit model sections, VDD, temperature, the kit Liberty it mirrors, wire-RC corner, settle time, what CI runs there. Add a row to add a corner |
 | `spec/targets.toml` | the figures list: every target, its limit, where its result is read and its release |
 | `resize_tspc/common/` | what every floor reads: paths, the corner table's reader (`corners.py`), the kit's rule values (`tech.py`), netlists, the cell list |
+| `resize_tspc/kinds/` | what a cell is: `spec.py` reads and checks each `cells/<name>/spec.toml`; one module per kind (comb, tie, fill, tap, latch, divider, counter) says what the kind needs |
 | `resize_tspc/layout/` | stage `cells`: lclayout's technology file, lclayout draws each cell, klayout.db adds the row (rails, guard bands, wells, implants, pins), tap, fill and the check arrays |
 | `resize_tspc/signoff/` | stages `drc`, `lvs`, `xor`, `pex`: the kit's `run_drc.py`/`run_lvs.py` (alone, between taps, abutment array), the XOR, klayout-pex |
 | `resize_tspc/sim/`, `sim/*.sp` | stages `sim`, `measure`, `mc`: the ngspice runner and the benches, function, metrics, mismatch Monte Carlo |
 | `resize_tspc/views/` | stages `lef`, `liberty`: LEF, characterisation, Liberty, the view checks |
 | `resize_tspc/sizing/` | stage `size`: the Elmore model, its device fit (`sim/devicefit.json`), the loop |
-| `resize_tspc/block/`, `blocks/` | stage `block`: OpenROAD place and route, merged GDS, kit DRC/LVS, STA |
+| `resize_tspc/block/`, `blocks/` | stage `block`: OpenROAD place and route, merged GDS, kit DRC/LVS, STA; a block is its Verilog, SDC and `config.toml` (the tap, filler and clock-tree cells the flow adds) |
 | `resize_tspc/faults/` | stage `faults`: planted faults, each caught by a named check |
 | `resize_tspc/reports/` | every report: cells, post-layout, Monte Carlo, sizing, block, the figures list and release gate, `reports/ci.md` |
 | `resize_tspc/flow.py`, `cli.py` | the stage list, and the command line over it |

@@ -23,4 +23,11 @@ Bench names: `<stem>_data`, `<stem>_toggle`, `<stem>_ripple<N>`, where the stem 
 without the library prefix and a `_1` drive suffix (`rtspc_dff9n_1` -> `dff9n_data`).
 
 The rows every cell of a kind needs come from `spec/targets.toml`: a family row with
-`kinds = [...]` expands over every cell of those kinds (built, or listed in `[not_built]`).
+`kinds = [...]` expands over every cell of those kinds (built, or listed in `[not_built]` with its
+kind), filling `{cell}`; `benches = "function"` expands over those cells' function benches
+(a cell not built lists its bench names in `[not_built]`), filling `{bench}` and `{cell}`. A
+cell's own targets are `[[figure]]` rows in its spec. `spec/targets.toml`'s `[coverage]` names
+the checks each kind needs; `make figures` stops with one line if a cell lacks one.
+
+The block's own files say which cells it uses: its Verilog instantiates the logic cells, and
+`blocks/<block>/config.toml` names the tap, filler and clock-tree cells the flow adds.
