@@ -94,15 +94,12 @@ def test_views(added):
 
 def test_their_rows_are_in_the_figures_list_and_met(added):
     record = _json(added, "build/figures.json")
-    met = {
-        "rtspc_invwide_1": ["drc", "lvs", "array", "lef", f"liberty-{{cell}}-{TYPICAL}", f"dc-{{cell}}-{TYPICAL}",
-                            f"leakage-{TYPICAL}-{{cell}}"],
-        "rtspc_lat9_1": ["drc", "lvs", "array", "lef", f"liberty-{{cell}}-{TYPICAL}", f"function-lat9_data-{TYPICAL}",
-                         f"mc-ci-{{cell}}-{TYPICAL}", f"leakage-{TYPICAL}-{{cell}}"],
-    }
-    for cell, ids in met.items():
-        for rid in ids:
-            rid = rid.format(cell=cell) if "{" in rid else f"{rid}-{cell}"
+    checks = {"rtspc_invwide_1": ["drc-{c}", "lvs-{c}", "array-{c}", "lef-{c}", "liberty-{c}-{t}", "dc-{c}-{t}",
+                                  "leakage-{t}-{c}"],
+              "rtspc_lat9_1": ["drc-{c}", "lvs-{c}", "array-{c}", "lef-{c}", "liberty-{c}-{t}",
+                               "function-lat9_data-{t}", "mc-ci-{c}-{t}", "leakage-{t}-{c}"]}
+    for cell, ids in checks.items():
+        for rid in (i.format(c=cell, t=TYPICAL) for i in ids):
             assert rid in record, rid
             assert record[rid]["met"], (rid, record[rid])
     # rows the flow above did not measure are in the list too, not met (another corner, the block)
