@@ -473,6 +473,42 @@ Results before and after, compared on one machine:
   (a script compared the measured column row by row, 359 rows); the Monte Carlo record was
   rewritten because its inputs now list `spec/corners.toml` and the divider's spec changed.
 
+## A cell is a folder (issue 24)
+
+Before, a cell's name was written in 14 modules and the block's Tcl: the benches each cell took
+part in, its metrics hook-up, its Monte Carlo bench, the generated cells' widths, the tap cell,
+the cells hosting the planted faults, the sizing report's roles and the block's tap, fillers and
+clock buffers. Now `cells/<name>/spec.toml` says all of it (`docs/cell-spec.md`), read and checked
+by `resize_tspc/kinds/spec.py` (a floor of its own above `common`), and what a kind needs is one
+module of `resize_tspc/kinds/`. Choices:
+
+- Bench logic follows the hook-up form, not the cell: `data` (D from the bench's LFSR), `toggle`
+  (output fed back) and `chain` (a ripple chain of the cell). The bench names keep their old form
+  (`<stem>_<form>`, the stem being the name without the library prefix and a `_1` suffix) so that
+  `function.json` keys and the figures' row ids did not change.
+- `rtspc_cbit_1` became kind `counter` (the issue's "counter bit" kind): it is wired alone
+  (`toggle`, for the metrics) and in a chain (its function and Monte Carlo bench).
+- The figures list's families expand by `kinds = [...]` and `benches = "function"` instead of
+  hand lists of cells; a cell's own targets moved to `[[figure]]` of its spec with their ids.
+- The block's tap, fillers and clock-tree buffers are the block's own choice
+  (`blocks/tspc_demo/config.toml`), handed to `blocks/flow.tcl` through the environment.
+- Every stage checks every spec first (`cli.preflight`): a bad spec is one line naming the
+  cell and the field, before anything runs.
+- `tests/test_add_a_cell.py` copies the inverter (other widths) and the latch with an output
+  inverter (other output widths) under new names into a scratch project holding only them and
+  the tap cell, and runs cells, DRC, LVS, XOR, extraction, function, metrics, Monte Carlo (100
+  samples), LEF and the typical Liberty on them, then the figures list (283 s in CI on two
+  cores; CI as a whole took 2347 s, against 2354 s before the issue).
+
+Results before and after, compared on one machine: the old code (61c5872) and the new one drew
+all 16 cell GDS and the library GDS byte for byte the same (`cmp`), and their function benches
+gave the same `function.json` (54 entries, run times apart). The new code's daily run (`make
+all`, 6 cores) left `lib/` (the three Liberty files and the LEF) as committed, byte for byte, and
+its `reports/figures.md` has every one of the 359 rows with the same measured value and verdict
+(234 met; rows in another order: a cell's own rows now come last). The Monte Carlo record changed
+in its input hashes only (the specs changed; every count is the same), and its report names the
+two dividers in name order.
+
 ## Noticed and left alone
 
 - kpex names `rtspc_cbit_1`'s internal nets in one order almost always (the same netlist in 16

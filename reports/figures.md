@@ -8,24 +8,24 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 
 - function-div2s_ripple4-ff: extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles (rtspc_div2s_1, ff): measured 1; limit == 0 cycles [outside the limit]
 - dont-use-ff: logic cells marked dont_use in the Liberty (library, ff): measured 1; limit == 0 cells [outside the limit]
+- min-hold-ss-rtspc_div2s_1: lowest clock frequency at which the dynamic nodes still hold their state (rtspc_div2s_1, ss): measured 10.09; limit <= 1 MHz [outside the limit]
+- leakage-tt-rtspc_cbit_1: leakage in the worst state (Liberty characterisation, every state) (rtspc_cbit_1, tt): measured 4.5421e+06; limit <= 1000 pW [outside the limit]
+- leakage-tt-rtspc_div2s_1: leakage in the worst state (Liberty characterisation, every state) (rtspc_div2s_1, tt): measured 1.0064e+06; limit <= 1000 pW [outside the limit]
+- liberty-rtspc_div2s_1-ff: timing arcs of its Liberty cell (rtspc_div2s_1, ff): measured 0; limit >= 1 arcs [outside the limit]
 - div2s-fmax-tt: split-output divider maximum toggle frequency after extraction (sized by the loop) (rtspc_div2s_1, tt): measured 1019; limit >= 1300 MHz [outside the limit]
 - div2s-fmax-ss: split-output divider maximum toggle frequency after extraction (sized by the loop) (rtspc_div2s_1, ss): measured 523.6; limit >= 700 MHz [outside the limit]
 - div2s-fmax-mc-worst-tt: split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction (rtspc_div2s_1, tt): no results: build/mc/fmax.json missing; limit >= 1300 MHz [missing]
 - div2s-fmax-mc-worst-ss: split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction (rtspc_div2s_1, ss): no results: build/mc/fmax.json missing; limit >= 700 MHz [missing]
 - div2s-screen-rank: the screen's rank correlation (Spearman, predicted vs confirmed fmax over the confirmed candidates) (rtspc_div2s_1, tt): no results: build/sizing/rtspc_div2s_1/fastest_tt_k4/result.json missing; limit >= 0.6 [missing]
 - div2s-clk-pin-vs-9t: CLK pin capacitance, ratio to the nine-transistor divider rtspc_cbit_1 (rtspc_div2s_1, tt): measured 0.7894; limit <= 0.5 x [outside the limit]
-- min-hold-ss-rtspc_div2s_1: lowest clock frequency at which the dynamic nodes still hold their state (rtspc_div2s_1, ss): measured 10.09; limit <= 1 MHz [outside the limit]
-- leakage-tt-rtspc_cbit_1: leakage in the worst state (Liberty characterisation, every state) (rtspc_cbit_1, tt): measured 4.5421e+06; limit <= 1000 pW [outside the limit]
-- leakage-tt-rtspc_div2s_1: leakage in the worst state (Liberty characterisation, every state) (rtspc_div2s_1, tt): measured 1.0064e+06; limit <= 1000 pW [outside the limit]
-- liberty-rtspc_div2s_1-ff: timing arcs of its Liberty cell (rtspc_div2s_1, ff): measured 0; limit >= 1 arcs [outside the limit]
 - drc-rtspc_cbits_1: kit DRC errors, the cell alone and between tap cells (rtspc_cbits_1): not built: no cells/rtspc_cbits_1/ yet; limit == 0 errors [not built]
 - lvs-rtspc_cbits_1: kit LVS against the schematic (rtspc_cbits_1): not built: no cells/rtspc_cbits_1/ yet; limit == PASS [not built]
 - array-rtspc_cbits_1: kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) (rtspc_cbits_1): not built: no cells/rtspc_cbits_1/ yet; limit == 0 errors [not built]
 - function-cbits_ripple4-tt: extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles (rtspc_cbits_1, tt): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
-- function-cbits_ripple8-tt: extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles (rtspc_cbits_1, tt): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
 - function-cbits_ripple4-ss: extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles (rtspc_cbits_1, ss): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
-- function-cbits_ripple8-ss: extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles (rtspc_cbits_1, ss): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
 - function-cbits_ripple4-ff: extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles (rtspc_cbits_1, ff): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
+- function-cbits_ripple8-tt: extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles (rtspc_cbits_1, tt): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
+- function-cbits_ripple8-ss: extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles (rtspc_cbits_1, ss): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
 - function-cbits_ripple8-ff: extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles (rtspc_cbits_1, ff): not built: no cells/rtspc_cbits_1/ yet; limit == 0 cycles [not built]
 - mc-ci-rtspc_cbits_1-tt: mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) (rtspc_cbits_1, tt): not built: no cells/rtspc_cbits_1/ yet; limit == 0 samples [not built]
 - mc-ci-rtspc_cbits_1-ss: mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) (rtspc_cbits_1, ss): not built: no cells/rtspc_cbits_1/ yet; limit == 0 samples [not built]
@@ -50,14 +50,14 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 - array-rtspc_glitch_1: kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) (rtspc_glitch_1): not built: no cells/rtspc_glitch_1/ yet; limit == 0 errors [not built]
 - array-rtspc_ropuf_1: kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) (rtspc_ropuf_1): not built: no cells/rtspc_ropuf_1/ yet; limit == 0 errors [not built]
 - array-rtspc_trng_1: kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) (rtspc_trng_1): not built: no cells/rtspc_trng_1/ yet; limit == 0 errors [not built]
-- function-ropuf_enable-tt: extracted cell against its Verilog model (ropuf_enable): mismatched cycles (rtspc_ropuf_1, tt): not built: no cells/rtspc_ropuf_1/ yet; limit == 0 cycles [not built]
 - function-arb_race-tt: extracted cell against its Verilog model (arb_race): mismatched cycles (rtspc_arb_1, tt): not built: no cells/rtspc_arb_1/ yet; limit == 0 cycles [not built]
-- function-trng_resolve-tt: extracted cell against its Verilog model (trng_resolve): mismatched cycles (rtspc_trng_1, tt): not built: no cells/rtspc_trng_1/ yet; limit == 0 cycles [not built]
-- function-glitch_alarm-tt: extracted cell against its Verilog model (glitch_alarm): mismatched cycles (rtspc_glitch_1, tt): not built: no cells/rtspc_glitch_1/ yet; limit == 0 cycles [not built]
-- function-ropuf_enable-ss: extracted cell against its Verilog model (ropuf_enable): mismatched cycles (rtspc_ropuf_1, ss): not built: no cells/rtspc_ropuf_1/ yet; limit == 0 cycles [not built]
 - function-arb_race-ss: extracted cell against its Verilog model (arb_race): mismatched cycles (rtspc_arb_1, ss): not built: no cells/rtspc_arb_1/ yet; limit == 0 cycles [not built]
-- function-trng_resolve-ss: extracted cell against its Verilog model (trng_resolve): mismatched cycles (rtspc_trng_1, ss): not built: no cells/rtspc_trng_1/ yet; limit == 0 cycles [not built]
+- function-glitch_alarm-tt: extracted cell against its Verilog model (glitch_alarm): mismatched cycles (rtspc_glitch_1, tt): not built: no cells/rtspc_glitch_1/ yet; limit == 0 cycles [not built]
 - function-glitch_alarm-ss: extracted cell against its Verilog model (glitch_alarm): mismatched cycles (rtspc_glitch_1, ss): not built: no cells/rtspc_glitch_1/ yet; limit == 0 cycles [not built]
+- function-ropuf_enable-tt: extracted cell against its Verilog model (ropuf_enable): mismatched cycles (rtspc_ropuf_1, tt): not built: no cells/rtspc_ropuf_1/ yet; limit == 0 cycles [not built]
+- function-ropuf_enable-ss: extracted cell against its Verilog model (ropuf_enable): mismatched cycles (rtspc_ropuf_1, ss): not built: no cells/rtspc_ropuf_1/ yet; limit == 0 cycles [not built]
+- function-trng_resolve-tt: extracted cell against its Verilog model (trng_resolve): mismatched cycles (rtspc_trng_1, tt): not built: no cells/rtspc_trng_1/ yet; limit == 0 cycles [not built]
+- function-trng_resolve-ss: extracted cell against its Verilog model (trng_resolve): mismatched cycles (rtspc_trng_1, ss): not built: no cells/rtspc_trng_1/ yet; limit == 0 cycles [not built]
 - mc-ci-rtspc_arb_1-tt: mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) (rtspc_arb_1, tt): not built: no cells/rtspc_arb_1/ yet; limit == 0 samples [not built]
 - mc-ci-rtspc_arb_1-ss: mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) (rtspc_arb_1, ss): not built: no cells/rtspc_arb_1/ yet; limit == 0 samples [not built]
 - mc-ci-rtspc_trng_1-tt: mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) (rtspc_trng_1, tt): not built: no cells/rtspc_trng_1/ yet; limit == 0 samples [not built]
@@ -66,10 +66,10 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 - mc-daily-rtspc_arb_1-ss: mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) (rtspc_arb_1, ss): not built: no cells/rtspc_arb_1/ yet; limit == 0 samples [not built]
 - mc-daily-rtspc_trng_1-tt: mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) (rtspc_trng_1, tt): not built: no cells/rtspc_trng_1/ yet; limit == 0 samples [not built]
 - mc-daily-rtspc_trng_1-ss: mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) (rtspc_trng_1, ss): not built: no cells/rtspc_trng_1/ yet; limit == 0 samples [not built]
+- leakage-tt-rtspc_glitch_1: leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) (rtspc_glitch_1, tt): not built: no cells/rtspc_glitch_1/ yet; limit <= 1000 pW [not built]
 - leakage-tt-rtspc_ropuf_1: leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) (rtspc_ropuf_1, tt): not built: no cells/rtspc_ropuf_1/ yet; limit <= 1000 pW [not built]
 - leakage-tt-rtspc_arb_1: leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) (rtspc_arb_1, tt): not built: no cells/rtspc_arb_1/ yet; limit <= 1000 pW [not built]
 - leakage-tt-rtspc_trng_1: leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) (rtspc_trng_1, tt): not built: no cells/rtspc_trng_1/ yet; limit <= 1000 pW [not built]
-- leakage-tt-rtspc_glitch_1: leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) (rtspc_glitch_1, tt): not built: no cells/rtspc_glitch_1/ yet; limit <= 1000 pW [not built]
 - lef-rtspc_arb_1: a LEF macro in lib/rtspc.lef (rtspc_arb_1): not built: no cells/rtspc_arb_1/ yet; limit == 1 macros [not built]
 - lef-rtspc_glitch_1: a LEF macro in lib/rtspc.lef (rtspc_glitch_1): not built: no cells/rtspc_glitch_1/ yet; limit == 1 macros [not built]
 - lef-rtspc_ropuf_1: a LEF macro in lib/rtspc.lef (rtspc_ropuf_1): not built: no cells/rtspc_ropuf_1/ yet; limit == 1 macros [not built]
@@ -190,33 +190,33 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | array-rtspc_tiehi | rtspc_tiehi | - | kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) | == 0 errors | 0 | 0 | yes | 0.1.0 | `make all` |
 | array-rtspc_tielo | rtspc_tielo | - | kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) | == 0 errors | 0 | 0 | yes | 0.1.0 | `make all` |
 | xor-kit-cells | library | - | cells whose Activ/GatPoly/Metal1 equal a kit cell (no kit cell copied) | == 0 cells | 0 | 0 | yes | 0.1.0 | `make all` |
-| function-dff9n_data-tt | rtspc_dff9n_1 | tt | extracted cell against its Verilog model (dff9n_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-dff9n_toggle-tt | rtspc_dff9n_1 | tt | extracted cell against its Verilog model (dff9n_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-dff9_data-tt | rtspc_dff9_1 | tt | extracted cell against its Verilog model (dff9_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2_toggle-tt | rtspc_div2_1 | tt | extracted cell against its Verilog model (div2_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2s_toggle-tt | rtspc_div2s_1 | tt | extracted cell against its Verilog model (div2s_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2s_ripple4-tt | rtspc_div2s_1 | tt | extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
 | function-cbit_ripple4-tt | rtspc_cbit_1 | tt | extracted cell against its Verilog model (cbit_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-cbits_ripple4-tt | rtspc_cbits_1 | tt | extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
-| function-cbits_ripple8-tt | rtspc_cbits_1 | tt | extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
-| function-dff9n_data-ss | rtspc_dff9n_1 | ss | extracted cell against its Verilog model (dff9n_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-dff9n_toggle-ss | rtspc_dff9n_1 | ss | extracted cell against its Verilog model (dff9n_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-dff9_data-ss | rtspc_dff9_1 | ss | extracted cell against its Verilog model (dff9_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2_toggle-ss | rtspc_div2_1 | ss | extracted cell against its Verilog model (div2_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2s_toggle-ss | rtspc_div2s_1 | ss | extracted cell against its Verilog model (div2s_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2s_ripple4-ss | rtspc_div2s_1 | ss | extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
 | function-cbit_ripple4-ss | rtspc_cbit_1 | ss | extracted cell against its Verilog model (cbit_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-cbits_ripple4-ss | rtspc_cbits_1 | ss | extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
-| function-cbits_ripple8-ss | rtspc_cbits_1 | ss | extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
-| function-dff9n_data-ff | rtspc_dff9n_1 | ff | extracted cell against its Verilog model (dff9n_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-dff9n_toggle-ff | rtspc_dff9n_1 | ff | extracted cell against its Verilog model (dff9n_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-dff9_data-ff | rtspc_dff9_1 | ff | extracted cell against its Verilog model (dff9_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2_toggle-ff | rtspc_div2_1 | ff | extracted cell against its Verilog model (div2_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2s_toggle-ff | rtspc_div2s_1 | ff | extracted cell against its Verilog model (div2s_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
-| function-div2s_ripple4-ff | rtspc_div2s_1 | ff | extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 1 | -1 | **no** | 0.1.0 | `make pex sim` |
 | function-cbit_ripple4-ff | rtspc_cbit_1 | ff | extracted cell against its Verilog model (cbit_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-cbits_ripple4-tt | rtspc_cbits_1 | tt | extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
+| function-cbits_ripple4-ss | rtspc_cbits_1 | ss | extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
 | function-cbits_ripple4-ff | rtspc_cbits_1 | ff | extracted cell against its Verilog model (cbits_ripple4, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
+| function-cbits_ripple8-tt | rtspc_cbits_1 | tt | extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
+| function-cbits_ripple8-ss | rtspc_cbits_1 | ss | extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
 | function-cbits_ripple8-ff | rtspc_cbits_1 | ff | extracted cell against its Verilog model (cbits_ripple8, at the rated clock): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex sim` |
+| function-dff9_data-tt | rtspc_dff9_1 | tt | extracted cell against its Verilog model (dff9_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9_data-ss | rtspc_dff9_1 | ss | extracted cell against its Verilog model (dff9_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9_data-ff | rtspc_dff9_1 | ff | extracted cell against its Verilog model (dff9_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9n_data-tt | rtspc_dff9n_1 | tt | extracted cell against its Verilog model (dff9n_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9n_data-ss | rtspc_dff9n_1 | ss | extracted cell against its Verilog model (dff9n_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9n_data-ff | rtspc_dff9n_1 | ff | extracted cell against its Verilog model (dff9n_data, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9n_toggle-tt | rtspc_dff9n_1 | tt | extracted cell against its Verilog model (dff9n_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9n_toggle-ss | rtspc_dff9n_1 | ss | extracted cell against its Verilog model (dff9n_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-dff9n_toggle-ff | rtspc_dff9n_1 | ff | extracted cell against its Verilog model (dff9n_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2_toggle-tt | rtspc_div2_1 | tt | extracted cell against its Verilog model (div2_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2_toggle-ss | rtspc_div2_1 | ss | extracted cell against its Verilog model (div2_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2_toggle-ff | rtspc_div2_1 | ff | extracted cell against its Verilog model (div2_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2s_toggle-tt | rtspc_div2s_1 | tt | extracted cell against its Verilog model (div2s_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2s_toggle-ss | rtspc_div2s_1 | ss | extracted cell against its Verilog model (div2s_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2s_toggle-ff | rtspc_div2s_1 | ff | extracted cell against its Verilog model (div2s_toggle, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2s_ripple4-tt | rtspc_div2s_1 | tt | extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2s_ripple4-ss | rtspc_div2s_1 | ss | extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 0 | 0 | yes | 0.1.0 | `make pex sim` |
+| function-div2s_ripple4-ff | rtspc_div2s_1 | ff | extracted cell against its Verilog model (div2s_ripple4, at the rated clock): mismatched cycles | == 0 cycles | 1 | -1 | **no** | 0.1.0 | `make pex sim` |
 | dc-rtspc_buf_1-tt | rtspc_buf_1 | tt | extracted cell against its Verilog model in every input state (DC, output within 10% of its rail): wrong states | == 0 states | 0 | 0 | yes | 0.1.0 | `make pex sim` |
 | dc-rtspc_buf_1-ss | rtspc_buf_1 | ss | extracted cell against its Verilog model in every input state (DC, output within 10% of its rail): wrong states | == 0 states | 0 | 0 | yes | 0.1.0 | `make pex sim` |
 | dc-rtspc_buf_1-ff | rtspc_buf_1 | ff | extracted cell against its Verilog model in every input state (DC, output within 10% of its rail): wrong states | == 0 states | 0 | 0 | yes | 0.1.0 | `make pex sim` |
@@ -277,18 +277,6 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | mc-daily-rtspc_div2_1-ss | rtspc_div2_1 | ss | mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) | == 0 samples | 0 | 0 | yes | 0.1.0 | `make mc` |
 | mc-daily-rtspc_div2s_1-tt | rtspc_div2s_1 | tt | mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) | == 0 samples | 0 | 0 | yes | 0.1.0 | `make mc` |
 | mc-daily-rtspc_div2s_1-ss | rtspc_div2s_1 | ss | mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) | == 0 samples | 0 | 0 | yes | 0.1.0 | `make mc` |
-| div2-fmax-tt | rtspc_div2_1 | tt | divider maximum toggle frequency after extraction | >= 7800 MHz | 8209 | 409.4 | yes | 0.1.0 | `make pex measure` |
-| div2-fmax-ss | rtspc_div2_1 | ss | divider maximum toggle frequency after extraction | >= 4900 MHz | 5331 | 431 | yes | 0.1.0 | `make pex measure` |
-| div2s-fmax-tt | rtspc_div2s_1 | tt | split-output divider maximum toggle frequency after extraction (sized by the loop) | >= 1300 MHz | 1019 | -281.3 | **no** | 0.1.0 | `make pex measure` |
-| div2s-fmax-ss | rtspc_div2s_1 | ss | split-output divider maximum toggle frequency after extraction (sized by the loop) | >= 700 MHz | 523.6 | -176.4 | **no** | 0.1.0 | `make pex measure` |
-| div2s-fmax-mc-worst-tt | rtspc_div2s_1 | tt | split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction | >= 1300 MHz | - (no results: build/mc/fmax.json missing) | - | **no** | 0.1.0 | `make mc (its fmax bench is not built yet)` |
-| div2s-fmax-mc-worst-ss | rtspc_div2s_1 | ss | split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction | >= 700 MHz | - (no results: build/mc/fmax.json missing) | - | **no** | 0.1.0 | `make mc (its fmax bench is not built yet)` |
-| div2s-screen-rank | rtspc_div2s_1 | tt | the screen's rank correlation (Spearman, predicted vs confirmed fmax over the confirmed candidates) | >= 0.6 | - (no results: build/sizing/rtspc_div2s_1/fastest_tt_k4/result.json missing) | - | **no** | 0.1.0 | `python -m resize_tspc size --cell rtspc_div2s_1 --k 4` |
-| latch-area-vs-dfrbp | rtspc_dff9n_1 | tt | area inside the cell boundary, ratio to sg13g2_dfrbp_1 | <= 0.4 x | 0.3621 | 0.03793 | yes | 0.1.0 | `make pex measure` |
-| latch-clk-to-q-vs-dfrbp | rtspc_dff9n_1 | tt | clk-to-output, slower edge (20 ps clock, inv_1 load), ratio to sg13g2_dfrbp_1 | <= 0.5 x | 0.4247 | 0.07535 | yes | 0.1.0 | `make pex measure` |
-| latch-energy-vs-dfrbp | rtspc_dff9n_1 | tt | energy per clock cycle, ratio to sg13g2_dfrbp_1 | <= 0.25 x | 0.1693 | 0.0807 | yes | 0.1.0 | `make pex measure` |
-| latch-clk-pin-vs-dfrbp | rtspc_dff9n_1 | tt | CLK pin capacitance, ratio to sg13g2_dfrbp_1 | <= 1 x | 0.8833 | 0.1167 | yes | 0.1.0 | `make pex measure` |
-| div2s-clk-pin-vs-9t | rtspc_div2s_1 | tt | CLK pin capacitance, ratio to the nine-transistor divider rtspc_cbit_1 | <= 0.5 x | 0.7894 | -0.2894 | **no** | 0.1.0 | `make pex measure` |
 | min-hold-ss-rtspc_cbit_1 | rtspc_cbit_1 | ss | lowest clock frequency at which the dynamic nodes still hold their state | <= 1 MHz | 0.01778 | 0.9822 | yes | 0.1.0 | `make pex measure` |
 | min-hold-ss-rtspc_cbits_1 | rtspc_cbits_1 | ss | lowest clock frequency at which the dynamic nodes still hold their state | <= 1 MHz | - (not built: no cells/rtspc_cbits_1/ yet) | - | not built | 0.1.0 | `make pex measure` |
 | min-hold-ss-rtspc_dff9_1 | rtspc_dff9_1 | ss | lowest clock frequency at which the dynamic nodes still hold their state | <= 1 MHz | 0.01084 | 0.9892 | yes | 0.1.0 | `make pex measure` |
@@ -377,7 +365,6 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | liberty-rtspc_tielo-tt | rtspc_tielo | tt | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | liberty-rtspc_tielo-ss | rtspc_tielo | ss | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | liberty-rtspc_tielo-ff | rtspc_tielo | ff | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
-| sizing-top-choice | rtspc_dff9n_1 | tt | screen's top choice below the best confirmed candidate of the same screen (max clock rate) | <= 10 % | 6.1 | 3.9 | yes | 0.1.0 | `python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
 | sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | (run time) | - | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
 | ci-time | tool | - | CI (set-up and every test) on 2 cores (the record of the last CI run, reports/ci.json) | <= 3600 s | (run time) | - | yes | 0.1.0 | `bash .ci/run` |
 | block-route-violations | tspc_demo | - | detailed-route violations | == 0 violations | 0 | 0 | yes | 0.1.0 | `make block` |
@@ -414,14 +401,14 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | array-rtspc_glitch_1 | rtspc_glitch_1 | - | kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) | == 0 errors | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make all` |
 | array-rtspc_ropuf_1 | rtspc_ropuf_1 | - | kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) | == 0 errors | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make all` |
 | array-rtspc_trng_1 | rtspc_trng_1 | - | kit DRC errors in the cell's row of the abutment array (beside every cell, both orientations, rows flipped) | == 0 errors | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make all` |
-| function-ropuf_enable-tt | rtspc_ropuf_1 | tt | extracted cell against its Verilog model (ropuf_enable): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
 | function-arb_race-tt | rtspc_arb_1 | tt | extracted cell against its Verilog model (arb_race): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
-| function-trng_resolve-tt | rtspc_trng_1 | tt | extracted cell against its Verilog model (trng_resolve): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
-| function-glitch_alarm-tt | rtspc_glitch_1 | tt | extracted cell against its Verilog model (glitch_alarm): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
-| function-ropuf_enable-ss | rtspc_ropuf_1 | ss | extracted cell against its Verilog model (ropuf_enable): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
 | function-arb_race-ss | rtspc_arb_1 | ss | extracted cell against its Verilog model (arb_race): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
-| function-trng_resolve-ss | rtspc_trng_1 | ss | extracted cell against its Verilog model (trng_resolve): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
+| function-glitch_alarm-tt | rtspc_glitch_1 | tt | extracted cell against its Verilog model (glitch_alarm): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
 | function-glitch_alarm-ss | rtspc_glitch_1 | ss | extracted cell against its Verilog model (glitch_alarm): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
+| function-ropuf_enable-tt | rtspc_ropuf_1 | tt | extracted cell against its Verilog model (ropuf_enable): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
+| function-ropuf_enable-ss | rtspc_ropuf_1 | ss | extracted cell against its Verilog model (ropuf_enable): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
+| function-trng_resolve-tt | rtspc_trng_1 | tt | extracted cell against its Verilog model (trng_resolve): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
+| function-trng_resolve-ss | rtspc_trng_1 | ss | extracted cell against its Verilog model (trng_resolve): mismatched cycles | == 0 cycles | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make pex sim` |
 | mc-ci-rtspc_arb_1-tt | rtspc_arb_1 | tt | mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) | == 0 samples | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make mc MC_SAMPLES=100` |
 | mc-ci-rtspc_arb_1-ss | rtspc_arb_1 | ss | mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) | == 0 samples | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make mc MC_SAMPLES=100` |
 | mc-ci-rtspc_trng_1-tt | rtspc_trng_1 | tt | mismatch Monte Carlo samples failed or crashed (CI run, at least 100 samples) | == 0 samples | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make mc MC_SAMPLES=100` |
@@ -430,10 +417,10 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | mc-daily-rtspc_arb_1-ss | rtspc_arb_1 | ss | mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) | == 0 samples | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make mc` |
 | mc-daily-rtspc_trng_1-tt | rtspc_trng_1 | tt | mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) | == 0 samples | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make mc` |
 | mc-daily-rtspc_trng_1-ss | rtspc_trng_1 | ss | mismatch Monte Carlo samples failed or crashed (daily run, at least 1000 samples; recorded in reports/montecarlo.json) | == 0 samples | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make mc` |
+| leakage-tt-rtspc_glitch_1 | rtspc_glitch_1 | tt | leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) | <= 1000 pW | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make views` |
 | leakage-tt-rtspc_ropuf_1 | rtspc_ropuf_1 | tt | leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) | <= 1000 pW | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make views` |
 | leakage-tt-rtspc_arb_1 | rtspc_arb_1 | tt | leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) | <= 1000 pW | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make views` |
 | leakage-tt-rtspc_trng_1 | rtspc_trng_1 | tt | leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) | <= 1000 pW | - (not built: no cells/rtspc_trng_1/ yet) | - | not built | 0.2.0 | `make views` |
-| leakage-tt-rtspc_glitch_1 | rtspc_glitch_1 | tt | leakage in the worst state (Liberty characterisation, every state; the PUF stage disabled) | <= 1000 pW | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make views` |
 | lef-rtspc_arb_1 | rtspc_arb_1 | - | a LEF macro in lib/rtspc.lef | == 1 macros | - (not built: no cells/rtspc_arb_1/ yet) | - | not built | 0.2.0 | `make views` |
 | lef-rtspc_glitch_1 | rtspc_glitch_1 | - | a LEF macro in lib/rtspc.lef | == 1 macros | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make views` |
 | lef-rtspc_ropuf_1 | rtspc_ropuf_1 | - | a LEF macro in lib/rtspc.lef | == 1 macros | - (not built: no cells/rtspc_ropuf_1/ yet) | - | not built | 0.2.0 | `make views` |
@@ -495,3 +482,16 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | glitch-false-alarms-tt | rtspc_glitch_1 | tt | false alarms at 30 mV supply ripple over Monte Carlo chips | == 0 alarms | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make glitch` |
 | glitch-false-alarms-ss | rtspc_glitch_1 | ss | false alarms at 30 mV supply ripple over Monte Carlo chips | == 0 alarms | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make glitch` |
 | glitch-false-alarms-ff | rtspc_glitch_1 | ff | false alarms at 30 mV supply ripple over Monte Carlo chips | == 0 alarms | - (not built: no cells/rtspc_glitch_1/ yet) | - | not built | 0.2.0 | `make glitch` |
+| sizing-top-choice | rtspc_dff9n_1 | tt | screen's top choice below the best confirmed candidate of the same screen (max clock rate) | <= 10 % | 6.1 | 3.9 | yes | 0.1.0 | `python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
+| latch-area-vs-dfrbp | rtspc_dff9n_1 | tt | area inside the cell boundary, ratio to sg13g2_dfrbp_1 | <= 0.4 x | 0.3621 | 0.03793 | yes | 0.1.0 | `make pex measure` |
+| latch-clk-to-q-vs-dfrbp | rtspc_dff9n_1 | tt | clk-to-output, slower edge (20 ps clock, inv_1 load), ratio to sg13g2_dfrbp_1 | <= 0.5 x | 0.4247 | 0.07535 | yes | 0.1.0 | `make pex measure` |
+| latch-energy-vs-dfrbp | rtspc_dff9n_1 | tt | energy per clock cycle, ratio to sg13g2_dfrbp_1 | <= 0.25 x | 0.1693 | 0.0807 | yes | 0.1.0 | `make pex measure` |
+| latch-clk-pin-vs-dfrbp | rtspc_dff9n_1 | tt | CLK pin capacitance, ratio to sg13g2_dfrbp_1 | <= 1 x | 0.8833 | 0.1167 | yes | 0.1.0 | `make pex measure` |
+| div2-fmax-tt | rtspc_div2_1 | tt | divider maximum toggle frequency after extraction | >= 7800 MHz | 8209 | 409.4 | yes | 0.1.0 | `make pex measure` |
+| div2-fmax-ss | rtspc_div2_1 | ss | divider maximum toggle frequency after extraction | >= 4900 MHz | 5331 | 431 | yes | 0.1.0 | `make pex measure` |
+| div2s-fmax-tt | rtspc_div2s_1 | tt | split-output divider maximum toggle frequency after extraction (sized by the loop) | >= 1300 MHz | 1019 | -281.3 | **no** | 0.1.0 | `make pex measure` |
+| div2s-fmax-ss | rtspc_div2s_1 | ss | split-output divider maximum toggle frequency after extraction (sized by the loop) | >= 700 MHz | 523.6 | -176.4 | **no** | 0.1.0 | `make pex measure` |
+| div2s-fmax-mc-worst-tt | rtspc_div2s_1 | tt | split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction | >= 1300 MHz | - (no results: build/mc/fmax.json missing) | - | **no** | 0.1.0 | `make mc (its fmax bench is not built yet)` |
+| div2s-fmax-mc-worst-ss | rtspc_div2s_1 | ss | split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction | >= 700 MHz | - (no results: build/mc/fmax.json missing) | - | **no** | 0.1.0 | `make mc (its fmax bench is not built yet)` |
+| div2s-screen-rank | rtspc_div2s_1 | tt | the screen's rank correlation (Spearman, predicted vs confirmed fmax over the confirmed candidates) | >= 0.6 | - (no results: build/sizing/rtspc_div2s_1/fastest_tt_k4/result.json missing) | - | **no** | 0.1.0 | `python -m resize_tspc size --cell rtspc_div2s_1 --k 4` |
+| div2s-clk-pin-vs-9t | rtspc_div2s_1 | tt | CLK pin capacitance, ratio to the nine-transistor divider rtspc_cbit_1 | <= 0.5 x | 0.7894 | -0.2894 | **no** | 0.1.0 | `make pex measure` |

@@ -2,7 +2,7 @@
 
 1000 samples per cell and corner, run seed 1, kit section `mos_<corner>_mismatch` of cornerMOSlv.lib (each device instance draws its own threshold, mobility, W and L; `stat`: global process spread). Extracted netlists (klayout-pex RC) from `build/pex`. Regenerate with `python3 -m resize_tspc mc --samples 1000 --seed 1`.
 
-Bench: the cell's counting bench (latch rtspc_dff9n_1 in toggle connection, dividers rtspc_div2s_1 and rtspc_div2_1, rtspc_dff9_1 with a 15-bit LFSR sequence on D, four rtspc_cbit_1 in a ripple chain) at the rated frequency of its spec, 2 fF on each output, 2 warm-up cycles, then the measured cycles with 50 ps clock edges, then as many with the rated worst slew (`worst_slew_ps` in the spec; 16 warm-up cycles for the chain, whose bit 3 is flushed only by rising edges of Q2). Pass: in every measured cycle each output makes exactly the edges the model asks for, inside the window from the start of that clock edge to the start of the next one, and sits within 10% of its rail just before the next edge; the chain must count through all 16 states in the run (8 cycles at each slew: only bit 0 sees the clock's slew). A sample whose ngspice dies or whose transient stops short is an error, never a pass.
+Bench: the cell's counting bench (latch rtspc_dff9n_1 in toggle connection, dividers rtspc_div2_1 and rtspc_div2s_1, rtspc_dff9_1 with a 15-bit LFSR sequence on D, four rtspc_cbit_1 in a ripple chain) at the rated frequency of its spec, 2 fF on each output, 2 warm-up cycles, then the measured cycles with 50 ps clock edges, then as many with the rated worst slew (`worst_slew_ps` in the spec; 16 warm-up cycles for the chain, whose bit 3 is flushed only by rising edges of Q2). Pass: in every measured cycle each output makes exactly the edges the model asks for, inside the window from the start of that clock edge to the start of the next one, and sits within 10% of its rail just before the next edge; the chain must count through all 16 states in the run (8 cycles at each slew: only bit 0 sees the clock's slew). A sample whose ngspice dies or whose transient stops short is an error, never a pass.
 
 clk-to-Q: CLK 50% to output 50%, mean over the sample's output edges at 50 ps clock edges (for the chain: CLK to Q0); with the 50 ps transient step clk-to-Q is within 4 ps of a 10 ps step run (measured on the chain at tt; the ripple to Q3 within 12 ps). Timing slack (the margin): the rated period's window minus the latest output crossing of any measured cycle, both slews, worst sample; it says how much the output timing may still grow before an edge lands in the wrong cycle. It is not an fmax: the internal dynamic nodes can limit first (nominal fmax is in reports/postlayout.md). Swing margin: the worst sample's distance of an output level from the 10% band, in % of VDD.
 
