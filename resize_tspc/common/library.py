@@ -27,8 +27,13 @@ def sim_jobs() -> int:
     return int(os.environ.get("RTSPC_JOBS", cores()))
 
 
+def cell_folders(cells_dir: Path = CELLS_DIR) -> list[str]:
+    """The cell folders (one holding <name>.sp) of a cells folder, by name."""
+    return sorted(p.name for p in cells_dir.iterdir() if (p / f"{p.name}.sp").is_file())
+
+
 def cell_names(selected: list[str] | None = None) -> list[str]:
-    names = sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.sp").is_file())
+    names = cell_folders()
     if not selected:
         return names
     unknown = sorted(set(selected) - set(names))

@@ -26,7 +26,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from types import ModuleType
 
-from resize_tspc.common import netlist, paths, tech
+from resize_tspc.common import library, netlist, paths, tech
 from resize_tspc.common.errors import StageError
 
 ROLES = ("input", "clock", "output", "power", "ground")
@@ -296,8 +296,7 @@ def get(name: str, cells_dir: Path | None = None) -> CellSpec:
 
 def names(cells_dir: Path | None = None) -> list[str]:
     """Every cell folder (one with a schematic)."""
-    root = cells_dir or paths.CELLS_DIR
-    return sorted(p.name for p in root.iterdir() if (p / f"{p.name}.sp").is_file())
+    return library.cell_folders(cells_dir or paths.CELLS_DIR)
 
 
 def every(cells_dir: Path | None = None) -> list[CellSpec]:

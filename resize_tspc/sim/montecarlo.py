@@ -41,10 +41,9 @@ def bench_cells() -> list[str]:
     return cellspec.with_run("montecarlo")
 
 
-def cell_bench(cell: str) -> str:
-    """The cell's counting bench in function.benches()."""
-    s = cellspec.get(cell)
-    return s.bench_name(s.run("montecarlo"))
+def counting_bench(cell: str) -> function.Bench:
+    """The cell's counting bench: the hook-up its spec names for the Monte Carlo."""
+    return function.bench(cell, cellspec.get(cell).run("montecarlo"))
 
 
 def form(cell: str) -> str:
@@ -159,7 +158,7 @@ def _clock(tl: Timeline, vdd: float) -> str:
 
 def data_bits(job: Job) -> list[int]:
     """D for each measured cycle (data bench): the function bench's sequence, once per slew."""
-    bench = function.benches()[cell_bench(job.cell)]
+    bench = counting_bench(job.cell)
     return list(bench.data_bits) * 2
 
 
@@ -176,7 +175,7 @@ def _data(job: Job, tl: Timeline, vdd: float) -> str:
 def deck(job: Job, seeds: list[int | None]) -> str:
     """A bench whose control block runs every seed (None: the nominal corner, no draw)."""
     corner = corners.get(job.corner)
-    bench = function.benches()[cell_bench(job.cell)]
+    bench = counting_bench(job.cell)
     tl = timeline(job)
     netlist = Path(job.netlist)
     sources = [_data(job, tl, corner.vdd)] if bench.data_bits else []
@@ -300,7 +299,7 @@ def _prepare(run_dir: Path) -> dict:
 def run_batch(job: Job, seeds: list[int | None], keep: bool = False) -> dict:
     """Run seeds in as few ngspice processes as possible. A sample whose process dies,
     or whose transient stops short, is an error; the seeds after it get a new process."""
-    bench = function.benches()[cell_bench(job.cell)]
+    bench = counting_bench(job.cell)
     tag0 = "nominal" if seeds[0] is None else str(seeds[0])
     run_dir = Path(job.run_dir) / f"batch_{tag0}"
     env = _prepare(run_dir)
