@@ -63,7 +63,9 @@ def _sub(old: str, new: str):
     ("rtspc_div2_1", _sub(r'^toggle = .*\n', ''), "benches", "a divider needs hook-up(s) toggle"),
     ("rtspc_dff9_1", _sub(r'^Q = "output"', 'Q = "out"'), "pins.Q", "role 'out' is not one of"),
     ("rtspc_tap", _sub(r'^sites = 3', 'sites = "three"'), "layout.sites", "sites (int)"),
-    ("rtspc_dff9_1", _sub(r'^worst_slew_ps = 200', 'worst_slew_ps = -200'), "rated.worst_slew_ps", "not a positive number"),
+    ("rtspc_dff9_1", _sub(r'^worst_slew_ps = 200', 'worst_slew_ps = 0'), "rated.worst_slew_ps", "not a positive number"),
+    ("rtspc_cbit_1", _sub(r'length = 4', 'length = 1'), "benches.chain.length", "not a whole number of at least 2"),
+    ("rtspc_tap", _sub(r'^sites = 3', 'sites = 0'), "layout.sites", "say how many sites wide"),
     ("rtspc_inv_1", _sub(r'^name = "rtspc_inv_1"', 'name = "rtspc_inv_2"'), "name", "is not the folder's name"),
 ])
 def test_a_bad_spec_is_one_line_naming_cell_and_field(tmp_path, cell, edit, field, says):
@@ -79,6 +81,15 @@ def test_the_unedited_copies_read(tmp_path):
     for cell in ("rtspc_dff9_1", "rtspc_inv_1", "rtspc_cbit_1", "rtspc_div2_1", "rtspc_tap"):
         cells = _copy(tmp_path / cell, cell, lambda t: t)
         assert cellspec.read(cell, cells).name == cell
+
+
+@pytest.mark.parametrize("cell, edit", [
+    ("rtspc_cbit_1", _sub(r'length = 4', 'length = 2')),              # at the limits: accepted
+    ("rtspc_tap", _sub(r'^sites = 3', 'sites = 1')),
+    ("rtspc_dff9_1", _sub(r'^worst_slew_ps = 200', 'worst_slew_ps = 0.001')),
+])
+def test_a_spec_at_the_limit_reads(tmp_path, cell, edit):
+    assert cellspec.read(cell, _copy(tmp_path, cell, edit)).name == cell
 
 
 def test_a_bad_spec_stops_every_stage_in_one_line(scratch_project):
