@@ -48,13 +48,15 @@ def test_rail_check_catches_short(built, tmp_path):
     assert good.status == "PASS"
 
 
-def _script(tmp_path, crashes: int, exit_code: int = 139):
+def _script(tmp_path, crashes: int, exit_code: int = 139, counter=None):
     """A stand-in for a kit script: KLayout's crash banner on its first `crashes` runs, then a
-    report of its own. Each run counts itself in runs.txt."""
-    script = tmp_path / "kit_check.py"
+    report of its own. Each run counts itself in `counter`, outside the run folder (which is
+    emptied before each attempt)."""
+    script = tmp_path.parent / f"{tmp_path.name}-kit_check.py"
+    counter = counter or tmp_path.parent / f"{tmp_path.name}-runs.txt"
     script.write_text(
         "import pathlib, sys\n"
-        f"runs = pathlib.Path({str(tmp_path / 'runs.txt')!r})\n"
+        f"runs = pathlib.Path({str(counter)!r})\n"
         "n = len(runs.read_text()) if runs.exists() else 0\n"
         "runs.write_text('x' * (n + 1))\n"
         f"if n < {crashes}:\n"
@@ -66,19 +68,31 @@ def _script(tmp_path, crashes: int, exit_code: int = 139):
 
 def test_a_klayout_crash_reruns_the_whole_check(tmp_path):
     (tmp_path / "old_full.lyrdb").write_text("an earlier run's report")
-    proc = checks.run_kit_script(_script(tmp_path, crashes=1), tmp_path / "run.out", stale="*.lyrdb")
-    assert proc.returncode == 0 and (tmp_path / "runs.txt").read_text() == "xx"
-    assert sorted(p.name for p in tmp_path.glob("*.lyrdb")) == ["check_full.lyrdb"]
+    (tmp_path / "input.gds").write_text("an input of this run")
+    runs = tmp_path.parent / f"{tmp_path.name}-runs.txt"
+    proc = checks.run_kit_script(_script(tmp_path, crashes=1, counter=runs), tmp_path / "run.out", keep={"input.gds"})
+    assert proc.returncode == 0 and runs.read_text() == "xx"
+    # the earlier run's report is gone before the first attempt; this run's input stays
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["check_full.lyrdb", "input.gds", "run.out"]
     assert "attempt 1: exit 139" in (tmp_path / "run.out").read_text()
 
 
 def test_a_check_that_always_crashes_is_an_error_and_other_failures_are_not_rerun(tmp_path):
+    runs = tmp_path.parent / f"{tmp_path.name}-runs.txt"
     with pytest.raises(checks.CheckError, match="crashed in all 3 runs"):
-        checks.run_kit_script(_script(tmp_path, crashes=5), tmp_path / "run.out")
-    assert (tmp_path / "runs.txt").read_text() == "xxx"
+        checks.run_kit_script(_script(tmp_path, crashes=5, counter=runs), tmp_path / "run.out")
+    assert runs.read_text() == "xxx"
     other = tmp_path / "other"
     other.mkdir()
-    plain = _script(other, crashes=5, exit_code=1)
-    plain[1:2] = ["-c", "import sys; print('no such layout'); sys.exit(1)"]
+    plain = [sys.executable, "-c", "import sys; print('no such layout'); sys.exit(1)"]
     assert checks.run_kit_script(plain, other / "run.out").returncode == 1
     assert "attempt 2" not in (other / "run.out").read_text()
+
+
+def test_a_crash_banner_with_exit_0_reruns_too(tmp_path):
+    """run_drc.py --mp logs a table whose KLayout crashed, merges the others and exits 0 (seen
+    here: sg13g2_maximal, signal 11, then 'Check Passed'): the banner reruns the check."""
+    runs = tmp_path.parent / f"{tmp_path.name}-runs.txt"
+    proc = checks.run_kit_script(_script(tmp_path, crashes=1, exit_code=0, counter=runs), tmp_path / "run.out")
+    assert proc.returncode == 0 and runs.read_text() == "xx"
+    assert "attempt 1: exit 0" in (tmp_path / "run.out").read_text()

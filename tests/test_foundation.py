@@ -69,11 +69,12 @@ def test_an_array_error_is_charged_to_the_cell_of_its_row(tmp_path):
     """The abutment array is one structure per row (cell A beside every B): a DRC marker counts
     against the cell of the row it lies in, and one outside every structure is 'outside'."""
     from resize_tspc.layout import arrays
+    from resize_tspc.signoff import checks
     rows = [arrays.Structure(f"{a} {arrays.ARRAY_ROW}", db.DBox(0, y, 20, y + 5)) for a, y in (("a", 0), ("b", 5))]
     items = "".join(f"<item><category>'{rule}'</category><cell>TOP</cell><values><value>edge-pair: ({x},{y};{x},{y + 0.1})"
                     f"|({x + 0.1},{y};{x + 0.1},{y + 0.1})</value></values></item>"
                     for rule, x, y in (("M1.b", 2, 7), ("M1.b", 3, 8), ("Gat.d", 2, 1), ("M1.b", 50, 50)))
     report = tmp_path / "r.lyrdb"
     report.write_text(f"<report-database><top-cell>TOP</top-cell><items>{items}</items></report-database>")
-    charged = arrays.charge_errors(report, rows)
+    charged = arrays.charge_errors(checks.read_lyrdb(report, "TOP"), rows, "TOP")
     assert charged == {"a in abutment array": {"Gat.d": 1}, "b in abutment array": {"M1.b": 2}, "outside": {"M1.b": 1}}

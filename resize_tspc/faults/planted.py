@@ -1,8 +1,13 @@
 """Planted faults: each check proves it can fail.
 
 Every fault is planted on a copy (build/faults/<fault>/), never on the sources,
-and the named checks are run on it. A fault counts as caught when at least one
-of its checks fails; the report lists every check's verdict and the time taken.
+and the named checks are run on it. A check catches a fault only by its own
+finding: a DRC item of the rule at the planted place, an LVS mismatch (the
+device, or the ports, planted where the fault says), an open node in the
+extracted netlist, mismatched cycles of the function bench. A check that cannot
+run (a tool missing, a crash, an unreadable report) stops the stage with one
+line naming the fault and the check: it never reads as caught. A twin planted
+just inside a check's limit must pass. The report lists every check's verdict.
 
 No fault names its cell: each cell's spec.toml says which faults it hosts
 ([faults] planted) and which hook-up its Magic function bench takes ([benches] faults).
@@ -22,6 +27,7 @@ import klayout.db as db
 from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks, pex
+from resize_tspc.signoff import stages as signoff
 from resize_tspc.sim import function
 
 FAULT_DIR = paths.BUILD / "faults"
@@ -32,6 +38,20 @@ class Verdict:
     check: str
     caught: bool
     detail: str
+    twin: bool = False     # planted just inside the check's limit: it must pass
+
+
+class CheckNotRun(errors.StageError):
+    """A check of a fault that could not run: the faults stage stops, no fault reads caught."""
+
+
+def _run_check(check: str, run: Callable, *args):
+    """`run(*args)`, with any failure to run turned into one line naming the check."""
+    try:
+        return run(*args)
+    except Exception as err:
+        raise CheckNotRun(f"{check} could not run: {type(err).__name__}: "
+                          f"{(str(err).splitlines() or [''])[0][:200]}") from None
 
 
 def _read(cell: str) -> tuple[db.Layout, db.Cell]:
@@ -54,11 +74,14 @@ def _cdl(cell: str, work: Path, text: str | None = None) -> Path:
 
 
 def _pins(cell: str) -> dict[str, str]:
-    """The pins a fault takes by role: the first input and the first clock of the cell's spec
-    (empty where the cell has none), so that a fault and its title name the same pins."""
+    """The pins a fault takes by role: the first input, clock and output of the cell's spec
+    (empty where the cell has none), and the first device of its LVS netlist, so that a fault
+    and its title name the same pins and device."""
     s = cellspec.get(cell)
-    clocks = s.role("clock")
-    return {"input": s.inputs[0] if s.inputs else "", "clock": clocks[0] if clocks else ""}
+    clocks, outputs = s.role("clock"), s.role("output")
+    devices = netlist.folded(library.schematic(cell)).devices
+    return {"input": s.inputs[0] if s.inputs else "", "clock": clocks[0] if clocks else "",
+            "output": outputs[0] if outputs else "", "device": devices[0].name if devices else ""}
 
 
 def _data_and_clock(cell: str) -> tuple[str, str]:
@@ -69,29 +92,42 @@ def _data_and_clock(cell: str) -> tuple[str, str]:
     return pins["input"], pins["clock"]
 
 
-def _lvs(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
-    result = checks.run_lvs(gds, cdl, cell, work / "lvs")
-    return Verdict("kit LVS (run_lvs.py)", not result.clean, f"Status {result.status}")
+LVS_CHECK = "kit LVS (run_lvs.py)"
+
+
+def _lvs(gds: Path, cdl: Path, cell: str, work: Path, wanted: Callable[[checks.LvsFinding], bool] | None = None,
+         check: str = LVS_CHECK, twin: bool = False) -> Verdict:
+    """The cell's LVS on a copy; caught by a mismatch (one that `wanted` accepts, where given)."""
+    result = _run_check(check, signoff.lvs_cell, cell, gds, cdl, work / "lvs")
+    own = [f for f in result.findings if wanted is None or wanted(f)]
+    caught = not result.clean and bool(own)
+    detail = "; ".join(str(f) for f in own[:2]) if caught else \
+        ("netlists match" if result.clean else f"other mismatch only: {result.summary(2)}")
+    return Verdict(check, caught, detail, twin)
 
 
 def _extraction(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
+    """kpex on a copy; caught by the open node its netlist shows (pex.OpenNetlist), never by a
+    run of kpex that failed."""
+    check = "extraction open-node check (kpex)"
     try:
         pex.extract(cell, gds, cdl, work / "pex" / f"{cell}.pex.spice", pins=library.schematic(cell).pins)
-    except pex.PexError as err:
-        return Verdict("extraction open-node check (kpex)", True, str(err).split(": ", 1)[-1][:120])
-    return Verdict("extraction open-node check (kpex)", False, "netlist accepted")
+    except pex.OpenNetlist as err:
+        return Verdict(check, True, str(err).split(": ", 1)[-1][:120])
+    except Exception as err:
+        raise CheckNotRun(f"{check} could not run: {type(err).__name__}: "
+                          f"{(str(err).splitlines() or [''])[0][:200]}") from None
+    return Verdict(check, False, "netlist accepted")
 
 
 def _function(bench_name: str, extracted: Path, cell: str, work: Path, how: str) -> Verdict:
-    """The bench at the typical corner on a faulted netlist, against the Verilog model."""
+    """The bench at the typical corner on a faulted netlist, against the Verilog model: caught by
+    mismatched cycles only (a bench that cannot run stops the stage)."""
     bench = function.benches()[bench_name]
     typ = corners.typical().name
     freq = function.rated_mhz(cell, typ)
     label = f"function bench {bench_name} {typ} ({how})"
-    try:
-        _, _, mismatches, _ = function.compare(bench, typ, {cell: extracted}, work / "function", freq)
-    except Exception as err:      # a bench that cannot even connect the cell is a caught fault
-        return Verdict(label, True, f"bench failed: {str(err)[:100]}")
+    _, _, mismatches, _ = _run_check(label, function.compare, bench, typ, {cell: extracted}, work / "function", freq)
     return Verdict(label, bool(mismatches), f"{len(mismatches)} of {bench.cycles} cycles differ")
 
 
@@ -106,7 +142,8 @@ def faults_bench(cell: str) -> str:
 
 
 def _magic_function(gds: Path, cell: str, work: Path, how: str) -> Verdict:
-    extracted = pex.extract_magic(cell, gds, work / "magic" / f"{cell}.spice")
+    extracted = _run_check(f"Magic RC extraction ({how})", pex.extract_magic, cell, gds,
+                           work / "magic" / f"{cell}.spice")
     return _function(faults_bench(cell), extracted, cell, work, how)
 
 
@@ -149,10 +186,19 @@ def metal1_spacing(cell: str, work: Path) -> list[Verdict]:
     region = db.Region(top.shapes(m1))
     top.shapes(m1).clear()
     top.shapes(m1).insert((region - db.Region(moved)) + db.Region(moved.moved(-shift, 0)))
+    # the planted place: where the moved shape now faces the rest of the Metal1 under M1.b
+    planted = (db.Region(top.shapes(m1)) - db.Region(moved.moved(-shift, 0))).separation_check(
+        db.Region(moved.moved(-shift, 0)), round(tech.rule("M1_b") / layout.dbu), False, db.Metrics.Projection)
+    if planted.is_empty():
+        raise errors.StageError(f"{cell}: the moved Metal1 shape faces no other under M1.b")
+    place = planted.bbox().to_dtype(layout.dbu).enlarged(0.005, 0.005)
     gds = _write(layout, work, cell)
-    result = checks.run_drc(gds, cell, work / "drc")
-    return [Verdict("kit DRC (run_drc.py) M1.b", result.by_rule.get("M1.b", 0) > 0,
-                    f"M1.b items: {result.by_rule.get('M1.b', 0)} (gap {gap:.3f} -> {target:.3f} um)")]
+    check = "kit DRC (run_drc.py) M1.b"
+    result = _run_check(check, checks.run_drc, gds, cell, work / "drc")
+    rule = [i for i in result.items if i.rule == "M1.b"]
+    here = [i for i in rule if i.box().overlaps(place) or place.contains(i.box().center())]
+    return [Verdict(check, bool(here), f"M1.b items at the planted gap: {len(here)} of {len(rule)} "
+                                       f"(gap {gap:.3f} -> {target:.3f} um at {place.center()})")]
 
 
 def only_contact_removed(cell: str, work: Path) -> list[Verdict]:
@@ -223,6 +269,78 @@ def d_clk_swapped(cell: str, work: Path) -> list[Verdict]:
     return verdicts + [Verdict(f"schematic: {lvs.check}", lvs.caught, lvs.detail)]
 
 
+# The W and L faults sit this many times the LVS tolerance off the drawn value, and their twins
+# inside it (checks.LVS_MOS_RELATIVE_TOLERANCE: relative, of the mean of the two values).
+PAST_TOLERANCE = 1.25
+INSIDE_TOLERANCE = 0.75
+
+
+def _parameter_changed(cell: str, parameter: str, factor: float, work: Path) -> tuple[Path, str]:
+    """The cell's CDL with one parameter (W or L) of its first device times `factor`, written
+    with enough digits to carry a change of a millionth."""
+    text = netlist.to_cdl(library.schematic(cell))
+    device = _pins(cell)["device"]
+    line = re.compile(rf"^({re.escape(device)} .*\b{parameter}=)(\S+?)u\b", re.M)
+    found = line.search(text)
+    if not found:
+        raise errors.StageError(f"{cell}: no {parameter} of {device} in its CDL")
+    value = float(found.group(2)) * factor
+    work.mkdir(parents=True, exist_ok=True)
+    return _cdl(cell, work, line.sub(lambda m: f"{m.group(1)}{value:.10g}u", text, count=1)), f"{value:.10g}"
+
+
+def _device_differs(cell: str) -> Callable[[checks.LvsFinding], bool]:
+    """A finding on the planted device (KLayout reads the schematic's MP0 as P0)."""
+    device = _pins(cell)["device"].upper()
+    return lambda f: f.kind == "device" and f.schematic.upper() in (device, device[1:])
+
+
+def _parameter_past_tolerance(cell: str, work: Path, parameter: str) -> list[Verdict]:
+    gds = paths.GDS_DIR / f"{cell}.gds"
+    tol = checks.LVS_MOS_RELATIVE_TOLERANCE
+    verdicts = []
+    for label, margin, twin in (("past", PAST_TOLERANCE, False), ("inside", INSIDE_TOLERANCE, True)):
+        cdl, value = _parameter_changed(cell, parameter, 1 + margin * tol, work / label)
+        v = _lvs(gds, cdl, cell, work / label, _device_differs(cell),
+                 f"{LVS_CHECK}, {parameter} {value} um, {margin:g}x the tolerance {label}", twin)
+        verdicts.append(v)
+    return verdicts
+
+
+def lvs_width_past_tolerance(cell: str, work: Path) -> list[Verdict]:
+    """W of the cell's first device just past the LVS tolerance in its schematic; its twin
+    just inside must pass."""
+    return _parameter_past_tolerance(cell, work, "W")
+
+
+def lvs_length_past_tolerance(cell: str, work: Path) -> list[Verdict]:
+    """L of the cell's first device just past the LVS tolerance in its schematic; its twin
+    just inside must pass."""
+    return _parameter_past_tolerance(cell, work, "L")
+
+
+def ports_swapped_in_subckt(cell: str, work: Path) -> list[Verdict]:
+    """The first input and the first output swapped in the .subckt line of the cell's schematic
+    (the body unchanged): the cell's ports in another order. The unbroken schematic is its twin."""
+    pins = _pins(cell)
+    a, b = pins["input"], pins["output"]
+    if not a or not b:
+        raise errors.StageError(f"{cell}: the fault swaps an input and an output port; the cell's spec has "
+                                f"input '{a}', output '{b}'")
+    header, body = netlist.to_cdl(library.schematic(cell)).split("\n", 1)
+    words = header.split()
+    i, j = words.index(a), words.index(b)
+    words[i], words[j] = words[j], words[i]
+    (work / "swapped").mkdir(parents=True, exist_ok=True)
+    cdl = _cdl(cell, work / "swapped", " ".join(words) + "\n" + body)
+    gds = paths.GDS_DIR / f"{cell}.gds"
+    ports = lambda f: f.kind == "port" and {f.layout.upper(), f.schematic.upper()} == {a.upper(), b.upper()}
+    (work / "unbroken").mkdir(parents=True, exist_ok=True)
+    return [_lvs(gds, cdl, cell, work / "swapped", ports, f"{LVS_CHECK}, .subckt {' '.join(words[2:])}"),
+            _lvs(gds, _cdl(cell, work / "unbroken"), cell, work / "unbroken", None,
+                 f"{LVS_CHECK}, .subckt {header.split(' ', 2)[2]} (twin: the schematic as drawn)", True)]
+
+
 def lef_pin_moved(cell: str, work: Path) -> list[Verdict]:
     """The rectangle(s) of the cell's first input pin in a copy of the library LEF moved 1 um
     to the right."""
@@ -243,8 +361,10 @@ def lef_pin_moved(cell: str, work: Path) -> list[Verdict]:
         raise errors.StageError(f"{cell}: no pin {pin} rectangle in lib/{lef.LEF_NAME} to move")
     work.mkdir(parents=True, exist_ok=True)
     (work / lef.LEF_NAME).write_text(broken)
-    problems = viewcheck.lef_pin_problems(broken, paths.GDS_DIR)
-    return [Verdict("LEF-vs-layout pin check", bool(problems), "; ".join(problems)[:120] or "no problem found")]
+    check = "LEF-vs-layout pin check"
+    problems = _run_check(check, viewcheck.lef_pin_problems, broken, paths.GDS_DIR)
+    own = [p for p in problems if p.startswith(f"{cell}.{pin}:")]
+    return [Verdict(check, bool(own), "; ".join(own or problems)[:120] or "no problem found")]
 
 
 def liberty_delay_halved(cell: str, work: Path) -> list[Verdict]:
@@ -261,9 +381,11 @@ def liberty_delay_halved(cell: str, work: Path) -> list[Verdict]:
     broken = text.replace(block, halved)
     work.mkdir(parents=True, exist_ok=True)
     (work / "halved.lib").write_text(broken)
-    results = viewcheck.off_grid_arc(cell, broken, paths.CELLS_DIR, paths.PEX_DIR, work / "arc")
-    bad = viewcheck.arc_disagreements(results)
-    return [Verdict("off-grid arc re-simulation (10%)", bool(bad), "; ".join(bad)[:120] or "all within 10%")]
+    check = "off-grid arc re-simulation (10%)"
+    results = _run_check(check, viewcheck.off_grid_arc, cell, broken, paths.CELLS_DIR, paths.PEX_DIR, work / "arc")
+    bad = _run_check(check, viewcheck.arc_disagreements, results)
+    own = [b for b in bad if b.startswith("cell_rise")]
+    return [Verdict(check, bool(own), "; ".join(own or bad)[:120] or "all within 10%")]
 
 
 # ---------------------------------------------------------------- the registry
@@ -295,6 +417,12 @@ FAULTS: dict[str, Fault] = {f.key: f for f in (
           magic_bench=True),
     Fault("6_lef_pin_moved", "LEF pin {input} moved 1 um off its shape", lef_pin_moved),
     Fault("7_liberty_delay_halved", "Liberty cell_rise halved", liberty_delay_halved, where="typical"),
+    Fault("8_lvs_width_past_tolerance", f"W of {{device}} {PAST_TOLERANCE:g}x the LVS tolerance off, twin "
+          f"{INSIDE_TOLERANCE:g}x", lvs_width_past_tolerance, where="schematic"),
+    Fault("9_lvs_length_past_tolerance", f"L of {{device}} {PAST_TOLERANCE:g}x the LVS tolerance off, twin "
+          f"{INSIDE_TOLERANCE:g}x", lvs_length_past_tolerance, where="schematic"),
+    Fault("10_ports_swapped_in_subckt", "{input} and {output} swapped in the .subckt line", ports_swapped_in_subckt,
+          where="schematic"),
 )}
 
 
@@ -336,44 +464,74 @@ def _run_one(pair: tuple[str, str]) -> dict:
     key, cell = pair
     fault = FAULTS[key]
     start = time.monotonic()
-    verdicts = fault.plant(cell, FAULT_DIR / key)
+    try:
+        verdicts = fault.plant(cell, FAULT_DIR / key)
+    except CheckNotRun as err:
+        raise errors.StageError(f"fault {key} ({fault.title(cell)}): {err}") from None
     return {"fault": key, "title": fault.title(cell), "seconds": round(time.monotonic() - start, 1),
-            "caught": any(v.caught for v in verdicts),
+            "caught": any(v.caught for v in verdicts if not v.twin),
+            "twins_pass": all(not v.caught for v in verdicts if v.twin),
             "checks": [v.__dict__ for v in verdicts]}
 
 
 def stage_faults() -> dict:
     from concurrent.futures import ProcessPoolExecutor
     pairs = planted()
-    clean = control(pairs, FAULT_DIR / "0_control")
+    (FAULT_DIR / "results.json").unlink(missing_ok=True)     # a run that stops leaves no verdict
+    try:
+        clean = control(pairs, FAULT_DIR / "0_control")
+    except CheckNotRun as err:
+        raise errors.StageError(f"control (no fault): {err}") from None
     false_alarms = [v.check for v in clean if v.caught]
     if false_alarms:
         raise errors.StageError(f"function bench fails on unbroken layouts: {false_alarms}")
     print(f"[faults] control: unbroken layouts pass {len(clean)} Magic-extracted function benches", flush=True)
     results = {}
     with ProcessPoolExecutor(library.jobs()) as pool:
-        for res in pool.map(_run_one, pairs):
-            caught = [c["check"] for c in res["checks"] if c["caught"]]
-            print(f"[faults] {res['fault']}: {'caught by ' + '; '.join(caught) if caught else 'SLIPPED THROUGH'}"
-                  f" ({res['seconds']} s)", flush=True)
-            results[res["fault"]] = res
+        futures = [pool.submit(_run_one, pair) for pair in pairs]
+        try:
+            for future in futures:
+                res = future.result()
+                caught = [c["check"] for c in res["checks"] if c["caught"] and not c["twin"]]
+                print(f"[faults] {res['fault']}: {'caught by ' + '; '.join(caught) if caught else 'SLIPPED THROUGH'}"
+                      f"{'' if res['twins_pass'] else '; a twin inside the limit was flagged'} ({res['seconds']} s)",
+                      flush=True)
+                results[res["fault"]] = res
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
     files.write_json(FAULT_DIR / "results.json", results)
     _write_report(results)
     slipped = [k for k, r in results.items() if not r["caught"]]
     if slipped:
         raise errors.StageError(f"planted fault(s) not caught: {', '.join(slipped)}")
+    flagged = [k for k, r in results.items() if not r["twins_pass"]]
+    if flagged:
+        raise errors.StageError(f"twin(s) planted inside the limit flagged: {', '.join(flagged)}")
     return results
+
+
+def _verdict_word(check: dict) -> str:
+    if check["twin"]:
+        return "twin FLAGGED" if check["caught"] else "twin passed"
+    return "caught" if check["caught"] else "passed"
 
 
 def _write_report(results: dict) -> None:
     lines = ["# Planted faults", "",
              "Each fault is planted on a copy (build/faults/) and the named checks run on it "
-             "(`python -m resize_tspc faults`). Regenerated by the flow; figures from its last run.", "",
+             "(`python -m resize_tspc faults`). A check catches a fault only by its own finding (the "
+             "detail names it); a twin (just inside a check's limit, or the copy unbroken) must pass. The W and L "
+             f"faults sit {PAST_TOLERANCE:g}x KLayout's default device tolerance (relative "
+             f"{checks.LVS_MOS_RELATIVE_TOLERANCE:g} of the mean; the kit's LVS deck sets none for MOS "
+             f"devices) off the drawn value, their twins {INSIDE_TOLERANCE:g}x. "
+             "Regenerated by the flow; figures from its last run.", "",
              "| fault | check | verdict | detail |", "|---|---|---|---|"]
     for key, res in results.items():
         for k, c in enumerate(res["checks"]):
             lines.append(f"| {res['title'] if k == 0 else ''} | {c['check']} | "
-                         f"{'caught' if c['caught'] else 'passed'} | {c['detail'].replace('|', '/')} |")
+                         f"{_verdict_word(c)} | {c['detail'].replace('|', '/')} |")
     files.write_text(report_path(), "\n".join(lines) + "\n")
 
 

@@ -98,28 +98,22 @@ def _only_tree(layout: db.Layout, top: db.Cell) -> db.SaveLayoutOptions:
     return options
 
 
-def charge_errors(report: Path, structures: list[Structure]) -> dict[str, dict[str, int]]:
-    """Errors per structure and rule, from the DRC report's item coordinates."""
-    import re
-    import xml.etree.ElementTree as ET
-    numbers = re.compile(r"-?\d+(?:\.\d+)?")
+def charge_errors(items, structures: list[Structure], top: str) -> dict[str, dict[str, int]]:
+    """Errors per structure and rule, from the DRC report's items (signoff.checks.DrcItem: rule,
+    cell, points in um): an item found inside a library cell is that cell's own fault; one in
+    the top cell `top` counts against the structure its first point lies in."""
     result: dict[str, dict[str, int]] = {s.label: {} for s in structures}
     result["outside"] = {}
-    root = ET.parse(report).getroot()
-    top = (root.findtext("top-cell") or "").strip()
-    for item in root.iter("item"):
-        rule = (item.findtext("category") or "?").strip("'\"")
-        cell = (item.findtext("cell") or top).strip()
-        if cell != top:        # found inside a library cell: a fault of the cell itself
-            label = f"{cell} alone"
+    for item in items:
+        rule = item.rule
+        if item.cell != top:        # found inside a library cell: a fault of the cell itself
+            label = f"{item.cell} alone"
             result.setdefault(label, {})
             result[label][rule] = result[label].get(rule, 0) + 1
             continue
-        text = " ".join(v.text or "" for v in item.iter("value"))
-        xy = [float(v) for v in numbers.findall(text)[:2]]
         label = "outside"
-        if len(xy) == 2:
-            p = db.DPoint(*xy)
+        if item.points:
+            p = db.DPoint(*item.points[0])
             for s in structures:
                 if s.box.enlarged(0.5, 0.5).contains(p):
                     label = s.label

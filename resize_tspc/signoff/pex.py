@@ -24,6 +24,11 @@ class PexError(RuntimeError):
     """Extraction failed or produced a netlist that cannot be trusted."""
 
 
+class OpenNetlist(PexError):
+    """Extraction ran, and its netlist shows the layout broken: a pin lost, a net in pieces, a
+    device terminal connected to nothing (a finding of the layout, not of the tool)."""
+
+
 @dataclass
 class Extracted:
     cell: str
@@ -148,17 +153,17 @@ def check_netlist(cell: str, path: Path, pins: list[str] | None = None) -> Extra
         raise PexError(f"{cell}: {path.name} has no .SUBCKT {cell}")
     missing = [p for p in (pins or []) if p not in parsed.header]
     if missing:
-        raise PexError(f"{cell}: extraction lost pin(s) {', '.join(missing)}")
+        raise OpenNetlist(f"{cell}: extraction lost pin(s) {', '.join(missing)}")
     split = parsed.split_nets()
     if split:
         detail = "; ".join(f"{net}: {len(p)} pieces" for net, p in sorted(split.items()))
-        raise PexError(f"{cell}: open node(s) after extraction: {detail}")
+        raise OpenNetlist(f"{cell}: open node(s) after extraction: {detail}")
     touches = collections.Counter(parsed._find(n) for _, n in parsed.device_nodes)
     ports = {parsed._find(p) for p in parsed.header if p in parsed.parent}
     lonely = sorted({f"{d}:{n}" for d, n in parsed.device_nodes
                      if touches[parsed._find(n)] < 2 and parsed._find(n) not in ports})
     if lonely:
-        raise PexError(f"{cell}: device terminal(s) connected to nothing: {', '.join(lonely[:8])}")
+        raise OpenNetlist(f"{cell}: device terminal(s) connected to nothing: {', '.join(lonely[:8])}")
     return Extracted(cell, path, parsed.header, parsed.counts["devices"], parsed.counts["R"], parsed.counts["C"])
 
 

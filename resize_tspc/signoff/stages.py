@@ -8,13 +8,16 @@
 from __future__ import annotations
 
 import json
+import re
 import time
 from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 from resize_tspc.common import files, netlist
 from resize_tspc.common.errors import Finding
 from resize_tspc.common.library import REFERENCE, cell_names, jobs, need, reference_sources, schematic
 from resize_tspc.common.paths import BUILD, GDS_DIR, LIBRARY_GDS, PEX_DIR
+from resize_tspc.kinds import spec as cellspec
 from resize_tspc.layout import arrays
 from resize_tspc.signoff import checks
 
@@ -22,12 +25,13 @@ from resize_tspc.signoff import checks
 def stage_drc() -> dict:
     run_dir = BUILD / "drc"
     run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "results.json").unlink(missing_ok=True)     # a run that stops leaves no verdict
     check_gds = run_dir / "RTSPC_CHECK.gds"
     structures = arrays.build_check_layout(need(LIBRARY_GDS, "cells"), check_gds)
     start = time.monotonic()
     print(f"[drc] kit DRC on {len(structures)} structures (cells alone, between taps, abutment array)", flush=True)
     result = checks.run_drc(check_gds, "RTSPC_CHECK", run_dir / "kit", jobs=jobs())
-    charged = arrays.charge_errors(result.report, structures)
+    charged = arrays.charge_errors(result.items, structures, "RTSPC_CHECK")
     names = cell_names()
     by_cell = {n: sum(sum(charged.get(f"{n} {where}", {}).values()) for where in ("alone", "between taps"))
                for n in names}
@@ -53,22 +57,39 @@ def _lvs_one(name: str) -> dict:
     cdl.write_text(netlist.to_cdl(cell))
     gds = need(GDS_DIR / f"{name}.gds", "cells")
     start = time.monotonic()
-    deviceless = None if cell.devices else cell.pins
-    result = checks.run_lvs(gds, cdl, name, run_dir / "kit", pins=deviceless)
+    result = lvs_cell(name, gds, cdl, run_dir / "kit")
     return {"status": result.status, "seconds": round(time.monotonic() - start, 1),
-            "compared": "netlists" if cell.devices else "rails only (no devices)"}
+            "compared": "netlists, through the interface of spec.toml [pins]" if cell.devices
+                        else "rails only (no devices)",
+            "findings": [str(f) for f in result.findings[:10]]}
+
+
+def lvs_cell(name: str, gds: Path, cdl: Path, run_dir: Path) -> checks.LvsResult:
+    """Kit LVS of one cell of the library (or a copy of it): a cell with devices against its
+    CDL, instantiated through the pin order its spec.toml declares; a cell without devices by
+    its rails. The lvs stage, the planted faults and the sizing loop all judge a cell here."""
+    pins = list(cellspec.get(name).pins)
+    if cdl.is_file() and not re.search(r"^\s*[MX]", cdl.read_text(), re.M | re.I):
+        return checks.run_lvs(gds, cdl, name, run_dir, pins=pins)
+    return checks.run_lvs(gds, cdl, name, run_dir, interface=pins)
 
 
 def stage_lvs(selected: list[str] | None = None) -> dict:
     names = cell_names(selected)
+    path = BUILD / "lvs" / "results.json"
+    earlier = {}
+    if selected and path.exists():   # the other cells' verdicts from their last run stay
+        earlier = {n: r for n, r in json.loads(path.read_text()).items() if n not in names}
+    path.unlink(missing_ok=True)     # a run that stops leaves no verdict of the cells it ran
+    if earlier:
+        files.write_json(path, earlier)
     results = {}
     with ProcessPoolExecutor(jobs()) as pool:
         for name, res in zip(names, pool.map(_lvs_one, names)):
-            print(f"[lvs] {name}: {res['status']} ({res['seconds']} s)", flush=True)
+            found = f": {'; '.join(res['findings'][:2])}" if res["findings"] else ""
+            print(f"[lvs] {name}: {res['status']} ({res['seconds']} s){found}", flush=True)
             results[name] = res
-    path = BUILD / "lvs" / "results.json"
-    if selected and path.exists():   # keep the other cells' verdicts from their last run
-        results = {**json.loads(path.read_text()), **results}
+    results = {**earlier, **results}
     files.write_json(path, results)
     failed = [n for n in names if results[n]["status"] != "PASS"]
     if failed:

@@ -28,7 +28,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
-from resize_tspc.signoff import checks
+from resize_tspc.signoff import checks, pex
+from resize_tspc.signoff import stages as signoff
 from resize_tspc.sim import spice
 from resize_tspc.sizing import elmore
 
@@ -308,7 +309,6 @@ def max_clock_mhz(cell: str, pex_netlist: Path, corner: str, run_dir: Path, fast
 def confirm(job: tuple) -> dict:
     """Draw, check, extract and simulate one candidate in its own folder."""
     from resize_tspc.layout import draw
-    from resize_tspc.signoff import pex
     # fewer lclayout attempts than the library: Metal1-only first, then Metal2 (this process only)
     draw.ATTEMPTS = tuple([a for a in draw.ATTEMPTS if not a[0]][:DRAW_M1]
                           + [a for a in draw.ATTEMPTS if a[0]][:DRAW_M2])
@@ -346,11 +346,11 @@ def confirm(job: tuple) -> dict:
         t = time.monotonic()
         cdl = work / f"{cell_name}.cdl"
         cdl.write_text(netlist.to_cdl(cell))
-        lvs = checks.run_lvs(gds, cdl, cell_name, work / "lvs")
+        lvs = signoff.lvs_cell(cell_name, gds, cdl, work / "lvs")
         result["seconds"]["lvs"] = round(time.monotonic() - t, 1)
         result["lvs"] = lvs.status
         if not lvs.clean:
-            raise errors.StageError(f"kit LVS: {lvs.status}")
+            raise errors.StageError(f"kit LVS: {lvs.status}: {lvs.summary(2)}")
         step = "pex"
         t = time.monotonic()
         ext = pex.extract(cell_name, gds, cdl, work / f"{cell_name}.pex.spice", pins=cell.pins)
@@ -363,6 +363,8 @@ def confirm(job: tuple) -> dict:
             raise errors.StageError("does not work at 200 MHz on the fmax bench")
         result["ok"] = True
     except Exception as err:     # a failed candidate is a result, reported with its cause
+        if isinstance(err, (checks.CheckError, pex.PexError)) and not isinstance(err, pex.OpenNetlist):
+            raise                # a check that could not run judges no candidate: the loop stops
         cause = (str(err).splitlines() or [""])[0]
         # the report keeps one short line; a cut is marked, the whole cause stays in the work folder
         (work / "failed.txt").write_text(f"{step}: {type(err).__name__}: {err}\n")
