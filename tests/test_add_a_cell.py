@@ -33,7 +33,7 @@ def _copy_cell(cells, new: str, old: str, widths: dict[str, float]) -> None:
                 text, n = re.subn(rf"^({device} .*\bW=)\S+", rf"\g<1>{w:.2f}", text, flags=re.M)
                 assert n == 1, device
         if src.name == "spec.toml":
-            text = re.sub(r"^\[faults\]\nplanted = .*\n", "", text, flags=re.M)
+            text = re.sub(r"^\[faults\]\nplanted = \[[^\]]*\]\n", "", text, flags=re.M)
             text = text.split("[[figure]]")[0]
         (dst / src.name.replace(old, new)).write_text(text)
 

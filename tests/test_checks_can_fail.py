@@ -79,9 +79,9 @@ def test_a_klayout_crash_reruns_the_whole_check(tmp_path):
 
 def test_a_check_that_always_crashes_is_an_error_and_other_failures_are_not_rerun(tmp_path):
     runs = tmp_path.parent / f"{tmp_path.name}-runs.txt"
-    with pytest.raises(checks.CheckError, match="crashed in all 3 runs"):
-        checks.run_kit_script(_script(tmp_path, crashes=5, counter=runs), tmp_path / "run.out")
-    assert runs.read_text() == "xxx"
+    with pytest.raises(checks.CheckError, match=f"crashed in all {checks.KIT_ATTEMPTS} runs"):
+        checks.run_kit_script(_script(tmp_path, crashes=9, counter=runs), tmp_path / "run.out")
+    assert runs.read_text() == "x" * checks.KIT_ATTEMPTS
     other = tmp_path / "other"
     other.mkdir()
     plain = [sys.executable, "-c", "import sys; print('no such layout'); sys.exit(1)"]

@@ -55,7 +55,7 @@ def planted(extracted):
 
 @pytest.mark.parametrize("fault", sorted(MUST_CATCH))
 def test_fault_caught_by_named_check(planted, fault):
-    checks = planted[fault]["checks"]
+    checks = [c for c in planted[fault]["checks"] if not c["twin"]]
     for name in MUST_CATCH[fault]:
         hits = [c for c in checks if name in c["check"]]
         assert hits, (fault, name, checks)

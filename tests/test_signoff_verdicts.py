@@ -1,9 +1,7 @@
 """Sign-off verdicts come from this run only: a rerun after a change, a missing tool, an
 unreadable layout, a kit script that stops without comparing, a report of another run: FAIL or
 an error, never PASS or 0 errors."""
-import os
 import re
-import shutil
 import stat
 import sys
 import threading

@@ -178,3 +178,41 @@ def test_top_choice_is_judged_on_the_goal_s_own_figure():
     top = sizing.top_choice(smallest, [_candidate("c01", 1, mhz=1800), _candidate("c02", 2, mhz=1500)])
     assert top["best"] == "c01" and top["gap_pct"] == 0.0
     assert sizing.top_choice(fastest, [_candidate("c01", 1, ok=False)]) is None
+
+
+def _confirm_with_drc(tmp_path, monkeypatch, run_drc):
+    """One candidate (the cell's own widths) through confirm, drawn as the library drew it
+    (build/gds), with the DRC replaced by `run_drc`."""
+    from types import SimpleNamespace
+    from resize_tspc.layout import draw
+    from resize_tspc.signoff import checks
+    cell = "rtspc_dff9n_1"
+    monkeypatch.setattr(draw, "ATTEMPTS", draw.ATTEMPTS)        # confirm narrows them for its process
+    monkeypatch.setattr(draw, "FIRST_SEEDS", draw.FIRST_SEEDS)
+    monkeypatch.setattr(draw, "draw_shapes", lambda name, cells_dir: SimpleNamespace(width=1.0, method="library"))
+    def save(drawn, work):
+        path = work / f"{cell}.gds"
+        shutil.copyfile(paths.GDS_DIR / f"{cell}.gds", path)
+        return path
+    monkeypatch.setattr(draw, "save_cell", save)
+    monkeypatch.setattr(checks, "run_drc", run_drc)
+    widths = [m.w for m in library.schematic(cell).devices]
+    return sizing.confirm(("c0", cell, widths, str(tmp_path / "c0")))
+
+
+def test_a_candidate_whose_check_cannot_run_stops_the_loop(built, tmp_path, monkeypatch):
+    """A sign-off check that cannot run (here the kit DRC) judges no candidate: confirm raises
+    and the loop stops, where it used to report the candidate as failed and go on."""
+    from resize_tspc.signoff import checks
+    def cannot_run(*args, **kwargs):
+        raise checks.CheckError("rtspc_dff9n_1: kit DRC did not finish (exit 1): KLayout is not found")
+    with pytest.raises(checks.CheckError, match="KLayout is not found"):
+        _confirm_with_drc(tmp_path, monkeypatch, cannot_run)
+
+
+def test_a_candidate_with_drc_errors_is_a_failed_candidate(built, tmp_path, monkeypatch):
+    from resize_tspc.signoff import checks
+    found = checks.DrcResult("rtspc_dff9n_1", 1, {"M1.b": 1}, tmp_path / "r.lyrdb",
+                             [checks.DrcItem("M1.b", "rtspc_dff9n_1", ((0.0, 0.0),))])
+    result = _confirm_with_drc(tmp_path, monkeypatch, lambda *a, **k: found)
+    assert not result["ok"] and result["failed"].startswith("drc: StageError: kit DRC: 1 errors"), result

@@ -42,7 +42,9 @@ def kit_python() -> str:
 
 
 KLAYOUT_CRASH = "ERROR: Signal number:"    # KLayout's own crash banner (segfault, abort)
-KIT_ATTEMPTS = 3
+# attempts of one kit check; its sg13g2_maximal table crashed in 1 of 6 back-to-back runs of
+# the library's check layout here (run_drc.py --mp=2), so five leave about 1 in 8000 to chance
+KIT_ATTEMPTS = 5
 
 # KLayout's default tolerance for the primary parameters of a device (W and L of a MOS4): the
 # kit's LVS deck sets none for its MOS devices (mos_extraction.lvs extracts them with mos4 and no
@@ -196,11 +198,6 @@ def read_lyrdb(path: Path, topcell: str | None = None) -> list[DrcItem]:
         points = tuple(zip(numbers[0::2], numbers[1::2]))
         items.append(DrcItem(rule, (item.findtext("cell") or top).strip(), points))
     return items
-
-
-def count_lyrdb(path: Path) -> dict[str, int]:
-    """Items per rule category in a KLayout report database."""
-    return dict(sorted(collections.Counter(i.rule for i in read_lyrdb(path)).items()))
 
 
 DRC_PASSED = "KLayout DRC Check Passed"

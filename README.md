@@ -93,6 +93,13 @@ tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-
 `make pex sim` is the post-layout part (the report is written even when a bench mismatches,
 and make then fails; `make all` records it for the list instead). `make devicefit` refits the sizing screen's device data,
 `make refs` copies the papers into `docs/references/`, `make clean` removes `build/`.
+
+The kit's DRC and LVS are judged only on what the run wrote: each run empties its own folder
+(`build/drc/kit`, `build/lvs/<cell>/kit`), the kit script's exit code is checked, and the
+verdict is read from that run's report (DRC) or LVS database (LVS). A run that could not compare
+or finish (KLayout missing, a layout cut short, a crash that repeats) stops the stage with one
+line, exit 2; it is never a PASS or 0 errors. The LVS of a cell compares it through the pin order
+of its `spec.toml`, so a `.subckt` line with two ports swapped fails it.
 `liberty --corner tt --cell rtspc_dff9_1` re-characterises one cell and rewrites the file with
 the others' last results (`build/char/<corner>/<cell>.json`). After re-sizing a cell, run
 `make cells pex views` and commit `lib/`.
@@ -228,7 +235,8 @@ sensor), with the PUF, arbiter-PUF, entropy and glitch-detection figures.
 
 1. Make `cells/<name>/` with `<name>.sp` (schematic), `<name>.v` (Verilog model) and `spec.toml`;
    start from a cell of the same kind (`cp -r cells/rtspc_dff9_1 cells/rtspc_mylatch_1`, rename inside).
-2. In `spec.toml` (fields: `docs/cell-spec.md`): `kind`, `[pins]` roles, and for a clocked kind
+2. In `spec.toml` (fields: `docs/cell-spec.md`): `kind`, `[pins]` roles in the order of the
+   schematic's `.subckt` line (LVS instantiates the cell in that order), and for a clocked kind
    `[model]`, `[rated]` clocks per corner and `[benches]` (how it is wired in each bench).
 3. `make check` draws it and runs the kit's DRC and LVS; `make all` runs every stage on it.
 4. Its rows join the figures list by its kind; its own targets go in `[[figure]]` of its spec.

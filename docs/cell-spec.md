@@ -9,7 +9,7 @@ says what a kind needs. No stage names a cell: each asks the specs.
 |---|---|---|
 | `name`, `description`, `function` | the folder's name; one line; the model's function (`Y = !A`, `Q <= D on CLK rising`) | every stage, Liberty |
 | `kind` | `comb`, `tie`, `fill`, `tap`, `latch`, `divider`, `counter` (a module of `resize_tspc/kinds/`) | every stage |
-| `[pins]` | pin = role (`input`, `clock`, `output`, `power`, `ground`); the schematic's pins exactly; the kind's roles present | LEF, benches |
+| `[pins]` | pin = role (`input`, `clock`, `output`, `power`, `ground`); the schematic's pins exactly; the kind's roles present. Their order is the cell's interface: LVS instantiates the cell by position in this order, so a `.subckt` line in another order fails it | LEF, benches, LVS |
 | `[model]` | `state`, `state_is_output`: the Verilog model's state register (clocked kinds) | function, Liberty |
 | `[rated]` | `<corner> = MHz` (function and Monte Carlo clock), `worst_slew_ps`, `holds_ns` | sim, mc, Liberty |
 | `[benches]` | hook-ups `data`/`toggle` = {pin = net} (the benches drive `D` and `CLK`; other nets are the cell's outputs), `chain` = {length, clock, output}; `function` = [hook-ups run against the model], `metrics`, `montecarlo`, `faults` = one hook-up each | sim, measure, mc, sizing, faults |

@@ -327,8 +327,74 @@ found no access point.
 KLayout 0.30.8 crashed once (signal 11, while freeing its deep shape store after every rule had
 reported 0) in the kit DRC of a clean-clone CI run here: `cells drc lvs xor report` failed and
 four foundation tests with it. The kit's scripts now run through `checks.run_kit_script`, which
-reruns the whole check when KLayout's crash banner appears (at most 3 times, every attempt kept
-in the log) and returns any other failure as it is.
+reruns the whole check when KLayout's crash banner appears (every attempt kept in the log) and
+returns any other failure as it is.
+
+With `--mp` the kit's run_drc.py runs each table in a worker, logs a table whose KLayout run
+failed ("sg13g2_maximal generated an exception ... exit status 11"), merges the other tables'
+reports and exits 0 with "Check Passed". Seen here in the first test run after the sign-off
+change below (the library check layout, `built` fixture): before it, that run read as 0 errors
+with the extra rules never checked. The rerun now fires on the banner whatever the exit code,
+and a logged table failure is a CheckError. Six back-to-back runs of the library check layout
+(`run_drc.py --mp=2` on two cores, commit f0fb715's `build/drc/RTSPC_CHECK.gds`) crashed once,
+so the attempts went from 3 to 5 (`checks.KIT_ATTEMPTS`).
+
+## Sign-off verdicts (issue 33)
+
+What the kit's scripts say about their own runs (December 2026, ihp-sg13g2 0.3.0), tried here:
+
+- run_lvs.py judges from `<layout>.log` in its run folder, which KLayout appends to: a folder
+  that once held "Netlists match" says PASS after a mismatch. It turns "completed (no explicit
+  PASS/FAIL signature found)" into Status PASS (it tests for the substring "PASS") and exits 1
+  when KLayout is missing or the layout is cut short. A mismatch exits 0.
+- run_drc.py exits 0 when clean, 1 on violations and 1 when KLayout is missing or the layout
+  is cut short; with `--mp` it drops a failed table (above).
+
+So `signoff/checks.py` judges every run on what it wrote itself: `fresh_run_dir` locks the run
+folder (a second run of the same folder waits, a killed holder releases it) and empties it;
+`run_kit_script` empties it again before each attempt; the exit code and the kit's closing
+line must say the run finished; every table log in the folder must name this layout and say
+"completed"; the verdict is then read from the run's own database, the DRC report's items
+(rule, cell, places) and, for LVS, the cross-reference of the LVS database read with
+klayout.db (every circuit pair matched, every top-level pin paired with a pin of its own name,
+as the deck's `compare` and `flag_missing_ports` ask). The deck's own one-line verdict, from
+this run's log, must agree with that reading, or the run is an error. A layout that KLayout
+cannot read, a missing schematic or a failed start of the kit's Python stop before the kit
+runs, with one line. The block and the sizing loop judge through the same functions; the
+sizing loop stops on a check that cannot run instead of reporting its candidate as failed.
+
+### The interface of a cell
+
+KLayout pairs pins by their nets, so a `.subckt` line with two ports swapped (the body
+unchanged) passes the kit LVS alone (tried: `rtspc_inv_1` as `Y A VDD VSS`, Status PASS). A
+user instantiates cells by position, in CDL and in SPICE. The LVS of a cell now runs through a
+wrapper (`checks.interface_wrapper`): a top cell `<cell>_iface` holding one instance and the
+cell's pin labels, against a schematic whose top instantiates the cell by position in the order
+of its spec.toml `[pins]`. The run is hierarchical (`--run_mode=deep`); all 13 cells with
+devices pass it, and the swapped copy fails with "layout pin A is schematic pin Y".
+
+### The deck's W and L tolerance
+
+The deck sets no tolerance for its MOS devices (`mos_extraction.lvs` extracts them with `mos4`;
+`rule_decks/custom_devices.lvs` sets 5% for inductors and 1% for diodes only), so KLayout's
+default for primary parameters applies: relative 1e-6 of the mean of the two values
+(`default_relative_tolerance` in KLayout's dbDeviceClass.cc). Probed here on `rtspc_inv_1`'s MP0
+(W 1.12 um): 1.1200025 um (2.2x) FAIL, 1.1200005 um (0.45x) PASS. The planted faults
+8 and 9 put W and L of MP0 at 1.25x the tolerance (FAIL, by a parameter difference on P0) with
+twins at 0.75x (PASS); `tests/test_signoff_verdicts.py` fails if a kit sets a MOS tolerance of
+its own.
+
+### What a planted fault is caught by
+
+Only its own finding: for the Metal1 spacing an M1.b item whose place overlaps the gap that was
+planted (a stand-in report with the item elsewhere reads not caught); for LVS a mismatch (the
+device planted, for W and L; the two swapped ports, for the `.subckt` swap); for the extraction
+`pex.OpenNetlist` (a lost pin, a net in pieces, a terminal connected to nothing), never a kpex
+that failed to run; for the function bench its mismatched cycles. A check that raises stops the
+stage with one line naming the fault and the check (`faults.CheckNotRun`). Not done: the
+extraction's and LVS's findings for the cut node are not tied to the slit's place (kpex and the
+LVS database name the pieces by layout net numbers, not by schematic name); any open node or
+net mismatch of the cut copy counts.
 
 ## Speed measurements
 
