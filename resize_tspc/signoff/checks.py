@@ -174,6 +174,7 @@ class DrcResult:
 
 
 _NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+GEOMETRY_VALUES = ("box", "edge", "edge-pair", "polygon", "path")     # value kinds of a report item
 
 
 def read_lyrdb(path: Path, topcell: str | None = None) -> list[DrcItem]:
@@ -193,8 +194,11 @@ def read_lyrdb(path: Path, topcell: str | None = None) -> list[DrcItem]:
         rule = (item.findtext("category") or "").strip().strip("'\"")
         if not rule:
             raise CheckError(f"DRC report {path}: an item without a rule")
-        text = " ".join(v.text or "" for v in item.iter("value"))
-        numbers = [float(v) for v in _NUMBER.findall(text)]
+        numbers: list[float] = []
+        for value in item.iter("value"):       # shapes only: a 'float:' or 'text:' value is no place
+            kind, _, shape = (value.text or "").partition(":")
+            if kind.strip() in GEOMETRY_VALUES:
+                numbers += [float(v) for v in _NUMBER.findall(shape)]
         points = tuple(zip(numbers[0::2], numbers[1::2]))
         items.append(DrcItem(rule, (item.findtext("cell") or top).strip(), points))
     return items
