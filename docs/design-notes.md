@@ -378,8 +378,9 @@ devices pass it, and the swapped copy fails with "layout pin A is schematic pin 
 The deck sets no tolerance for its MOS devices (`mos_extraction.lvs` extracts them with `mos4`;
 `rule_decks/custom_devices.lvs` sets 5% for inductors and 1% for diodes only), so KLayout's
 default for primary parameters applies: relative 1e-6 of the mean of the two values
-(`default_relative_tolerance` in KLayout's dbDeviceClass.cc). Probed here on `rtspc_inv_1`'s MP0
-(W 1.12 um): 1.1200025 um (2.2x) FAIL, 1.1200005 um (0.45x) PASS. The planted faults
+(`default_relative_tolerance` in KLayout's dbDeviceClass.cc). Probed here with the kit's
+run_lvs.py run by hand on `rtspc_inv_1` as drawn at d720bd9 (MP0 W 1.12 um in the layout), the
+CDL's W changed: 1.1200025 um (2.2x) FAIL, 1.1200005 um (0.45x) PASS. The planted faults
 8 and 9 put W and L of MP0 at 1.25x the tolerance (FAIL, by a parameter difference on P0) with
 twins at 0.75x (PASS); `tests/test_signoff_verdicts.py` fails if a kit sets a MOS tolerance of
 its own.

@@ -2,28 +2,28 @@
 
 One `bash .ci/run` on a clean clone, 2 cores (taskset -c 0,1). Figures parsed from its log (`python3 -m resize_tspc.reports.ci LOG`).
 
-Result: **420 passed**
+Result: **456 passed**
 
 | step | exit | seconds |
 |---|---|---|
-| cells | 0 | 15 |
-| drc | 0 | 15 |
-| lvs | 0 | 7 |
-| xor | 0 | 0 |
-| report | 0 | 0 |
-| pex | 0 | 24 |
+| cells | 0 | 17 |
+| drc | 0 | 17 |
+| lvs | 0 | 8 |
+| xor | 0 | 1 |
+| report | 0 | 1 |
+| pex | 0 | 35 |
 | sim --corner tt | 0 | 1 |
-| measure --corner tt --no-setup-hold | 0 | 61 |
-| mc --samples 100 --corner tt | 0 | 20 |
-| lef | 0 | 0 |
-| liberty --corner tt | 0 | 96 |
+| measure --corner tt --no-setup-hold | 0 | 75 |
+| mc --samples 100 --corner tt | 0 | 26 |
+| lef | 0 | 1 |
+| liberty --corner tt | 0 | 137 |
 | figures --baseline <pytest tmp>/addcell0/proj/none.md | 0 | 0 |
-| cells drc lvs xor report | 0 | 194 |
-| block | 0 | 34 |
-| cells | 2 | 0 |
-| cells | 2 | 0 |
+| cells drc lvs xor report | 0 | 234 |
+| block | 0 | 44 |
+| cells | 2 | 1 |
+| cells | 2 | 1 |
 | measure --corner ss | 2 | 0 |
-| pex | 0 | 86 |
+| pex | 0 | 97 |
 | sim --corner tn126 --cell rtspc_cbit_1 | 0 | 3 |
 | nosuch | 2 | 0 |
 | cells nosuch | 2 | 0 |
@@ -31,11 +31,11 @@ Result: **420 passed**
 | mc --samples 0 | 2 | 0 |
 | mc --batch -3 | 2 | 0 |
 | mc --spread wide | 2 | 0 |
-| measure --corner nokit | 2 | 0 |
+| measure --corner nokit | 2 | 1 |
 | size --cell rtspc_dff9n_1 --mode quick | 2 | 0 |
-| size --cell rtspc_dff9n_1 --target-mhz -5 | 2 | 0 |
-| cells --samples 10 | 2 | 0 |
-| drc --bogus | 2 | 0 |
+| size --cell rtspc_dff9n_1 --target-mhz -5 | 2 | 1 |
+| cells --samples 10 | 2 | 1 |
+| drc --bogus | 2 | 1 |
 | cells --help | 0 | 0 |
 | drc --help | 0 | 0 |
 | lvs --help | 0 | 0 |
@@ -57,28 +57,28 @@ Result: **420 passed**
 | --help | 0 | 0 |
 | xor | 2 | 0 |
 | figures | 2 | 0 |
-| sim | 2 | 0 |
-| cells --cell rtspc_shortl_1 | 2 | 0 |
+| sim | 2 | 1 |
+| cells --cell rtspc_shortl_1 | 2 | 1 |
 | figures --baseline <pytest tmp>/test_daily_run_exit_code_from_0/none.md | 0 | 0 |
 | figures --baseline <pytest tmp>/test_daily_run_exit_code_from_0/committed.md | 1 | 0 |
-| cells --cell rtspc_inv_1 | 0 | 1 |
-| faults | 0 | 44 |
-| figures | 2 | 1 |
-| release --version 0.1.0 | 2 | 1 |
+| cells --cell rtspc_inv_1 | 0 | 2 |
+| faults | 0 | 60 |
+| figures | 2 | 0 |
+| release --version 0.1.0 | 2 | 0 |
 | release --version one | 2 | 0 |
 | cells | 2 | 0 |
 | cells | 2 | 0 |
 | cells | 2 | 0 |
 | lvs --cell rtspc_nosuch_1 | 2 | 0 |
 | cells --cell rtspc_toowide_1 | 2 | 0 |
-| mc --samples 100 --seed 1 --report-dir <pytest tmp>/mc_report0 --corner tt --corner ss | 0 | 292 |
+| mc --samples 100 --seed 1 --report-dir <pytest tmp>/mc_report0 --corner tt --corner ss | 0 | 265 |
 | mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_0/r --corner typical | 2 | 0 |
 | mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_1/r --corner ss --spread global | 2 | 0 |
 | mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_2/r --seed 12abc | 2 | 0 |
 | mc --samples 2 --report-dir <pytest tmp>/test_bad_input_clear_error_no_3/r --cell rtspc_inv_1 | 2 | 0 |
 | mc --samples 2 --report-dir <pytest tmp>/test_missing_extracted_netlist0/r | 2 | 0 |
 | sim --corner tt --corner ss --corner ff | 1 | 19 |
-| measure --corner tt --corner ss --no-setup-hold | 0 | 195 |
+| measure --corner tt --corner ss --no-setup-hold | 0 | 194 |
 | postlayout | 0 | 1 |
 | size --cell rtspc_nope_1 | 2 | 0 |
 | size --cell rtspc_inv_1 | 2 | 0 |
@@ -88,30 +88,30 @@ Result: **420 passed**
 | size --cell rtspc_dff9n_1 --max-width 6 | 2 | 0 |
 | size --cell rtspc_dff9n_1 --mode smallest | 2 | 0 |
 | size | 2 | 0 |
-| size --cell rtspc_dff9n_1 --k 4 | 0 | 184 |
+| size --cell rtspc_dff9n_1 --k 4 | 0 | 179 |
 
 | CI phase | seconds since start |
 |---|---|
 | on cores 0,1; tool check and set-up started | 0 |
-| set-up done | 64 |
-| tests (exit 0) done | 1914 |
+| set-up done | 90 |
+| tests (exit 0) done | 2101 |
 
 Slowest tests (pytest --durations, fixtures included in setup):
 
 | seconds | phase | test |
 |---|---|---|
-| 292 | setup | tests/test_montecarlo.py::test_every_sample_counts[rtspc_cbit_1-tt] |
-| 279 | setup | tests/test_views.py::test_whole_library_liberty_regenerates_to_the_committed_file |
-| 239 | setup | tests/test_add_a_cell.py::test_drawn_clean_and_extracted |
-| 228 | setup | tests/test_block.py::test_block_flow_is_clean |
-| 195 | setup | tests/test_postlayout.py::test_metrics_of_every_cell_and_the_reference |
-| 184 | call | tests/test_sizing.py::test_one_loop_run_confirms_or_reports_every_candidate |
-| 86 | setup | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
-| 44 | setup | tests/test_faults.py::test_fault_caught_by_named_check[1_metal1_spacing] |
-| 34 | call | tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells |
-| 33 | call | tests/test_draw.py::test_same_bytes_twice |
-| 28 | call | tests/test_postlayout.py::test_pushout_setup_hold_is_stricter_than_pass_fail |
-| 27 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ff] |
-| 26 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ss] |
+| 318 | setup | tests/test_add_a_cell.py::test_drawn_clean_and_extracted |
+| 278 | setup | tests/test_block.py::test_block_flow_is_clean |
+| 265 | setup | tests/test_montecarlo.py::test_every_sample_counts[rtspc_cbit_1-tt] |
+| 260 | setup | tests/test_views.py::test_whole_library_liberty_regenerates_to_the_committed_file |
+| 194 | setup | tests/test_postlayout.py::test_metrics_of_every_cell_and_the_reference |
+| 179 | call | tests/test_sizing.py::test_one_loop_run_confirms_or_reports_every_candidate |
+| 97 | setup | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
+| 60 | setup | tests/test_faults.py::test_fault_caught_by_named_check[10_ports_swapped_in_subckt] |
+| 35 | call | tests/test_draw.py::test_same_bytes_twice |
+| 33 | call | tests/test_draw.py::test_same_bytes_alone_or_beside_other_cells |
+| 29 | call | tests/test_postlayout.py::test_pushout_setup_hold_is_stricter_than_pass_fail |
 | 25 | call | tests/test_corners.py::test_a_new_corner_row_is_characterised_and_its_function_bench_runs |
-| 22 | call | tests/test_draw.py::test_same_layout_from_a_clone_at_another_path |
+| 25 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ff] |
+| 24 | call | tests/test_views.py::test_other_corners_regenerate_for_a_subset[ss] |
+| 22 | call | tests/test_signoff_verdicts.py::test_real_drc_reads_this_runs_report |
