@@ -497,10 +497,9 @@ def stage_faults() -> dict:
                       f"{'' if res['twins_pass'] else '; a twin inside the limit was flagged'} ({res['seconds']} s)",
                       flush=True)
                 results[res["fault"]] = res
-        except BaseException:
+        finally:                 # a fault that stopped the stage: the ones not started never start
             for future in futures:
                 future.cancel()
-            raise
     files.write_json(FAULT_DIR / "results.json", results)
     _write_report(results)
     slipped = [k for k, r in results.items() if not r["caught"]]
