@@ -167,7 +167,7 @@ def test_a_drc_item_away_from_the_planted_gap_does_not_catch_it(built, tmp_path,
     """The Metal1 spacing fault is caught by an M1.b item at the gap it planted, not by an M1.b
     item elsewhere in the cell (a stand-in report with one item at the origin)."""
     from resize_tspc.signoff import checks
-    elsewhere = checks.DrcResult("rtspc_dff9n_1", 1, {"M1.b": 1}, tmp_path / "r.lyrdb",
+    elsewhere = checks.DrcResult("rtspc_dff9n_1", tmp_path / "r.lyrdb",
                                  [checks.DrcItem("M1.b", "rtspc_dff9n_1", ((0.0, 0.0), (0.0, 0.1)))])
     monkeypatch.setattr(checks, "run_drc", lambda *a, **k: elsewhere)
     [verdict] = faults.metal1_spacing("rtspc_dff9n_1", tmp_path / "work")

@@ -212,7 +212,7 @@ def test_a_candidate_whose_check_cannot_run_stops_the_loop(built, tmp_path, monk
 
 def test_a_candidate_with_drc_errors_is_a_failed_candidate(built, tmp_path, monkeypatch):
     from resize_tspc.signoff import checks
-    found = checks.DrcResult("rtspc_dff9n_1", 1, {"M1.b": 1}, tmp_path / "r.lyrdb",
+    found = checks.DrcResult("rtspc_dff9n_1", tmp_path / "r.lyrdb",
                              [checks.DrcItem("M1.b", "rtspc_dff9n_1", ((0.0, 0.0),))])
     result = _confirm_with_drc(tmp_path, monkeypatch, lambda *a, **k: found)
     assert not result["ok"] and result["failed"].startswith("drc: StageError: kit DRC: 1 errors"), result

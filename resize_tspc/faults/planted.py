@@ -110,14 +110,18 @@ def _extraction(gds: Path, cdl: Path, cell: str, work: Path) -> Verdict:
     """kpex on a copy; caught by the open node its netlist shows (pex.OpenNetlist), never by a
     run of kpex that failed."""
     check = "extraction open-node check (kpex)"
-    try:
-        pex.extract(cell, gds, cdl, work / "pex" / f"{cell}.pex.spice", pins=library.schematic(cell).pins)
-    except pex.OpenNetlist as err:
-        return Verdict(check, True, str(err).split(": ", 1)[-1][:120])
-    except Exception as err:
-        raise CheckNotRun(f"{check} could not run: {type(err).__name__}: "
-                          f"{(str(err).splitlines() or [''])[0][:200]}") from None
-    return Verdict(check, False, "netlist accepted")
+
+    def open_node() -> pex.OpenNetlist | None:
+        try:
+            pex.extract(cell, gds, cdl, work / "pex" / f"{cell}.pex.spice", pins=library.schematic(cell).pins)
+        except pex.OpenNetlist as err:
+            return err
+        return None
+
+    found = _run_check(check, open_node)
+    if found is None:
+        return Verdict(check, False, "netlist accepted")
+    return Verdict(check, True, str(found).split(": ", 1)[-1][:120])
 
 
 def _function(bench_name: str, extracted: Path, cell: str, work: Path, how: str) -> Verdict:

@@ -105,11 +105,10 @@ def charge_errors(items, structures: list[Structure], top: str) -> dict[str, dic
     result: dict[str, dict[str, int]] = {s.label: {} for s in structures}
     result["outside"] = {}
     for item in items:
-        rule = item.rule
         if item.cell != top:        # found inside a library cell: a fault of the cell itself
             label = f"{item.cell} alone"
             result.setdefault(label, {})
-            result[label][rule] = result[label].get(rule, 0) + 1
+            result[label][item.rule] = result[label].get(item.rule, 0) + 1
             continue
         label = "outside"
         if item.points:
@@ -118,5 +117,5 @@ def charge_errors(items, structures: list[Structure], top: str) -> dict[str, dic
                 if s.box.enlarged(0.5, 0.5).contains(p):
                     label = s.label
                     break
-        result[label][rule] = result[label].get(rule, 0) + 1
+        result[label][item.rule] = result[label].get(item.rule, 0) + 1
     return result

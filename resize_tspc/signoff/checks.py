@@ -163,10 +163,16 @@ class DrcItem:
 @dataclass
 class DrcResult:
     topcell: str
-    errors: int
-    by_rule: dict[str, int]
     report: Path
     items: list[DrcItem] = field(default_factory=list)
+
+    @property
+    def errors(self) -> int:
+        return len(self.items)
+
+    @property
+    def by_rule(self) -> dict[str, int]:
+        return dict(sorted(collections.Counter(i.rule for i in self.items).items()))
 
     @property
     def clean(self) -> bool:
@@ -261,8 +267,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, jobs: int = 1) -> DrcResult:
     if bool(items) != violations:
         raise CheckError(f"{topcell}: the kit DRC says {'violations' if violations else 'clean'} but its "
                          f"report holds {len(items)} items; see {log}")
-    by_rule = dict(sorted(collections.Counter(i.rule for i in items).items()))
-    return DrcResult(topcell, len(items), by_rule, report, items)
+    return DrcResult(topcell, report, items)
 
 
 # ---------------------------------------------------------------- LVS
