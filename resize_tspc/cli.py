@@ -14,7 +14,7 @@ import shutil
 import sys
 import time
 
-from resize_tspc.common import corners, errors, netlist, paths, tech
+from resize_tspc.common import corners, errors, netlist, paths, procs, tech
 from resize_tspc.flow import Stage, STAGE_LIST, STAGES
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks, pex
@@ -186,6 +186,12 @@ def preflight(stages: list[str]) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    with procs.signals_stop_the_run():
+        return _main(argv)
+
+
+def _main(argv: list[str]) -> int:
+    stage = None
     try:
         args = parse(argv)
         if args.help:
@@ -202,6 +208,10 @@ def main(argv: list[str] | None = None) -> int:
                     raise
                 print(f"[{stage}] finding (for the figures list): {finding}", flush=True)
             print(f"== {stage} done in {time.monotonic() - start:.1f} s", flush=True)
+    except procs.Stopped as stopped:
+        print(f"{PROG}: stopped by {stopped} during {stage or 'start-up'}: its programs were killed; "
+              f"the results it had not finished were not written", file=sys.stderr)
+        return 128 + stopped.signum
     except errors.Finding as finding:
         print(f"{PROG}: {finding}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ import pytest
 
 from conftest import CASES, ROOT, run_cli
 from resize_tspc import cli
-from resize_tspc.common import errors, files, netlist, paths, tech
+from resize_tspc.common import errors, files, netlist, paths, provenance, tech
 from resize_tspc.reports import figures
 from resize_tspc.signoff import stages as signoff_stages
 
@@ -147,11 +147,17 @@ def _row(rid, limit):
             f'limit = {limit}\nunit = "u"\nsource = "build/r.json"\nkey = "x"\ncommand = "make x"\n')
 
 
+def _result(root: Path, data: dict) -> None:
+    """build/r.json as a stage leaves it: the result and its record."""
+    files.write_json(root / "build" / "r.json", data)
+    provenance.record(root / "build" / "r.json", [], root=root)
+
+
 def _project(root: Path, limits: dict, value: float) -> Path:
     (root / "spec").mkdir(parents=True, exist_ok=True)
     (root / "spec" / "targets.toml").write_text("\n".join(_row(r, lim) for r, lim in limits.items()))
     (root / "cells" / "c").mkdir(parents=True, exist_ok=True)
-    files.write_json(root / "build" / "r.json", {"x": value})
+    _result(root, {"x": value})
     return root
 
 
@@ -165,7 +171,7 @@ def test_a_row_that_was_met_and_is_not_now_fails_the_run(tmp_path, capsys):
     _project(tmp_path, {"a": 1, "b": 2}, 2.01)                   # b is now one step past its limit
     with pytest.raises(figures.Regression, match=r"1 row\(s\) met in .*committed.md are not met now: b \(outside"):
         figures.stage_figures(root, baseline=baseline)
-    files.write_json(root / "build" / "r.json", {"y": 0})        # b's result gone: missing is a regression too
+    _result(root, {"y": 0})        # b's result gone: missing is a regression too
     with pytest.raises(figures.Regression, match=r"b \(missing\)"):
         figures.stage_figures(root, baseline=baseline)
     _project(tmp_path, {"a": 1, "b": 2}, 0.99)                   # both met: fine
@@ -220,7 +226,7 @@ def test_a_run_time_row_keeps_its_value_out_of_the_report(tmp_path):
     (root / "cells" / "c").mkdir(parents=True)
     reports = []
     for seconds in (222.0, 251.0, 301.0):
-        files.write_json(root / "build" / "r.json", {"x": seconds})
+        _result(root, {"x": seconds})
         verdicts = figures.evaluate(root)
         reports.append(figures.write_report(verdicts, root / "f.md").read_text())
         figures.write_record(verdicts, root / figures.RECORD)
@@ -242,10 +248,12 @@ def test_the_cells_report_is_the_same_whatever_the_run_took(built, tmp_path, mon
         for d in data["cells"].values():
             d["seconds"] = d["seconds"] * 7 + 1
         files.write_json(draw_json, data)
+        provenance.record(draw_json, [], merge=True)     # as if the run had taken that long
         monkeypatch.setenv("RTSPC_REPORTS", str(tmp_path / "b"))
         assert report.write_cells_report().read_text() == first
     finally:
         draw_json.write_text(kept)
+        provenance.record(draw_json, [], merge=True)
     assert "(s)" not in first and " s." not in first
 
 

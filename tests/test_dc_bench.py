@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from resize_tspc.common import library, netlist, paths, tech
+from resize_tspc.common import library, netlist, paths, provenance, tech
 from resize_tspc.reports import figures
 from resize_tspc.signoff import pex
 from resize_tspc.sim import function
@@ -22,6 +22,7 @@ def _judge(tmp_path, row_id: str, result: dict) -> figures.Verdict:
     cell, corner = row.cell, row.corner
     (tmp_path / "build" / "sim").mkdir(parents=True)
     (tmp_path / "build" / "sim" / "function.json").write_text(json.dumps({f"dc_{cell}_{corner}": result}))
+    provenance.record(tmp_path / "build" / "sim" / "function.json", [], root=tmp_path)
     return figures.judge(row, tmp_path)
 
 

@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from conftest import run_cli
+from resize_tspc.common import provenance
 from resize_tspc.reports import figures
 
 
@@ -20,6 +21,7 @@ def _project(tmp_path, rows: str, results: dict | None = None):
     if results is not None:
         (tmp_path / "build").mkdir()
         (tmp_path / "build" / "r.json").write_text(json.dumps(results))
+        provenance.record(tmp_path / "build" / "r.json", [], root=tmp_path)     # as a stage leaves it
     return tmp_path
 
 
@@ -96,6 +98,7 @@ def test_a_stale_record_is_not_met(tmp_path):
     record = {"groups": {"a": {"failed": 0, "inputs": figures.file_inputs(root, [sp])}}}
     (root / "build").mkdir()
     (root / "build" / "r.json").write_text(json.dumps(record))
+    provenance.record(root / "build" / "r.json", [], root=root)
     [v] = figures.evaluate(root)
     assert v.met, v
     sp.write_text("* the schematic, resized\n")

@@ -13,14 +13,13 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import time
 import tomllib
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
-from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
+from resize_tspc.common import corners, errors, files, library, netlist, paths, procs, tech
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks
 
@@ -152,8 +151,7 @@ def _openroad(script: Path, env: dict[str, str], log: Path) -> str:
     exe = shutil.which("openroad")
     if not exe:
         raise BlockError("openroad is not on PATH")
-    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(script)], env={**tech.kit_env(), **env},
-                          capture_output=True, text=True)
+    proc = procs.run([exe, "-no_init", "-no_splash", "-exit", str(script)], env={**tech.kit_env(), **env})
     text = proc.stdout + proc.stderr
     log.write_text(text)
     if proc.returncode != 0 or re.search(r"^\[ERROR ", text, re.M):
@@ -344,6 +342,8 @@ def stage_block(name: str = DEFAULT_BLOCK, lef: Path = LEF, libs: dict[str, Path
     # and a difference is reported (the drawing changed since lib/ was last regenerated).
     from resize_tspc.views import lef as lefgen
     names = library.cell_names()
+    sources = sorted(p for p in (*paths.BLOCKS_DIR.glob("*.tcl"), *(paths.BLOCKS_DIR / name).iterdir()) if p.is_file())
+    made_from = [lef, *libs.values(), cells_gds, *sources]
     lef_used = lefgen.write_lef(names, paths.GDS_DIR, paths.CELLS_DIR, out / lefgen.LEF_NAME)
     lef_same = lef_used.read_text() == lef.read_text()
     if not lef_same:
@@ -388,7 +388,7 @@ def stage_block(name: str = DEFAULT_BLOCK, lef: Path = LEF, libs: dict[str, Path
 
     result = {**pnr, "lef_matches_lib": lef_same, "timing": sta, "drc_errors": drc.errors, "drc_by_rule": drc.by_rule,
               "lvs": lvs.status, "step_s": times, "gds": str(gds.relative_to(paths.ROOT))}
-    files.write_json(out / "results.json", result)
+    files.write_json(out / "results.json", result, made_from=made_from)
     if report:
         print(report(name, result, gds))
     faults = []

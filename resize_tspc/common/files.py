@@ -7,7 +7,7 @@ import json
 import os
 from pathlib import Path
 
-from resize_tspc.common import paths
+from resize_tspc.common import errors, paths, provenance
 
 ROOT = paths.ROOT
 
@@ -24,8 +24,9 @@ def times_dir() -> Path:
     return paths.BUILD / "times"
 
 
-def write_text(path: Path, text: str) -> Path:
-    """`text` into `path` through a temporary file beside it, then a rename."""
+def write_text(path: Path, text: str, made_from: list[Path] | None = None, merge: bool = False) -> Path:
+    """`text` into `path` through a temporary file beside it, then a rename. `made_from`: the
+    inputs of a result in build/, recorded after it (provenance.record; `merge` as there)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
     try:
@@ -35,8 +36,21 @@ def write_text(path: Path, text: str) -> Path:
         raise OSError(err.errno, err.strerror, str(err.filename or tmp)) from None
     finally:
         tmp.unlink(missing_ok=True)
+    if made_from is not None:
+        provenance.record(path, made_from, merge)
     return path
 
 
-def write_json(path: Path, data) -> Path:
-    return write_text(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
+def write_json(path: Path, data, made_from: list[Path] | None = None, merge: bool = False) -> Path:
+    return write_text(path, json.dumps(data, indent=1, sort_keys=True) + "\n", made_from, merge)
+
+
+def read_result(path: Path, stage: str):
+    """A JSON result of `stage`, made from today's inputs (provenance.check), else one line."""
+    if not path.is_file():
+        raise errors.StageError(f"{path} is missing: run '{stage}' first")
+    provenance.check(path, stage)
+    try:
+        return json.loads(path.read_text())
+    except ValueError as err:
+        raise errors.StageError(f"{path} cannot be read ({err}): rerun '{stage}'") from None

@@ -5,9 +5,9 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from resize_tspc.common import netlist, tech
+from resize_tspc.common import netlist, provenance, tech
 from resize_tspc.common.errors import StageError
-from resize_tspc.common.paths import CELLS_DIR, GDS_DIR, PEX_DIR
+from resize_tspc.common.paths import CELLS_DIR, GDS_DIR, PEX_DIR, SIM_DIR, SPEC_DIR
 
 REFERENCE = "sg13g2_dfrbp_1"     # the kit's flip-flop every cell is measured beside
 
@@ -46,11 +46,25 @@ def schematic(name: str) -> netlist.Cell:
     return netlist.parse(CELLS_DIR / name / f"{name}.sp")
 
 
+def cell_sources(name: str, *suffixes: str) -> list[Path]:
+    """The files of a cell's folder a result is made from: its schematic and its spec.toml
+    (where it has one), and the files of the other `suffixes` (".v": its Verilog model)."""
+    folder = CELLS_DIR / name
+    wanted = [folder / f"{name}.sp", folder / "spec.toml", *(folder / f"{name}{s}" for s in suffixes)]
+    return [p for p in wanted if p.is_file()]
+
+
+def bench_sources() -> list[Path]:
+    """The benches (sim/) and the corner table every simulated result is made from."""
+    return sorted(p for p in SIM_DIR.iterdir() if p.is_file()) + [SPEC_DIR / "corners.toml"]
+
+
 def need(path: Path, stage: str) -> Path:
-    """An input of a stage, or one line naming the stage that makes it."""
+    """A result a stage reads: there, and made from today's inputs (common/provenance.py);
+    else one line naming the file, what changed and the stage that makes it."""
     if not path.exists():
         raise StageError(f"{path} is missing: run '{stage}' first")
-    return path
+    return provenance.check(path, stage)
 
 
 def reference_sources() -> tuple[Path, Path]:
@@ -64,10 +78,14 @@ def reference_sources() -> tuple[Path, Path]:
     one = db.Layout()
     one.dbu = kit.dbu
     one.create_cell(REFERENCE).copy_tree(kit.cell(REFERENCE))
-    one.write(str(gds))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False          # the same bytes each time: its record repeats
+    one.write(str(gds), options)
     text = tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
     start = text.index(f".SUBCKT {REFERENCE} ")
     cdl.write_text(text[start:text.index(".ENDS", start) + len(".ENDS")] + "\n")
+    provenance.record(gds, [tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")])
+    provenance.record(cdl, [tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")])
     return gds, cdl
 
 
@@ -89,6 +107,7 @@ def reference_area() -> float:
     gds = PEX_DIR / "ref" / f"{REFERENCE}.gds"
     if not gds.exists():
         reference_sources()
+    need(gds, "pex")
     layout = db.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))

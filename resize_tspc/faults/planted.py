@@ -24,7 +24,7 @@ from typing import Callable
 
 import klayout.db as db
 
-from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
+from resize_tspc.common import corners, errors, files, library, netlist, paths, procs, tech
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.signoff import checks, pex
 from resize_tspc.signoff import stages as signoff
@@ -478,10 +478,20 @@ def _run_one(pair: tuple[str, str]) -> dict:
             "checks": [v.__dict__ for v in verdicts]}
 
 
+def fault_inputs() -> list[Path]:
+    """What the faults' verdicts are made from: the drawn and extracted cells, their sources,
+    the committed views the view checks read, and the benches."""
+    names = library.cell_names()
+    return [paths.LIBRARY_GDS, *(paths.PEX_DIR / f"{n}.pex.spice" for n in names),
+            *(p for n in names for p in library.cell_sources(n, ".v")),
+            *sorted(p for p in paths.LIB_DIR.iterdir() if p.suffix in (".lef", ".lib")), *library.bench_sources()]
+
+
 def stage_faults() -> dict:
-    from concurrent.futures import ProcessPoolExecutor
     pairs = planted()
-    (FAULT_DIR / "results.json").unlink(missing_ok=True)     # a run that stops leaves no verdict
+    library.need(paths.LIBRARY_GDS, "cells")          # the layouts and netlists of today's sources
+    for name in library.cell_names():
+        library.need(paths.PEX_DIR / f"{name}.pex.spice", "pex")
     try:
         clean = control(pairs, FAULT_DIR / "0_control")
     except CheckNotRun as err:
@@ -491,7 +501,7 @@ def stage_faults() -> dict:
         raise errors.StageError(f"function bench fails on unbroken layouts: {false_alarms}")
     print(f"[faults] control: unbroken layouts pass {len(clean)} Magic-extracted function benches", flush=True)
     results = {}
-    with ProcessPoolExecutor(library.jobs()) as pool:
+    with procs.process_pool(library.jobs()) as pool:
         futures = [pool.submit(_run_one, pair) for pair in pairs]
         try:
             for future in futures:
@@ -504,7 +514,7 @@ def stage_faults() -> dict:
         finally:                 # a fault that stopped the stage: the ones not started never start
             for future in futures:
                 future.cancel()
-    files.write_json(FAULT_DIR / "results.json", results)
+    files.write_json(FAULT_DIR / "results.json", results, made_from=fault_inputs())
     _write_report(results)
     slipped = [k for k, r in results.items() if not r["caught"]]
     if slipped:

@@ -16,7 +16,6 @@ from __future__ import annotations
 import hashlib
 import os
 import shutil
-import signal
 import subprocess
 import tempfile
 import threading
@@ -27,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from resize_tspc.common import netlist, paths
+from resize_tspc.common import netlist, paths, procs, provenance
 from resize_tspc.common.tech import DBU, LAYERS, ROW, rule, snap
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.layout import lctech
@@ -264,8 +263,7 @@ def no_aslr() -> list[str]:
     """Prefix that turns off address randomisation: lclayout also keeps
     sets of objects hashed by address, so this makes its runs repeat."""
     exe = shutil.which("setarch")
-    if exe and subprocess.run([exe, os.uname().machine, "-R", "true"],
-                              capture_output=True).returncode == 0:
+    if exe and procs.run([exe, os.uname().machine, "-R", "true"]).returncode == 0:
         return [exe, os.uname().machine, "-R"]
     return []
 
@@ -296,18 +294,14 @@ def first_placer(cell: str, cells_dir: Path) -> str | None:
     return placer
 
 
-def run_within_hang_guard(cmd: list[str], env: dict[str, str], cwd: Path) -> bool:
-    """Run one lclayout attempt to its end; False if it ran past LCLAYOUT_HANG_GUARD, and then
-    its whole process group is killed (its own session), so nothing of it keeps running."""
-    with subprocess.Popen(cmd, env=env, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                          start_new_session=True) as proc:
-        try:
-            proc.communicate(timeout=LCLAYOUT_HANG_GUARD)
-            return True
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGKILL)
-            proc.communicate()
-            return False
+def run_within_hang_guard(cmd: list[str], env: dict[str, str], cwd: Path) -> int | None:
+    """Run one lclayout attempt to its end and return its exit code (negative: the signal that
+    killed it); None if it ran past LCLAYOUT_HANG_GUARD, and then its whole process group has
+    been killed, so nothing of it keeps running."""
+    try:
+        return procs.run(cmd, env=env, cwd=cwd, timeout=LCLAYOUT_HANG_GUARD).returncode
+    except subprocess.TimeoutExpired:
+        return None
 
 
 def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_only: bool = False,
@@ -331,10 +325,16 @@ def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_onl
                "--tech", techfile.name, "--output-dir", out.name, "--placer", placer,
                "--route-max-iter", str(ROUTE_MAX_ITER),
                "--place-max-candidates", str(PLACE_MAX_CANDIDATES), "--log", f"{out.name}/lclayout.log"]
-        if not run_within_hang_guard(cmd, lclayout_env(seed), work):
-            # never the next attempt: which layout a cell gets must not depend on the machine's speed
+        code = run_within_hang_guard(cmd, lclayout_env(seed), work)
+        # Never the next attempt after these: which layout a cell gets must not depend on the
+        # machine's speed, nor on a signal from outside (a kill, the memory killer) that has
+        # nothing to say about this attempt's layout
+        if code is None:
             raise DrawError(f"{s.name}: lclayout attempt {name} hung past the {LCLAYOUT_HANG_GUARD} s "
                             f"hang guard (normal attempts take 1 to 60 s); no further attempt was tried")
+        if code < 0:
+            raise DrawError(f"{s.name}: lclayout attempt {name} was killed by "
+                            f"{procs.signal_name(-code)}; no further attempt was tried")
         gds = out / f"{s.name}.gds"
         if gds.is_file():
             yield gds, name
@@ -727,10 +727,11 @@ def draw_library(names, cells_dir: Path, out_dir: Path, log=print, jobs: int = 1
     for name in sorted(library or names):
         if name in drawn:
             _insert(ly.create_cell(name), ly, drawn[name].shapes)
-        else:   # drawn by an earlier run: take its file
+        else:   # drawn by an earlier run: take its file, if it is of today's sources
             path = out_dir / f"{name}.gds"
             if not path.is_file():
                 raise DrawError(f"{name}: not drawn yet, so the library cannot be assembled")
+            provenance.check(path, "cells")
             one = db.Layout()
             one.read(str(path))
             ly.create_cell(name).copy_tree(one.top_cell())

@@ -1,24 +1,16 @@
 """Short reports a designer reads: reports/cells.md and the abutment picture."""
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
-from resize_tspc.common import files, tech
-from resize_tspc.common.errors import StageError
+from resize_tspc.common import files, library, tech
 from resize_tspc.common.paths import BUILD, GDS_DIR
 
 
-def _load(path: Path) -> dict:
-    if not path.exists():
-        raise StageError(f"{path} is missing: run the stage that writes it first")
-    return json.loads(path.read_text())
-
-
 def write_cells_report() -> Path:
-    draw = _load(GDS_DIR / "draw.json")
-    drc = _load(BUILD / "drc" / "results.json")
-    lvs = _load(BUILD / "lvs" / "results.json")
+    draw = files.read_result(GDS_DIR / "draw.json", "cells")
+    drc = files.read_result(BUILD / "drc" / "results.json", "drc")
+    lvs = files.read_result(BUILD / "lvs" / "results.json", "lvs")
     lines = ["# Cells: area, kit DRC and LVS", "",
              f"Row {tech.ROW.height} um high, site {tech.ROW.site_name} {tech.ROW.site_width} um "
              "(docs/row.md). Regenerate: `make cells drc lvs report`.", "",
@@ -45,9 +37,7 @@ def write_abutment_png(rows: int = 4, width_um: float = 60.0) -> Path:
     """Picture of the start of the abutment array, with the kit's layer colours."""
     import klayout.db as db
     import klayout.lay as lay
-    gds = BUILD / "drc" / "RTSPC_CHECK.gds"
-    if not gds.exists():
-        raise StageError(f"{gds} is missing: run 'drc' first")
+    gds = library.need(BUILD / "drc" / "RTSPC_CHECK.gds", "drc")
     view = lay.LayoutView()
     view.load_layout(str(gds), False)
     layout = view.cellview(0).layout()

@@ -13,7 +13,8 @@ in the same format, whose `cell` is that cell and whose {cell} is its name. A va
 reduced (max, min, sum, count) from a list or table, or divided by another (`per_source`,
 `per_key`: a ratio to a reference). `when` states the conditions the measurement must have been
 made under (for example `samples = ">= 1000"`), read from the same results file; a results
-file that lists `inputs` (path -> sha256) is stale once one of them has changed. A row whose
+file that lists `inputs` (path -> sha256) is stale once one of them has changed, and so is a
+result of build/ whose record (common/provenance.py) names other inputs than today's. A row whose
 result is missing, stale or made under other conditions counts as not met, never as met.
 
 The spec also names the cells of the brief that are not built yet (`[not_built.<cell>]`, with
@@ -40,7 +41,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from resize_tspc.common import files, paths
+from resize_tspc.common import files, paths, procs, provenance
 from resize_tspc.kinds import spec as cellspec
 
 ROOT = paths.ROOT
@@ -422,11 +423,19 @@ def _lef_macros(text: str) -> dict:
     return {"macros": macros}
 
 
+@dataclass(frozen=True)
+class _Refused:
+    """A result of build/ not made from today's inputs (common/provenance.py): why."""
+    why: str
+
+
 def _read(root: Path, source: str, cache: dict):
     if source not in cache:
         path = root / source
         if not path.is_file():
             cache[source] = None
+        elif source.startswith("build/") and provenance.stale(path, root):
+            cache[source] = _Refused(provenance.stale(path, root))
         elif path.suffix == ".lib":
             cache[source] = _liberty_cells(path.read_text())
         elif path.suffix == ".lef":
@@ -508,6 +517,8 @@ def judge(row: Row, root: Path, cache: dict | None = None) -> Verdict:
     data = _read(root, row.source, cache)
     if data is None:
         return unmet(f"no results: {row.source} missing")
+    if isinstance(data, _Refused):
+        return unmet(f"stale: {data.why}", STALE)
     if data is UNREADABLE:
         return unmet(f"{row.source} is not valid JSON")
     try:
@@ -521,6 +532,8 @@ def judge(row: Row, root: Path, cache: dict | None = None) -> Verdict:
             ref = _read(root, row.per_source, cache)
             if ref is None:
                 return unmet(f"no results: {row.per_source} missing")
+            if isinstance(ref, _Refused):
+                return unmet(f"stale: {ref.why}", STALE)
             base = _number(lookup(root, ref, row.per_key))
             num = _number(value)
             if num is None or not base:
@@ -643,10 +656,14 @@ def _met_text(v: Verdict) -> str:
     return "yes" if v.met else "not built" if v.reason == NOT_BUILT else "**no**"
 
 
-def write_record(verdicts: list[Verdict], path: Path) -> Path:
-    """build/figures.json: every verdict with its measured value (run times too)."""
-    return files.write_json(path, {v.row.id: {"met": v.met, "measured": v.measured, "margin": v.margin,
-                                              "reason": v.reason, "why": v.why} for v in verdicts})
+def write_record(verdicts: list[Verdict], path: Path, root: Path = ROOT) -> Path:
+    """build/figures.json: every verdict with its measured value (run times too), and the
+    record of the results it was judged from."""
+    read = sorted({root / s for v in verdicts for s in (v.row.source, v.row.per_source) if s and "{" not in s})
+    files.write_json(path, {v.row.id: {"met": v.met, "measured": v.measured, "margin": v.margin,
+                                       "reason": v.reason, "why": v.why} for v in verdicts})
+    provenance.record(path, [p for p in read if p.is_file()], root=root)
+    return path
 
 
 # --- the baseline: the committed report ----------------------------------------------------
@@ -693,7 +710,7 @@ def stage_figures(root: Path = ROOT, report: Path | None = None, baseline: Path 
         base_text, base_name = committed_report(root)
     verdicts = evaluate(root)
     path = write_report(verdicts, report or root / REPORT)
-    write_record(verdicts, root / RECORD)
+    write_record(verdicts, root / RECORD, root)
     unmet = the_list(verdicts)
     print(f"[figures] {_tally(verdicts).replace('**', '')} Report {path}")
     print(HEADING)
@@ -720,7 +737,7 @@ def _version_key(v: str) -> tuple[int, ...]:
 
 
 def _git(root: Path, *args: str) -> subprocess.CompletedProcess:
-    return subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
+    return procs.run(["git", *args], cwd=root)
 
 
 def release(version: str, root: Path = ROOT, today: datetime.date | None = None) -> str:

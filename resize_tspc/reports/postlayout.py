@@ -14,12 +14,6 @@ from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
 from resize_tspc.kinds import spec as cellspec
 
 
-def _load(path: Path) -> dict:
-    if not path.exists():
-        raise StageError(f"{path} is missing: run the stage that writes it first")
-    return json.loads(path.read_text())
-
-
 def _fmt(value, digits=1) -> str:
     if value is None or (isinstance(value, float) and math.isnan(value)):
         return "-"
@@ -53,10 +47,10 @@ def _per_corner(names: list[str], column: str) -> str:
 
 
 def write_report() -> Path:
-    function = _load(BUILD / "sim" / "function.json")
-    measured = _load(BUILD / "sim" / "measure.json")
-    pex = _load(PEX_DIR / "results.json")
-    draw = _load(GDS_DIR / "draw.json")["cells"]
+    function = files.read_result(BUILD / "sim" / "function.json", "sim")
+    measured = files.read_result(BUILD / "sim" / "measure.json", "measure")
+    pex = files.read_result(PEX_DIR / "results.json", "pex")
+    draw = files.read_result(GDS_DIR / "draw.json", "cells")["cells"]
     areas = {n: d["width"] * d["height"] for n, d in draw.items()}
     areas[REFERENCE] = library.reference_area()
     lines = ["# Post-layout results (extracted with klayout-pex 2.5D RC, ngspice, kit models)", "",
@@ -191,9 +185,7 @@ def _plot_counter(counter: cellspec.CellSpec) -> None:
     typ = corners.typical()
     bits = counter.chain.length
     data = BUILD / "sim" / "function" / f"{counter.bench_name('chain')}_{typ.name}" / "samples.txt"
-    if not data.exists():
-        raise StageError(f"{data} is missing: run 'sim' first")
-    d = np.loadtxt(data, ndmin=2)
+    d = np.loadtxt(library.need(data, "sim"), ndmin=2)
     fig, axes = plt.subplots(bits, 1, sharex=True, figsize=(9, 1.25 * bits), squeeze=False)
     for k, ax in enumerate(axes[:, 0]):
         ax.plot(d[:, 0] * 1e9, d[:, 2 * k + 1], lw=1)

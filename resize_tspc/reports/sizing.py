@@ -25,7 +25,7 @@ def standing_in(part: str) -> list[str]:
 def load_runs() -> list[dict]:
     runs = []
     for path in sorted((paths.BUILD / "sizing").glob("*/*/result.json")):
-        data = json.loads(path.read_text())
+        data = files.read_result(path, "size")
         data["path"] = str(path.relative_to(paths.ROOT))
         runs.append(data)
     return runs
@@ -42,6 +42,7 @@ def reference_area() -> float | None:
     gds = paths.PEX_DIR / "ref" / f"{library.REFERENCE}.gds"
     if not gds.is_file():
         return None
+    library.need(gds, "pex")
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))

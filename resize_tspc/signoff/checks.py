@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterator
 
-from resize_tspc.common import tech
+from resize_tspc.common import procs, tech
 
 
 class CheckError(RuntimeError):
@@ -102,7 +102,7 @@ def run_kit_script(cmd: list[str], log: Path, keep: set[str] = frozenset()) -> s
     for attempt in range(1, KIT_ATTEMPTS + 1):
         _empty(log.parent, set(keep))
         try:
-            proc = subprocess.run(cmd, capture_output=True, text=True, env=tech.kit_env())
+            proc = procs.run(cmd, env=tech.kit_env())
         except OSError as err:       # the kit's Python itself cannot be started
             raise CheckError(f"cannot start {cmd[0]} for {Path(cmd[1]).name}: {err.strerror}") from None
         outputs.append(f"=== attempt {attempt}: exit {proc.returncode}\n{proc.stdout}{proc.stderr}")

@@ -7,14 +7,15 @@ every schematic pin must survive and no device terminal may be left floating.
 from __future__ import annotations
 
 import collections
+import hashlib
 import os
+import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from resize_tspc.common import paths, tech
+from resize_tspc.common import paths, procs, tech
 
 ROOT = paths.ROOT
 KPEX = Path(os.environ.get("RTSPC_KPEX", ROOT / "venvs" / "kpex" / "bin" / "kpex"))
@@ -56,12 +57,13 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, tie_butted: bool = False
         cmd = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds.resolve()), "--cell", cell,
                "--schematic", str(cdl.resolve()), "--2.5D", "--mode", "RC", "--out-dir", tmp,
                "-o", f"{tmp}/{cell}.pex.spice", "--check", "n"]
-        proc = subprocess.run(cmd, capture_output=True, text=True, env=env)
+        proc = procs.run(cmd, env=env)
         written = Path(tmp) / f"{cell}.pex.spice"
         out.parent.mkdir(parents=True, exist_ok=True)
         (out.parent / f"{cell}.kpex.log").write_text(proc.stdout + proc.stderr)
         if proc.returncode != 0 or not written.exists():
             raise PexError(f"{cell}: kpex failed (exit {proc.returncode}); see {out.parent}/{cell}.kpex.log")
+        written.write_text(canonical_netlist(cell, written.read_text()))
         if tie_butted:
             _tie_split_nets(cell, written)
         result = check_netlist(cell, written, pins)
@@ -126,6 +128,170 @@ class _Parsed:
         return {net: sorted(p.values()) for net, p in pieces.items() if len(p) > 1}
 
 
+# ------------------------------------------------------------ one order for every run
+
+# kpex numbers the nets that carry no label ($3, $7, ...) in an order that changes from run to
+# run on one GDS (rtspc_dff9_1: two orders, 12 to 8 in 20 runs), and sorts its resistors and
+# capacitors by those names: the same layout gave other bytes, and ngspice's mismatch draws,
+# taken in the order of the netlist, landed on other devices. So the netlist is rewritten in one
+# order: each unlabelled net named by what it connects (labelled nets, device terminals, the
+# values and places of its parasitics), not by the extractor's count.
+UNLABELLED = re.compile(r"^\\?\$\d+$")     # kpex writes \$3: a net KLayout gave no name
+
+
+def _split_node(node: str) -> tuple[str, str]:
+    """'\\$7.$3.Metal1' -> ('\\$7', '.$3.Metal1'): the net and the node's place on it."""
+    base, dot, rest = node.partition(".")
+    return base, dot + rest
+
+
+@dataclass
+class _Element:
+    kind: str                   # X, R or C
+    name: str
+    nodes: list[str]
+    tail: str                   # model and parameters, or value
+
+
+def _elements(cell: str, text: str) -> tuple[list[str], str, list[_Element], list[str]]:
+    """The header comments, the .SUBCKT line, the elements and the other comments of a kpex netlist."""
+    head, subckt, elements, notes = [], None, [], []
+    for line in _logical_lines_with_comments(text):
+        words = line.split()
+        key = words[0].upper()
+        if line.startswith("*"):
+            (notes if subckt else head).append(line)
+        elif key == ".SUBCKT" and words[1] == cell:
+            subckt = " ".join(words)
+        elif key == ".ENDS":
+            continue
+        elif key[0] == "X":
+            bare = [w for w in words[1:] if "=" not in w]
+            nodes = bare[:-1]
+            elements.append(_Element("X", words[0], nodes, " ".join(words[1 + len(nodes):])))
+        elif key[0] in "RC" and len(words) == 4:
+            elements.append(_Element(key[0], words[0], words[1:3], words[3]))
+        else:
+            raise PexError(f"{cell}: cannot read the extracted netlist line '{line[:80]}'")
+    if subckt is None:
+        raise PexError(f"{cell}: the extracted netlist has no .SUBCKT {cell}")
+    return head, subckt, elements, notes
+
+
+def _logical_lines_with_comments(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip():
+            lines.append(raw.strip())
+    return lines
+
+
+def _refine(elements: list[_Element], colour: dict[str, str]) -> dict[str, str]:
+    """Colour refinement: each unlabelled net's colour becomes a digest of its colour and of what
+    it connects (the elements touching it, with the colours of their other nodes), until no
+    further net can be told apart. A labelled net's colour is its name."""
+    touching: dict[str, list[tuple[int, int]]] = collections.defaultdict(list)
+    for k, e in enumerate(elements):
+        for t, node in enumerate(e.nodes):
+            touching[_split_node(node)[0]].append((k, t))
+
+    def node_colour(node: str) -> str:
+        base, place = _split_node(node)
+        return colour[base] + place
+    classes = len(set(colour.values()))
+    while True:
+        new = {}
+        for net in colour:
+            if not UNLABELLED.match(net):
+                new[net] = colour[net]
+                continue
+            seen = []
+            for k, t in touching[net]:
+                e = elements[k]
+                if e.kind == "X":       # terminals in their order: drain, gate, source, bulk
+                    seen.append(f"X {e.tail} {t} {' '.join(node_colour(n) for n in e.nodes)}")
+                else:                   # a resistor or capacitor has no sense: this end, the other
+                    seen.append(f"{e.kind} {e.tail} {node_colour(e.nodes[t])} {node_colour(e.nodes[1 - t])}")
+            new[net] = "~" + hashlib.sha256("\n".join([colour[net], *sorted(seen)]).encode()).hexdigest()[:16]
+        colour = new
+        count = len(set(colour.values()))
+        if count == classes:
+            return colour
+        classes = count
+
+
+# Leaves of the search over nets that refinement cannot tell apart: none in the library's
+# netlists (measured: every unlabelled net has a colour of its own); a count, not a time.
+MOST_ORDERINGS = 4096
+
+
+def _discrete_colourings(elements: list[_Element], colour: dict[str, str], budget: list[int]):
+    """Every colouring that tells all unlabelled nets apart, reached by individualising, in
+    turn, each member of the first class of nets that share a colour, then refining again
+    (individualisation-refinement). The class and the mark depend on the colours alone, never
+    on the extractor's names, so the set of leaves is the same for any order of the input."""
+    colour = _refine(elements, colour)
+    shared = collections.defaultdict(list)
+    for net, c in colour.items():
+        if UNLABELLED.match(net):
+            shared[c].append(net)
+    tied = sorted(c for c, nets in shared.items() if len(nets) > 1)
+    if not tied:
+        budget[0] -= 1
+        if budget[0] < 0:
+            raise PexError(f"more than {MOST_ORDERINGS} orderings of interchangeable nets")
+        yield colour
+        return
+    for net in shared[tied[0]]:
+        yield from _discrete_colourings(elements, {**colour, net: colour[net] + "!"}, budget)
+
+
+def _write_in_order(cell: str, head: list[str], subckt: str, elements: list[_Element], notes: list[str],
+                    colour: dict[str, str]) -> str:
+    unlabelled = sorted((n for n in colour if UNLABELLED.match(n)), key=lambda n: colour[n])
+    rename = {n: f"\\${k}" for k, n in enumerate(unlabelled, 1)}
+
+    def node(n: str) -> str:
+        base, place = _split_node(n)
+        return rename.get(base, base) + place
+    lines = [l for l in head if not l.lstrip("*").strip().startswith("Date:")]   # the run's date: not the netlist's
+    lines.append(subckt)
+    counters: collections.Counter[str] = collections.Counter()
+    for kind in "XRC":
+        rows = []
+        for e in elements:
+            if e.kind != kind:
+                continue
+            nodes = [node(n) for n in e.nodes]
+            if kind != "X":
+                nodes.sort()        # a resistor's or capacitor's two ends in one order
+            prefix = e.name.rstrip("0123456789").rstrip("$_")
+            rows.append((prefix, nodes, e.tail))
+        for prefix, nodes, tail in sorted(rows):
+            counters[prefix] += 1
+            sep = "$" if kind == "X" else "_"
+            lines.append(f"{prefix}{sep}{counters[prefix]} {' '.join(nodes)} {tail}")
+    return "\n".join(lines + notes + [f".ENDS {cell}", ""])
+
+
+def canonical_netlist(cell: str, text: str) -> str:
+    """A kpex netlist in one order: unlabelled nets renamed \\$1, \\$2, ... by their colours, devices,
+    resistors and capacitors sorted by their nodes and renumbered, the run's date dropped. Two
+    extractions of one layout give the same bytes, whatever order kpex chose. Nets that
+    refinement cannot tell apart are ordered every way they can be (_discrete_colourings) and
+    the least text is taken: the same for every input order."""
+    head, subckt, elements, notes = _elements(cell, text)
+    nets = {_split_node(n)[0] for e in elements for n in e.nodes}
+    start = {n: ("=" + n if not UNLABELLED.match(n) else "?") for n in nets}
+    try:
+        return min(_write_in_order(cell, head, subckt, elements, notes, colour)
+                   for colour in _discrete_colourings(elements, start, [MOST_ORDERINGS]))
+    except PexError as err:
+        raise PexError(f"{cell}: the extracted netlist cannot be put in one order: {err}") from None
+
+
 def _tie_split_nets(cell: str, path: Path) -> None:
     parsed = _Parsed(cell, path)
     ties = []
@@ -176,8 +342,7 @@ def extract_magic(cell: str, gds: Path, out: Path) -> Path:
         target = Path(tmp) / out.name
         (Path(tmp) / "rc.tcl").write_text(script.substitute(gds=gds.resolve(), cell=cell, out=target))
         env = tech.kit_env()
-        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "rc.tcl"], cwd=tmp,
-                              capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
+        proc = procs.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "rc.tcl"], cwd=tmp, env=env)
         out.parent.mkdir(parents=True, exist_ok=True)
         (out.parent / f"{cell}.magic.log").write_text(proc.stdout + proc.stderr)
         if not target.exists():

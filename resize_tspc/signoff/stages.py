@@ -10,12 +10,11 @@ from __future__ import annotations
 import json
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from resize_tspc.common import files, netlist
+from resize_tspc.common import files, netlist, procs, provenance
 from resize_tspc.common.errors import Finding
-from resize_tspc.common.library import REFERENCE, cell_names, jobs, need, reference_sources, schematic
+from resize_tspc.common.library import REFERENCE, cell_names, cell_sources, jobs, need, reference_sources, schematic
 from resize_tspc.common.paths import BUILD, GDS_DIR, LIBRARY_GDS, PEX_DIR
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.layout import arrays
@@ -25,9 +24,9 @@ from resize_tspc.signoff import checks
 def stage_drc() -> dict:
     run_dir = BUILD / "drc"
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "results.json").unlink(missing_ok=True)     # a run that stops leaves no verdict
     check_gds = run_dir / "RTSPC_CHECK.gds"
     structures = arrays.build_check_layout(need(LIBRARY_GDS, "cells"), check_gds)
+    provenance.record(check_gds, [LIBRARY_GDS])       # the report's abutment picture reads it
     start = time.monotonic()
     print(f"[drc] kit DRC on {len(structures)} structures (cells alone, between taps, abutment array)", flush=True)
     result = checks.run_drc(check_gds, "RTSPC_CHECK", run_dir / "kit", jobs=jobs())
@@ -39,7 +38,7 @@ def stage_drc() -> dict:
     summary = {"errors": result.errors, "by_rule": result.by_rule, "by_structure": charged,
                "errors_by_cell": by_cell, "array_errors_by_cell": in_array,
                "seconds": round(time.monotonic() - start, 1)}
-    files.write_json(run_dir / "results.json", summary)
+    files.write_json(run_dir / "results.json", summary, made_from=[LIBRARY_GDS])
     for label, rules in charged.items():
         if rules:
             print(f"[drc] {label}: {rules}")
@@ -80,17 +79,15 @@ def stage_lvs(selected: list[str] | None = None) -> dict:
     earlier = {}
     if selected and path.exists():   # the other cells' verdicts from their last run stay
         earlier = {n: r for n, r in json.loads(path.read_text()).items() if n not in names}
-    path.unlink(missing_ok=True)     # a run that stops leaves no verdict of the cells it ran
-    if earlier:
-        files.write_json(path, earlier)
     results = {}
-    with ProcessPoolExecutor(jobs()) as pool:
+    with procs.process_pool(jobs()) as pool:
         for name, res in zip(names, pool.map(_lvs_one, names)):
             found = f": {'; '.join(res['findings'][:2])}" if res["findings"] else ""
             print(f"[lvs] {name}: {res['status']} ({res['seconds']} s){found}", flush=True)
             results[name] = res
     results = {**earlier, **results}
-    files.write_json(path, results)
+    made_from = [p for n in names for p in (GDS_DIR / f"{n}.gds", *cell_sources(n))]
+    files.write_json(path, results, made_from=made_from, merge=bool(earlier))
     failed = [n for n in names if results[n]["status"] != "PASS"]
     if failed:
         raise Finding(f"kit LVS failed for {', '.join(failed)}")
@@ -100,7 +97,7 @@ def stage_lvs(selected: list[str] | None = None) -> dict:
 def stage_xor() -> dict:
     from resize_tspc.signoff import xor
     pairs = xor.equal_pairs(need(LIBRARY_GDS, "cells"))
-    files.write_json(BUILD / "xor" / "results.json", {"equal_pairs": pairs})
+    files.write_json(BUILD / "xor" / "results.json", {"equal_pairs": pairs}, made_from=[LIBRARY_GDS])
     print(f"[xor] Activ/GatPoly/Metal1 equal to a kit cell: {pairs or 'none'}")
     if pairs:
         raise Finding(f"cells equal to kit cells: {pairs}")
@@ -113,6 +110,7 @@ def _pex_one(name: str) -> dict:
     if name == REFERENCE:
         gds, cdl = reference_sources()
         pins = None
+        sources = [gds, cdl]
     else:
         cell = schematic(name)
         gds = need(GDS_DIR / f"{name}.gds", "cells")
@@ -120,7 +118,10 @@ def _pex_one(name: str) -> dict:
         cdl.parent.mkdir(parents=True, exist_ok=True)
         cdl.write_text(netlist.to_cdl(cell))
         pins = cell.pins
-    result = pex.extract(name, gds, cdl, PEX_DIR / f"{name}.pex.spice", tie_butted=name == REFERENCE, pins=pins)
+        sources = [gds, *cell_sources(name)]
+    out = PEX_DIR / f"{name}.pex.spice"
+    result = pex.extract(name, gds, cdl, out, tie_butted=name == REFERENCE, pins=pins)
+    provenance.record(out, sources)
     return {"devices": result.devices, "resistors": result.resistors, "capacitors": result.capacitors,
             "seconds": round(time.monotonic() - start, 1)}
 
@@ -130,13 +131,14 @@ def stage_pex(selected: list[str] | None = None) -> dict:
     of the kit reference."""
     names = cell_names(selected) + [REFERENCE]
     results = {}
-    with ProcessPoolExecutor(jobs()) as pool:
+    with procs.process_pool(jobs()) as pool:
         for name, res in zip(names, pool.map(_pex_one, names)):
             print(f"[pex] {name}: {res['devices']} devices, {res['resistors']} R, "
                   f"{res['capacitors']} C ({res['seconds']} s)", flush=True)
             results[name] = res
     path = PEX_DIR / "results.json"
-    if selected and path.exists():   # keep the other cells' figures from their last extraction
+    kept = bool(selected and path.exists())
+    if kept:                         # keep the other cells' figures from their last extraction
         results = {**json.loads(path.read_text()), **results}
-    files.write_json(path, results)
+    files.write_json(path, results, made_from=[PEX_DIR / f"{n}.pex.spice" for n in names], merge=kept)
     return results

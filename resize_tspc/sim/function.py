@@ -14,13 +14,12 @@ of its rail (a restoring gate), and the current the supply gives in each state
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import corners, paths
+from resize_tspc.common import corners, paths, procs
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.sim import spice
 
@@ -211,8 +210,8 @@ def _icarus(lines: list[str], cells: list[str], run_dir: Path, name: str) -> lis
     tb.write_text("\n".join(lines))
     models = [str(CELLS_DIR / c / f"{c}.v") for c in sorted(set(cells))]
     exe = run_dir / f"{name}.vvp"
-    subprocess.run(["iverilog", "-o", str(exe), str(tb), *models], check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True).stdout
+    procs.run(["iverilog", "-o", str(exe), str(tb), *models], check=True)
+    out = procs.run(["vvp", "-n", str(exe)], check=True).stdout
     rows = [l.strip() for l in out.splitlines() if re.fullmatch(r"[01xz]+", l.strip())]
     return [[int(c) if c in "01" else -1 for c in row] for row in rows]
 

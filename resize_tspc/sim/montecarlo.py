@@ -20,7 +20,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import time
 from collections.abc import Callable
 from dataclasses import asdict, dataclass
@@ -28,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import corners, errors, files, library, paths, tech
+from resize_tspc.common import corners, errors, files, library, paths, procs, tech
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.sim import function, spice
 
@@ -309,7 +308,7 @@ def run_batch(job: Job, seeds: list[int | None], keep: bool = False) -> dict:
     start, cpu0 = time.monotonic(), _child_cpu()
     while pending:
         (run_dir / "mc.sp").write_text(deck(job, pending))
-        proc = subprocess.run([NGSPICE, "-b", "mc.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+        proc = procs.run([NGSPICE, "-b", "mc.sp"], cwd=run_dir, env=env)
         (run_dir / "mc.log").write_text(proc.stdout + proc.stderr)
         done = set(re.findall(rf"^{DONE} (\S+)", proc.stdout, re.M))
         for k, s in enumerate(pending):
@@ -405,8 +404,8 @@ def run_all(work: list[tuple[Job, list[int | None]]], jobs: int, scheduler: str 
                 results.append(future.result())
                 log(progress.update(results[-1]), flush=True)
         return results
-    from concurrent.futures import ProcessPoolExecutor, as_completed
-    with ProcessPoolExecutor(jobs) as pool:
+    from concurrent.futures import as_completed
+    with procs.process_pool(jobs) as pool:
         futures = [pool.submit(run_batch, job, seeds, keep) for job, seeds in work]
         for future in as_completed(futures):
             results.append(future.result())
@@ -505,7 +504,8 @@ def stage_mc(cells: list[str] | None = None, names: list[str] | None = None, sam
             "tstep_ps": TSTEP * 1e12, "replay": replay}
     data = {"meta": meta, "groups": summary}
     if replay is None:
-        files.write_json(mc_dir / "results.json", data)
+        files.write_json(mc_dir / "results.json", data, made_from=[
+            *netlists.values(), *(p for c in cells for p in library.cell_sources(c)), *library.bench_sources()])
         if report:
             report(data)
     else:

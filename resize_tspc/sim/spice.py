@@ -3,12 +3,11 @@ from __future__ import annotations
 
 import os
 import string
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from resize_tspc.common import paths, tech
+from resize_tspc.common import paths, procs, tech
 
 ROOT = paths.ROOT
 SIM_DIR = paths.SIM_DIR
@@ -39,7 +38,7 @@ def run(deck: str, run_dir: Path, name: str = "bench") -> Path:
     (run_dir / ".spiceinit").write_text(init + "\n* resize-tspc: one thread per process\nset num_threads=1\n")
     (run_dir / f"{name}.sp").write_text(deck)
     env = tech.kit_env()
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True, env=env)
+    proc = procs.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env)
     log = run_dir / f"{name}.log"
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:

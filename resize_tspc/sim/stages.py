@@ -9,12 +9,20 @@ from __future__ import annotations
 import json
 import math
 import time
-from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
-from resize_tspc.common import corners, files
+from resize_tspc.common import corners, files, procs, provenance
 from resize_tspc.common.errors import Finding
-from resize_tspc.common.library import REFERENCE, cell_area, cell_names, need, reference_area, sim_jobs
+from resize_tspc.common.library import (REFERENCE, bench_sources, cell_area, cell_names, cell_sources, need,
+                                        reference_area, sim_jobs)
 from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
+
+
+def simulated_inputs(cells: list[str], *suffixes: str) -> list[Path]:
+    """What a simulated result is made from: the cells' extracted netlists and sources (and
+    their files of `suffixes`), the benches and the corner table."""
+    return ([PEX_DIR / f"{c}.pex.spice" for c in cells]
+            + [p for c in cells if c != REFERENCE for p in cell_sources(c, *suffixes)] + bench_sources())
 
 
 def _function_one(job: tuple[str, str]) -> dict:
@@ -27,6 +35,8 @@ def _function_one(job: tuple[str, str]) -> dict:
     run_dir = BUILD / "sim" / "function" / f"{bench_name}_{corner}"
     start = time.monotonic()
     spice_bits, model_bits, mismatches, swing = function.compare(bench, corner, netlists, run_dir, freq)
+    if (run_dir / "samples.txt").is_file():      # the waveform the post-layout report plots
+        provenance.record(run_dir / "samples.txt", simulated_inputs(bench.cells, ".v"))
     return {"bench": bench_name, "corner": corner, "mhz": freq, "cycles": len(spice_bits),
             "mismatched_cycles": mismatches, "swing": round(swing, 3),
             "spice": ["".join(map(str, r)) for r in spice_bits],
@@ -59,9 +69,11 @@ def stage_sim(names: list[str] | None = None, selected: list[str] | None = None)
             for k in names:
                 function.rated_mhz(c, k)     # and so is a cell not rated there
     dc_cells = [n for n in cells if not function.spec(n).clocked]
+    for c in sorted({c for b in benches for c in function.benches()[b].cells} | set(dc_cells)):
+        need(PEX_DIR / f"{c}.pex.spice", "pex")          # one line before any run
     jobs_list = [(b, c) for b in benches for c in names]
     results = {}
-    with ProcessPoolExecutor(sim_jobs()) as pool:
+    with procs.process_pool(sim_jobs()) as pool:
         for res in pool.map(_function_one, jobs_list):
             verdict = "match" if not res["mismatched_cycles"] else f"MISMATCH at cycles {res['mismatched_cycles']}"
             print(f"[sim] {res['bench']} {res['corner']} {res['mhz']} MHz: {verdict} ({res['seconds']} s)", flush=True)
@@ -73,9 +85,11 @@ def stage_sim(names: list[str] | None = None, selected: list[str] | None = None)
             results[f"dc_{res['cell']}_{res['corner']}"] = res
     path = BUILD / "sim" / "function.json"
     ran = results
-    if selected and path.exists():     # keep the other cells' results from their last run
+    kept = bool(selected and path.exists())
+    if kept:                           # keep the other cells' results from their last run
         results = {**json.loads(path.read_text()), **results}
-    files.write_json(path, results)
+    simulated = sorted({c for b in benches for c in function.benches()[b].cells} | set(dc_cells))
+    files.write_json(path, results, made_from=simulated_inputs(simulated, ".v"), merge=kept)
     bad = [k for k, r in ran.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
     if bad:
         raise Finding(f"post-layout function differs from the Verilog model: {', '.join(bad)}")
@@ -131,7 +145,8 @@ def _measure_one(job: tuple[str, str, bool]) -> dict:
     result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
     if row.magic:         # second opinion: the same delay bench on Magic's RC extraction
         from resize_tspc.signoff import pex
-        gds = PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds"
+        gds = need(PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds",
+                   "pex" if cell == REFERENCE else "cells")
         magic = pex.extract_magic(cell, gds, PEX_DIR / "magic" / f"{cell}.magic.spice")
         w = measure.simulate(cell, magic, corner, mode, row.delay_mhz, run_dir / "magic")
         result["magic_delays"] = measure.delays(w)
@@ -148,12 +163,16 @@ def stage_measure(names: list[str] | None = None, setup_hold: bool = True) -> di
     names = list(names or corners.names())
     for k in names:
         corners.get(k)                 # an unknown corner is one error line before any run
+    for c in measure.measured_cells():
+        need(PEX_DIR / f"{c}.pex.spice", "pex")          # one line before any run
     jobs_list = [(c, k, setup_hold) for c in measure.measured_cells() for k in names]
     results = {}
-    with ProcessPoolExecutor(sim_jobs()) as pool:
+    with procs.process_pool(sim_jobs()) as pool:
         for res in pool.map(_measure_one, jobs_list):
             print(f"[measure] {res['cell']} {res['corner']}: fmax {res['fmax_mhz']} MHz, "
                   f"{res['energy_fj']:.1f} fJ/cycle, CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s)", flush=True)
             results[f"{res['cell']}_{res['corner']}"] = res
-    files.write_json(BUILD / "sim" / "measure.json", results)
+    cells = measure.measured_cells()
+    gds = [PEX_DIR / "ref" / f"{REFERENCE}.gds" if c == REFERENCE else GDS_DIR / f"{c}.gds" for c in cells]
+    files.write_json(BUILD / "sim" / "measure.json", results, made_from=simulated_inputs(cells) + gds)
     return results

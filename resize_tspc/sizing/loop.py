@@ -23,11 +23,11 @@ import re
 import shutil
 import statistics
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from resize_tspc.common import corners, errors, files, library, netlist, paths, tech
+from resize_tspc.common import corners, errors, files, library, netlist, paths, procs, tech
 from resize_tspc.signoff import checks, pex
 from resize_tspc.signoff import stages as signoff
 from resize_tspc.sim import spice
@@ -395,24 +395,28 @@ def _measured_once(cell_name: str, pex_netlist: Path, run_dir: Path) -> dict:
 
 def baseline(cell_name: str, run_dir: Path) -> dict:
     """The current widths as the library's flow built them (build/pex)."""
-    pex_netlist = paths.PEX_DIR / f"{cell_name}.pex.spice"
-    if not pex_netlist.is_file():
-        raise errors.StageError(f"{pex_netlist} is missing: run 'pex' first (the unsized reference of the loop)")
+    pex_netlist = library.need(paths.PEX_DIR / f"{cell_name}.pex.spice", "pex")
     return _measured_once(cell_name, pex_netlist, run_dir)
 
 
 def _reference(run_dir: Path) -> dict:
-    ref = paths.PEX_DIR / f"{library.REFERENCE}.pex.spice"
-    if not ref.is_file():
-        raise errors.StageError(f"{ref} is missing: run 'pex' first")
+    ref = library.need(paths.PEX_DIR / f"{library.REFERENCE}.pex.spice", "pex")
     return _measured_once(library.REFERENCE, ref, run_dir)
+
+
+def loop_inputs(cell: str) -> list[Path]:
+    """What a loop run's result is made from: the cell's and the reference's extracted netlists
+    (its unsized baseline and its yardstick) and the benches. Not the schematic: --write
+    rewrites it from this very result."""
+    return [paths.PEX_DIR / f"{cell}.pex.spice", paths.PEX_DIR / f"{library.REFERENCE}.pex.spice",
+            *library.bench_sources()]
 
 
 def _draw_json_area(cell: str) -> float | None:
     path = paths.GDS_DIR / "draw.json"
     if not path.is_file():
         return None
-    info = json.loads(path.read_text())["cells"].get(cell)
+    info = files.read_result(path, "cells")["cells"].get(cell)
     return round(info["width"] * info["height"], 2) if info else None
 
 
@@ -473,6 +477,8 @@ def _better(goal: Goal, r: dict, than: dict | None) -> bool:
 
 def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
     goal = check_goal(goal)
+    for path in loop_inputs(goal.cell)[:2]:
+        library.need(path, "pex")
     hook = hookup(goal.cell)
     cell = library.schematic(goal.cell)
     current = [m.w for m in cell.devices]
@@ -483,7 +489,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
 
     # the unsized cell and the kit reference are measured in this run, beside the screen
     t0 = time.monotonic()
-    pool = ProcessPoolExecutor(max(1, jobs))
+    pool = procs.process_pool(jobs)
     try:
         # the unsized cell first only when the screen needs it (calibration); the kit reference last
         base_future = pool.submit(baseline, goal.cell, out_dir / "unsized") if goal.mode != "fastest" else None
@@ -593,7 +599,7 @@ def run(goal: Goal, write: bool = False, jobs: int | None = None) -> dict:
             summary["written"] = True
             print(f"[size] {goal.cell}: wrote {best['label']} widths to cells/{goal.cell}/{goal.cell}.sp "
                   f"(review it; then run cells drc lvs pex sim)", flush=True)
-    files.write_json(out_dir / "result.json", summary)
+    files.write_json(out_dir / "result.json", summary, made_from=loop_inputs(goal.cell))
     return summary
 
 

@@ -8,10 +8,10 @@ from __future__ import annotations
 
 import json
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from pathlib import Path
 
-from resize_tspc.common import corners, files
+from resize_tspc.common import corners, files, procs
 from resize_tspc.sim import function, spice
 from resize_tspc.views import characterise as ch
 
@@ -93,7 +93,7 @@ def characterise(cells: list[str], corner: str, cells_dir: Path, pex_dir: Path, 
         if not left[c]:
             log(f"[liberty] {corner} {c}: nothing to simulate ({'known broken' if broken(c, corner) else specs[c].kind})")
     order = sorted(((c, t) for c, ts in pending.items() for t in ts), key=lambda ct: -_weight(ct[1]))
-    with ProcessPoolExecutor(jobs) as pool:
+    with procs.process_pool(jobs) as pool:
         futures = [pool.submit(run_task, (cells_dir, pex_dir, build, c, corner, t)) for c, t in order]
         for fut in as_completed(futures):
             cell, _, task, out, secs = fut.result()
@@ -327,7 +327,7 @@ def write_report(build: Path, cells: list[str], path: Path) -> Path:
             f = folder / f"{cell}.json"
             if not f.is_file():
                 continue
-            res = json.loads(f.read_text())
+            res = files.read_result(f, "liberty")
             t = res["tasks"]
             if not t:
                 continue

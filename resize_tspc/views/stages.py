@@ -2,13 +2,12 @@
 from the extracted netlists."""
 from __future__ import annotations
 
-import json
 import time
 from pathlib import Path
 
-from resize_tspc.common import corners, files, netlist, tech
+from resize_tspc.common import corners, files, netlist, provenance, tech
 from resize_tspc.common.errors import StageError
-from resize_tspc.common.library import cell_area, cell_names, need, sim_jobs
+from resize_tspc.common.library import bench_sources, cell_area, cell_names, cell_sources, need, sim_jobs
 from resize_tspc.common.paths import BUILD, CELLS_DIR, GDS_DIR, LIB_DIR, PEX_DIR, ROOT
 
 
@@ -37,16 +36,21 @@ def stage_liberty(corner_names: list[str] | None = None, out_dir: Path | None = 
     corner_names = list(corner_names or corners.names())
     for corner in corner_names:
         corners.get(corner)             # an unknown corner is one error line before any run
+    for n in chosen:
+        need(PEX_DIR / f"{n}.pex.spice", "pex")
     for corner in corner_names:
         start = time.monotonic()
         results = liberty.characterise(chosen, corner, CELLS_DIR, PEX_DIR, BUILD, sim_jobs(),
                                        log=lambda m: print(m, flush=True))
         liberty.save_results(BUILD, corner, results)
+        for n in chosen:
+            provenance.record(BUILD / "char" / corner / f"{n}.json",
+                              [PEX_DIR / f"{n}.pex.spice", *cell_sources(n), *bench_sources()])
         for n in set(names) - set(chosen):
             kept = BUILD / "char" / corner / f"{n}.json"
             if not kept.is_file():
                 raise StageError(f"{n}: no earlier {corner} characterisation in {kept}: run 'liberty' without --cell")
-            results[n] = json.loads(kept.read_text())
+            results[n] = files.read_result(kept, "liberty")
         path = (out_dir or LIB_DIR) / f"{liberty.file_name(corner)}.lib"
         liberty.write_liberty(path, corner, names, specs, areas, results)
         print(f"[liberty] {path.name}: {len(names)} cells in {time.monotonic() - start:.0f} s", flush=True)
