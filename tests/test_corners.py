@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, run_cli
-from resize_tspc.common import corners, paths
+from resize_tspc.common import corners, paths, provenance
 
 PACKAGE = ROOT / "resize_tspc"
 READER = PACKAGE / "common" / "corners.py"
@@ -176,6 +176,7 @@ def test_a_new_corner_row_is_characterised_and_its_function_bench_runs(extracted
         target = scratch_project / folder.relative_to(ROOT) / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(folder / name, target)
+        shutil.copy(provenance.sidecar(folder / name), provenance.sidecar(target))     # and its record
 
     proc = run_cli("sim", "--corner", NEW, "--cell", CELL, cwd=scratch_project)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]

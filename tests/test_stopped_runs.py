@@ -296,6 +296,23 @@ def test_a_record_names_what_changed(tmp_path, monkeypatch):
     assert "has no record of its inputs" in provenance.stale(result, tmp_path)
 
 
+def test_a_layout_is_made_from_its_cells_kind_and_layout_table_alone(tmp_path):
+    """A clock rating added to spec.toml leaves the layout of today's inputs; a [layout] edit
+    or another kind does not."""
+    spec, result = tmp_path / "spec.toml", tmp_path / "c.gds"
+    spec.write_text('name = "c"\nkind = "latch"\n[layout]\nplacer = "smt"\n[rated]\ntt = 1000\n')
+    result.write_text("layout")
+    provenance.record(result, [provenance.Part(spec, ("kind", "layout"))], root=tmp_path)
+    spec.write_text(spec.read_text() + "ss = 500\n")
+    assert provenance.stale(result, tmp_path) is None
+    spec.write_text(spec.read_text().replace('"smt"', '"flat"'))
+    assert provenance.stale(result, tmp_path) == "c.gds was made from another spec.toml#kind,layout than today's"
+    spec.write_text(spec.read_text().replace('"flat"', '"smt"').replace('"latch"', '"flipflop"'))
+    assert provenance.stale(result, tmp_path) == "c.gds was made from another spec.toml#kind,layout than today's"
+    spec.write_text(spec.read_text().replace('"flipflop"', '"latch"'))
+    assert provenance.stale(result, tmp_path) is None
+
+
 def test_a_partial_rerun_keeps_the_earlier_inputs_it_did_not_replace(tmp_path, monkeypatch):
     """lvs --cell b after a's layout changed: the merged record still names a's old layout."""
     monkeypatch.setattr(paths, "ROOT", tmp_path)

@@ -5,9 +5,9 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from resize_tspc.common import netlist, provenance, tech
+from resize_tspc.common import corners, netlist, provenance, tech
 from resize_tspc.common.errors import StageError
-from resize_tspc.common.paths import CELLS_DIR, GDS_DIR, PEX_DIR, SIM_DIR, SPEC_DIR
+from resize_tspc.common.paths import CELLS_DIR, GDS_DIR, PEX_DIR, SIM_DIR
 
 REFERENCE = "sg13g2_dfrbp_1"     # the kit's flip-flop every cell is measured beside
 
@@ -46,17 +46,21 @@ def schematic(name: str) -> netlist.Cell:
     return netlist.parse(CELLS_DIR / name / f"{name}.sp")
 
 
-def cell_sources(name: str, *suffixes: str) -> list[Path]:
+def cell_sources(name: str, *suffixes: str, spec: tuple[str, ...] | None = None) -> list:
     """The files of a cell's folder a result is made from: its schematic and its spec.toml
-    (where it has one), and the files of the other `suffixes` (".v": its Verilog model)."""
+    (where it has one; only the keys `spec` when given), and the files of the other `suffixes`
+    (".v": its Verilog model)."""
     folder = CELLS_DIR / name
     wanted = [folder / f"{name}.sp", folder / "spec.toml", *(folder / f"{name}{s}" for s in suffixes)]
-    return [p for p in wanted if p.is_file()]
+    found = [p for p in wanted if p.is_file()]
+    if spec is not None:
+        found = [provenance.Part(p, spec) if p.name == "spec.toml" else p for p in found]
+    return found
 
 
 def bench_sources() -> list[Path]:
     """The benches (sim/) and the corner table every simulated result is made from."""
-    return sorted(p for p in SIM_DIR.iterdir() if p.is_file()) + [SPEC_DIR / "corners.toml"]
+    return sorted(p for p in SIM_DIR.iterdir() if p.is_file()) + [corners.TABLE]
 
 
 def need(path: Path, stage: str) -> Path:

@@ -16,6 +16,8 @@ import hashlib
 import json
 import os
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable
 
@@ -45,22 +47,50 @@ def _name(path: Path, root: Path) -> str:
         return str(path)
 
 
-def _path(name: str, root: Path) -> Path:
-    return Path(name) if os.path.isabs(name) else Path(root) / name
+def _path(name: str, root: Path) -> Path | Part:
+    name, mark, keys = name.partition(PART_MARK)
+    path = Path(name) if os.path.isabs(name) else Path(root) / name
+    return Part(path, tuple(keys.split(","))) if mark else path
 
 
-_digests: dict[tuple[str, int, int], str] = {}
+def _input_name(source: Path | Part, root: Path) -> str:
+    if isinstance(source, Part):
+        return _name(source.path, root) + PART_MARK + ",".join(source.keys)
+    return _name(source, root)
 
 
-def digest(path: Path) -> str | None:
-    """SHA-256 of a file's bytes (None if it is not there), cached by path, size and time."""
+@dataclass(frozen=True)
+class Part:
+    """Some top-level keys of a TOML file, as an input: a result made from those alone (a layout
+    is drawn from a cell's kind and [layout], never from its clock ratings or figure rows)."""
+    path: Path
+    keys: tuple[str, ...]
+
+
+PART_MARK = "#"          # a record names a Part as "<file>#key,key"
+
+_digests: dict[tuple[str, int, int, tuple[str, ...] | None], str] = {}
+
+
+def digest(path: Path | Part) -> str | None:
+    """SHA-256 of a file's bytes, or of a Part's keys (their values as sorted JSON); None if the
+    file is not there. Cached by path, size and time."""
+    keys = path.keys if isinstance(path, Part) else None
+    path = path.path if isinstance(path, Part) else path
     try:
         st = os.stat(path)
     except FileNotFoundError:
         return None
-    key = (str(path), st.st_size, st.st_mtime_ns)
+    key = (str(path), st.st_size, st.st_mtime_ns, keys)
     if key not in _digests:
-        _digests[key] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+        data = Path(path).read_bytes()
+        if keys is not None:
+            try:
+                table = tomllib.loads(data.decode())
+            except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+                raise StageError(f"{path}: cannot be read: {err}") from None
+            data = json.dumps({k: table.get(k) for k in keys}, sort_keys=True).encode()
+        _digests[key] = hashlib.sha256(data).hexdigest()
     return _digests[key]
 
 
@@ -74,7 +104,7 @@ def code_files() -> list[Path]:
     return sorted(found)
 
 
-def record(result: Path, inputs: Iterable[Path], merge: bool = False, root: Path | None = None) -> Path:
+def record(result: Path, inputs: Iterable[Path | Part], merge: bool = False, root: Path | None = None) -> Path:
     """Write the record of `result` (already written whole): its own digest, the digests of
     `inputs` and of the code. merge: a stage that rewrote part of a result (the lvs of some
     cells) keeps the inputs of the earlier record it did not replace; a kept entry that no
@@ -88,11 +118,11 @@ def record(result: Path, inputs: Iterable[Path], merge: bool = False, root: Path
             made = json.loads(side.read_text())["inputs"]
         except (ValueError, KeyError, TypeError):
             made = {"(an unreadable earlier record)": "unreadable"}
-    for path in [*inputs, *code_files()]:
-        value = digest(path)
+    for source in [*inputs, *code_files()]:
+        value = digest(source)
         if value is None:
-            raise StageError(f"{_name(result, root)}: its input {_name(path, root)} is missing")
-        made[_name(path, root)] = value
+            raise StageError(f"{_name(result, root)}: its input {_input_name(source, root)} is missing")
+        made[_input_name(source, root)] = value
     data = {"result": digest(result), "inputs": dict(sorted(made.items()))}
     tmp = side.with_name(side.name + ".tmp")
     tmp.write_text(json.dumps(data, indent=1) + "\n")

@@ -66,6 +66,11 @@ LCL = {"ndiff": (3, 0), "pdiff": (4, 0), "poly": (5, 0), "pcont": (6, 0),
        "label": (8, 1), "via1": (9, 0), "metal2": (10, 0), "box": (100, 0)}
 
 
+# What of a cell's spec.toml the drawing reads: its kind (generator or lclayout, tap bars) and
+# [layout] (placer, Metal2, sites); a layout's record names these alone (common/provenance.py)
+SPEC_KEYS = ("kind", "layout")
+
+
 class DrawError(RuntimeError):
     """A cell could not be drawn; the message starts with the cell name."""
 

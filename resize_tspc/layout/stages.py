@@ -17,7 +17,7 @@ def stage_cells(selected: list[str] | None = None) -> dict:
     start = time.monotonic()
     drawn = draw.draw_library(names, CELLS_DIR, GDS_DIR, jobs=cores(), library=cell_names())
     for name in drawn:
-        provenance.record(GDS_DIR / f"{name}.gds", cell_sources(name))
+        provenance.record(GDS_DIR / f"{name}.gds", cell_sources(name, spec=draw.SPEC_KEYS))
     every_gds = [GDS_DIR / f"{n}.gds" for n in cell_names()]
     provenance.record(GDS_DIR / f"{draw.LIBRARY}.gds", every_gds)
     summary = {"seconds": round(time.monotonic() - start, 1), "cells": {

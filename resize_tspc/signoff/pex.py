@@ -131,7 +131,7 @@ class _Parsed:
 # ------------------------------------------------------------ one order for every run
 
 # kpex numbers the nets that carry no label ($3, $7, ...) in an order that changes from run to
-# run on one GDS (rtspc_dff9_1: two orders, 12 to 8 in 20 runs), and sorts its resistors and
+# run on one GDS (the 9T latch: two orders, 12 to 8 in 20 runs), and sorts its resistors and
 # capacitors by those names: the same layout gave other bytes, and ngspice's mismatch draws,
 # taken in the order of the netlist, landed on other devices. So the netlist is rewritten in one
 # order: each unlabelled net named by what it connects (labelled nets, device terminals, the

@@ -15,7 +15,7 @@ from pathlib import Path
 from resize_tspc.common import files, netlist, procs, provenance
 from resize_tspc.common.errors import Finding
 from resize_tspc.common.library import REFERENCE, cell_names, cell_sources, jobs, need, reference_sources, schematic
-from resize_tspc.common.paths import BUILD, GDS_DIR, LIBRARY_GDS, PEX_DIR
+from resize_tspc.common.paths import BUILD, CELLS_DIR, GDS_DIR, LIBRARY_GDS, PEX_DIR
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.layout import arrays
 from resize_tspc.signoff import checks
@@ -86,7 +86,8 @@ def stage_lvs(selected: list[str] | None = None) -> dict:
             print(f"[lvs] {name}: {res['status']} ({res['seconds']} s){found}", flush=True)
             results[name] = res
     results = {**earlier, **results}
-    made_from = [p for n in names for p in (GDS_DIR / f"{n}.gds", *cell_sources(n))]
+    # the layout, the schematic and the pin order of spec.toml (the interface LVS compares through)
+    made_from = [p for n in names for p in (GDS_DIR / f"{n}.gds", *cell_sources(n, spec=("pins",)))]
     files.write_json(path, results, made_from=made_from, merge=bool(earlier))
     failed = [n for n in names if results[n]["status"] != "PASS"]
     if failed:
@@ -118,7 +119,7 @@ def _pex_one(name: str) -> dict:
         cdl.parent.mkdir(parents=True, exist_ok=True)
         cdl.write_text(netlist.to_cdl(cell))
         pins = cell.pins
-        sources = [gds, *cell_sources(name)]
+        sources = [gds, CELLS_DIR / name / f"{name}.sp"]     # the layout and what it is compared with
     out = PEX_DIR / f"{name}.pex.spice"
     result = pex.extract(name, gds, cdl, out, tie_butted=name == REFERENCE, pins=pins)
     provenance.record(out, sources)

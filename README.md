@@ -114,6 +114,25 @@ file) stops any stage that reads the table, with one line naming the row and the
 `reports/montecarlo.json` is the daily Monte Carlo record the figures list reads: each group's
 counts, seed and the hashes of its inputs, so a changed schematic makes it stale.
 
+Every result in `build/` has a record beside it, `<file>.made-from.json`: the SHA-256 of the
+result and of every input it was made from (layouts, netlists, schematics, `spec.toml`, benches,
+the corner table, and the project's modules that made it). A stage reads only results of
+today's inputs: after `cells` alone, `report` stops with
+`resize-tspc: error: build/drc/results.json was made from another build/gds/rtspc.gds than today's: rerun 'drc'`
+(exit 2), and `sim` likewise names the netlist of the earlier layout. The figures list counts
+such a result as stale. `make all` reruns what changed; stage by stage, rerun the stage named.
+
+Ctrl-C (or SIGTERM) stops a stage and every program it started (ngspice, the kit's DRC and LVS
+with their KLayout runs, kpex, lclayout, Magic, OpenROAD) within a second or two: one line
+`resize-tspc: stopped by SIGINT during <stage>: ...`, exit 130 (143 for SIGTERM). What the
+stage had finished is whole, what it had not is not written; `build/` keeps the earlier results,
+each still judged by its record. Killing the flow with `kill -9` also ends its worker processes
+and their programs (the kernel does it), so nothing writes into `build/` afterwards. An lclayout
+attempt killed by a signal stops the cell's drawing with an error; the next seed is never drawn
+instead. The extracted netlists are written in one order (nets named by what they connect,
+elements sorted, no date), so one layout gives the same netlist bytes and the same Monte Carlo
+draws in every run.
+
 Errors stop with one line `resize-tspc: error: ...`, exit code 2, and no usage dump: an
 unknown stage or option, an option value out of range or an option of another stage, a
 schematic that cannot be read, a device whose W or L breaks a kit rule (L below Gat.a =

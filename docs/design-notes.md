@@ -397,6 +397,55 @@ extraction's and LVS's findings for the cut node are not tied to the slit's plac
 LVS database name the pieces by layout net numbers, not by schematic name); any open node or
 net mismatch of the cut copy counts.
 
+## Stopped runs, records of inputs, one netlist order (issue 34)
+
+What was seen before (issue 34, on d720bd9): a SIGKILL of one lclayout attempt made `cells` draw
+`rtspc_dff9_1` from the next seed without a word; Ctrl-C left `mc` running every sample and
+`cells` waiting 141 s for lclayout (its own session), with a traceback per worker; `kill -9` of
+`pex` left a pool worker writing netlists, and of `drc` the kit DRC; kpex wrote `rtspc_dff9_1`'s
+unlabelled nets in one of two orders, so the Monte Carlo report changed from run to run; and
+after `cells` alone, `sim` and `report` read results of the earlier layout.
+
+- The leash (`common/leash.py`, started by `common/procs.py`) runs every external program, as
+  the leader of a process group of its own, and waits for it. The flow keeps the list of
+  groups; its handler of SIGINT and SIGTERM kills them and the pool workers, refuses to start
+  another program and raises `procs.Stopped`, which the command line turns into one line and
+  exit 128 + the signal. The programs are out of the terminal's foreground group (ngspice answers
+  SIGINT with a prompt), and the pool workers ignore SIGINT, so Ctrl-C reaches the flow alone and
+  prints no worker's traceback. Python 3.11's process pool then raises `InvalidStateError` in its
+  manager thread (a future the stop cancelled meets the broken pool); while the run stops, such a
+  helper thread's exception is not printed.
+- SIGKILL cannot be handled, so the kernel does it: a pool worker asks for SIGKILL when its
+  parent dies, and the leash for SIGTERM, on which it kills its whole group (the kit scripts'
+  KLayout runs are children of the program, not of the flow). The leash is a script of
+  low-level modules (`os`, `_signal`, `ctypes`), about 20 ms a start beside ngspice's own.
+- A drawing attempt that ends by a signal (`returncode < 0`: a kill, the memory killer, a crash)
+  stops the cell's drawing with an error naming the attempt, as the hang guard does: which seed
+  draws a cell must depend on the sources only.
+- `drc`, `lvs` and `faults` no longer delete their results at the start (issue 33 did, so that a
+  stopped run left no verdict to be read as today's): a stopped stage leaves `build/` as it was,
+  and the records below keep an earlier verdict from being read for other inputs.
+- Records (`common/provenance.py`): beside each result, `<file>.made-from.json` holds the SHA-256
+  of the result and of its inputs, named relative to the project (so a copy checks the same) or
+  absolute (the kit's files). The code is the project's modules loaded in the process that wrote
+  the result, so a change to any of them refuses what they made. The record is written after the
+  result: a run stopped between the two leaves a result whose record names another file, which
+  is refused. A stage that rewrote part of a result (`lvs --cell`, `pex --cell`, `sim --cell`,
+  `cells --cell`) merges the earlier record, so an entry of a cell it did not rerun that no longer
+  matches still refuses the whole. Readers check through `library.need` and
+  `files.read_result`; the figures list counts such a result as stale. The sizing loop's result
+  does not list the schematic (its `--write` rewrites it from that result); it lists the
+  extracted netlists it started from.
+- One netlist order (`pex.canonical_netlist`): nets with a label keep their names; each
+  unlabelled net gets a colour from what it connects (device terminals in order, resistor and
+  capacitor values and their other ends' colours, its nodes' places), refined until no more nets
+  can be told apart, then named `\$1, \$2, ...` in colour order; devices, resistors and
+  capacitors are sorted by their nodes and renumbered, a resistor's or capacitor's two ends in
+  one order, and kpex's date line dropped. Nets that refinement cannot tell apart are ordered
+  every way they can be (individualisation, at most 4096 orderings) and the least text is
+  taken. The library's netlists have no such nets (measured on every cell and dfrbp_1). Ten kpex
+  runs of `rtspc_dff9_1` on one GDS gave two orders (6 and 4) and one canonical netlist.
+
 ## Speed measurements
 
 - Liberty: the whole library at one corner took 426 s (tt) and 412 s (ss) with `RTSPC_JOBS=2`
@@ -596,7 +645,8 @@ two dividers in name order.
   ff: 8.67 against 9.13 fJ and 17.45 against 17.92 fJ (0.47 fJ apart, where 0.1 fJ is allowed). CI does not see
   it (it re-characterises the whole library at tt only, and `rtspc_inv_1` and `rtspc_cbit_1` at
   ss and ff), but a daily run leaves `lib/` changed in `git status` when kpex takes the other
-  order. The canonical netlist order above is the mend; it changes the committed `lib/` once.
+  order. Mended in issue 34: the netlist is written in one canonical order (above, "Stopped runs,
+  records of inputs, one netlist order"); that changed the committed `lib/` and reports once.
 
 - The tests and the daily run share `build/`: after `make test`, `build/` holds CI-size results
   (100 Monte Carlo samples) while `make all`'s stamps still call the daily stages up to date, so
@@ -619,7 +669,7 @@ two dividers in name order.
   numerics follow the order: in one of them it gave up ("Timestep too small") at the 10 ms probe
   of `max_clock_period`, which failed the Liberty test. Such a run now counts as not holding at
   that period (`spice.TimestepTooSmall`); the bisection then gives the committed value. The order
-  itself was not pinned down. `measure.min_hold_mhz` still counts any simulator failure as not
+  itself is now one (issue 34, `pex.canonical_netlist`). `measure.min_hold_mhz` still counts any simulator failure as not
   holding, broader than its comment (timestep too small); narrowing it was not tried.
 - The DC bench's operating-point supply current of `rtspc_inv_1` at tt (40.7 and 54.1 pW) agrees
   with its Liberty leakage (40.5 and 53.3 pW), but `rtspc_nand2_1`'s state A&!B is 38.3 pW at
