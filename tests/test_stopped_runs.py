@@ -24,7 +24,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, run_cli
+from conftest import CASES, run_cli
 from resize_tspc.common import paths, provenance
 from resize_tspc.layout import draw
 from resize_tspc.signoff import pex

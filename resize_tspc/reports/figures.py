@@ -432,10 +432,11 @@ class _Refused:
 def _read(root: Path, source: str, cache: dict):
     if source not in cache:
         path = root / source
+        refused = source.startswith("build/") and path.is_file() and provenance.stale(path, root)
         if not path.is_file():
             cache[source] = None
-        elif source.startswith("build/") and provenance.stale(path, root):
-            cache[source] = _Refused(provenance.stale(path, root))
+        elif refused:
+            cache[source] = _Refused(refused)
         elif path.suffix == ".lib":
             cache[source] = _liberty_cells(path.read_text())
         elif path.suffix == ".lef":

@@ -1,14 +1,12 @@
 """reports/postlayout.md and its pictures, from this run's build/ results only."""
 from __future__ import annotations
 
-import json
 import math
 from pathlib import Path
 
 import numpy as np
 
 from resize_tspc.common import corners, files, library, paths
-from resize_tspc.common.errors import StageError
 from resize_tspc.common.library import REFERENCE
 from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
 from resize_tspc.kinds import spec as cellspec

@@ -5,7 +5,6 @@ Every figure is read from those files, written by the runs themselves; nothing i
 from __future__ import annotations
 
 import functools
-import json
 import math
 import os
 from pathlib import Path

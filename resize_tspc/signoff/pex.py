@@ -73,12 +73,13 @@ def extract(cell: str, gds: Path, cdl: Path, out: Path, tie_butted: bool = False
     return result
 
 
-def _logical_lines(text: str) -> list[str]:
+def _logical_lines(text: str, comments: bool = False) -> list[str]:
+    """The netlist's lines with their '+' continuations joined; comment lines only if asked."""
     lines: list[str] = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
+        elif raw.strip() and (comments or not raw.startswith("*")):
             lines.append(raw)
     return lines
 
@@ -156,7 +157,7 @@ class _Element:
 def _elements(cell: str, text: str) -> tuple[list[str], str, list[_Element], list[str]]:
     """The header comments, the .SUBCKT line, the elements and the other comments of a kpex netlist."""
     head, subckt, elements, notes = [], None, [], []
-    for line in _logical_lines_with_comments(text):
+    for line in _logical_lines(text, comments=True):
         words = line.split()
         key = words[0].upper()
         if line.startswith("*"):
@@ -176,16 +177,6 @@ def _elements(cell: str, text: str) -> tuple[list[str], str, list[_Element], lis
     if subckt is None:
         raise PexError(f"{cell}: the extracted netlist has no .SUBCKT {cell}")
     return head, subckt, elements, notes
-
-
-def _logical_lines_with_comments(text: str) -> list[str]:
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip():
-            lines.append(raw.strip())
-    return lines
 
 
 def _refine(elements: list[_Element], colour: dict[str, str]) -> dict[str, str]:

@@ -69,7 +69,8 @@ def stage_sim(names: list[str] | None = None, selected: list[str] | None = None)
             for k in names:
                 function.rated_mhz(c, k)     # and so is a cell not rated there
     dc_cells = [n for n in cells if not function.spec(n).clocked]
-    for c in sorted({c for b in benches for c in function.benches()[b].cells} | set(dc_cells)):
+    simulated = sorted({c for b in benches for c in function.benches()[b].cells} | set(dc_cells))
+    for c in simulated:
         need(PEX_DIR / f"{c}.pex.spice", "pex")          # one line before any run
     jobs_list = [(b, c) for b in benches for c in names]
     results = {}
@@ -88,7 +89,6 @@ def stage_sim(names: list[str] | None = None, selected: list[str] | None = None)
     kept = bool(selected and path.exists())
     if kept:                           # keep the other cells' results from their last run
         results = {**json.loads(path.read_text()), **results}
-    simulated = sorted({c for b in benches for c in function.benches()[b].cells} | set(dc_cells))
     files.write_json(path, results, made_from=simulated_inputs(simulated, ".v"), merge=kept)
     bad = [k for k, r in ran.items() if r.get("mismatched_cycles") or r.get("mismatched_states")]
     if bad:

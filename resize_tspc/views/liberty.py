@@ -6,7 +6,6 @@ and the Liberty text is written from them, so the text is a pure function of the
 """
 from __future__ import annotations
 
-import json
 import time
 from concurrent.futures import as_completed
 from pathlib import Path
