@@ -106,10 +106,11 @@ def _snapshot(folder: Path) -> dict[str, bytes]:
     return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
 
 
-@pytest.mark.parametrize("how, code", [("ctrl-c", 130), ("term", 143)])
+@pytest.mark.parametrize("how, code", [("ctrl-c", 130), ("term", 143), ("kill", -signal.SIGKILL)])
 def test_a_stopped_drc_stops_the_kit_run_and_keeps_the_last_verdict(project_with_layouts, how, code):
     """The kit DRC (here the stand-in, with a child as run_drc.py has KLayout) stops with the
-    flow; the earlier verdict in build/drc stays as it was, byte for byte."""
+    flow, even a flow killed by SIGKILL; the earlier verdict in build/drc stays as it was, byte
+    for byte."""
     project = project_with_layouts
     drc = project / "build" / "drc"
     drc.mkdir()
@@ -119,7 +120,8 @@ def test_a_stopped_drc_stops_the_kit_run_and_keeps_the_last_verdict(project_with
     proc = _start(project, ["drc"], _env(ticks, PYTHON_EXE=str(SLOW_TOOL)))
     rc, err = _stop_and_judge(proc, ticks, how)
     assert rc == code, err
-    assert len(err.strip().splitlines()) == 1 and "stopped by SIG" in err, err
+    if how != "kill":                    # a killed flow says nothing
+        assert len(err.strip().splitlines()) == 1 and "stopped by SIG" in err, err
     assert (drc / "results.json").read_text() == '{"errors": 0}\n'
     assert _snapshot(project / "build" / "gds") == before
 
