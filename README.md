@@ -304,7 +304,7 @@ below it (`tests/test_package_layers.py` holds it so), and `flow.py` lists the s
 | `cells/<name>/` | `<name>.sp` schematic (hand-written, `sg13_lv_nmos`/`sg13_lv_pmos`, W/L in um), `<name>.v` behavioural model, `spec.toml` (pins, function, rated clocks by corner, how each stage treats it) |
 | `spec/corners.toml` | the corners, one row each: kit model sections, VDD, temperature, the kit Liberty it mirrors, wire-RC corner, settle time, what CI runs there. Add a row to add a corner |
 | `spec/targets.toml` | the figures list: every target, its limit, where its result is read and its release |
-| `resize_tspc/common/` | what every floor reads: paths, the corner table's reader (`corners.py`), the kit's rule values (`tech.py`), netlists, the cell list |
+| `resize_tspc/common/` | what every floor reads: paths, the corner table's reader (`corners.py`), the kit's rule values (`tech.py`), netlists, the cell list, the runner of every external program (`procs.py`, with `leash.py`) and the records of what each result was made from (`provenance.py`) |
 | `resize_tspc/kinds/` | what a cell is: `spec.py` reads and checks each `cells/<name>/spec.toml`; one module per kind (comb, tie, fill, tap, latch, divider, counter) says what the kind needs |
 | `resize_tspc/layout/` | stage `cells`: lclayout's technology file, lclayout draws each cell, klayout.db adds the row (rails, guard bands, wells, implants, pins), tap, fill and the check arrays |
 | `resize_tspc/signoff/` | stages `drc`, `lvs`, `xor`, `pex`: the kit's `run_drc.py`/`run_lvs.py` (alone, between taps, abutment array), the XOR, klayout-pex |
