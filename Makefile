@@ -34,7 +34,7 @@ MC_DAILY    := 1000
 SIZE_CELL   := rtspc_dff9n_1
 # the loop-time row is a limit on 2 cores: the daily run gives the loop the first two it may use
 TWO_CORES   := $(shell python3 -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0))[:2])))')
-DAILY       := cells drc lvs xor report pex sim measure postlayout mc lef liberty size block figures
+DAILY       := cells drc lvs xor report pex sim measure postlayout mc lef liberty size block repeat figures
 
 # a stage's place in DAILY, so the progress lines follow the list
 DAILY_NUMBERS := $(shell seq $(words $(DAILY)))
@@ -80,6 +80,10 @@ $(STAMP)/size: $(STAMP)/pex $(BENCHES)
 	$(call daily_stage,size,--cell $(SIZE_CELL) --k 4 --report-dir build/sizing,taskset -c $(TWO_CORES))
 $(STAMP)/block: $(STAMP)/lef $(STAMP)/liberty $(BLOCK_SRC)
 	$(call daily_stage,block)
+# after every stage that writes reports/ or lib/: the files it left changed against the commit
+# (the row daily-run-repeats; in a fresh clone 0 means the run repeated the committed outputs)
+$(STAMP)/repeat: $(foreach s,$(filter-out repeat figures,$(DAILY)),$(STAMP)/$(s))
+	$(call daily_stage,repeat)
 # the list: judged against the committed reports/figures.md; printed at the end of every `make all`
 $(STAMP)/figures: $(foreach s,$(filter-out figures,$(DAILY)),$(STAMP)/$(s)) spec/targets.toml $(wildcard reports/ci.json)
 	$(call progress,figures)

@@ -4,7 +4,7 @@ writes, the options it takes, the tools it calls, and which concern package runs
   layout/   cells                      signoff/  drc lvs xor pex, kit reference
   sim/      sim measure mc             views/    lef liberty
   sizing/   size                       block/    block
-  faults/   faults                     reports/  report postlayout sizing-report figures release
+  faults/   faults                     reports/  report postlayout sizing-report repeat figures release
 
 Stages pass files under build/; a stage's package is imported only when it runs. Nothing below
 this module imports it.
@@ -112,6 +112,11 @@ def _faults(args):
     planted.stage_faults()
 
 
+def _repeat(args):
+    from resize_tspc.reports import repeat
+    repeat.stage_repeat()
+
+
 def _figures(args):
     from resize_tspc.reports import figures
     figures.stage_figures(baseline=Path(args.baseline) if args.baseline else None)
@@ -195,6 +200,9 @@ STAGE_LIST = (
     Stage("faults", "planted faults, each caught by a named check", "build/gds, build/pex, lib/",
           "build/faults/results.json, reports/faults.md", tools=("ngspice", "iverilog"),
           run=_faults),
+    Stage("repeat", "the files of reports/ and lib/ the daily run left changed against the commit (git status)",
+          "reports/, lib/, the commit checked out", "build/daily/repeat.json", tools=("git",),
+          run=_repeat),
     Stage("figures", "every row of spec/targets.toml judged on the latest results; the list of rows not met",
           "spec/targets.toml, the results files the rows name, the committed reports/figures.md (the baseline)",
           "reports/figures.md, build/figures.json", ("baseline",),

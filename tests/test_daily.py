@@ -286,7 +286,7 @@ def _make_project(tmp_path) -> Path:
     stamps.mkdir(parents=True)
     later = time.time() + 100
     for stage in ("cells", "drc", "lvs", "xor", "report", "pex", "sim", "measure", "postlayout", "mc", "lef",
-                  "liberty", "size", "block", "figures"):
+                  "liberty", "size", "block", "repeat", "figures"):
         (stamps / stage).write_text("")
         os.utime(stamps / stage, (later, later))
     (root / "build" / "figures.txt").write_text("== Figures not yet met ==\n")
@@ -311,12 +311,13 @@ def test_make_all_reruns_only_what_changed(tmp_path):
     touch("spec/targets.toml")
     assert _would_run(root) == ["figures"]
     touch("blocks/flow.tcl")
-    assert _would_run(root) == ["block", "figures"]
+    assert _would_run(root) == ["block", "repeat", "figures"]
     touch("sim/montecarlo.sp")
-    assert _would_run(root) == ["sim", "measure", "postlayout", "mc", "liberty", "size", "block", "figures"]
+    assert _would_run(root) == ["sim", "measure", "postlayout", "mc", "liberty", "size", "block", "repeat",
+                                 "figures"]
     touch("cells/rtspc_inv_1/rtspc_inv_1.sp")
     every = ["cells", "drc", "lvs", "xor", "report", "pex", "sim", "measure", "postlayout", "mc", "lef", "liberty",
-             "size", "block", "figures"]
+             "size", "block", "repeat", "figures"]
     assert _would_run(root) == every
     for k, tool in enumerate(("resize_tspc/sim/measure.py", "resize_tspc/flow.py", "spec/corners.toml")):
         _make_project(tmp_path / f"again{k}")

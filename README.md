@@ -33,8 +33,10 @@ What it needs:
 
 Stages, in dependency order: `cells`, `drc`, `lvs`, `xor`, `report`, `pex`, `sim`, `measure`,
 `postlayout`, `mc` (1000 samples per cell and corner), `lef`, `liberty`, `size` (the sizing loop
-of `rtspc_dff9n_1`, on two cores: its time is a row of the list), `block`, `figures`. Each
-prints a line `== make all: STAGE (stage N of 15)` and its own progress. A stage reruns only
+of `rtspc_dff9n_1`, on two cores: its time is a row of the list), `block`, `repeat` (the files
+of `reports/` and `lib/` the run left changed against the commit, by `git status`: the row
+`daily-run-repeats`), `figures`. Each prints a line `== make all: STAGE (stage N of 16)` and its
+own progress. A stage reruns only
 when its inputs changed (`build/stamp/` holds one stamp per stage): a cell's folder reruns
 everything, `sim/` the simulation stages on, `blocks/` the block, `spec/targets.toml` the list
 alone; any change to the tool's code (`resize_tspc/`) reruns every stage. A second `make all`
@@ -56,7 +58,8 @@ The run ends with the list (`== Figures not yet met ==`) and its exit code says:
   says why.
 
 The committed reports carry no run times or other per-run noise (those go to `build/times/`
-and, for CI, `reports/ci.md`): rerunning with the same inputs leaves `git status` clean. After a
+and, for CI, `reports/ci.md`): rerunning with the same inputs leaves `git status` clean, and the
+`repeat` stage counts the files that are not (row `daily-run-repeats`, met at 0). After a
 run that changed them, commit `reports/` and `lib/`, or let `make release` commit them.
 
 `make check` is the quick path (a few minutes): draw, kit DRC and LVS, XOR, the cells report.
@@ -86,6 +89,7 @@ tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-
 | `make size CELL=C [SIZE_ARGS="..."]` | `size --cell C` | `build/sizing/<cell>/<run>/result.json`, `reports/sizing.md` |
 | `make views` (`lef`, `liberty`) | `lef`, `liberty` | `lib/rtspc.lef`, `lib/*.lib` (one per corner row), `reports/views.md` |
 | `make block` | `block [--block NAME]` | `build/block/...`, `reports/block.md`, `reports/block.png` |
+| (in `make all`) | `repeat` | `build/daily/repeat.json`: the files of `reports/` and `lib/` that `git status` shows changed (`reports/figures.md` left out) |
 | `make faults` | `faults` | `reports/faults.md`: each planted fault and the check that caught it |
 | `make figures` | `figures [--baseline FILE]` | `reports/figures.md`, `build/figures.json`; prints the rows not met; exit 1 on a regression |
 | `make release VERSION=X.Y.Z` | `release --version X.Y.Z` | `CHANGELOG.md`, a commit and the tag `vX.Y.Z` |
