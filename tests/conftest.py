@@ -44,6 +44,20 @@ def run_cli(*args, env=None, cwd=ROOT):
     return proc
 
 
+def git(root, *args):
+    """git in a scratch project, with a fixed identity and HOME (no user's settings)."""
+    subprocess.run(["git", *args], cwd=root, check=True, capture_output=True,
+                   env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
+                        "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": os.environ["PATH"]})
+
+
+def commit_all(root, message="start"):
+    """A scratch project made a git checkout whose one commit holds all its files."""
+    git(root, "init", "-q")
+    git(root, "add", "-A")
+    git(root, "commit", "-q", "-m", message)
+
+
 @pytest.fixture(scope="session")
 def built():
     """The whole foundation flow from source: draw, kit DRC, kit LVS, XOR, report."""

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import run_cli
+from conftest import commit_all, git, run_cli
 from resize_tspc.common import provenance
 from resize_tspc.reports import figures
 
@@ -452,12 +452,6 @@ def test_ci_prints_the_list_under_its_heading():
     assert "resize_tspc figures" in tail or "make figures" in tail
 
 
-def _git(root, *args):
-    subprocess.run(["git", *args], cwd=root, check=True, capture_output=True,
-                   env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
-                        "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": "/usr/bin:/bin"})
-
-
 def _releasable(tmp_path, value, later=5, not_built=False):
     """A scratch git project: row r (0.1.0) holds `value`, row z (0.2.0) `later`, limits <= 1;
     with not_built, a row n of a cell n listed as not built."""
@@ -469,9 +463,7 @@ def _releasable(tmp_path, value, later=5, not_built=False):
     (root / "lib").mkdir()
     (root / "lib" / "c_typ.lib").write_text("library (c_typ) {}\n")
     (root / ".gitignore").write_text("build/\n")
-    _git(root, "init", "-q")
-    _git(root, "add", "-A")
-    _git(root, "commit", "-q", "-m", "start")
+    commit_all(root)
     return root
 
 
@@ -529,7 +521,7 @@ def test_a_release_after_a_daily_run_commits_the_reports_it_rewrote(tmp_path, mo
     with pytest.raises(figures.FiguresError, match=r"^release 0.1.0 refused: uncommitted changes to sources, "
                                                    r"commit or undo them first: cells/c/spec.toml$"):
         figures.release("0.1.0", root)
-    _git(root, "checkout", "cells/c/spec.toml")
+    git(root, "checkout", "cells/c/spec.toml")
     assert figures.release("0.1.0", root) == "v0.1.0"
     status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True).stdout
     assert status == ""

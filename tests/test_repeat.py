@@ -5,11 +5,11 @@ stale; a project that is not a git checkout, a git that fails or prints what is 
 writes no result, so the row reads missing."""
 import json
 import os
-import subprocess
 import tomllib
 
 import pytest
 
+from conftest import commit_all, git
 from resize_tspc.common import errors, paths
 from resize_tspc.reports import figures, repeat
 
@@ -23,12 +23,6 @@ def _library_row_text() -> str:
     end = text.find("\n[[", start + 1)
     block = text[start:end if end > 0 else len(text)]
     return "\n".join(line for line in block.splitlines() if not line.startswith("#")) + "\n"
-
-
-def _git(root, *args):
-    subprocess.run(["git", *args], cwd=root, check=True, capture_output=True,
-                   env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
-                        "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": os.environ["PATH"]})
 
 
 @pytest.fixture
@@ -45,9 +39,7 @@ def clone(tmp_path):
     (root / "reports" / "figures.md").write_text("# figures\n")
     (root / "lib" / "rtspc_typ.lib").write_text("library (rtspc_typ) {}\n")
     (root / ".gitignore").write_text("build/\n")
-    _git(root, "init", "-q")
-    _git(root, "add", "-A")
-    _git(root, "commit", "-q", "-m", "outputs of a daily run")
+    commit_all(root, "outputs of a daily run")
     return root
 
 
@@ -131,5 +123,5 @@ def test_a_status_line_not_understood_writes_nothing(clone, tmp_path, monkeypatc
 
 
 def test_a_rename_counts_both_names(clone):
-    _git(clone, "mv", "reports/cells.md", "reports/cells2.md")
+    git(clone, "mv", "reports/cells.md", "reports/cells2.md")
     assert repeat.changed_files(clone) == ["reports/cells.md", "reports/cells2.md"]
