@@ -201,7 +201,7 @@ STAGE_LIST = (
           "build/faults/results.json, reports/faults.md", tools=("ngspice", "iverilog"),
           run=_faults),
     Stage("repeat", "the files of reports/ and lib/ the daily run left changed against the commit (git status)",
-          "reports/, lib/, the commit checked out", "build/daily/repeat.json", tools=("git",),
+          "reports/, lib/, the commit checked out", "reports/repeat.json", tools=("git",),
           run=_repeat),
     Stage("figures", "every row of spec/targets.toml judged on the latest results; the list of rows not met",
           "spec/targets.toml, the results files the rows name, the committed reports/figures.md (the baseline)",

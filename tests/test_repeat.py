@@ -1,8 +1,8 @@
-"""The row daily-run-repeats: the `repeat` stage counts the files of reports/ and lib/ that git
-status shows changed (modified, new or deleted; reports/figures.md left out), and the row of the
-library's spec judges the count: 0 met, 1 not; a changed output file after the count makes it
-stale; a project that is not a git checkout, a git that fails or prints what is not understood
-writes no result, so the row reads missing."""
+"""The row daily-run-repeats: the `repeat` stage counts the daily outputs in reports/ and lib/
+that git status shows changed (modified, new or deleted; figures.md, CI's record and the other
+runs' reports left out) into reports/repeat.json, and the row of the library's spec judges the
+count: 0 met, 1 not; an output changed after the count makes it stale; a project that is not a
+git checkout, a git that cannot start or prints a line not understood writes nothing."""
 import json
 import os
 import tomllib
@@ -36,7 +36,8 @@ def clone(tmp_path):
     (root / "lib").mkdir()
     (root / "reports" / "cells.md").write_text("# cells\n")
     (root / "reports" / "montecarlo.md").write_text("# mc\n")
-    (root / "reports" / "figures.md").write_text("# figures\n")
+    for other in ("figures.md", "ci.md", "ci.json", "faults.md", "sizing.md"):
+        (root / "reports" / other).write_text(f"# {other}, not a daily output\n")
     (root / "lib" / "rtspc_typ.lib").write_text("library (rtspc_typ) {}\n")
     (root / ".gitignore").write_text("build/\n")
     commit_all(root, "outputs of a daily run")
@@ -56,7 +57,8 @@ def test_the_row_is_the_specs():
 def test_nothing_changed_is_met(clone):
     repeat.stage_repeat(clone)
     data = json.loads((clone / repeat.RESULT).read_text())
-    assert data["changed_files"] == 0 and data["files"] == [] and len(data["commit"]) == 40
+    assert data["changed_files"] == 0 and data["files"] == []
+    assert sorted(data["inputs"]) == ["lib/rtspc_typ.lib", "reports/cells.md", "reports/montecarlo.md"]
     v = _verdict(clone)
     assert v.met and v.measured == 0, v
 
@@ -76,8 +78,9 @@ def test_one_changed_file_is_one_past_the_limit(clone, change, name):
     assert not v.met and v.measured == 1, v
 
 
-def test_figures_md_is_left_out_and_other_folders_are_not_counted(clone):
-    (clone / "reports" / "figures.md").write_text("# figures, rewritten\n")
+def test_other_runs_reports_and_other_folders_are_not_counted(clone):
+    for other in ("figures.md", "ci.md", "ci.json", "faults.md", "sizing.md"):
+        (clone / "reports" / other).write_text("rewritten by its own run\n")
     (clone / "spec" / "targets.toml").write_text(_library_row_text() + "\n# an edit\n")
     repeat.stage_repeat(clone)
     assert json.loads((clone / repeat.RESULT).read_text())["changed_files"] == 0
@@ -88,6 +91,16 @@ def test_an_output_changed_after_the_count_makes_it_stale(clone):
     (clone / "reports" / "montecarlo.md").write_text("# mc, rewritten later\n")
     v = _verdict(clone)
     assert not v.met and v.reason == figures.STALE and "reports/montecarlo.md" in v.why, v
+
+
+def test_a_second_run_on_its_own_outputs_rewrites_the_same_bytes(clone):
+    """repeat.json holds no commit or time: committed with the outputs, the next run leaves it."""
+    repeat.stage_repeat(clone)
+    commit_all(clone, "the daily run's record")
+    first = (clone / repeat.RESULT).read_bytes()
+    repeat.stage_repeat(clone)
+    assert (clone / repeat.RESULT).read_bytes() == first
+    assert repeat.changed_files(clone) == []
 
 
 def test_not_a_git_checkout_writes_nothing(clone):
@@ -110,7 +123,7 @@ def _fake_git(tmp_path, monkeypatch, script: str):
 
 def test_git_that_cannot_start_writes_nothing(clone, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "no-such-bin"))
-    with pytest.raises(errors.StageError, match="repeat: git"):
+    with pytest.raises(errors.StageError, match="repeat: git status failed.*leash: cannot start git"):
         repeat.stage_repeat(clone)
     assert not (clone / repeat.RESULT).exists()
 
@@ -118,6 +131,13 @@ def test_git_that_cannot_start_writes_nothing(clone, tmp_path, monkeypatch):
 def test_a_status_line_not_understood_writes_nothing(clone, tmp_path, monkeypatch):
     _fake_git(tmp_path, monkeypatch, 'printf "garbled\\0"\n')
     with pytest.raises(errors.StageError, match="not understood: 'garbled'"):
+        repeat.stage_repeat(clone)
+    assert not (clone / repeat.RESULT).exists()
+
+
+def test_a_git_that_fails_writes_nothing(clone, tmp_path, monkeypatch):
+    _fake_git(tmp_path, monkeypatch, 'echo "fatal: index file corrupt" >&2; exit 128\n')
+    with pytest.raises(errors.StageError, match="git status failed.*: fatal: index file corrupt"):
         repeat.stage_repeat(clone)
     assert not (clone / repeat.RESULT).exists()
 

@@ -89,7 +89,7 @@ tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-
 | `make size CELL=C [SIZE_ARGS="..."]` | `size --cell C` | `build/sizing/<cell>/<run>/result.json`, `reports/sizing.md` |
 | `make views` (`lef`, `liberty`) | `lef`, `liberty` | `lib/rtspc.lef`, `lib/*.lib` (one per corner row), `reports/views.md` |
 | `make block` | `block [--block NAME]` | `build/block/...`, `reports/block.md`, `reports/block.png` |
-| (in `make all`) | `repeat` | `build/daily/repeat.json`: the files of `reports/` and `lib/` that `git status` shows changed (`reports/figures.md` left out) |
+| (in `make all`) | `repeat` | `reports/repeat.json`: the daily outputs in `reports/` and `lib/` that `git status` shows changed, and the digests of those it counted (a later edit makes it stale) |
 | `make faults` | `faults` | `reports/faults.md`: each planted fault and the check that caught it |
 | `make figures` | `figures [--baseline FILE]` | `reports/figures.md`, `build/figures.json`; prints the rows not met; exit 1 on a regression |
 | `make release VERSION=X.Y.Z` | `release --version X.Y.Z` | `CHANGELOG.md`, a commit and the tag `vX.Y.Z` |
