@@ -267,7 +267,7 @@ Path Type: max
                    640.000  640.000   clock cnt7 (fall edge)
                      1.852  641.852   clock source latency
    0.008    0.073    0.000  641.852 v cnt7/Q (rtspc_cbit_1)
-   0.006    0.034    0.106  641.958 v cbuf7/X (rtspc_buf_1)
+   0.006    0.034    0.106  641.959 v cbuf7/X (rtspc_buf_1)
             0.034    0.000  641.959 v count[7] (out)
                             641.959   data arrival time
 
