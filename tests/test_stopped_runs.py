@@ -11,6 +11,7 @@ same bytes (issue 34).
 The long external tools are stood in for by tests/cases/slow_tool/slow_tool.py, which with a
 child of its own appends to a tick file until killed; the tests watch that file and the pids in it.
 """
+import collections
 import hashlib
 import os
 import random
@@ -206,21 +207,49 @@ def test_an_lclayout_attempt_killed_by_a_signal_is_an_error_not_the_next_seed(mo
 
 # --- one order for the extracted netlist -----------------------------------------------------
 
+def _element_nodes(words: list[str]) -> list[str]:
+    return words[1:3] if words[0][0] in "RC" else [w for w in words[1:] if "=" not in w][:-1]
+
+
 def _as_another_run(text: str, seed: int) -> str:
     """The netlist as another kpex run could write it: the unlabelled nets numbered in another
-    order, every element's line elsewhere, a capacitor's or resistor's ends swapped, another date."""
+    order, each net's numbered places (.P2.nSD, .$5.Metal1) numbered otherwise, on a net without
+    a label another terminal carrying the bare name, every element's line elsewhere, a
+    capacitor's or resistor's ends swapped, another date (as seen: kpex did each of these)."""
     rng = random.Random(seed)
-    numbers = sorted({int(n) for n in re.findall(r"\\\$(\d+)", text)})
-    shuffled = numbers[:]
+    lines = pex._logical_lines(text, comments=True)      # continuation lines joined
+    body = [l for l in lines if l[0] in "XRC"]
+    nets = collections.defaultdict(set)
+    for line in body:
+        for node in _element_nodes(line.split()):
+            nets[node.split(".", 1)[0]].add(node)
+    unlabelled = sorted(n for n in nets if re.fullmatch(r"\\\$\d+", n))
+    shuffled = unlabelled[:]
     rng.shuffle(shuffled)
-    renumber = dict(zip(numbers, shuffled))
-    text = re.sub(r"\\\$(\d+)", lambda m: f"\\${renumber[int(m.group(1))]}", text)
-    lines = text.splitlines()
-    body = [l for l in lines if l[:1] in "XRC"]
-    rest_head = [l for l in lines if l.startswith("*") or l.startswith(".SUBCKT")]
+    rename = {}
+    for net, nodes in sorted(nets.items()):
+        base = dict(zip(unlabelled, shuffled)).get(net, net)
+        numbered = collections.defaultdict(list)       # kind -> [(node, number, layer)]
+        for node in sorted(nodes):
+            m = re.fullmatch(r"[^.]+\.(P|\$)(\d+)\.(\w+)", node)
+            if m:
+                numbered[m[1]].append((node, m[3]))
+            else:
+                rename[node] = base + node[len(net):]
+        for kind, members in numbered.items():
+            order = list(range(len(members)))
+            rng.shuffle(order)
+            for (node, layer), k in zip(members, order):
+                rename[node] = f"{base}.{kind}{k}.{layer}"
+        terminals = [n for n, _ in numbered.get("P", [])]
+        if net in unlabelled and net in nodes and terminals:    # another terminal takes the bare name
+            other = rng.choice(terminals)
+            rename[net], rename[other] = rename[other], rename[net]
+    body = [" ".join(rename.get(w, w) for w in line.split()) for line in body]
     rng.shuffle(body)
     body = [(" ".join([w[0], w[2], w[1], w[3]]) if w[0][0] in "RC" and rng.random() < 0.5 else " ".join(w))
             for w in (l.split() for l in body)]
+    rest_head = [l for l in lines if l.startswith("*") or l.startswith(".SUBCKT")]
     head = [l if "Date:" not in l else f"***     Date: 2031-0{seed % 9 + 1}-01 12:00:00" for l in rest_head]
     cell = lines[[l.startswith(".SUBCKT") for l in lines].index(True)].split()[1]
     return "\n".join(head + body + [f".ENDS {cell}", ""])

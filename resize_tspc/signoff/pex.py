@@ -131,13 +131,18 @@ class _Parsed:
 
 # ------------------------------------------------------------ one order for every run
 
-# kpex numbers the nets that carry no label ($3, $7, ...) in an order that changes from run to
-# run on one GDS (the 9T latch: two orders, 12 to 8 in 20 runs), and sorts its resistors and
-# capacitors by those names: the same layout gave other bytes, and ngspice's mismatch draws,
-# taken in the order of the netlist, landed on other devices. So the netlist is rewritten in one
-# order: each unlabelled net named by what it connects (labelled nets, device terminals, the
-# values and places of its parasitics), not by the extractor's count.
+# kpex numbers the nets that carry no label ($3, $7, ...) and the nodes of every net's RC network
+# (VSS.P2.nSD: a device terminal of VSS on nSD; Q.$5.Metal1: an inner node of Q) in an order
+# that changes from run to run on one GDS (the 9T latch: two net orders, 12 to 8 in 20 runs), and
+# which terminal of a net without a label carries the net's bare name changes too (dfrbp_1: a
+# gate in one run, a drain in the next, that drain then written \$11.P0.nSD). It sorts its
+# resistors and capacitors by those names: the same layout gave other bytes, and ngspice's
+# mismatch draws, taken in the order of the netlist, landed on other devices. So the netlist is
+# rewritten in one order: every node named by what it connects (labelled nets, device terminals,
+# the values of its parasitics and what they reach), not by the extractor's count.
 UNLABELLED = re.compile(r"^\\?\$\d+$")     # kpex writes \$3: a net KLayout gave no name
+NUMBERED_PLACE = re.compile(r"^\.(P|\$)(\d+)(?:\.(\w+))?$")   # .P2.nSD, .$5.Metal1: kind, number, layer
+TERMINAL = "?terminal"      # a terminal of an unlabelled net: the bare name or .P<n> (its layer is not kept)
 
 
 def _split_node(node: str) -> tuple[str, str]:
@@ -179,33 +184,53 @@ def _elements(cell: str, text: str) -> tuple[list[str], str, list[_Element], lis
     return head, subckt, elements, notes
 
 
+def _start_colour(node: str) -> str:
+    """What a node's name says that does not depend on the run: a labelled net's name and the
+    kind and layer of a numbered place on it; on an unlabelled net, an inner node's layer, and
+    for the bare name and the terminals only that they are terminals (either may be the bare
+    one). A node of another form keeps its whole name (labelled) or place (unlabelled)."""
+    base, place = _split_node(node)
+    numbered = NUMBERED_PLACE.match(place)
+    if UNLABELLED.match(base):
+        if not place or (numbered and numbered[1] == "P"):
+            return TERMINAL
+        return "?" + (f".$.{numbered[3]}" if numbered else place)
+    return "=" + base + (f".{numbered[1]}.{numbered[3]}" if numbered else place)
+
+
+def _free(node: str) -> bool:
+    """A node whose name the extractor chose: on an unlabelled net, or at a numbered place."""
+    base, place = _split_node(node)
+    return bool(UNLABELLED.match(base) or NUMBERED_PLACE.match(place))
+
+
 def _refine(elements: list[_Element], colour: dict[str, str]) -> dict[str, str]:
-    """Colour refinement: each unlabelled net's colour becomes a digest of its colour and of what
-    it connects (the elements touching it, with the colours of their other nodes), until no
-    further net can be told apart. A labelled net's colour is its name."""
+    """Colour refinement: each free node's colour becomes a digest of its colour, of what it
+    connects (the elements touching it, with the colours of their other nodes) and of the
+    colours of the other nodes of its net, until no further node can be told apart."""
     touching: dict[str, list[tuple[int, int]]] = collections.defaultdict(list)
     for k, e in enumerate(elements):
         for t, node in enumerate(e.nodes):
-            touching[_split_node(node)[0]].append((k, t))
-
-    def node_colour(node: str) -> str:
-        base, place = _split_node(node)
-        return colour[base] + place
+            touching[node].append((k, t))
+    net_of: dict[str, list[str]] = collections.defaultdict(list)
+    for node in colour:
+        net_of[_split_node(node)[0]].append(node)
     classes = len(set(colour.values()))
     while True:
         new = {}
-        for net in colour:
-            if not UNLABELLED.match(net):
-                new[net] = colour[net]
+        for node in colour:
+            if not _free(node):
+                new[node] = colour[node]
                 continue
             seen = []
-            for k, t in touching[net]:
+            for k, t in touching[node]:
                 e = elements[k]
                 if e.kind == "X":       # terminals in their order: drain, gate, source, bulk
-                    seen.append(f"X {e.tail} {t} {' '.join(node_colour(n) for n in e.nodes)}")
+                    seen.append(f"X {e.tail} {t} {' '.join(colour[n] for n in e.nodes)}")
                 else:                   # a resistor or capacitor has no sense: this end, the other
-                    seen.append(f"{e.kind} {e.tail} {node_colour(e.nodes[t])} {node_colour(e.nodes[1 - t])}")
-            new[net] = "~" + hashlib.sha256("\n".join([colour[net], *sorted(seen)]).encode()).hexdigest()[:16]
+                    seen.append(f"{e.kind} {e.tail} {colour[e.nodes[t]]} {colour[e.nodes[1 - t]]}")
+            net = sorted(colour[n] for n in net_of[_split_node(node)[0]])
+            new[node] = "~" + hashlib.sha256("\n".join([colour[node], *sorted(seen), "net", *net]).encode()).hexdigest()[:16]
         colour = new
         count = len(set(colour.values()))
         if count == classes:
@@ -213,40 +238,66 @@ def _refine(elements: list[_Element], colour: dict[str, str]) -> dict[str, str]:
         classes = count
 
 
-# Leaves of the search over nets that refinement cannot tell apart: none in the library's
-# netlists (measured: every unlabelled net has a colour of its own); a count, not a time.
+# Leaves of the search over nodes that refinement cannot tell apart: none in the library's
+# netlists (measured: every free node has a colour of its own); a count, not a time.
 MOST_ORDERINGS = 4096
 
 
 def _discrete_colourings(elements: list[_Element], colour: dict[str, str], budget: list[int]):
-    """Every colouring that tells all unlabelled nets apart, reached by individualising, in
-    turn, each member of the first class of nets that share a colour, then refining again
+    """Every colouring that tells all free nodes apart, reached by individualising, in turn,
+    each member of the first class of free nodes that share a colour, then refining again
     (individualisation-refinement). The class and the mark depend on the colours alone, never
-    on the extractor's names, so the set of leaves is the same for any order of the input."""
+    on the extractor's names, so the set of leaves is the same for any numbering of the input."""
     colour = _refine(elements, colour)
     shared = collections.defaultdict(list)
-    for net, c in colour.items():
-        if UNLABELLED.match(net):
-            shared[c].append(net)
-    tied = sorted(c for c, nets in shared.items() if len(nets) > 1)
+    for node, c in colour.items():
+        if _free(node):
+            shared[c].append(node)
+    tied = sorted(c for c, nodes in shared.items() if len(nodes) > 1)
     if not tied:
         budget[0] -= 1
         if budget[0] < 0:
-            raise PexError(f"more than {MOST_ORDERINGS} orderings of interchangeable nets")
+            raise PexError(f"more than {MOST_ORDERINGS} orderings of interchangeable nodes")
         yield colour
         return
-    for net in shared[tied[0]]:
-        yield from _discrete_colourings(elements, {**colour, net: colour[net] + "!"}, budget)
+    for node in shared[tied[0]]:
+        yield from _discrete_colourings(elements, {**colour, node: colour[node] + "!"}, budget)
+
+
+def _names(colour: dict[str, str], start: dict[str, str]) -> dict[str, str]:
+    """Each node's name in colour order. Unlabelled nets: \\$1, \\$2, ... (by the least colour of
+    their nodes); on each, the first terminal gets the bare name, the others .P0, .P1, ... and
+    the inner nodes .$0.<layer>, ... Labelled nets keep their name and their bare node; their
+    numbered places are renumbered 0, 1, ... per kind (P, $), their layers kept."""
+    nets: dict[str, list[str]] = collections.defaultdict(list)
+    for node in colour:
+        nets[_split_node(node)[0]].append(node)
+    unlabelled = sorted((n for n in nets if UNLABELLED.match(n)), key=lambda n: min(colour[m] for m in nets[n]))
+    base_name = {n: f"\\${k}" for k, n in enumerate(unlabelled, 1)}
+    names = {}
+    for net, nodes in nets.items():
+        counters: collections.Counter[str] = collections.Counter()
+        bare_given = not UNLABELLED.match(net)
+        for node in sorted(nodes, key=lambda m: colour[m]):
+            place = _split_node(node)[1]
+            numbered = NUMBERED_PLACE.match(place)
+            if start[node] == TERMINAL:
+                if not bare_given:
+                    place, bare_given = "", True
+                else:
+                    place = f".P{counters['P']}"
+                    counters["P"] += 1
+            elif numbered:
+                layer = f".{numbered[3]}" if numbered[3] else ""
+                place = f".{numbered[1]}{counters[numbered[1]]}{layer}"
+                counters[numbered[1]] += 1
+            names[node] = base_name.get(net, net) + place
+    return names
 
 
 def _write_in_order(cell: str, head: list[str], subckt: str, elements: list[_Element], notes: list[str],
-                    colour: dict[str, str]) -> str:
-    unlabelled = sorted((n for n in colour if UNLABELLED.match(n)), key=lambda n: colour[n])
-    rename = {n: f"\\${k}" for k, n in enumerate(unlabelled, 1)}
-
-    def node(n: str) -> str:
-        base, place = _split_node(n)
-        return rename.get(base, base) + place
+                    colour: dict[str, str], start: dict[str, str]) -> str:
+    names = _names(colour, start)
     lines = [l for l in head if not l.lstrip("*").strip().startswith("Date:")]   # the run's date: not the netlist's
     lines.append(subckt)
     counters: collections.Counter[str] = collections.Counter()
@@ -255,7 +306,7 @@ def _write_in_order(cell: str, head: list[str], subckt: str, elements: list[_Ele
         for e in elements:
             if e.kind != kind:
                 continue
-            nodes = [node(n) for n in e.nodes]
+            nodes = [names[n] for n in e.nodes]
             if kind != "X":
                 nodes.sort()        # a resistor's or capacitor's two ends in one order
             prefix = e.name.rstrip("0123456789").rstrip("$_")
@@ -268,16 +319,16 @@ def _write_in_order(cell: str, head: list[str], subckt: str, elements: list[_Ele
 
 
 def canonical_netlist(cell: str, text: str) -> str:
-    """A kpex netlist in one order: unlabelled nets renamed \\$1, \\$2, ... by their colours, devices,
-    resistors and capacitors sorted by their nodes and renumbered, the run's date dropped. Two
-    extractions of one layout give the same bytes, whatever order kpex chose. Nets that
-    refinement cannot tell apart are ordered every way they can be (_discrete_colourings) and
-    the least text is taken: the same for every input order."""
+    """A kpex netlist in one order: unlabelled nets renamed \\$1, \\$2, ... and every net's
+    nodes renamed by their colours (_names), devices, resistors and capacitors sorted by
+    their nodes and renumbered, the run's date dropped. Two extractions of one layout give the
+    same bytes, whatever numbering kpex chose. Nodes that refinement cannot tell apart are
+    ordered every way they can be (_discrete_colourings) and the least text is taken: the same
+    for every input numbering."""
     head, subckt, elements, notes = _elements(cell, text)
-    nets = {_split_node(n)[0] for e in elements for n in e.nodes}
-    start = {n: ("=" + n if not UNLABELLED.match(n) else "?") for n in nets}
+    start = {n: _start_colour(n) for e in elements for n in e.nodes}
     try:
-        return min(_write_in_order(cell, head, subckt, elements, notes, colour)
+        return min(_write_in_order(cell, head, subckt, elements, notes, colour, start)
                    for colour in _discrete_colourings(elements, start, [MOST_ORDERINGS]))
     except PexError as err:
         raise PexError(f"{cell}: the extracted netlist cannot be put in one order: {err}") from None

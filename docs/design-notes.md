@@ -436,15 +436,36 @@ after `cells` alone, `sim` and `report` read results of the earlier layout.
   `files.read_result`; the figures list counts such a result as stale. The sizing loop's result
   does not list the schematic (its `--write` rewrites it from that result); it lists the
   extracted netlists it started from.
-- One netlist order (`pex.canonical_netlist`): nets with a label keep their names; each
-  unlabelled net gets a colour from what it connects (device terminals in order, resistor and
-  capacitor values and their other ends' colours, its nodes' places), refined until no more nets
-  can be told apart, then named `\$1, \$2, ...` in colour order; devices, resistors and
-  capacitors are sorted by their nodes and renumbered, a resistor's or capacitor's two ends in
-  one order, and kpex's date line dropped. Nets that refinement cannot tell apart are ordered
-  every way they can be (individualisation, at most 4096 orderings) and the least text is
-  taken. The library's netlists have no such nets (measured on every cell and dfrbp_1). Ten kpex
-  runs of `rtspc_dff9_1` on one GDS gave two orders (6 and 4) and one canonical netlist.
+- One netlist order (`pex.canonical_netlist`): kpex chooses three things per run, all seen: the
+  numbers of the nets without a label (`\$3`), the numbers of each net's places (`VSS.P2.nSD`, a
+  device terminal; `Q.$5.Metal1`, an inner node of its RC network), and which terminal of a net
+  without a label carries the net's bare name (in `sg13g2_dfrbp_1` a gate in one run and a drain,
+  written `\$11.P0.nSD`, in the next). Every node is a vertex: it starts with what its name says
+  that does not move (a labelled net's name, and a numbered place's kind and layer; on a net
+  without a label, an inner node's layer, and only "a terminal" for the bare name and the `.P`
+  places), and its colour is refined from the elements that touch it (device terminals in
+  order, resistor and capacitor values, the colours at their other ends) and the colours of
+  the other nodes of its net, until no more nodes can be told apart. Nodes are then named in
+  colour order: nets without a label `\$1, \$2, ...`, on each the first terminal the bare name,
+  the others `.P0, .P1, ...` (their layer dropped: it is not known for the one kpex wrote bare),
+  inner nodes `.$0.Metal1, ...`; labelled nets keep their name and bare node, their places
+  renumbered. Devices, resistors and capacitors are sorted by their nodes and renumbered, a
+  resistor's or capacitor's two ends in one order, and kpex's date line dropped. Nodes that
+  refinement cannot tell apart are ordered every way they can be (individualisation, at most
+  4096 orderings) and the least text is taken; the library's netlists have none (measured on
+  every cell and dfrbp_1).
+- How the node numbering was found: the first version renamed only the nets without a label.
+  Ten kpex runs of `rtspc_dff9_1` then gave two orders and one canonical netlist, and the
+  daily run of 34f2ec2 (fresh clone, cores 2-7) wrote its outputs; the next fresh clone's daily
+  run (6c13d99, all cores) extracted `rtspc_dff9_1` and `sg13g2_dfrbp_1` with other place
+  numbers and another bare terminal, so `reports/montecarlo.md`, `mc_rtspc_dff9_1.png` and the
+  typical Liberty changed again (stopped in `liberty` by SIGTERM: the whole group gone in
+  0.21 s, one line). With nodes as vertices, 12 kpex runs of each on one GDS (`/tmp/kp`,
+  `venvs/kpex/bin/kpex extract ... --2.5D --mode RC`, 8 at a time) gave 4 raw orders of
+  `rtspc_dff9_1` and 2 of `sg13g2_dfrbp_1`, and one canonical netlist each (sha1 03183ef670 and,
+  with the butted sources tied, a8df4b8846); the two daily runs' netlists of every cell
+  canonicalise to the same text. The test's stand-in kpex now renumbers places and moves the
+  bare name too, and fails on the first version.
 
 ## Speed measurements
 
