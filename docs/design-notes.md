@@ -648,6 +648,23 @@ two dividers in name order.
 
 ## Noticed and left alone
 
+- Stopped runs and records (issue 34), left as they are: a result's record names every module
+  of the project loaded when it was written, so any edit of the code refuses every result and a
+  daily run reruns from `cells` (the Makefile's stamps did so already). `cells --cell X` copies the
+  other cells' GDS into `build/gds/rtspc.gds` again and writes it with other bytes, so the DRC
+  and XOR results become stale even when X did not change; rerunning them costs about two
+  minutes. `mc --scheduler ADDRESS` (Dask) runs ngspice on the cluster's workers, which a Ctrl-C
+  of the flow does not reach (Dask is not installed here; the local pool is the one stopped).
+  Unused imports found while reading, not removed: `os` in block/build.py and sim/spice.py,
+  `jobs` in layout/stages.py, `netlist` in reports/sizing.py and views/stages.py, `spice` in
+  views/liberty.py, `errno` in tests/test_daily.py.
+- Sharing the machine slows every run, not only the cores it shares: a clean-clone CI run on
+  cores 0,1 while a daily run used cores 2-7 took 4276 s (the limit is 3600; the CI run of d10443e
+  took 1785 s), every step two to three times slower (the added-cell test's `cells` 41 s against
+  13 s and `drc` 41 s against 12 s; the whole library's typical Liberty 674 s against 259 s), and that daily run's sizing loop on cores 2,3
+  took 450 s (limit 300). The kit DRC of the library on cores 0,1 of an idle machine took 90 s
+  with this issue's code and 96 s with 52aa85c's: the leash and the records cost nothing seen.
+  CI and the loop's time are measured on an otherwise idle machine.
 - kpex names `rtspc_cbit_1`'s internal nets in one order almost always (the same netlist in 16
   separate runs and in every run of the flow since), but one clone's first extraction came out
   in another order (its `$3` and `$4` swapped, devices listed otherwise). ngspice's numerics
