@@ -137,7 +137,7 @@ Path Type: max
                     20.000   20.000   clock cnt2 (fall edge)
                      0.844   20.844   clock source latency
    0.010    0.082    0.000   20.844 v cnt2/Q (rtspc_cbit_1)
-   0.007    0.035    0.112   20.956 v cbuf2/X (rtspc_buf_1)
+   0.007    0.035    0.111   20.956 v cbuf2/X (rtspc_buf_1)
             0.035    0.000   20.956 v count[2] (out)
                              20.956   data arrival time
 
@@ -600,7 +600,7 @@ Path Type: max
                              80.824   data required time
                             -41.487   data arrival time
 ---------------------------------------------------------------------------
-                             39.337   slack (MET)
+                             39.336   slack (MET)
 
 
 Startpoint: pre/Q (clock source 'pre')

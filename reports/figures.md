@@ -2,7 +2,7 @@
 
 Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.toml` and the results files each row names. A row whose result is missing, stale or measured under other conditions is not met, and a row of a cell not built yet is never met. Margin: how far inside the limit (negative: outside), in the row's unit. Run times (unit s) show only their verdict here: a rerun with the same inputs leaves this file as it was; their values are in build/figures.json. No release is cut while any row, of any release, is not met.
 
-**234 of 359 rows met; 125 not met (3 missing, 113 not built, 9 outside the limit).** By release: 0.1.0: 234 of 266 met; 0.2.0: 0 of 93 met.
+**233 of 361 rows met; 128 not met (4 missing, 113 not built, 11 outside the limit).** By release: 0.1.0: 233 of 268 met; 0.2.0: 0 of 93 met.
 
 ## Not met
 
@@ -12,6 +12,9 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 - leakage-tt-rtspc_cbit_1: leakage in the worst state (Liberty characterisation, every state) (rtspc_cbit_1, tt): measured 4.5421e+06; limit <= 1000 pW [outside the limit]
 - leakage-tt-rtspc_div2s_1: leakage in the worst state (Liberty characterisation, every state) (rtspc_div2s_1, tt): measured 1.0064e+06; limit <= 1000 pW [outside the limit]
 - liberty-rtspc_div2s_1-ff: timing arcs of its Liberty cell (rtspc_div2s_1, ff): measured 0; limit >= 1 arcs [outside the limit]
+- sizing-loop-time: one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores (tool): measured a run time outside the limit (value in build/figures.json); limit <= 300 s [outside the limit]
+- daily-run-repeats: files of reports/ and lib/ a fresh clone's daily run leaves changed (tool): measured 12; limit == 0 files [outside the limit]
+- fault-cut-node-located: inner-node cut fault: its extraction and LVS findings name the net cut at the slit (not built) (tool): no results: build/faults/results.json missing; limit == 1 faults [missing]
 - div2s-fmax-tt: split-output divider maximum toggle frequency after extraction (sized by the loop) (rtspc_div2s_1, tt): measured 1019; limit >= 1300 MHz [outside the limit]
 - div2s-fmax-ss: split-output divider maximum toggle frequency after extraction (sized by the loop) (rtspc_div2s_1, ss): measured 523.6; limit >= 700 MHz [outside the limit]
 - div2s-fmax-mc-worst-tt: split-output divider maximum toggle frequency on the worst Monte Carlo chip, after extraction (rtspc_div2s_1, tt): no results: build/mc/fmax.json missing; limit >= 1300 MHz [missing]
@@ -365,13 +368,15 @@ Written by `make figures` (`python -m resize_tspc figures`) from `spec/targets.t
 | liberty-rtspc_tielo-tt | rtspc_tielo | tt | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | liberty-rtspc_tielo-ss | rtspc_tielo | ss | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
 | liberty-rtspc_tielo-ff | rtspc_tielo | ff | a Liberty cell (no timing: a tie, fill or tap cell) | == 1 cells | 1 | 0 | yes | 0.1.0 | `make views` |
-| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | (run time) | - | yes | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
+| sizing-loop-time | tool | - | one sizing loop (screen, then 4 candidates drawn, checked, extracted, simulated) on 2 cores | <= 300 s | (run time) | - | **no** | 0.1.0 | `taskset -c 0,1 python -m resize_tspc size --cell rtspc_dff9n_1 --k 4` |
 | ci-time | tool | - | CI (set-up and every test) on 2 cores (the record of the last CI run, reports/ci.json) | <= 3600 s | (run time) | - | yes | 0.1.0 | `bash .ci/run` |
+| daily-run-repeats | tool | - | files of reports/ and lib/ a fresh clone's daily run leaves changed | == 0 files | 12 | -12 | **no** | 0.1.0 | `make all` |
+| fault-cut-node-located | tool | - | inner-node cut fault: its extraction and LVS findings name the net cut at the slit (not built) | == 1 faults | - (no results: build/faults/results.json missing) | - | **no** | 0.1.0 | `python -m resize_tspc faults` |
 | block-route-violations | tspc_demo | - | detailed-route violations | == 0 violations | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-drc | tspc_demo | - | kit DRC errors of the merged GDS | == 0 errors | 0 | 0 | yes | 0.1.0 | `make block` |
 | block-lvs | tspc_demo | - | kit LVS of the merged GDS | == PASS | PASS | - | yes | 0.1.0 | `make block` |
 | block-wns-tt | tspc_demo | tt | worst negative slack (OpenSTA with our Liberty) | >= 0 ns | 2.327 | 2.327 | yes | 0.1.0 | `make block` |
-| block-wns-ss | tspc_demo | ss | worst negative slack (OpenSTA with our Liberty) | >= 0 ns | 0.8508 | 0.8508 | yes | 0.1.0 | `make block` |
+| block-wns-ss | tspc_demo | ss | worst negative slack (OpenSTA with our Liberty) | >= 0 ns | 0.8509 | 0.8509 | yes | 0.1.0 | `make block` |
 | block-uses-rtspc_buf_1 | rtspc_buf_1 | - | instances placed and routed in the block tspc_demo | >= 1 instances | 12 | 11 | yes | 0.1.0 | `make block` |
 | block-uses-rtspc_buf_4 | rtspc_buf_4 | - | instances placed and routed in the block tspc_demo | >= 1 instances | 4 | 3 | yes | 0.1.0 | `make block` |
 | block-uses-rtspc_cbit_1 | rtspc_cbit_1 | - | instances placed and routed in the block tspc_demo | >= 1 instances | 11 | 10 | yes | 0.1.0 | `make block` |

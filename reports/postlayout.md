@@ -48,7 +48,7 @@ Each output against the Verilog model and within 10% of VDD of its rail; the cur
 | rtspc_fill_2 | ff | - | match | - | -0 |
 | rtspc_inv_1 | tt | A=0, A=1 | match | Y 1.200; Y 0.000 | 0.0339, 0.0451 |
 | rtspc_inv_1 | ss | A=0, A=1 | match | Y 1.080; Y 0.000 | 0.123, 0.436 |
-| rtspc_inv_1 | ff | A=0, A=1 | match | Y 1.320; Y 0.000 | 0.0572, 0.022 |
+| rtspc_inv_1 | ff | A=0, A=1 | match | Y 1.320; Y 0.000 | 0.0573, 0.022 |
 | rtspc_inv_4 | tt | A=0, A=1 | match | Y 1.200; Y 0.000 | 0.136, 0.18 |
 | rtspc_inv_4 | ss | A=0, A=1 | match | Y 1.080; Y 0.000 | 0.492, 1.74 |
 | rtspc_inv_4 | ff | A=0, A=1 | match | Y 1.320; Y 0.000 | 0.229, 0.088 |
