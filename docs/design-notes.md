@@ -665,6 +665,15 @@ two dividers in name order.
   took 450 s (limit 300). The kit DRC of the library on cores 0,1 of an idle machine took 90 s
   with this issue's code and 96 s with 52aa85c's: the leash and the records cost nothing seen.
   CI and the loop's time are measured on an otherwise idle machine.
+- The sizing loop missed its row in the daily run of e243592 on an idle machine (all 8 cores,
+  load 1.3 at the end): 378.9 s against the limit of 300 s (298.5 s when last met). Its four
+  candidates took 103, 125, 123 and 155 s (82 to 131 s then), the unsized cell and dfrbp_1 93 s
+  (about 70 s then); per candidate draw 25 to 86 s, kit DRC 22 to 27 s, LVS 6 to 10 s, kpex 9 to
+  12 s, ngspice 30 to 33 s. Not found to come from this issue's code: the kit DRC of the library
+  on cores 0,1 took 90 s with it and 96 s with 52aa85c, and a 300 ns transient of `rtspc_dff9_1`
+  on one core (`/tmp/ordexp`, three runs each, beside a CI run) took 65 to 76 s on kpex's own
+  order, 64 to 77 s on the nets-only canonical order and 60 to 74 s on the node-level one. The
+  row is in the list; the loop was not made faster here.
 - kpex names `rtspc_cbit_1`'s internal nets in one order almost always (the same netlist in 16
   separate runs and in every run of the flow since), but one clone's first extraction came out
   in another order (its `$3` and `$4` swapped, devices listed otherwise). ngspice's numerics
