@@ -178,7 +178,7 @@ then `make cells drc lvs pex sim`. `sizing-report` rewrites `reports/sizing.md` 
 
 ## The figures list and the release gate
 
-`spec/targets.toml` holds every target of the brief, one `[[row]]` per figure: `id`, `cell`,
+`spec/targets.toml` holds every target of the specification, one `[[row]]` per figure: `id`, `cell`,
 `corner`, `figure`, the `limit` with `op` and `unit`, the results file (`source`) and `key` its
 value is read from, the `command` that measures it, the `release` it belongs to, and `check` (the
 kind of check it is: `drc`, `lvs`, `array`, `function`, `dc`, `mc-ci`, ...). `op` is `<=`, `>=`,
@@ -189,9 +189,9 @@ value from a list or table; `per_source` + `per_key` make it a ratio to a refere
 (samples, cores); a results file that lists the hashes of its inputs is stale once one changes
 (rules: `resize_tspc/reports/figures.py`).
 
-The list holds the whole brief, built or not:
+The list holds the whole specification, built or not:
 
-- `[not_built.<cell>]` names each cell of the brief that has no folder yet (`rtspc_cbits_1`,
+- `[not_built.<cell>]` names each cell of the specification that has no folder yet (`rtspc_cbits_1`,
   `rtspc_ropuf_1`, `rtspc_arb_1`, `rtspc_trng_1`, `rtspc_glitch_1`) with its kind. Its rows are
   listed as **not built** and are never met, whatever `build/` holds. Once `cells/<cell>/`
   exists, remove the entry: `make figures` refuses a cell that is both.

@@ -460,7 +460,7 @@ after `cells` alone, `sim` and `report` read results of the earlier layout.
   run (6c13d99, all cores) extracted `rtspc_dff9_1` and `sg13g2_dfrbp_1` with other place
   numbers and another bare terminal, so `reports/montecarlo.md`, `mc_rtspc_dff9_1.png` and the
   typical Liberty changed again (stopped in `liberty` by SIGTERM: the whole group gone in
-  0.21 s, one line). With nodes as vertices, 12 kpex runs of each on one GDS (`/tmp/kp`,
+  0.21 s, one line). With nodes as vertices, 12 kpex runs of each on one GDS (a scratch folder,
   `venvs/kpex/bin/kpex extract ... --2.5D --mode RC`, 8 at a time) gave 4 raw orders of
   `rtspc_dff9_1` and 2 of `sg13g2_dfrbp_1`, and one canonical netlist each (sha1 03183ef670 and,
   with the butted sources tied, a8df4b8846); the two daily runs' netlists of every cell
@@ -671,7 +671,7 @@ two dividers in name order.
   (about 70 s then); per candidate draw 25 to 86 s, kit DRC 22 to 27 s, LVS 6 to 10 s, kpex 9 to
   12 s, ngspice 30 to 33 s. Not found to come from this issue's code: the kit DRC of the library
   on cores 0,1 took 90 s with it and 96 s with 52aa85c, and a 300 ns transient of `rtspc_dff9_1`
-  on one core (`/tmp/ordexp`, three runs each, beside a CI run) took 65 to 76 s on kpex's own
+  on one core (a scratch bench, three runs each, beside a CI run) took 65 to 76 s on kpex's own
   order, 64 to 77 s on the nets-only canonical order and 60 to 74 s on the node-level one. The
   row is in the list; the loop was not made faster here.
 - kpex names `rtspc_cbit_1`'s internal nets in one order almost always (the same netlist in 16
