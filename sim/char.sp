@@ -1,7 +1,7 @@
 * Characterisation bench: many copies of one extracted cell in one transient, each
 * with its own supply source (its energy), its own input sources (slews, pin charge)
 * and its own load. Filled in by resize_tspc.charz (dollar placeholders).
-.lib cornerMOSlv.lib $corner_lib
+$models
 .temp $temp
 $includes
 * the supplies ramp up from 0: a power-up, no operating point needed for dynamic nodes

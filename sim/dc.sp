@@ -1,7 +1,7 @@
 * DC bench: the operating point of a cell with no clock in every input state; the flow reads
 * the output voltages and the current the supply gives from the lines marked @@state.
 * Filled in by resize_tspc.function (dollar placeholders).
-.lib cornerMOSlv.lib $corner_lib
+$models
 .temp $temp
 $includes
 VDD VDD 0 $vdd

@@ -3,7 +3,7 @@
 *  R: gate on, drain ramped slowly from the source rail to the other rail (quasi-static I-V)
 *  G: drain and source at the source rail, gate ramped from off to on (gate charge)
 *  D: gate off, drain ramped from the source rail to the other rail (drain junction + overlap charge)
-.lib cornerMOSlv.lib $corner_lib
+$models
 .temp $temp
 VSUP SUP 0 $vdd
 $devices

@@ -1,7 +1,7 @@
 * Function bench: a clocked stimulus drives the extracted cell(s); outputs are
 * sampled by the flow at the same instants as the Verilog model's.
 * Filled in by resize_tspc.function (dollar placeholders).
-.lib cornerMOSlv.lib $corner_lib
+$models
 .temp $temp
 $includes
 * the supply ramps up from 0 (a power-up, as in silicon): no DC operating point is

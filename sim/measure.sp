@@ -1,7 +1,7 @@
 * Measurement bench: one extracted cell, a clock, optional data, a kit inverter
 * as load (on its own supply so that its energy is not charged to the cell).
 * Filled in by resize_tspc.measure (dollar placeholders).
-.lib cornerMOSlv.lib $corner_lib
+$models
 .temp $temp
 .include $load_netlist
 $includes

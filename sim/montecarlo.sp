@@ -3,7 +3,7 @@
 * The control block holds many samples: per sample, setseed + mc_source redraws
 * every agauss() of the kit's mismatch (or stat) section, reproducibly by seed.
 * Filled in by resize_tspc.montecarlo (dollar placeholders).
-.lib cornerMOSlv.lib $corner_lib
+$models
 .temp $temp
 $includes
 * the supply ramps up from 0 (a power-up): no operating point for the dynamic nodes

@@ -65,7 +65,7 @@ def test_metal2_on_a_rail_track_is_rejected():
 def test_spec_naming_an_unknown_placer_is_an_error(tmp_path):
     (tmp_path / "rtspc_x").mkdir()
     inv = (paths.CELLS_DIR / "rtspc_inv_1" / "spec.toml").read_text().replace('"rtspc_inv_1"', '"rtspc_x"')
-    (tmp_path / "rtspc_x" / "spec.toml").write_text(inv + '\n[layout]\nplacer = "annealing"\n')
+    (tmp_path / "rtspc_x" / "spec.toml").write_text(inv.replace("[layout]\n", '[layout]\nplacer = "annealing"\n'))
     with pytest.raises(draw.DrawError, match="rtspc_x: spec.toml names placer 'annealing'"):
         draw.first_placer("rtspc_x", tmp_path)
     assert draw.first_placer("rtspc_dff9n_1", paths.CELLS_DIR) == "smt"
@@ -136,3 +136,38 @@ def test_a_hung_lclayout_fails_the_draw_with_no_further_attempt(tmp_path, monkey
         time.sleep(0.05)
     assert not _alive(int(sleep_pid)), "the hung attempt's child still runs"
     assert not list((tmp_path / "gds").glob("*.gds"))
+
+
+# --- the spec's attempt: tried first, once; the search goes on when it stops drawing the cell ------
+
+FAILING_LCLAYOUT = Path(__file__).parent / "cases" / "lclayout_fails" / "lclayout_fails.sh"
+
+
+def test_spec_attempt_first_then_the_search_in_order(tmp_path, monkeypatch):
+    calls = tmp_path / "calls.txt"
+    monkeypatch.setattr(draw, "lclayout_command", lambda: ["/bin/sh", str(FAILING_LCLAYOUT), str(calls)])
+    with pytest.raises(draw.DrawError, match="rtspc_div2s_1: lclayout failed"):
+        draw.draw_library(["rtspc_div2s_1"], paths.CELLS_DIR, tmp_path / "gds", log=lambda *_: None)
+
+    def attempt(line):               # (Metal2 allowed, placer, seed) of one call
+        seed, args = line.split(" ", 1)
+        return "lctech_m2" in args, args.split("--placer ")[1].split()[0], int(seed)
+    tried = [attempt(l) for l in calls.read_text().splitlines()]
+    assert draw.spec_attempt("rtspc_div2s_1", paths.CELLS_DIR) == (True, "hierarchical", 6)
+    # the spec's attempt, then every Metal2 attempt of the usual order without it (metal2 = true)
+    assert tried == [(True, "hierarchical", 6)] + [a for a in draw.ATTEMPTS if a[0] and a != (True, "hierarchical", 6)]
+
+
+@pytest.mark.parametrize("named, message", [
+    ("hierarchical/6", "names attempt 'hierarchical/6' (the form"),
+    ("annealing/seed0", "names attempt 'annealing/seed0' (the form"),
+    ("smt/seed1/metal3", "names attempt 'smt/seed1/metal3' (the form"),
+    ("hierarchical/seed2", "names attempt 'hierarchical/seed2' without Metal2, and metal2 = true"),
+])
+def test_spec_naming_a_malformed_attempt_is_an_error(tmp_path, named, message):
+    (tmp_path / "rtspc_x").mkdir()
+    spec = (paths.CELLS_DIR / "rtspc_div2s_1" / "spec.toml").read_text().replace('"rtspc_div2s_1"', '"rtspc_x"')
+    spec = spec.replace('attempt = "hierarchical/seed6/metal2"', f'attempt = "{named}"')
+    (tmp_path / "rtspc_x" / "spec.toml").write_text(spec)
+    with pytest.raises(draw.DrawError, match="rtspc_x: spec.toml " + message.replace("(", r"\(")):
+        draw.spec_attempt("rtspc_x", tmp_path)

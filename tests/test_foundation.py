@@ -22,6 +22,21 @@ def test_every_cell_drawn_on_the_row(built):
         assert abs(sites - round(sites)) < 1e-6, (name, boundary.width())
 
 
+def test_every_cell_drawn_by_the_attempt_its_spec_names(built):
+    """A spec's attempt is a record of what draws the cell: when another attempt drew it (the
+    named one no longer does), the spec is out of date and the draw searched again."""
+    from resize_tspc.layout import draw
+    methods = {n: c["generator"] for n, c in json.loads((paths.GDS_DIR / "draw.json").read_text())["cells"].items()}
+    for name in CELLS:
+        known = draw.spec_attempt(name, paths.CELLS_DIR)
+        if methods[name] == "generator":
+            assert known is None, name
+            continue
+        assert known is not None, f"{name}: drawn by {methods[name]}, its spec names no attempt"
+        metal2, placer, seed = known
+        assert methods[name] == f"lclayout/{placer}/seed{seed}" + ("/metal2" if metal2 else ""), name
+
+
 def test_kit_drc_zero_everywhere(built):
     drc = json.loads((paths.BUILD / "drc" / "results.json").read_text())
     assert drc["errors"] == 0, drc["by_rule"]

@@ -375,7 +375,7 @@ def stage_block(name: str = DEFAULT_BLOCK, lef: Path = LEF, libs: dict[str, Path
 
     start = time.monotonic()
     print(f"[block] kit DRC on {gds.name}", flush=True)
-    drc = checks.run_drc(gds, name, out / "drc", jobs=library.jobs())
+    drc = checks.run_drc(gds, name, out / "drc", jobs=library.drc_processes())
     clock("drc", start)
     print(f"[block] DRC: {drc.errors} errors {drc.by_rule or ''}", flush=True)
 

@@ -18,7 +18,17 @@ def cores() -> int:
 
 
 def jobs() -> int:
-    """Parallel kit-tool runs: KLayout's DRC/LVS and kpex keep about two threads busy each."""
+    """Parallel runs of the kit LVS, kpex and the planted faults: one per core. Each keeps one
+    thread busy (measured on 2 free cores: kit LVS of rtspc_dff9_1 9.0 CPU s in 9.8 s, kpex of
+    it 12.0 in 12.4 s); six cells' kpex took 85 s one at a time and 55 s two at a time."""
+    return int(os.environ.get("RTSPC_JOBS", cores()))
+
+
+def drc_processes() -> int:
+    """--mp of the kit DRC, half the cores: run_drc.py then runs its rule tables in that many
+    processes, each reading the whole layout. Measured on the library's check layout: one
+    process on 2 cores 86 s (89 CPU s), --mp=2 on the same 2 cores 144 s (261 CPU s), --mp=4
+    on 4 cores 73 s (250 CPU s)."""
     return int(os.environ.get("RTSPC_JOBS", max(1, cores() // 2)))
 
 

@@ -11,7 +11,7 @@ The fields (docs/cell-spec.md has an example of each kind):
   [rated]       <corner> = MHz, worst_slew_ps, holds_ns
   [benches]     data / toggle = {pin = net}, chain = {length, clock, output}; function = [...],
                 metrics, montecarlo, faults = a hook-up's name
-  [layout]      metal2, placer (lclayout), sites (generated kinds)
+  [layout]      metal2, placer, attempt (lclayout), sites (generated kinds)
   [liberty]     broken.<corner> = why the cell has no timing there (measured)
   [faults]      planted = [...]          the planted faults this cell hosts (faults/planted.py)
   [sizing]      report = [...]           the parts of reports/sizing.md it stands in
@@ -36,7 +36,7 @@ DRIVEN = ("D", "CLK")                       # nets the benches drive: the data s
 RUNS = ("metrics", "montecarlo", "faults")  # benches that each take one hook-up
 SECTIONS = {"name", "kind", "description", "function", "pins", "model", "rated", "benches", "layout",
             "liberty", "faults", "sizing", "figure"}
-LAYOUT_FIELDS = {"metal2": bool, "placer": str, "sites": int}
+LAYOUT_FIELDS = {"metal2": bool, "placer": str, "attempt": str, "sites": int}
 SIZING_PARTS = ("divide-by-two", "small-latch", "fast-divider", "split-output")
 
 

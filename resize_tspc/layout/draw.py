@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import hashlib
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -299,6 +300,27 @@ def first_placer(cell: str, cells_dir: Path) -> str | None:
     return placer
 
 
+def spec_attempt(cell: str, cells_dir: Path) -> tuple[bool, str, int] | None:
+    """The lclayout attempt the spec names as the one that draws the cell ([layout] attempt =
+    "hierarchical/seed6/metal2"), tried before all others: the same attempt draws the same
+    layout, so a cell whose first attempts fail (the split-output divider: six) need
+    not search each time. Should it stop drawing the cell, the search goes on in the usual
+    order; tests/test_foundation.py checks that each cell is drawn by the attempt its spec names."""
+    spec = cell_spec(cell, cells_dir)
+    named = spec.layout.get("attempt") if spec else None
+    if named is None:
+        return None
+    parts = named.split("/")
+    if not (len(parts) in (2, 3) and parts[0] in PLACERS and re.fullmatch(r"seed\d+", parts[1])
+            and parts[2:] in ([], ["metal2"])):
+        raise DrawError(f"{cell}: spec.toml names attempt '{named}' (the form: placer/seedN or "
+                        f"placer/seedN/metal2, placer one of {', '.join(PLACERS)})")
+    metal2 = parts[2:] == ["metal2"]
+    if wants_metal2(cell, cells_dir) and not metal2:
+        raise DrawError(f"{cell}: spec.toml names attempt '{named}' without Metal2, and metal2 = true")
+    return metal2, parts[0], int(parts[1][4:])
+
+
 def run_within_hang_guard(cmd: list[str], env: dict[str, str], cwd: Path) -> int | None:
     """Run one lclayout attempt to its end and return its exit code (negative: the signal that
     killed it); None if it ran past LCLAYOUT_HANG_GUARD, and then its whole process group has
@@ -310,16 +332,18 @@ def run_within_hang_guard(cmd: list[str], env: dict[str, str], cwd: Path) -> int
 
 
 def lclayout_attempts(s: netlist.Cell, work: Path, causes: list[str], metal2_only: bool = False,
-                      placer_first: str | None = None):
-    """Place and route with lclayout, attempt after attempt (the spec's placer, then
-    ATTEMPTS); yield the GDS and the attempt's name of each that succeeds, note the
-    causes of the others. An attempt that hangs past LCLAYOUT_HANG_GUARD stops the draw."""
+                      placer_first: str | None = None, known: tuple[bool, str, int] | None = None):
+    """Place and route with lclayout, attempt after attempt (the spec's attempt, the spec's
+    placer, then ATTEMPTS; each once); yield the GDS and the attempt's name of each that
+    succeeds, note the causes of the others. An attempt that hangs past LCLAYOUT_HANG_GUARD
+    stops the draw."""
     source = work / f"{s.name}.sp"
     source.write_text(netlist.to_lclayout(s))
     first = tuple((m2, placer_first, seed) for m2, seeds in FIRST_SEEDS for seed in range(seeds)) \
         if placer_first else ()
+    order = ((known,) if known else ()) + tuple(a for a in first + ATTEMPTS if a != known)
     lclayout = lclayout_command()          # the link is checked once per cell, not per attempt
-    for metal2, placer, seed in first + ATTEMPTS:
+    for metal2, placer, seed in order:
         if metal2_only and not metal2:
             continue
         name = f"{placer}/seed{seed}" + ("/metal2" if metal2 else "")
@@ -600,7 +624,9 @@ class Drawn:
     pins: dict
 
 
-def draw_shapes(cell: str, cells_dir: Path) -> Drawn:
+def draw_shapes(cell: str, cells_dir: Path, known_attempt: bool = True) -> Drawn:
+    """The cell's layout; known_attempt False leaves out the spec's attempt (a sizing candidate:
+    other widths than the schematic the attempt was found for)."""
     t0 = time.monotonic()
     s = read_schematic(cell, cells_dir)
     spec = cell_spec(cell, cells_dir)
@@ -616,8 +642,9 @@ def draw_shapes(cell: str, cells_dir: Path) -> Drawn:
         return Drawn(cell, sh, width, "generator", time.monotonic() - t0, pins)
     causes: list[str] = []
     with tempfile.TemporaryDirectory(prefix=f"lcl_{cell}_") as tmp:
+        known = spec_attempt(cell, cells_dir) if known_attempt else None
         for gds, placer in lclayout_attempts(s, Path(tmp), causes, wants_metal2(cell, cells_dir),
-                                             first_placer(cell, cells_dir)):
+                                             first_placer(cell, cells_dir), known):
             sh = Shapes()
             width, labels = import_lclayout(sh, gds)
             if abs(width / ROW.site_width - round(width / ROW.site_width)) > 1e-6:

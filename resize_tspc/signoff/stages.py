@@ -14,7 +14,7 @@ from pathlib import Path
 
 from resize_tspc.common import files, netlist, procs, provenance
 from resize_tspc.common.errors import Finding
-from resize_tspc.common.library import REFERENCE, cell_names, cell_sources, jobs, need, reference_sources, schematic
+from resize_tspc.common.library import REFERENCE, cell_names, cell_sources, drc_processes, jobs, need, reference_sources, schematic
 from resize_tspc.common.paths import BUILD, CELLS_DIR, GDS_DIR, LIBRARY_GDS, PEX_DIR
 from resize_tspc.kinds import spec as cellspec
 from resize_tspc.layout import arrays
@@ -29,7 +29,7 @@ def stage_drc() -> dict:
     provenance.record(check_gds, [LIBRARY_GDS])       # the report's abutment picture reads it
     start = time.monotonic()
     print(f"[drc] kit DRC on {len(structures)} structures (cells alone, between taps, abutment array)", flush=True)
-    result = checks.run_drc(check_gds, "RTSPC_CHECK", run_dir / "kit", jobs=jobs())
+    result = checks.run_drc(check_gds, "RTSPC_CHECK", run_dir / "kit", jobs=drc_processes())
     charged = arrays.charge_errors(result.items, structures, "RTSPC_CHECK")
     names = cell_names()
     by_cell = {n: sum(sum(charged.get(f"{n} {where}", {}).values()) for where in ("alone", "between taps"))

@@ -142,7 +142,7 @@ def run_spice(bench: Bench, corner_name: str, netlists: dict[str, Path], run_dir
     edges, before_first, samples = _times(bench, period, WARMUP)
     loads = [f"CL{n} {n} 0 2f" for n in bench.outputs]
     sources = [_data_pwl(bench.data_bits, edges, period, corner.vdd)] if bench.data_bits else []
-    deck = spice.fill("function.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("function.sp", models=spice.models(corner.models), temp=corner.temp, vdd=corner.vdd,
                       includes="\n".join(f".include {netlists[c].resolve()}" for c in bench.cells),
                       period=f"{period:.6g}", slew=f"{SLEW:.3g}", high=f"{period / 2 - SLEW:.6g}",
                       t_first=f"{T_FIRST:.3g}", t_first_start=f"{T_FIRST - SLEW / 2:.6g}",
@@ -254,7 +254,7 @@ def run_dc_spice(cell: str, corner_name: str, netlist: Path, run_dir: Path) -> d
     for k, state in enumerate(states):
         steps += [f"alter V{p} = {v * corner.vdd:g}" for p, v in state.items()]
         steps += ["op", f"echo @@state {k} " + " ".join(f"$&v({p})" for p in outputs) + " $&i(VDD)"]
-    deck = spice.fill("dc.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("dc.sp", models=spice.models(corner.models), temp=corner.temp, vdd=corner.vdd,
                       includes=f".include {netlist.resolve()}",
                       sources="\n".join(f"V{p} {p} 0 0" for p in inputs),
                       instances=_instance_line("X1", cell, {p: p for p in inputs + outputs}, netlist),

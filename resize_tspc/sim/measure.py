@@ -102,7 +102,7 @@ def simulate(cell: str, netlist: Path, corner_name: str, mode: str, mhz: float, 
     clock = clock or (f"PULSE(0 {corner.vdd} {T_FIRST - slew / 2:.6g} {slew:.3g} {slew:.3g} "
                       f"{period / 2 - slew:.6g} {period:.6g})")
     tstop = tstop or T_FIRST + (WARMUP + cycles + 0.5) * period
-    deck = spice.fill("measure.sp", load_netlist=kit_inverter(run_dir), corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("measure.sp", load_netlist=kit_inverter(run_dir), models=spice.models(corner.models), temp=corner.temp, vdd=corner.vdd,
                       includes=f".include {netlist.resolve()}", clock=clock, sources=sources,
                       instances=instance, out=hook.out, cload=f"{cload:.4g}",
                       tstep=f"{tstep or min(period / 200, 5e-12):.3g}", tstop=f"{tstop:.6g}", datafile="wave.txt")

@@ -190,7 +190,7 @@ def deck(job: Job, seeds: list[int | None]) -> str:
         control += [f"tran {TSTEP:.3g} {tl.tstop:.6g} uic",
                     f"wrdata s_{tag}.txt v(CLK) " + " ".join(f"v({n})" for n in bench.outputs),
                     "destroy all", f"echo {DONE} {tag}"]
-    return spice.fill("montecarlo.sp", corner_lib=corner.section(None if nominal else job.spread),
+    return spice.fill("montecarlo.sp", models=spice.models(corner.section(None if nominal else job.spread)),
                       temp=corner.temp, vdd=corner.vdd, includes=f".include {netlist}",
                       clock=_clock(tl, corner.vdd), sources="\n".join(sources),
                       instances="\n".join(function._instance_line(i, c, n, netlist) for i, c, n in bench.instances),

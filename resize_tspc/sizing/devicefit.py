@@ -57,7 +57,7 @@ def _deck(corner: corners.Corner, nmos: bool) -> tuple[str, list[str]]:
 def fit_device(corner_name: str, nmos: bool, run_dir: Path) -> dict:
     corner = corners.get(corner_name)
     devices, probes = _deck(corner, nmos)
-    deck = spice.fill("devicefit.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("devicefit.sp", models=spice.models(corner.models), temp=corner.temp, vdd=corner.vdd,
                       devices=devices, probes=" ".join(probes), tstep="2p", tstop=f"{T_END:g}",
                       datafile="fit.txt")
     spice.run(deck, run_dir, "devicefit")

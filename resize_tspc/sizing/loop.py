@@ -329,7 +329,7 @@ def confirm(job: tuple) -> dict:
     step = "draw"
     try:
         t = time.monotonic()
-        drawn = draw.draw_shapes(cell_name, cells_dir)
+        drawn = draw.draw_shapes(cell_name, cells_dir, known_attempt=False)
         gds = draw.save_cell(drawn, work)
         result["area_um2"] = round(drawn.width * tech.ROW.height, 2)
         result["width_um"] = round(drawn.width, 2)

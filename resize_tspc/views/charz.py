@@ -90,7 +90,7 @@ def _run_one(cell, netlist, corner_name, p: Probe, k: int, run_dir: Path, tstop,
         if pin not in nets:           # an output nobody looks at still gets a net
             nets[pin] = f"out_{pin.lower()}"
     body.append(f"XDUT {' '.join(nets[pin] for pin in order)} {cell}")
-    deck = spice.fill("char.sp", corner_lib=corner.models, temp=corner.temp, vdd=corner.vdd,
+    deck = spice.fill("char.sp", models=spice.models(corner.models), temp=corner.temp, vdd=corner.vdd,
                       includes=f".include {netlist.resolve()}", body="\n".join(body),
                       tstep=f"{tstep:.3g}", tstop=f"{tstop:.6g}", datafile=f"{name}.txt",
                       probes=" ".join(vecs), options=options)
