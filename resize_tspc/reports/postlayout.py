@@ -160,7 +160,8 @@ def _run_times(pex: dict, function: dict, measured: dict) -> list[str]:
     lines += [f"| {r['cell']} | {r['corner']} | {r['seconds']} |"
               for _, r in sorted(function.items()) if "mismatched_states" in r]
     lines += ["", "Metric benches per cell and corner (- where the bench does not apply; magic = Magic "
-              f"extraction and its delay bench, {', '.join(corners.where('magic'))} only):", "",
+              f"extraction and its delay bench, {', '.join(corners.where('magic'))} only). The benches of "
+              "one cell run side by side; total is the sum of their seconds:", "",
               "| cell | corner | " + " | ".join(MEASURE_BENCHES) + " | total |",
               "|---|---|" + "---|" * (len(MEASURE_BENCHES) + 1)]
     for key, r in sorted(measured.items()):

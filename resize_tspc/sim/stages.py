@@ -9,6 +9,7 @@ from __future__ import annotations
 import json
 import math
 import time
+from concurrent.futures import as_completed
 from pathlib import Path
 
 from resize_tspc.common import corners, files, procs, provenance
@@ -96,62 +97,93 @@ def stage_sim(names: list[str] | None = None, selected: list[str] | None = None)
     return results
 
 
-def _measure_one(job: tuple[str, str, bool]) -> dict:
+# the benches of one cell at one corner, each a task of its own (a cell's benches then run side by
+# side: sg13g2_dfrbp_1 alone took 150 s one bench after another, its fmax bisection 78 s of it);
+# longest first, so that the pool ends together
+MEASURE_PARTS = ("fmax", "setup_hold", "setup_hold_pushout", "min_hold", "leakage", "delay", "magic", "energy")
+
+
+def _measure_parts(cell: str, corner: str, setup_hold: bool) -> list[tuple]:
+    """The benches measured of one cell at one corner: (part, ...) tuples."""
     from resize_tspc.sim import measure
-    cell, corner, setup_hold = job
+    hook = measure.hookup(cell)
+    row = corners.get(corner)
+    wanted = {"fmax": bool(hook.toggle), "setup_hold": bool(hook.data and setup_hold),
+              "setup_hold_pushout": bool(hook.data and setup_hold), "min_hold": row.holding,
+              "leakage": True, "delay": True, "magic": row.magic, "energy": True}
+    parts = []
+    for part in MEASURE_PARTS:
+        if part == "delay":
+            parts += [("delay", slew, cload) for slew in measure.SLEWS for cload in measure.LOADS]
+        elif wanted[part]:
+            parts.append((part,))
+    return parts
+
+
+def _measure_part(job: tuple[str, str, tuple]) -> tuple[str, str, tuple, dict, float]:
+    """One bench of one cell at one corner, in its own run folder: (cell, corner, part, the
+    result entries it gives, seconds)."""
+    from resize_tspc.sim import measure
+    cell, corner, part = job
     netlist_path = need(PEX_DIR / f"{cell}.pex.spice", "pex")
-    run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}"
+    run_dir = BUILD / "sim" / "measure" / f"{cell}_{corner}" / "_".join(
+        [part[0]] + [f"{x * 1e12:.0f}ps" if k == 1 else f"{x * 1e15:.0f}fF" for k, x in enumerate(part[1:], 1)])
     hook = measure.hookup(cell)
     row = corners.get(corner)
     mode = "data" if hook.data else "toggle"
     start = time.monotonic()
-    result: dict = {"cell": cell, "corner": corner, "delay_bench": mode, "delays": {}, "bench_seconds": {}}
-    clock = [time.monotonic()]
-
-    def timed(bench: str) -> None:     # seconds since the previous bench ended
-        now = time.monotonic()
-        result["bench_seconds"][bench] = round(now - clock[0], 1)
-        clock[0] = now
-    for slew in measure.SLEWS:
-        for cload in measure.LOADS:
-            w = measure.simulate(cell, netlist_path, corner, mode, row.delay_mhz, run_dir,
-                                 slew=slew, cload=cload)
-            key = f"slew{slew * 1e12:.0f}ps_load{'inv1' if cload == 0 else f'inv1+{cload * 1e15:.0f}fF'}"
-            result["delays"][key] = measure.delays(w)
-    timed("delay")
-    power_mode = "toggle" if hook.toggle else "data"
-    w = measure.simulate(cell, netlist_path, corner, power_mode, row.energy_mhz, run_dir)
-    result.update(energy_fj=measure.energy_per_cycle(w), energy_mhz=row.energy_mhz,
-                  energy_bench=power_mode, clk_cap_ff=measure.clock_pin_cap(w))
-    timed("energy")
-    result["leakage_nw"] = measure.leakage_nw(cell, netlist_path, corner, run_dir)
-    timed("leakage")
-    result["setup_hold_ps"] = result["setup_hold_pushout_ps"] = None
-    if hook.data and setup_hold:
-        result["setup_hold_ps"] = measure.setup_hold_ps(cell, netlist_path, corner, run_dir)
-        timed("setup_hold")
-        result["setup_hold_pushout_ps"] = measure.setup_hold_pushout_ps(cell, netlist_path, corner, run_dir)
-        timed("setup_hold_pushout")
-    result["fmax_mhz"] = result["min_hold_mhz"] = None
-    if hook.toggle:
-        result["fmax_mhz"] = measure.fmax(cell, netlist_path, corner, run_dir)
-        timed("fmax")
-    if row.holding:         # every clocked cell, at the slow, hot corner: the dynamic nodes leak fastest
-        result["min_hold_mhz"] = measure.min_hold_mhz(cell, netlist_path, corner, run_dir)
-        timed("min_hold")
-    first = result["delays"][measure.HEADLINE_DELAY]
-    edges = (first["rise"], first["fall"])               # NaN for an edge that was never seen
-    result["tcq_worst_ps"] = None if any(math.isnan(e) for e in edges) else round(max(edges), 2)
-    result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
-    if row.magic:         # second opinion: the same delay bench on Magic's RC extraction
+    kind = part[0]
+    if kind == "delay":
+        slew, cload = part[1:]
+        w = measure.simulate(cell, netlist_path, corner, mode, row.delay_mhz, run_dir, slew=slew, cload=cload)
+        key = f"slew{slew * 1e12:.0f}ps_load{'inv1' if cload == 0 else f'inv1+{cload * 1e15:.0f}fF'}"
+        out = {"delays": {key: measure.delays(w)}}
+    elif kind == "energy":
+        power_mode = "toggle" if hook.toggle else "data"
+        w = measure.simulate(cell, netlist_path, corner, power_mode, row.energy_mhz, run_dir)
+        out = dict(energy_fj=measure.energy_per_cycle(w), energy_mhz=row.energy_mhz,
+                   energy_bench=power_mode, clk_cap_ff=measure.clock_pin_cap(w))
+    elif kind == "leakage":
+        out = {"leakage_nw": measure.leakage_nw(cell, netlist_path, corner, run_dir)}
+    elif kind == "setup_hold":
+        out = {"setup_hold_ps": measure.setup_hold_ps(cell, netlist_path, corner, run_dir)}
+    elif kind == "setup_hold_pushout":
+        out = {"setup_hold_pushout_ps": measure.setup_hold_pushout_ps(cell, netlist_path, corner, run_dir)}
+    elif kind == "fmax":
+        out = {"fmax_mhz": measure.fmax(cell, netlist_path, corner, run_dir)}
+    elif kind == "min_hold":         # every clocked cell, at the slow, hot corner: the dynamic nodes leak fastest
+        out = {"min_hold_mhz": measure.min_hold_mhz(cell, netlist_path, corner, run_dir)}
+    elif kind == "magic":            # second opinion: the same delay bench on Magic's RC extraction
         from resize_tspc.signoff import pex
         gds = need(PEX_DIR / "ref" / f"{REFERENCE}.gds" if cell == REFERENCE else GDS_DIR / f"{cell}.gds",
                    "pex" if cell == REFERENCE else "cells")
         magic = pex.extract_magic(cell, gds, PEX_DIR / "magic" / f"{cell}.magic.spice")
-        w = measure.simulate(cell, magic, corner, mode, row.delay_mhz, run_dir / "magic")
-        result["magic_delays"] = measure.delays(w)
-        timed("magic")
-    result["seconds"] = round(time.monotonic() - start, 1)
+        w = measure.simulate(cell, magic, corner, mode, row.delay_mhz, run_dir)
+        out = {"magic_delays": measure.delays(w)}
+    else:
+        raise ValueError(f"unknown measure part {part}")
+    return cell, corner, part, out, time.monotonic() - start
+
+
+def _measure_result(cell: str, corner: str, parts: list[tuple], done: dict[tuple, tuple[dict, float]]) -> dict:
+    """One cell's entry of measure.json from its benches' results, in the order of the benches."""
+    from resize_tspc.sim import measure
+    hook = measure.hookup(cell)
+    result: dict = {"cell": cell, "corner": corner, "delay_bench": "data" if hook.data else "toggle",
+                    "delays": {}, "bench_seconds": {}}
+    result["setup_hold_ps"] = result["setup_hold_pushout_ps"] = None
+    result["fmax_mhz"] = result["min_hold_mhz"] = None
+    for part in parts:
+        out, seconds = done[part]
+        result["delays"].update(out.pop("delays", {}))
+        result.update(out)
+        result["bench_seconds"][part[0]] = round(result["bench_seconds"].get(part[0], 0.0) + seconds, 1)
+    first = result["delays"][measure.HEADLINE_DELAY]
+    edges = (first["rise"], first["fall"])               # NaN for an edge that was never seen
+    result["tcq_worst_ps"] = None if any(math.isnan(e) for e in edges) else round(max(edges), 2)
+    result["area_um2"] = reference_area() if cell == REFERENCE else cell_area(cell)
+    # the benches' own seconds, added: what the cell costs on one core
+    result["seconds"] = round(sum(s for _, s in done.values()), 1)
     return result
 
 
@@ -165,13 +197,23 @@ def stage_measure(names: list[str] | None = None, setup_hold: bool = True) -> di
         corners.get(k)                 # an unknown corner is one error line before any run
     for c in measure.measured_cells():
         need(PEX_DIR / f"{c}.pex.spice", "pex")          # one line before any run
-    jobs_list = [(c, k, setup_hold) for c in measure.measured_cells() for k in names]
+    parts = {(c, k): _measure_parts(c, k, setup_hold) for c in measure.measured_cells() for k in names}
+    order = sorted(((c, k, p) for (c, k), ps in parts.items() for p in ps),
+                   key=lambda job: MEASURE_PARTS.index(job[2][0]))
+    done: dict[tuple[str, str], dict] = {ck: {} for ck in parts}
     results = {}
     with procs.process_pool(sim_jobs()) as pool:
-        for res in pool.map(_measure_one, jobs_list):
-            print(f"[measure] {res['cell']} {res['corner']}: fmax {res['fmax_mhz']} MHz, "
-                  f"{res['energy_fj']:.1f} fJ/cycle, CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s)", flush=True)
-            results[f"{res['cell']}_{res['corner']}"] = res
+        futures = [pool.submit(_measure_part, job) for job in order]
+        for future in as_completed(futures):
+            cell, corner, part, out, seconds = future.result()
+            done[(cell, corner)][part] = (out, seconds)
+            if len(done[(cell, corner)]) < len(parts[(cell, corner)]):
+                continue
+            res = _measure_result(cell, corner, parts[(cell, corner)], done[(cell, corner)])
+            print(f"[measure] {cell} {corner}: fmax {res['fmax_mhz']} MHz, {res['energy_fj']:.1f} fJ/cycle, "
+                  f"CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s of benches)", flush=True)
+            results[f"{cell}_{corner}"] = res
+    results = {f"{c}_{k}": results[f"{c}_{k}"] for c, k in parts}      # the order of cells and corners
     cells = measure.measured_cells()
     gds = [PEX_DIR / "ref" / f"{REFERENCE}.gds" if c == REFERENCE else GDS_DIR / f"{c}.gds" for c in cells]
     files.write_json(BUILD / "sim" / "measure.json", results, made_from=simulated_inputs(cells) + gds)
