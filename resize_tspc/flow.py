@@ -59,7 +59,7 @@ def _sim(args):
 
 def _measure(args):
     from resize_tspc.sim import stages
-    stages.stage_measure(args.corner, setup_hold=not args.no_setup_hold)
+    stages.stage_measure(args.corner, setup_hold=not args.no_setup_hold, selected=args.cell)
 
 
 def _postlayout(args):
@@ -165,7 +165,7 @@ STAGE_LIST = (
           tools=("ngspice", "iverilog"),
           run=_sim),
     Stage("measure", "post-layout delays, fmax, energy, CLK pin, leakage, holding clock beside sg13g2_dfrbp_1",
-          "build/pex/*.pex.spice, sim/*.sp", "build/sim/measure.json", ("corner", "no_setup_hold"),
+          "build/pex/*.pex.spice, sim/*.sp", "build/sim/measure.json", ("corner", "cell", "no_setup_hold"),
           tools=("ngspice", "magic"),
           run=_measure),
     Stage("postlayout", "the post-layout report and its plots", "build/sim/function.json, build/sim/measure.json",

@@ -16,8 +16,10 @@ TYPICAL = corners.typical().name
 NEW = {"rtspc_invwide_1": ("rtspc_inv_1", {"MP0": 0.90, "MN0": 0.60}),
        "rtspc_lat9_1": ("rtspc_dff9_1", {"MP5": 0.90, "MN6": 0.60})}
 KEEP = [cellspec.one_of_kind("tap")]       # the rows of the abutment array end in it
+# measure --cell: the new latch, as a designer measures an added cell (the kit's reference is the
+# library's own run's; the inverter has no metrics bench)
 STAGES = [("cells",), ("drc",), ("lvs",), ("xor",), ("report",), ("pex",), ("sim", "--corner", TYPICAL),
-          ("measure", "--corner", TYPICAL, "--no-setup-hold"),
+          ("measure", "--corner", TYPICAL, "--no-setup-hold", "--cell", "rtspc_lat9_1"),
           ("mc", "--samples", "100", "--corner", TYPICAL), ("lef",), ("liberty", "--corner", TYPICAL)]
 
 

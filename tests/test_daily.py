@@ -40,6 +40,7 @@ def _one_error_line(proc, *needles):
     (["mc", "--batch", "-3"], ["--batch", "-3 is not at least 1"]),
     (["mc", "--spread", "wide"], ["--spread", "invalid choice: 'wide'"]),
     (["measure", "--corner", "nokit"], ["--corner", "unknown corner 'nokit'"]),
+    (["measure", "--cell", "rtspc_inv_1"], ["no metrics bench: rtspc_inv_1"]),
     (["size", "--cell", "rtspc_dff9n_1", "--mode", "quick"], ["--mode", "invalid choice: 'quick'"]),
     (["size", "--cell", "rtspc_dff9n_1", "--target-mhz", "-5"], ["--target-mhz", "-5 is not above 0"]),
     (["cells", "--samples", "10"], ["--samples is an option of mc, not of cells"]),

@@ -5,23 +5,20 @@ from dataclasses import asdict
 
 import pytest
 
-from conftest import CASES, run_cli
-from resize_tspc.common import corners, files, paths
+from conftest import CASES, MC_CI_CORNERS, MC_CI_SAMPLES, mc_ci_result, run_cli
+from resize_tspc.common import files, paths
 from resize_tspc.sim import montecarlo as mc
 
-CI_SAMPLES = 100
-CORNERS = corners.ci("montecarlo")
+CI_SAMPLES = MC_CI_SAMPLES
+CORNERS = MC_CI_CORNERS
 
 
 @pytest.fixture(scope="session")
-def mc_ci(extracted, tmp_path_factory):
+def mc_ci(extracted):
     """The CI-size Monte Carlo: every cell at the table's CI Monte Carlo corners, CI_SAMPLES
-    mismatch samples each."""
-    out = tmp_path_factory.mktemp("mc_report")
+    mismatch samples each (started beside the other tests: conftest.py)."""
+    proc, out = mc_ci_result()
     results = paths.BUILD / "mc" / "results.json"
-    results.unlink(missing_ok=True)
-    proc = run_cli("mc", "--samples", str(CI_SAMPLES), "--seed", "1", "--report-dir", str(out),
-                   *(a for c in CORNERS for a in ("--corner", c)))
     print(proc.stdout[-3000:], proc.stderr[-2000:])   # exits 2 while a cell fails; the JSON says which
     assert results.exists(), proc.stderr[-2000:]
     return json.loads(results.read_text()), out, proc

@@ -1,7 +1,11 @@
 """Post-layout: extraction keeps every pin and node, the extracted TSPC cells match their
 Verilog models at the typical and the slow corner, and every cell with no clock holds its
 function (and its rails apart) in every input state."""
+import json
+
 import pytest
+
+from conftest import run_cli
 
 from resize_tspc.common import corners, library, netlist, paths
 from resize_tspc.reports import figures
@@ -45,10 +49,13 @@ def test_cells_with_no_clock_in_every_input_state(simulated, corner):
 def test_pushout_setup_hold_is_stricter_than_pass_fail(extracted, tmp_path):
     """The clk-to-output push-out criterion (+10%) asks for D earlier and longer than
     bare capture does, and its reference delay is the delay bench's own figure."""
+    from resize_tspc.common import library, procs
     from resize_tspc.sim import measure
     netlist_path = paths.PEX_DIR / "rtspc_dff9n_1.pex.spice"
-    passfail = measure.setup_hold_ps("rtspc_dff9n_1", netlist_path, "tt", tmp_path / "pf")
-    pushout = measure.setup_hold_pushout_ps("rtspc_dff9n_1", netlist_path, "tt", tmp_path / "po")
+    with procs.process_pool(library.sim_jobs()) as pool:          # two independent bisections
+        passfail = pool.submit(measure.setup_hold_ps, "rtspc_dff9n_1", netlist_path, "tt", tmp_path / "pf")
+        pushout = pool.submit(measure.setup_hold_pushout_ps, "rtspc_dff9n_1", netlist_path, "tt", tmp_path / "po")
+        passfail, pushout = passfail.result(), pushout.result()
     assert pushout["setup"] > passfail["setup"]
     assert pushout["hold"] > passfail["hold"]
     w = measure.simulate("rtspc_dff9n_1", netlist_path, "tt", "data", corners.get("tt").delay_mhz, tmp_path / "d")
@@ -73,6 +80,34 @@ def test_metrics_of_every_cell_and_the_reference(measured):
     hold = {cell: measured[f"{cell}_ss"]["min_hold_mhz"] for cell in measure.measured_cells()}
     assert hold.pop(library.REFERENCE) == measure.HOLD_FLOOR_MHZ
     assert all(measure.HOLD_FLOOR_MHZ < mhz < 1e3 for mhz in hold.values()), hold
+
+
+def test_measure_of_one_cell_keeps_the_others(measured):
+    """`measure --cell` measures that cell alone, gives its figures again, and keeps the other
+    cells' results of the last run (as a designer who added a cell measures it)."""
+    import math
+    corner = corners.ci("metrics")[0]
+    proc = run_cli("measure", "--corner", corner, "--no-setup-hold", "--cell", "rtspc_dff9_1")
+    assert proc.returncode == 0, proc.stderr[-2000:]
+    assert proc.stdout.count("[measure] ") == 1, proc.stdout
+    again = json.loads((paths.BUILD / "sim" / "measure.json").read_text())
+    assert again.keys() == measured.keys()
+    others = [k for k in measured if k != f"rtspc_dff9_1_{corner}"]     # as text: NaN equals NaN there
+    assert json.dumps({k: again[k] for k in others}, sort_keys=True) == \
+        json.dumps({k: measured[k] for k in others}, sort_keys=True)
+
+    def numbers(entry, at=""):          # every figure of an entry, by its place (run times left out)
+        if isinstance(entry, dict):
+            return {k: v for key, sub in entry.items() if "seconds" not in key
+                    for k, v in numbers(sub, f"{at}/{key}").items()}
+        return {at: entry}
+    old, new = numbers(measured[f"rtspc_dff9_1_{corner}"]), numbers(again[f"rtspc_dff9_1_{corner}"])
+    assert old.keys() == new.keys()
+    for key, value in old.items():     # Magic's netlist comes in another order each run: its last digits
+        if isinstance(value, float) and not math.isnan(value):
+            assert math.isclose(new[key], value, rel_tol=1e-6), key
+        else:
+            assert new[key] == value or (isinstance(value, float) and math.isnan(new[key])), key
 
 
 def test_the_report_of_the_post_layout_run(simulated, measured):

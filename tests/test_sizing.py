@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from conftest import run_cli
-from resize_tspc.common import files, library, netlist, paths
+from resize_tspc.common import files, library, netlist, paths, provenance
 from resize_tspc.sim import measure
 from resize_tspc.sizing import elmore, loop as sizing
 
@@ -189,7 +189,7 @@ def _confirm_with_drc(tmp_path, monkeypatch, run_drc):
     cell = "rtspc_dff9n_1"
     monkeypatch.setattr(draw, "ATTEMPTS", draw.ATTEMPTS)        # confirm narrows them for its process
     monkeypatch.setattr(draw, "FIRST_SEEDS", draw.FIRST_SEEDS)
-    monkeypatch.setattr(draw, "draw_shapes", lambda name, cells_dir: SimpleNamespace(width=1.0, method="library"))
+    monkeypatch.setattr(draw, "draw_shapes", lambda name, cells_dir, **_: SimpleNamespace(width=1.0, method="library"))
     def save(drawn, work):
         path = work / f"{cell}.gds"
         shutil.copyfile(paths.GDS_DIR / f"{cell}.gds", path)
@@ -216,3 +216,32 @@ def test_a_candidate_with_drc_errors_is_a_failed_candidate(built, tmp_path, monk
                              [checks.DrcItem("M1.b", "rtspc_dff9n_1", ((0.0, 0.0),))])
     result = _confirm_with_drc(tmp_path, monkeypatch, lambda *a, **k: found)
     assert not result["ok"] and result["failed"].startswith("drc: StageError: kit DRC: 1 errors"), result
+
+
+def test_figures_taken_from_the_measure_stage_are_the_loops_own(measured, tmp_path, monkeypatch):
+    """The loop takes the unsized cell's and the reference's first-corner figures from the
+    measure stage's same benches: simulated again by the loop's own benches, they are equal.
+    A changed, unrecorded or missing measure.json, or a latch without a toggle bench, gives none."""
+    cell, corner = "rtspc_dff9n_1", sizing.corners.where("sizing")[0]
+    pex_netlist = paths.PEX_DIR / f"{cell}.pex.spice"
+    known = sizing.measure_stage_figures(cell, corner)
+    assert known is not None and known["fmax_mhz"] == measured[f"{cell}_{corner}"]["fmax_mhz"]
+    own = sizing.measure_netlist(cell, pex_netlist, tmp_path / "own", names=[corner])
+    taken = sizing.measure_netlist(cell, pex_netlist, tmp_path / "taken", names=[corner], known=known)
+    assert taken.pop("from_measure_stage") == corner
+    assert json.dumps(taken, sort_keys=True) == json.dumps(own, sort_keys=True)
+    assert sizing.measure_stage_figures("rtspc_dff9_1", corner) is None        # data bench only
+
+    build = tmp_path / "build"
+    (build / "sim").mkdir(parents=True)
+    source = paths.BUILD / "sim" / "measure.json"
+    monkeypatch.setattr(sizing.paths, "BUILD", build)
+    assert sizing.measure_stage_figures(cell, corner) is None                   # missing
+    shutil.copy(source, build / "sim" / "measure.json")
+    assert sizing.measure_stage_figures(cell, corner) is None                   # no record
+    shutil.copy(provenance.sidecar(source), provenance.sidecar(build / "sim" / "measure.json"))
+    assert sizing.measure_stage_figures(cell, corner) == known
+    data = json.loads(source.read_text())
+    data[f"{cell}_{corner}"]["fmax_mhz"] *= 2
+    (build / "sim" / "measure.json").write_text(json.dumps(data))
+    assert sizing.measure_stage_figures(cell, corner) is None                   # changed after it was made

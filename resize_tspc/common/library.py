@@ -19,7 +19,7 @@ def cores() -> int:
 
 def jobs() -> int:
     """Parallel runs of the kit LVS, kpex and the planted faults: one per core. Each keeps one
-    thread busy (measured on 2 free cores: kit LVS of rtspc_dff9_1 9.0 CPU s in 9.8 s, kpex of
+    thread busy (measured on 2 free cores: kit LVS of the nine-transistor latch 9.0 CPU s in 9.8 s, kpex of
     it 12.0 in 12.4 s); six cells' kpex took 85 s one at a time and 55 s two at a time."""
     return int(os.environ.get("RTSPC_JOBS", cores()))
 

@@ -218,7 +218,9 @@ def _run_times(runs: list[dict]) -> list[str]:
     lines += ["", "Cores: the CPUs the run was allowed (taskset). The unsized cell and sg13g2_dfrbp_1 are "
               "measured on the same benches and the same pool, after the candidates, once per build (kept "
               "by a hash of their extracted netlist, the benches, the measuring code and the kit models; "
-              "a run that found them kept spent no time on them) (the target modes measure the "
+              "a run that found them kept spent no time on them; at the first sizing corner the figures of the "
+              "measure stage's same benches, build/sim/measure.json, are taken when they are of today's "
+              "inputs) (the target modes measure the "
               "unsized cell first: the screen's frequency is calibrated on it, so their screen time includes "
               "it). The machine was shared with other jobs, so the times are pessimistic.", ""]
     loop_s = target("sizing-loop-time")

@@ -13,7 +13,7 @@ from concurrent.futures import as_completed
 from pathlib import Path
 
 from resize_tspc.common import corners, files, procs, provenance
-from resize_tspc.common.errors import Finding
+from resize_tspc.common.errors import Finding, StageError
 from resize_tspc.common.library import (REFERENCE, bench_sources, cell_area, cell_names, cell_sources, need,
                                         reference_area, sim_jobs)
 from resize_tspc.common.paths import BUILD, GDS_DIR, PEX_DIR
@@ -175,8 +175,8 @@ def _measure_result(cell: str, corner: str, parts: list[tuple], done: dict[tuple
     result["fmax_mhz"] = result["min_hold_mhz"] = None
     for part in parts:
         out, seconds = done[part]
-        result["delays"].update(out.pop("delays", {}))
-        result.update(out)
+        result["delays"].update(out.get("delays", {}))
+        result.update({k: v for k, v in out.items() if k != "delays"})
         result["bench_seconds"][part[0]] = round(result["bench_seconds"].get(part[0], 0.0) + seconds, 1)
     first = result["delays"][measure.HEADLINE_DELAY]
     edges = (first["rise"], first["fall"])               # NaN for an edge that was never seen
@@ -187,17 +187,23 @@ def _measure_result(cell: str, corner: str, parts: list[tuple], done: dict[tuple
     return result
 
 
-def stage_measure(names: list[str] | None = None, setup_hold: bool = True) -> dict:
+def stage_measure(names: list[str] | None = None, setup_hold: bool = True, selected: list[str] | None = None) -> dict:
     """Post-layout metrics of every TSPC cell and of the kit's dfrbp_1, same benches, at each
     corner (default every row of the corner table). Without setup_hold the D setup/hold
-    bisections (over half of the stage's time, read by the post-layout report only) are left out."""
+    bisections (over half of the stage's time, read by the post-layout report only) are left out.
+    With `selected`, only those cells are measured; the others keep their last results."""
     from resize_tspc.sim import measure
     names = list(names or corners.names())
     for k in names:
         corners.get(k)                 # an unknown corner is one error line before any run
-    for c in measure.measured_cells():
+    every = measure.measured_cells()
+    unknown = sorted(set(selected or []) - set(every))
+    if unknown:
+        raise StageError(f"no metrics bench: {', '.join(unknown)} (measured: {', '.join(every)})")
+    cells = [c for c in every if not selected or c in selected]
+    for c in cells:
         need(PEX_DIR / f"{c}.pex.spice", "pex")          # one line before any run
-    parts = {(c, k): _measure_parts(c, k, setup_hold) for c in measure.measured_cells() for k in names}
+    parts = {(c, k): _measure_parts(c, k, setup_hold) for c in cells for k in names}
     order = sorted(((c, k, p) for (c, k), ps in parts.items() for p in ps),
                    key=lambda job: MEASURE_PARTS.index(job[2][0]))
     done: dict[tuple[str, str], dict] = {ck: {} for ck in parts}
@@ -214,7 +220,10 @@ def stage_measure(names: list[str] | None = None, setup_hold: bool = True) -> di
                   f"CLK {res['clk_cap_ff']:.2f} fF ({res['seconds']} s of benches)", flush=True)
             results[f"{cell}_{corner}"] = res
     results = {f"{c}_{k}": results[f"{c}_{k}"] for c, k in parts}      # the order of cells and corners
-    cells = measure.measured_cells()
+    path = BUILD / "sim" / "measure.json"
+    kept = bool(selected and path.exists())
+    if kept:                           # keep the other cells' results from their last run
+        results = {**json.loads(path.read_text()), **results}
     gds = [PEX_DIR / "ref" / f"{REFERENCE}.gds" if c == REFERENCE else GDS_DIR / f"{c}.gds" for c in cells]
-    files.write_json(BUILD / "sim" / "measure.json", results, made_from=simulated_inputs(cells) + gds)
+    files.write_json(path, results, made_from=simulated_inputs(cells) + gds, merge=kept)
     return results

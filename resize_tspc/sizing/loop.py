@@ -258,28 +258,56 @@ def sized_cell(cell: netlist.Cell, widths) -> netlist.Cell:
     return netlist.Cell(cell.name, list(cell.pins), devices)
 
 
-def measure_netlist(cell: str, pex_netlist: Path, run_dir: Path, names: list[str] | None = None) -> dict:
+def measure_netlist(cell: str, pex_netlist: Path, run_dir: Path, names: list[str] | None = None,
+                    known: dict | None = None) -> dict:
     """ngspice on an extracted netlist: max clock rate at each corner (default the sizing corners
     of the table, the faster first: the slower one's bisection starts below it), and at the first
-    corner clk-to-out, energy, CLK pin."""
+    corner clk-to-out, energy, CLK pin. `known`: those figures of the first corner as the same
+    benches already gave them (measure_stage_figures), not simulated again."""
     from resize_tspc.sim import measure
     hook = measure.hookup(cell)
     names = names or corners.where("sizing")
     out: dict = {"fmax_mhz": {}}
     first = None
     for corner in names:
-        out["fmax_mhz"][corner] = round(max_clock_mhz(cell, pex_netlist, corner, run_dir / f"fmax_{corner}",
-                                                      faster=first), 1)
+        mhz = known["fmax_mhz"] if known and corner == names[0] else \
+            max_clock_mhz(cell, pex_netlist, corner, run_dir / f"fmax_{corner}", faster=first)
+        out["fmax_mhz"][corner] = round(mhz, 1)
         first = first or out["fmax_mhz"][corner]
     corner = corners.get(names[0])
     mode = "data" if hook.data else "toggle"
-    w = measure.simulate(cell, pex_netlist, corner.name, mode, corner.delay_mhz, run_dir / "delay")
-    out["delay_ps"] = {k: round(v, 1) for k, v in measure.delays(w).items()}
-    power_mode = "toggle" if hook.toggle else "data"
-    w = measure.simulate(cell, pex_netlist, corner.name, power_mode, corner.energy_mhz, run_dir / "energy")
-    out["energy_fj"] = round(measure.energy_per_cycle(w), 2)
-    out["clk_cap_ff"] = round(measure.clock_pin_cap(w), 3)
+    delays = known["delays"] if known else \
+        measure.delays(measure.simulate(cell, pex_netlist, corner.name, mode, corner.delay_mhz, run_dir / "delay"))
+    out["delay_ps"] = {k: round(v, 1) for k, v in delays.items()}
+    if known:
+        energy_fj, clk_cap_ff = known["energy_fj"], known["clk_cap_ff"]
+    else:
+        power_mode = "toggle" if hook.toggle else "data"
+        w = measure.simulate(cell, pex_netlist, corner.name, power_mode, corner.energy_mhz, run_dir / "energy")
+        energy_fj, clk_cap_ff = measure.energy_per_cycle(w), measure.clock_pin_cap(w)
+    out["energy_fj"] = round(energy_fj, 2)
+    out["clk_cap_ff"] = round(clk_cap_ff, 3)
+    if known:
+        out["from_measure_stage"] = names[0]
     return out
+
+
+def measure_stage_figures(cell: str, corner: str) -> dict | None:
+    """The figures measure_netlist asks of `corner` as the measure stage gave them for the
+    library's own extracted cell: the same fmax bisection on the toggle bench, the same delay
+    bench (its first slew, the inverter load) and the same energy bench. None unless
+    build/sim/measure.json holds the cell there and is of today's inputs and code, or when
+    the cell has no toggle bench (a latch's fmax bench is the loop's own, on its data bench)."""
+    from resize_tspc.common import provenance
+    from resize_tspc.sim import measure
+    path = paths.BUILD / "sim" / "measure.json"
+    if not measure.hookup(cell).toggle or not path.is_file() or provenance.stale(path):
+        return None
+    entry = json.loads(path.read_text()).get(f"{cell}_{corner}")
+    if not entry or entry.get("fmax_mhz") is None:
+        return None
+    return {"fmax_mhz": entry["fmax_mhz"], "delays": entry["delays"][measure.HEADLINE_DELAY],
+            "energy_fj": entry["energy_fj"], "clk_cap_ff": entry["clk_cap_ff"]}
 
 
 FULL = (200.0, 20000.0, 9)      # MHz range and bisection steps of measure.fmax: 0.9% resolution
@@ -376,7 +404,9 @@ def _measured_once(cell_name: str, pex_netlist: Path, run_dir: Path) -> dict:
     """measure_netlist, kept under build/sizing/measured/ by a hash of everything it depends on
     (the extracted netlist, the bench template, the measuring code, the kit's models): the
     unsized cell and dfrbp_1 are the same in every loop run of one build, so they are measured
-    once per build and again whenever any of these change."""
+    once per build and again whenever any of these change. At the first sizing corner the
+    measure stage has run the same benches on the same netlists (the daily run and CI measure
+    before they size): its figures are taken when they are of today's inputs."""
     import hashlib
     from resize_tspc.sim import measure
     h = hashlib.sha256()
@@ -388,7 +418,9 @@ def _measured_once(cell_name: str, pex_netlist: Path, run_dir: Path) -> dict:
     cache = SIZING_DIR / "measured" / f"{cell_name}_{h.hexdigest()[:16]}.json"
     if cache.is_file():
         return dict(json.loads(cache.read_text()), cached=True)
-    result = measure_netlist(cell_name, pex_netlist, run_dir)
+    known = measure_stage_figures(cell_name, corners.where("sizing")[0]) \
+        if pex_netlist == paths.PEX_DIR / f"{cell_name}.pex.spice" else None
+    result = measure_netlist(cell_name, pex_netlist, run_dir, known=known)
     files.write_json(cache, result)
     return result
 

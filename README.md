@@ -83,7 +83,7 @@ tools it calls. Run alone, a stage that finds the design wrong exits 1 (`--keep-
 | `make report` | `report` | `reports/cells.md`, `reports/abutment.png` |
 | `make pex` | `pex` | `build/pex/` (every cell, fill and tap too, and `sg13g2_dfrbp_1`) |
 | `make sim` | `sim`, then `measure postlayout` | `build/sim/function.json`: extracted cells against their Verilog models at each corner whose row in `spec/corners.toml` lists `function` (clocked cells: the function benches; cells with no clock: every input state at its DC operating point, outputs within 10% of their rail, and the supply current) |
-| `make measure` | `measure [--corner C] [--no-setup-hold]` | `build/sim/measure.json`: each corner whose row lists `metrics` (or the corners given), beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, setup/hold of D (unless `--no-setup-hold`, as the tests run it), and the lowest holding clock at ss for every clocked cell |
+| `make measure` | `measure [--corner C] [--no-setup-hold] [--cell C]` | `build/sim/measure.json`: each corner whose row lists `metrics` (or the corners given), beside `sg13g2_dfrbp_1`: delays, fmax, energy, CLK pin, leakage, area, setup/hold of D (unless `--no-setup-hold`, as the tests run it), and the lowest holding clock at ss for every clocked cell; `--cell` measures those cells alone and keeps the others' last results |
 | `make postlayout` | `postlayout` | `reports/postlayout.md` and its plots |
 | `make mc [MC_SAMPLES=N]` | `mc` | `build/mc/results.json`, `reports/montecarlo.md`, `reports/mc_<cell>.png`, and `reports/montecarlo.json` |
 | `make size CELL=C [SIZE_ARGS="..."]` | `size --cell C` | `build/sizing/<cell>/<run>/result.json`, `reports/sizing.md` |

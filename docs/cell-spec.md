@@ -13,7 +13,7 @@ says what a kind needs. No stage names a cell: each asks the specs.
 | `[model]` | `state`, `state_is_output`: the Verilog model's state register (clocked kinds) | function, Liberty |
 | `[rated]` | `<corner> = MHz` (function and Monte Carlo clock), `worst_slew_ps`, `holds_ns` | sim, mc, Liberty |
 | `[benches]` | hook-ups `data`/`toggle` = {pin = net} (the benches drive `D` and `CLK`; other nets are the cell's outputs), `chain` = {length, clock, output}; `function` = [hook-ups run against the model], `metrics`, `montecarlo`, `faults` = one hook-up each | sim, measure, mc, sizing, faults |
-| `[layout]` | `metal2`, `placer` (lclayout), `sites` (generated kinds) | cells |
+| `[layout]` | `metal2`, `placer` (lclayout), `attempt` (the lclayout attempt that draws the cell, `placer/seedN` or `placer/seedN/metal2`, tried first; the foundation test fails when another attempt drew it), `sites` (generated kinds) | cells |
 | `[liberty.broken]` | corner = the measured reason the cell has no timing there (dont_use) | liberty, block report |
 | `[faults]` | `planted` = the planted faults this cell hosts | faults |
 | `[sizing]` | `report` = the parts of reports/sizing.md it stands in (`divide-by-two`, `small-latch`, `fast-divider`, `split-output`) | sizing report |

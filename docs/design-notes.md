@@ -483,6 +483,53 @@ after `cells` alone, `sim` and `report` read results of the earlier layout.
   so it includes measuring the unsized cell and dfrbp_1 (44 s); later runs of the same build
   find them kept.
 
+## CI within its hour on a slower machine (issue 34, continued)
+
+The clean-clone CI run of 65de8c6 on cores 0,1 passed its 500 tests but took 4402 s (the CI of
+d10443e had taken 1785 s), and the project's own CI of it failed after 4414 s: this machine now
+runs every step two to three times slower than on the day of d10443e, with nothing else on it
+(load about 1), and its speed moves within a run (the same 100-sample Monte Carlo took 1205 CPU s
+in one run and 1638 in another, with the same numbers out). Nothing was weakened to gain time:
+every change below gives the same results, shown as said.
+
+- The benches load the kit's models as one section written out (`spice.models`): `.lib
+  cornerMOSlv.lib mos_tt` makes ngspice read every section of that file with all its includes
+  before it takes the one asked for. Measured on one core: a bench of one resistor and the
+  models loads in 0.25-0.29 s with the `.lib` line, 0.03 s from a copy of the file holding only
+  that section and 0.04 s from the written-out section. The written-out file is named by the
+  SHA-256 of its text under build/models/. The same bytes of output: tests/test_spice_models.py
+  (an inverter pair, typical and a mismatch section with two seeds), a clk-to-Q bench of
+  rtspc_dff9_1, Monte Carlo decks of rtspc_dff9_1 (ss mismatch) and rtspc_div2_1 (tt global),
+  three seeds each, and four rtspc_cbit_1 chain samples at ss. Liberty tasks on one core, every
+  task's result equal to CI's of 65de8c6: rtspc_nand2_1 37.1 s -> 13.9 s, rtspc_div2_1 139.9 ->
+  98.1 s, rtspc_dff9_1 420.9 -> 234.5 s. A Monte Carlo sample keeps most of its time (the chain's
+  transient: 1700 time points, 68% of it in the PSP device evaluations).
+- Each cell's spec names the lclayout attempt that draws it (`[layout] attempt`), tried before
+  the search: the split-output divider tried six failing attempts first (154.5 s of its draw in
+  that CI run, 11.8 s now), the counter bit one (50.5 -> 8.2 s). The GDS of the four cells whose
+  attempt is not the search's first are byte-identical to that CI run's; the foundation test
+  fails when another attempt drew a cell (the spec then out of date), and the draw test checks
+  the order (the named attempt once, first, then the usual order).
+- The kit LVS and kpex run one per core (`library.jobs`), the kit DRC as before
+  (`library.drc_processes`: --mp splits the rule tables into processes that each read the whole
+  layout; on 2 cores --mp=2 took 144 s against 86 s in one process). LVS and kpex had run one at
+  a time on 2 cores on the reading that they keep two threads busy; measured, each keeps one
+  (LVS of rtspc_dff9_1 9.0 CPU s in 9.8 s; its kpex 12.0 in 12.4 s).
+- `measure` runs each bench of a cell as a task of its own (sg13g2_dfrbp_1's benches took 150 s
+  one after another). Every figure of measure.json at tt and ss equal to that CI run's, but the
+  Magic second opinion of sg13g2_dfrbp_1 (190.78350200 against 190.78350203 ps): Magic writes
+  its netlist in another order in each run (seen on every cell's .magic.spice; only
+  dfrbp_1's delays moved, in the ninth digit).
+- `measure --cell`: the added-cell test measures its new latch alone, as a designer would, and
+  no longer the kit reference a second time (the library's own run measures it).
+- The sizing loop takes the unsized cell's and sg13g2_dfrbp_1's first-corner figures (fmax,
+  clk-to-Q, energy, CLK pin) from build/sim/measure.json when that result is of today's inputs:
+  the measure stage ran the same benches on the same netlists. A test simulates them again with
+  the loop's own benches and compares.
+- The CI-size Monte Carlo (two cores for 10 to 14 minutes, reading only build/pex) starts beside
+  the other tests as soon as the extraction is there, on the cores their single-threaded steps
+  leave idle (tests/conftest.py); test_montecarlo.py waits for it.
+
 ## The figures list: choices behind its rows
 
 - The latch rows (area, clk-to-Q, energy, CLK pin against `sg13g2_dfrbp_1`) judge
@@ -648,6 +695,13 @@ two dividers in name order.
 
 ## Noticed and left alone
 
+- Magic writes a cell's netlist (`build/pex/magic/*.magic.spice`) in another element order in
+  each run; the second-opinion delays of sg13g2_dfrbp_1 moved in their ninth digit from it (issue
+  34's CI work). Not made canonical.
+- The daily Monte Carlo record (reports/montecarlo.json) hashes each cell's whole spec.toml and
+  the bench template: adding the `[layout] attempt` lines and the `$models` line made every
+  mc-daily row stale although neither changes a sample, and the 1000-sample run was made again to
+  renew the record. A record of the spec's parts the bench reads was not made.
 - Stopped runs and records (issue 34), left as they are: a result's record names every module
   of the project loaded when it was written, so any edit of the code refuses every result and a
   daily run reruns from `cells` (the Makefile's stamps did so already). `cells --cell X` copies the
