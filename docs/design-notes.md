@@ -529,6 +529,14 @@ every change below gives the same results, shown as said.
 - The CI-size Monte Carlo (two cores for 10 to 14 minutes, reading only build/pex) starts beside
   the other tests as soon as the extraction is there, on the cores their single-threaded steps
   leave idle (tests/conftest.py); test_montecarlo.py waits for it.
+- Result: the clean-clone CI run of fe9a6b8 (`taskset -c 0,1`, HOME empty, PDK=nokit, the
+  machine otherwise idle) passed 517 tests, done in 2813 s (reports/ci.md); f94576a, with the
+  draws, models, LVS/kpex and measure changes but the Monte Carlo still in line, took 4036 s
+  earlier the same day (three tests failing, mended in fe9a6b8), and 65de8c6 4402 s the day
+  before. In that run the sizing loop took 228.8 s (limit 300; four candidates in 223.9 s, the
+  unsized cell and dfrbp_1 measured beside them), the whole typical Liberty 403 s, the measure
+  fixture 386 s, and the Monte Carlo 1125 s beside the other tests. The figures list of that
+  run shows the same rows met as the committed one.
 
 ## The figures list: choices behind its rows
 
