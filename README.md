@@ -211,7 +211,7 @@ The list holds the whole specification, built or not:
 - CI prints the list at the end of every run under the heading `== Figures not yet met ==`. It
   is the only place a shortfall may live: no test is skipped or marked xfail.
 - `make release VERSION=X.Y.Z` refuses with one line while **any** row, of any release, is not
-  met: one list, so a release leaves nothing of the brief behind (`release` on a row says which
+  met: one list, so a release leaves nothing of the specification behind (`release` on a row says which
   release its figure was promised for). Otherwise it writes the `CHANGELOG.md` entry (cells,
   corners, every figure), commits it with `reports/figures.md` and every report and view the
   flow rewrote under `reports/` and `lib/`, and tags `vX.Y.Z`. Uncommitted changes anywhere
@@ -248,7 +248,7 @@ prints its time); `.venv/bin/python -m resize_tspc.reports.ci build/ci.log` turn
 | `rtspc_fill_1`, `rtspc_fill_2` | fill | Filler, one / two sites: continues rails and guard bands. |
 | `rtspc_tap` | tap | Guard-band end and tap cell: closes both tie bands at row ends (tap policy in docs/row.md). |
 
-Not built yet (each is in the figures list as "not built", with every row the brief asks of it):
+Not built yet (each is in the figures list as "not built", with every row the specification asks of it):
 `rtspc_cbits_1` (ripple-counter bit from the split-output divider, release 0.1.0), and for release
 0.2.0 `rtspc_ropuf_1` (ring-oscillator PUF stage with enable), `rtspc_arb_1` (arbiter latch),
 `rtspc_trng_1` (metastable-latch random-bit cell) and `rtspc_glitch_1` (supply-glitch tamper

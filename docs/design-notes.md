@@ -567,11 +567,11 @@ every change below gives the same results, shown as said.
   schematic, cell spec and bench: a resized cell's daily rows become "stale", never met, until
   `make mc` runs again.
 
-## The whole brief in the list
+## The whole specification in the list
 
 - The list was only as long as the cells that existed, so it could have been empty with half
-  the brief missing. Now `spec/targets.toml` names the brief's cells not built yet
-  (`[not_built]`, with their kinds) and carries every row the brief asks of them: kit DRC alone
+  the specification missing. Now `spec/targets.toml` names the specification's cells not built yet
+  (`[not_built]`, with their kinds) and carries every row the specification asks of them: kit DRC alone
   and between taps, LVS, their row of the abutment array, function at tt and ss (the counter bit
   in 4- and 8-bit chains and at ff), Monte Carlo at CI and daily size for the clocked ones, LEF,
   a Liberty cell at each corner, placement in the block, worst-state leakage; and the figure
