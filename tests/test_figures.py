@@ -338,12 +338,12 @@ def test_the_library_spec_reads_and_names_every_figure_of_the_release():
         assert must in ids, must
 
 
-# The brief's cells not built yet (later work keeps these names).
+# The specification's cells not built yet (later work keeps these names).
 BRIEF_NOT_BUILT = {"rtspc_cbits_1", "rtspc_ropuf_1", "rtspc_arb_1", "rtspc_trng_1", "rtspc_glitch_1"}
 
 
 def test_the_library_spec_holds_the_whole_brief():
-    """Every cell folder has its rows (load_spec checks [coverage]); every cell of the brief not
+    """Every cell folder has its rows (load_spec checks [coverage]); every cell of the specification not
     built yet is listed, with its rows and its figure rows, and judged not built whatever build/
     holds."""
     spec = figures.load_spec(figures.ROOT)
@@ -543,7 +543,7 @@ def test_release_command_refuses_with_one_line(scratch_project):
     assert proc.returncode == 2
     lines = [ln for ln in proc.stderr.splitlines() if ln.strip()]
     assert len(lines) == 1 and "release 0.1.0 refused" in lines[0] and "rows not met" in lines[0], proc.stderr
-    assert "not built" in lines[0], proc.stderr         # the cells of the brief not built yet hold it too
+    assert "not built" in lines[0], proc.stderr         # the specification's cells not built yet hold it too
     assert not (scratch_project / "CHANGELOG.md").exists()
     proc = run_cli("release", "--version", "one", cwd=scratch_project)
     assert proc.returncode == 2 and "is not X.Y.Z" in proc.stderr

@@ -17,7 +17,7 @@ file that lists `inputs` (path -> sha256) is stale once one of them has changed,
 result of build/ whose record (common/provenance.py) names other inputs than today's. A row whose
 result is missing, stale or made under other conditions counts as not met, never as met.
 
-The spec also names the cells of the brief that are not built yet (`[not_built.<cell>]`, with
+The spec also names the cells of the specification that are not built yet (`[not_built.<cell>]`, with
 their kind): their rows are listed as "not built" until cells/<cell>/ exists. Every row names
 a cell that exists, a cell not built, a block under blocks/, or `library` or `tool`; and every
 cell, built or not, has a row for each check its kind needs (`[coverage]`, matched by a row's
@@ -743,7 +743,7 @@ def _git(root: Path, *args: str) -> subprocess.CompletedProcess:
 
 def release(version: str, root: Path = ROOT, today: datetime.date | None = None) -> str:
     """Cut a release: refused (FiguresError) while any row of the list, of any release, is not
-    met: one list, so a release leaves nothing of the brief behind."""
+    met: one list, so a release leaves nothing of the specification behind."""
     if not version or not VERSION.match(version):
         raise FiguresError(f"release version '{version}' is not X.Y.Z (make release VERSION=0.1.0)")
     verdicts = evaluate(root)
